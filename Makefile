@@ -1,0 +1,138 @@
+# HAMROT: netlists from source, the whole filter at the typical corner, and the checks
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+CELLS := gm_cell cmfb bias rotor clock_driver testbuf
+BUILD := build
+NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
+XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
+PHASEGEN := $(BUILD)/phasegen
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIG := signoff/hamrot.toml
+TYPICAL := tt_027C_1v80
+CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98
+export TMPDIR := /tmp
+
+.PHONY: all build netlists logic corners filter test unit logic-test signoff lock review datasheet-plots clean
+all: build filter
+
+build: netlists logic corners
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines; restore them so that decks can include the file
+$(BUILD)/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(BUILD)/netlists/raw $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(BUILD)/netlists/raw $<
+	@test -s $(BUILD)/netlists/raw/$*.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(BUILD)/netlists/raw/$*.spice > $@
+
+# Phase generator: RTL to sky130_fd_sc_hd, its transistor netlist, and its gates as XSPICE primitives
+logic: $(PHASEGEN)/phasegen.spice $(PHASEGEN)/phasegen_gates.spice
+
+$(PHASEGEN)/phasegen.v: rtl/phasegen.sv flow/synth.tcl
+	@mkdir -p $(PHASEGEN)
+	TERM=xterm yosys -q -l $(PHASEGEN)/synth.log -c flow/synth.tcl
+
+$(PHASEGEN)/phasegen.spice: $(PHASEGEN)/phasegen.v flow/netlist_spice.py
+	python3 flow/netlist_spice.py $< --output $@ --cells $(PHASEGEN)/sc_cells.spice
+
+$(PHASEGEN)/gates.json: $(PHASEGEN)/phasegen.v
+	TERM=xterm yosys -q -p "read_liberty -ignore_miss_func $(LIBERTY); read_verilog $<; hierarchy -top phasegen; flatten; techmap; simplemap; opt_clean -purge; write_json $@"
+
+$(PHASEGEN)/phasegen_gates.spice: $(PHASEGEN)/gates.json flow/netlist_xspice.py
+	python3 flow/netlist_xspice.py $< --output $@
+
+corners: $(CORNERS:%=$(BUILD)/corners/%.spice)
+
+# Model headers for decks run by hand, from the corners of the locked limits
+$(BUILD)/corners/%.spice: signoff/hamrot.limits.toml flow/corner.py
+	@mkdir -p $(BUILD)/corners
+	python3 flow/corner.py $* > $@
+
+# The main job: the whole filter at the typical corner, with its table
+filter: build
+	signoff sim $(CONFIG) filter --corner $(TYPICAL) --samples 0
+	@cat $(BUILD)/signoff/hamrot.sim.filter/spec/table.md
+
+# Checks: the measurements' own tests, the logic's test, then the sign-off of every configuration
+test: unit logic-test signoff
+
+unit:
+	python3 -m unittest discover -s tests -t . -p 'test_*.py'
+
+logic-test: $(PHASEGEN)/phasegen.v
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/test_phasegen rtl/phasegen.sv tests/logic/test_phasegen.sv
+	vvp -n $(BUILD)/logic/test_phasegen | tee $(BUILD)/logic/test_phasegen.log
+	@tail -n 1 $(BUILD)/logic/test_phasegen.log | grep -qx PASS
+
+signoff: build
+	@cat signoff/pending
+	set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config; \
+	done
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf $(BUILD)
+
+# Runs for the review findings, recorded in runs/ (failures too); not part of CI
+REVIEW := $(BUILD)/review
+SS := ss_m40C_1v62
+FF := ff_085C_1v98
+.PHONY: review review-r1 review-r2 review-r4 review-r5 review-r8 review-r9
+review: review-r1 review-r2 review-r4 review-r5 review-r8 review-r9
+
+review-r1: build
+	@mkdir -p runs
+	{ echo "# R1: test buffer DC sweep over VCM +-100 mV with 10 pF loads (benches/review/r1_testbuf_dc.sp, schematic)"; \
+	  for corner in $(SS) $(FF); do echo "## $$corner"; \
+	    python3 flow/simulate.py benches/review/r1_testbuf_dc.sp $$corner --out $(REVIEW)/r1/$$corner | grep -v '^log:' || echo "run failed"; \
+	  done; } > runs/r1_testbuf_dc.txt
+	@cat runs/r1_testbuf_dc.txt
+
+review-r2: build
+	@mkdir -p runs
+	{ echo "# R2: transconductor operating point, inputs at VCMI +-30 mV, outputs at VCM +-100 mV (benches/review/r2_gm_headroom.sp, schematic)"; \
+	  for corner in $(SS) $(TYPICAL) $(FF); do echo "## $$corner"; \
+	    python3 flow/simulate.py benches/review/r2_gm_headroom.sp $$corner --out $(REVIEW)/r2/$$corner | grep -v '^log:' || echo "run failed"; \
+	  done; } > runs/r2_gm_headroom.txt
+	@cat runs/r2_gm_headroom.txt
+
+review-r5: build
+	@mkdir -p runs
+	{ echo "# R5: free decay of the rotor, held and rotating, fitted 2 ns before each PA edge (benches/review/r5_rotor_alpha.sp, measure/alpha.py, schematic)"; \
+	  for corner in $(TYPICAL) $(SS) $(FF); do echo "## $$corner"; \
+	    python3 flow/simulate.py benches/review/r5_rotor_alpha.sp $$corner --out $(REVIEW)/r5/$$corner | grep -v '^log:' || echo "run failed"; \
+	    python3 -m measure.alpha $(REVIEW)/r5/$$corner 2>&1 || echo "measurement failed"; \
+	  done; } > runs/r5_rotor_alpha.txt
+	@cat runs/r5_rotor_alpha.txt
+
+review-r8: build
+	@mkdir -p runs
+	{ echo "# R8: testmode bench at +-5, +-10 and +-20 mV at $(SS) (benches/testmode.sp, measure/testmode.py, schematic)"; \
+	  for level in 5 10 20; do echo "## level +-$$level mV"; \
+	    python3 flow/simulate.py benches/testmode.sp $(SS) --param level=$${level}m --out $(REVIEW)/r8/$$level > /dev/null || echo "run failed"; \
+	    python3 -m measure.testmode $(REVIEW)/r8/$$level --level $${level}e-3 --amplitude 5e-3 --ends 12e-6 24e-6 36e-6 2>&1 || echo "measurement failed"; \
+	  done; } > runs/r8_testmode_levels.txt
+	@cat runs/r8_testmode_levels.txt
+
+review-r9: build
+	@mkdir -p runs
+	{ echo "# R9: rotor on-resistance and C_R share error over VCM +-100 mV (benches/review/r9_rotor_switches.sp, schematic)"; \
+	  for corner in $(SS) $(TYPICAL) $(FF); do echo "## $$corner"; \
+	    python3 flow/simulate.py benches/review/r9_rotor_switches.sp $$corner --out $(REVIEW)/r9/$$corner | grep -v '^log:' || echo "run failed"; \
+	  done; } > runs/r9_rotor_switches.txt
+	@cat runs/r9_rotor_switches.txt
+
+# CPU time of every whole-circuit bench at the slow corner, one thread each, from signoff sim
+review-r4: build
+	@mkdir -p runs
+	{ echo "# R4: CPU seconds of the whole-circuit benches at $(SS), one ngspice thread each (signoff sim, schematic)"; \
+	  signoff sim $(CONFIG) filter wakeup testmode power powerdown --corner $(SS) --samples 0 -j 5 2>&1 | grep -E '^(filter|wakeup|testmode|power|powerdown) ' \
+	    | sed -E 's/^([a-z]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
+	@cat runs/r4_cpu_ss.txt

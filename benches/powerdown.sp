@@ -1,0 +1,59 @@
+HAMROT powerdown: the clock stops 10 ns before EN falls, then the supply current is read
+.include ../spice/hamrot.spice
+.param vdd=1.8 vddd=1.8
+* the clock stops low at tstop and EN falls at toff
+.param ten=0.1u tstop=3.01u toff=3.02u ptest=0 ptbuf=0
+xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi
++ outip outqp outin outqn toutp toutn hamrot
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* clock 8 MHz through 50 Ohm, 1 ns edges, stopped low at tstop
+vclkraw clkraw 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n 125n)
+vgate gate 0 pwl(0 1 {tstop} 1 {tstop+1n} 0)
+bclk clk_s 0 v = v(clkraw)*v(gate)
+rclk clk_s clk 50
+* controls through 50 Ohm
+ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
+ren en_s en 50
+vtest test_s 0 {ptest}
+rtest test_s test 50
+vtbuf tbuf_s 0 {ptbuf}
+rtbuf tbuf_s tbuf 50
+vtsel0 tsel0_s 0 0
+rtsel0 tsel0_s tsel0 50
+vtsel1 tsel1_s 0 0
+rtsel1 tsel1_s tsel1 50
+* mixer: I and Q around VCMI through 1 kOhm
+bi isig 0 v = 0
+bq qsig 0 v = 0
+bip inip_s 0 v = v(vcmi) + v(isig)/2
+bin inin_s 0 v = v(vcmi) - v(isig)/2
+bqp inqp_s 0 v = v(vcmi) + v(qsig)/2
+bqn inqn_s 0 v = v(vcmi) - v(qsig)/2
+rip inip_s inip 1k
+rin inin_s inin 1k
+rqp inqp_s inqp 1k
+rqn inqn_s inqn 1k
+
+* loads: 100 fF on the outputs, 10 pF tester on the buffer
+cop outip 0 100f
+coq outqp 0 100f
+con outin 0 100f
+coqn outqn 0 100f
+ctp toutp 0 10p
+ctn toutn 0 10p
+
+.options klu
+.control
+save i(vdda) i(vddd)
+tran 1n 8u 0 5n
+let ia = -i(vdda)
+let id = -i(vddd)
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.txt ia id
+rusage time
+.endc
+.end

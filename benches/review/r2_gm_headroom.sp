@@ -1,0 +1,102 @@
+* HAMROT transconductor headroom with the input common mode at VCMI -+30 mV
+.include ../../build/netlists/gm_cell.spice
+.include ../../build/netlists/cmfb.spice
+.include ../../build/netlists/bias.spice
+
+Vdd vdda 0 {vdd}
+Ven en0 0 {vdd}
+Ren en0 en 50
+Xbias vdda 0 en vbp vbn vcm vcm vcmi vmon bias
+Rl vcm vl 1k
+Cl vl 0 6p
+
+* input common mode moved by Vshift, 1 kOhm each input as the mixer
+Vshift vcmi vinc 0
+Rip vinc inip 1k
+Rin vinc inin 1k
+Riq vinc inqp 1k
+Riqn vinc inqn 1k
+Xcmfb vdda 0 en vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
+Xgmi vdda 0 vbp vctrl inip inin oip oin gm_cell
+Xgmq vdda 0 vbp vctrl inqp inqn oqp oqn gm_cell
+
+* outputs at full swing: the P outputs 100 mV above VCM, the N outputs 100 mV below
+Voip oip vcm 0.1
+Voin oin vcm -0.1
+Voqp oqp vcm 0.1
+Voqn oqn vcm -0.1
+
+.control
+set num_threads=1
+
+* input common mode 30 mV below VCMI
+alter vshift dc=0.03
+op
+
+* tails
+let ptail_i = v(vdda) - v(xgmi.sp)
+let ptail_q = v(vdda) - v(xgmq.sp)
+let ntail_i = v(xgmi.sn)
+let ntail_q = v(xgmq.sn)
+let ptail_vds = min(vecmin(ptail_i), vecmin(ptail_q))
+let ntail_vds = min(vecmin(ntail_i), vecmin(ntail_q))
+let ptail_sat = min(ptail_i - @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat], ptail_q - @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
+let ntail_sat = min(ntail_i - @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat], ntail_q - @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
+
+* input devices: PMOS, and the drain-side device of each NMOS stack
+let pa_i = v(xgmi.sp) - v(oin) - @m.xgmi.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pb_i = v(xgmi.sp) - v(oip) - @m.xgmi.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pa_q = v(xgmq.sp) - v(oqn) - @m.xgmq.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pb_q = v(xgmq.sp) - v(oqp) - @m.xgmq.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let na_i = v(oin) - v(xgmi.nna) - @m.xgmi.xmna2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let nb_i = v(oip) - v(xgmi.nnb) - @m.xgmi.xmnb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let na_q = v(oqn) - v(xgmq.nna) - @m.xgmq.xmna2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let nb_q = v(oqp) - v(xgmq.nnb) - @m.xgmq.xmnb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pin_sat = min(min(pa_i, pb_i), min(pa_q, pb_q))
+let nin_sat = min(min(na_i, nb_i), min(na_q, nb_q))
+let input_sat = min(pin_sat, nin_sat)
+
+echo "ptail_vds_cm_lo = $&ptail_vds"
+echo "ntail_vds_cm_lo = $&ntail_vds"
+echo "ptail_sat_cm_lo = $&ptail_sat"
+echo "ntail_sat_cm_lo = $&ntail_sat"
+echo "pin_sat_cm_lo = $&pin_sat"
+echo "nin_sat_cm_lo = $&nin_sat"
+echo "input_sat_cm_lo = $&input_sat"
+
+* input common mode 30 mV above VCMI
+alter vshift dc=-0.03
+op
+
+* tails
+let ptail_i = v(vdda) - v(xgmi.sp)
+let ptail_q = v(vdda) - v(xgmq.sp)
+let ntail_i = v(xgmi.sn)
+let ntail_q = v(xgmq.sn)
+let ptail_vds = min(vecmin(ptail_i), vecmin(ptail_q))
+let ntail_vds = min(vecmin(ntail_i), vecmin(ntail_q))
+let ptail_sat = min(ptail_i - @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat], ptail_q - @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
+let ntail_sat = min(ntail_i - @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat], ntail_q - @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
+
+* input devices: PMOS, and the drain-side device of each NMOS stack
+let pa_i = v(xgmi.sp) - v(oin) - @m.xgmi.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pb_i = v(xgmi.sp) - v(oip) - @m.xgmi.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pa_q = v(xgmq.sp) - v(oqn) - @m.xgmq.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pb_q = v(xgmq.sp) - v(oqp) - @m.xgmq.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let na_i = v(oin) - v(xgmi.nna) - @m.xgmi.xmna2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let nb_i = v(oip) - v(xgmi.nnb) - @m.xgmi.xmnb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let na_q = v(oqn) - v(xgmq.nna) - @m.xgmq.xmna2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let nb_q = v(oqp) - v(xgmq.nnb) - @m.xgmq.xmnb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pin_sat = min(min(pa_i, pb_i), min(pa_q, pb_q))
+let nin_sat = min(min(na_i, nb_i), min(na_q, nb_q))
+let input_sat = min(pin_sat, nin_sat)
+
+echo "ptail_vds_cm_hi = $&ptail_vds"
+echo "ntail_vds_cm_hi = $&ntail_vds"
+echo "ptail_sat_cm_hi = $&ptail_sat"
+echo "ntail_sat_cm_hi = $&ntail_sat"
+echo "pin_sat_cm_hi = $&pin_sat"
+echo "nin_sat_cm_hi = $&nin_sat"
+echo "input_sat_cm_hi = $&input_sat"
+.endc
+.end

@@ -1,0 +1,61 @@
+HAMROT wakeup: EN step with a centre tone, clock running
+.include hamrot_gates.spice
+.param vdd=1.8 vddd=1.8
+* EN rises at ten; the record runs on long after settling, for the final values
+.param ten=0.5u ptest=0 ptbuf=0 amp=5m fc=1meg
+xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi
++ outip outqp outin outqn toutp toutn hamrot_gates
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* clock 8 MHz through 50 Ohm, 1 ns edges
+vclk clk_s 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n 125n)
+rclk clk_s clk 50
+* controls through 50 Ohm
+ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
+ren en_s en 50
+vtest test_s 0 {ptest}
+rtest test_s test 50
+vtbuf tbuf_s 0 {ptbuf}
+rtbuf tbuf_s tbuf 50
+vtsel0 tsel0_s 0 0
+rtsel0 tsel0_s tsel0 50
+vtsel1 tsel1_s 0 0
+rtsel1 tsel1_s tsel1 50
+* mixer: I and Q around VCMI through 1 kOhm
+bi isig 0 v = amp*cos(2*pi*fc*time)
+bq qsig 0 v = amp*sin(2*pi*fc*time)
+bip inip_s 0 v = v(vcmi) + v(isig)/2
+bin inin_s 0 v = v(vcmi) - v(isig)/2
+bqp inqp_s 0 v = v(vcmi) + v(qsig)/2
+bqn inqn_s 0 v = v(vcmi) - v(qsig)/2
+rip inip_s inip 1k
+rin inin_s inin 1k
+rqp inqp_s inqp 1k
+rqn inqn_s inqn 1k
+
+* loads: 100 fF on the outputs, 10 pF tester on the buffer
+cop outip 0 100f
+coq outqp 0 100f
+con outin 0 100f
+coqn outqn 0 100f
+ctp toutp 0 10p
+ctn toutn 0 10p
+
+.options klu
+.control
+save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa)
+tran 1n 30u 0 5n
+linearize v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa)
+let h0 = v(outip)
+let h1 = v(outqp)
+let h2 = v(outin)
+let h3 = v(outqn)
+let pa = v(xdut.pa)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt h0 h1 h2 h3 pa
+rusage time
+.endc
+.end

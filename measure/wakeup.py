@@ -1,0 +1,85 @@
+"""Wake-up: from EN rising until the centre-tone gain stays within 1 dB, and the output common mode
+within 10 mV, of their final values.
+
+The deck writes wakeup.txt (time, h0..h3, pa) from one record that starts with EN low, raises EN at
+--enable and runs on long after the filter has settled. The final values are the means over the last
+--final seconds; if the common mode still drifts across that window the record is too short to give
+a final value, and that is an error rather than a figure.
+"""
+
+import argparse
+
+import numpy as np
+
+from . import records, sampling
+
+GAIN_TOLERANCE_DB = 1.0
+CM_TOLERANCE = 10e-3
+DRIFT_LIMIT = 2e-3
+
+
+def settled_after(times, inside):
+    """The first time from which every later sample is inside, or None if the last one is not."""
+    inside = np.asarray(inside, bool)
+    if not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    return times[0] if not len(outside) else times[outside[-1] + 1]
+
+
+def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
+    time = table["time"]
+    ends = sampling.pb_ends(time, sampling.column(table, "pa"), after=enable)
+    if len(ends) < 8:
+        raise records.RecordError("the rotation never started after EN")
+    y, common = sampling.outputs(table, ends)
+    last = ends >= time[-1] - final
+    if last.sum() < 8:
+        raise records.RecordError(f"the final window of {final * 1e6:g} us holds fewer than 8 samples")
+    final_gain = np.mean(np.abs(y[last])) / amplitude
+    final_cm = np.mean(common[last])
+    halves = np.array_split(common[last], 2)
+    if abs(halves[1].mean() - halves[0].mean()) > DRIFT_LIMIT:
+        raise records.RecordError("the common mode still drifts in the final window, so the record gives no final value")
+
+    # Gain counts only once the rotation runs; before that the channel gain is zero
+    gain_db = 20 * np.log10(np.maximum(np.abs(y) / amplitude, 1e-12) / final_gain)
+    gain_at = settled_after(ends, np.abs(gain_db) <= GAIN_TOLERANCE_DB)
+
+    # Common mode on a plain grid until the rotation starts, then at the end of every PB
+    early = np.arange(enable, ends[0], grid)
+    _, early_cm = sampling.outputs(table, early)
+    cm_times = np.concatenate([early, ends])
+    cm = np.concatenate([early_cm, common])
+    cm_at = settled_after(cm_times, np.abs(cm - final_cm) <= CM_TOLERANCE)
+
+    # A trace that never settles reads as the whole record: a lower bound that fails the row
+    span = time[-1] - enable
+    return {
+        "gain_settle_us": ((gain_at if gain_at is not None else time[-1]) - enable) * 1e6,
+        "cm_settle_us": ((cm_at if cm_at is not None else time[-1]) - enable) * 1e6,
+        "final_gain_db": 20 * np.log10(final_gain),
+        "final_cm_v": final_cm,
+        "record_us": span * 1e6,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--enable", type=float, required=True, help="time at which EN rises, s")
+    parser.add_argument("--amplitude", type=float, required=True, help="differential amplitude of the centre tone, V")
+    parser.add_argument("--final", type=float, default=4e-6, help="length of the final window, s")
+    args = parser.parse_args()
+
+    def run():
+        place = records.folder(args.folder)
+        figures = analyse(records.read(place / "wakeup.txt", ["time"]), args.enable, args.amplitude, args.final)
+        figures["cpu_s"] = records.cpu_seconds(place / "run.log")
+        records.report(figures)
+
+    records.main(run)
+
+
+if __name__ == "__main__":
+    main()

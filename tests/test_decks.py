@@ -1,0 +1,39 @@
+import re
+import unittest
+from pathlib import Path
+
+from measure import plan
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def parameters(deck):
+    found = {}
+    for line in (ROOT / deck).read_text().split("\n"):
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                found[name.lower()] = value
+    return found
+
+
+def number(text):
+    scale = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|k|m|u|n)?", text.lower())
+    return float(match[1]) * scale.get(match[2] or "", 1)
+
+
+class FilterDeck(unittest.TestCase):
+    def test_tone_plan_matches_the_measurement(self):
+        found = parameters("benches/filter.sp")
+        for index, (name, frequency, amplitude) in enumerate(plan.TONES, start=1):
+            self.assertAlmostEqual(number(found[f"f{index}"]), abs(frequency), delta=1)
+            self.assertAlmostEqual(number(found[f"a{index}"]), amplitude, delta=1e-9)
+        # The image is the one tone on the lower side, written with a negative frequency in the deck
+        deck = (ROOT / "benches/filter.sp").read_text()
+        self.assertIn("cos(-2*pi*f7*time+p7)", deck)
+        self.assertIn("sin(-2*pi*f7*time+p7)", deck)
+        self.assertEqual([name for name, frequency, _ in plan.TONES if frequency < 0], ["image"])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,67 @@
+import math
+import unittest
+
+import numpy as np
+
+from measure import records, wakeup
+from tests import synthetic
+
+ENABLE = 0.1e-6
+RELEASE = 2.35e-6
+AMPLITUDE = 5e-3
+
+
+def record(length=30e-6, tail=None):
+    time, h, pa = synthetic.rotor(synthetic.tones([("centre", 1e6, AMPLITUDE)]), length, start=RELEASE, c_h=9e-12, c_r=1.5e-12)
+    if tail:
+        h = h + tail(time)
+    return {"time": time, "h0": h[0], "h1": h[1], "h2": h[2], "h3": h[3], "pa": pa}
+
+
+class Wakeup(unittest.TestCase):
+    def test_gain_settles_as_the_pole_says(self):
+        figures = wakeup.analyse(record(), ENABLE, AMPLITUDE)
+        alpha = 9 / 10.5
+        # Within 1 dB once 1 - alpha^n >= 10^(-1/20); the first sample after release holds n = 1
+        updates = math.ceil(math.log(1 - 10 ** (-1 / 20)) / math.log(alpha))
+        expected = (RELEASE + updates * 250e-9 - 2e-9 - ENABLE) * 1e6
+        self.assertAlmostEqual(figures["gain_settle_us"], expected, delta=0.26)
+        self.assertLess(figures["cm_settle_us"], 0.2)
+
+    def test_slow_common_mode_tail_is_not_taken_as_final(self):
+        # 40 mV decaying with 10 us: truly within 10 mV only after 13.9 us
+        figures = wakeup.analyse(record(tail=lambda t: 0.04 * np.exp(-t / 10e-6)), ENABLE, AMPLITUDE)
+        self.assertGreater(figures["cm_settle_us"], 10)
+
+    def test_short_record_with_a_tail_gives_no_final_value(self):
+        with self.assertRaises(records.RecordError):
+            wakeup.analyse(record(length=12e-6, tail=lambda t: 0.04 * np.exp(-t / 10e-6)), ENABLE, AMPLITUDE)
+
+    def test_half_the_amplitude_changes_nothing_but_final_gain(self):
+        full = wakeup.analyse(record(), ENABLE, AMPLITUDE)
+        half = wakeup.analyse(record(), ENABLE, AMPLITUDE * 2)
+        self.assertAlmostEqual(full["final_gain_db"] - half["final_gain_db"], 6.02, delta=0.01)
+        self.assertEqual(full["gain_settle_us"], half["gain_settle_us"])
+
+    def test_never_settled_reads_as_the_whole_record(self):
+        table = record(tail=lambda t: np.where(t > 27e-6, 0.05, 0.0))
+        with self.assertRaises(records.RecordError):
+            wakeup.analyse(table, ENABLE, AMPLITUDE)
+
+    def test_last_excursion_counts_either_way(self):
+        times = np.arange(10.0)
+        early = np.array([0, 0, 1, 1, 1, 1, 1, 1, 1, 1], bool)
+        late = np.array([1, 1, 1, 1, 1, 0, 1, 1, 1, 1], bool)
+        self.assertEqual(wakeup.settled_after(times, early), 2)
+        self.assertEqual(wakeup.settled_after(times, late), 6)
+        self.assertIsNone(wakeup.settled_after(times, ~early))
+
+    def test_rotation_that_never_starts_fails(self):
+        table = record()
+        table["pa"] = np.zeros_like(table["pa"])
+        with self.assertRaises(records.RecordError):
+            wakeup.analyse(table, ENABLE, AMPLITUDE)
+
+
+if __name__ == "__main__":
+    unittest.main()

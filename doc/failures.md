@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and fix. Figures come from the schematic
+runs named in each entry.
+
+## First circuit
+
+### Transconductor and common-mode feedback
+
+- **CMFB amplifier railed.** The replica output sat at 1.74 V because the error amplifier's tail was too small for the ratio of its diode loads. Fixed with a 16/2 tail and a 27/8 diode (cmfb).
+- **Output resistance stuck near 8.6 MOhm.** A single nfet_01v8_lvt's output resistance did not rise with L at the transconductor's current in the model. Fixed by stacking two lvt devices (4/4 under 16/1) as each NMOS input (gm_cell). At ff, 85 C the output resistance is still 8.4 MOhm, under the 10 MOhm budget; the filter bench shows the bandwidth at 205 kHz there.
+- **g fell 2.8 dB at ss.** The L = 8 um tails did not track an L = 2 um bias mirror (0.51 times the current against 0.71). Fixed by giving the bias mirror L = 8 um too (bias).
+
+### Bias
+
+- **Start-up overshoot.** A strong start-up kick drove the bias current to 7 uA, and it took 3 us to recover with a 1 uA core. Fixed with a start-up node that is kicked on the EN edge and drained once the core runs, an 8 uA core and shorter L in the multiplier pair.
+- **Slow VCM precharge at ss.** The VCM amplifier slewed the 42 pF precharge load in about 1.5 us. Fixed with a follower that sources hard while VCM is low; the reference drop was retrimmed for its injection.
+- **VCMI kicked to 1.45 V at enable.** The gm tails' source nodes rise from 0 V at enable and pull VCMI up through the input capacitance. A two-diode clamp limits it at tt and ff; at ss VCM, VCTRL and VCMI still settle in 2.1 to 2.5 us against a 1.5 us target. The wakeup bench measures the effect on the whole circuit.
+
+### Rotor and clock driver
+
+- **Delay lines too slow.** With 20 kOhm and 0.1 pF the break-before-make gap was 3.4 ns at tt and 5.5 ns at ss (limit 5 ns), and 60 kOhm with 0.2 pF made the PA/PB gap 15.5 ns at tt. The long-channel sense inverter switches near 0.55 V, so it crosses at about 1.2 RC rather than 0.69 RC. Fixed with 10 kOhm and 36 kOhm.
+- **Driver leakage.** A pfet_01v8 of 0.84/0.15 leaks 37 nA at ff, 85 C. Every driver pfet has L = 0.25 um (6 pA).
+- **Duplicate device name.** ngspice stopped with "device already exists" because the NAND and the output inverter of one channel both had a device MROT0BP. The NAND's devices were renamed.
+
+### Test buffer
+
+- **Follower headroom at ss.** With W = 20 to 40 um at 5 uA the current source kept only 60 to 100 mV at ss, -40 C with the input at 0.7 V, since the lvt V_SG is 0.68 to 0.72 V there. The followers are 120/1 um at 4 uA (weak inversion, 169 mV of headroom beyond VDSAT at VCM = 0.6 V).
+
+### Phase generator
+
+- **Hold race in the flip-flops as transistors.** PA and PB were both high from the third update on, because the bench's 1 ns clock edge went straight into the kit's flip-flops (no parasitics in their netlists) and new data raced through the master latch. Fixed by a clock buffer ahead of the flip-flops at synthesis.
+- **Gear integration breaks the kit's flip-flops.** With method=gear the flip-flops toggled on the falling clock edge and PRE was never released. Benches with the flip-flops as transistors keep the default trapezoidal integration.
+- **Synthesis check.** check -assert reported outputs with no driver until the Liberty cells were read as blackboxes first.
+
+### Whole circuit and benches
+
+- **Whole-circuit run too slow with the logic as transistors.** A 30 us filter record ran at about 2 us a minute at tt (about 15 minutes): the phase generator's 667 transistors are 72% of the devices, and the circuit has 4,995 equations. Fixed by running the synthesised netlist as XSPICE gates in the long records (filter, wakeup, testmode) and the KLU solver; the filter record then takes about 200 s at each corner. Power and powerdown keep the transistors.
+- **Gate-level netlist under d_cosim lost count.** With Icarus inside d_cosim and the analog core attached, PRE was released after 15 clocks instead of 18 and every output went unknown, while the logic alone ran correctly. The cause was not established. The synthesised netlist is now flattened to Yosys's simple gates and run as XSPICE primitives, which release PRE at the 18th clock.
+- **Loop gains came out as noise.** With four broken copies of the loops (four 1 GH and 1 GF pairs) in one matrix, the CMFB loop gain jumped by 200 dB between points at tt. One copy per loop, with the rotor's state switched between .ac runs, gives clean data.
+- **Hand runs at the wrong supply.** flow/simulate.py put the corner's header after the title, so a deck's own .param vdd default won and ss runs ran at 1.8 V. The corner's parameters now come last, as in a sign-off run.
+- **Pass-band fit biased by the integration window.** A bare first-order pole fitted to the four in-band tones read an ideal rotor's centre 4 kHz low and its bandwidth 1% narrow, because the integration window tilts the pass-band by 0.5 dB across 300 kHz. The fit now includes the window's response and reads the ideal centre within 0.3 kHz.
+- **Reversed rotation gave no figure.** A record with the rotation reversed made the pole fit fail, so the bench would have stopped rather than failed its rows. Selectivity now uses the fitted gain at f_clk/8 and the image's power on both sides, and reads -57 dB on such a record.
