@@ -61,18 +61,30 @@ test: unit logic-test signoff
 unit:
 	python3 -m unittest discover -s tests -t . -p 'test_*.py'
 
+# The phase generator's testbench on its RTL and on the synthesised gate-level netlist
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 logic-test: $(PHASEGEN)/phasegen.v
 	@mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $(BUILD)/logic/test_phasegen rtl/phasegen.sv tests/logic/test_phasegen.sv
 	vvp -n $(BUILD)/logic/test_phasegen | tee $(BUILD)/logic/test_phasegen.log
 	@tail -n 1 $(BUILD)/logic/test_phasegen.log | grep -qx PASS
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $(BUILD)/logic/test_phasegen_gates $< tests/logic/test_phasegen.sv \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v 2> $(BUILD)/logic/gates_compile.log
+	vvp -n $(BUILD)/logic/test_phasegen_gates | tee $(BUILD)/logic/test_phasegen_gates.log
+	@tail -n 1 $(BUILD)/logic/test_phasegen_gates.log | grep -qx PASS
 
+# Each configuration's verdict, then every row's figure at each corner and every run's CPU time
 signoff: build
 	@cat signoff/pending
-	set -e; for config in signoff/*.toml; do \
+	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$name: figures at each corner (build/signoff/$$name/spec/values.csv)"; \
+	  column -t -s, build/signoff/$$name/spec/values.csv || status=1; \
+	  echo "== $$name: CPU seconds of each run, one ngspice thread"; \
+	  grep -H '^cpu_s' build/signoff/$$name/spec/*/*/post.log | sed -E 's|.*/spec/([^/]+)/([^/]+)/post.log:cpu_s = |\1 \2 |' | column -t || status=1; \
+	done; exit $$status
 
 lock:
 	signoff lock
@@ -89,7 +101,7 @@ review: review-r1 review-r2 review-r4 review-r5 review-r8 review-r9
 
 review-r1: build
 	@mkdir -p runs
-	{ echo "# R1: test buffer DC sweep over VCM +-100 mV with 10 pF loads (benches/review/r1_testbuf_dc.sp, schematic)"; \
+	{ echo "# Written by make review-r1. R1: test buffer DC sweep over VCM +-100 mV with 10 pF loads (benches/review/r1_testbuf_dc.sp, schematic)"; \
 	  for corner in $(SS) $(FF); do echo "## $$corner"; \
 	    python3 flow/simulate.py benches/review/r1_testbuf_dc.sp $$corner --out $(REVIEW)/r1/$$corner | grep -v '^log:' || echo "run failed"; \
 	  done; } > runs/r1_testbuf_dc.txt
@@ -97,7 +109,7 @@ review-r1: build
 
 review-r2: build
 	@mkdir -p runs
-	{ echo "# R2: transconductor operating point, inputs at VCMI +-30 mV, outputs at VCM +-100 mV (benches/review/r2_gm_headroom.sp, schematic)"; \
+	{ echo "# Written by make review-r2. R2: transconductor operating point, inputs at VCMI +-30 mV, outputs at VCM +-100 mV (benches/review/r2_gm_headroom.sp, schematic)"; \
 	  for corner in $(SS) $(TYPICAL) $(FF); do echo "## $$corner"; \
 	    python3 flow/simulate.py benches/review/r2_gm_headroom.sp $$corner --out $(REVIEW)/r2/$$corner | grep -v '^log:' || echo "run failed"; \
 	  done; } > runs/r2_gm_headroom.txt
@@ -105,7 +117,7 @@ review-r2: build
 
 review-r5: build
 	@mkdir -p runs
-	{ echo "# R5: free decay of the rotor, held and rotating, fitted 2 ns before each PA edge (benches/review/r5_rotor_alpha.sp, measure/alpha.py, schematic)"; \
+	{ echo "# Written by make review-r5. R5: free decay of the rotor, held and rotating, fitted 2 ns before each PA edge (benches/review/r5_rotor_alpha.sp, measure/alpha.py, schematic)"; \
 	  for corner in $(TYPICAL) $(SS) $(FF); do echo "## $$corner"; \
 	    python3 flow/simulate.py benches/review/r5_rotor_alpha.sp $$corner --out $(REVIEW)/r5/$$corner | grep -v '^log:' || echo "run failed"; \
 	    python3 -m measure.alpha $(REVIEW)/r5/$$corner 2>&1 || echo "measurement failed"; \
@@ -114,7 +126,7 @@ review-r5: build
 
 review-r8: build
 	@mkdir -p runs
-	{ echo "# R8: testmode bench at +-5, +-10 and +-20 mV at $(SS) (benches/testmode.sp, measure/testmode.py, schematic)"; \
+	{ echo "# Written by make review-r8. R8: testmode bench at +-5, +-10 and +-20 mV at $(SS) (benches/testmode.sp, measure/testmode.py, schematic)"; \
 	  for level in 5 10 20; do echo "## level +-$$level mV"; \
 	    python3 flow/simulate.py benches/testmode.sp $(SS) --param level=$${level}m --out $(REVIEW)/r8/$$level > /dev/null || echo "run failed"; \
 	    python3 -m measure.testmode $(REVIEW)/r8/$$level --level $${level}e-3 --amplitude 5e-3 --ends 12e-6 24e-6 36e-6 2>&1 || echo "measurement failed"; \
@@ -123,7 +135,7 @@ review-r8: build
 
 review-r9: build
 	@mkdir -p runs
-	{ echo "# R9: rotor on-resistance and C_R share error over VCM +-100 mV (benches/review/r9_rotor_switches.sp, schematic)"; \
+	{ echo "# Written by make review-r9. R9: rotor on-resistance and C_R share error over VCM +-100 mV (benches/review/r9_rotor_switches.sp, schematic)"; \
 	  for corner in $(SS) $(TYPICAL) $(FF); do echo "## $$corner"; \
 	    python3 flow/simulate.py benches/review/r9_rotor_switches.sp $$corner --out $(REVIEW)/r9/$$corner | grep -v '^log:' || echo "run failed"; \
 	  done; } > runs/r9_rotor_switches.txt
@@ -132,7 +144,7 @@ review-r9: build
 # CPU time of every whole-circuit bench at the slow corner, one thread each, from signoff sim
 review-r4: build
 	@mkdir -p runs
-	{ echo "# R4: CPU seconds of the whole-circuit benches at $(SS), one ngspice thread each (signoff sim, schematic)"; \
+	{ echo "# Written by make review-r4. R4: CPU seconds of the whole-circuit benches at $(SS), one ngspice thread each (signoff sim, schematic)"; \
 	  signoff sim $(CONFIG) filter wakeup testmode power powerdown --corner $(SS) --samples 0 -j 5 2>&1 | grep -E '^(filter|wakeup|testmode|power|powerdown) ' \
 	    | sed -E 's/^([a-z]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
 	@cat runs/r4_cpu_ss.txt

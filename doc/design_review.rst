@@ -103,19 +103,21 @@ Second review
      - high
      - The reading is the mean of TOUTP - TOUTN over whole updates, and the datasheet's fixed
        correction refers to it: -0.24 dB at alpha1 = 18/21 (window -0.91 dB, mean +0.67 dB).
-     - ``measure/testmode.py`` and ``tests/test_testmode.py``; the testmode bench in CI.
+     - The test_prediction row in CI, whose bench reads the mean; ``tests/test_testmode.py`` shows
+       that an end-of-PB reading would sit 0.67 dB higher.
    * - S2
      - A 12 us wake-up record takes a slow common-mode tail for the final value and passes a
        circuit that settles in 13.9 us.
      - high
-     - The wakeup record runs 29.5 us after EN; the final values are the means of the last 4 us,
-       and a common mode that still drifts by 2 mV across that window is an error, not a figure.
-     - ``tests/test_wakeup.py`` plants a 40 mV tail of 10 us in a synthetic record; the wakeup
-       bench in CI.
+     - The wakeup record runs 29.5 us after EN, and the final values are the means of its last
+       4 us. The common mode's drift across that window is a figure of its own.
+     - The row wakeup_final_settled (final_drift_mv at most 2 mV, every corner) in CI;
+       ``tests/test_wakeup.py`` plants a 40 mV tail of 10 us in a synthetic record.
    * - S3
      - Read against the centre gain, the image's mirror at +1.1 MHz looks 3 dB smaller than it is,
        so a mismatch sample 15.5 dB down passes the 18 dB row.
      - medium
      - The mirror is referred to the fitted gain at +1.1 MHz; the image's own response stays
        referred to the centre.
-     - ``tests/test_filter.py`` (planted 0.74 scale); the image and image_mismatch rows in CI.
+     - The row image_mirror (filter.image_mirror_db at least 18 dB, every corner) beside the image
+       and image_mismatch rows in CI; ``tests/test_filter.py`` (planted 0.74 scale).

@@ -3,8 +3,8 @@ within 10 mV, of their final values.
 
 The deck writes wakeup.txt (time, h0..h3, pa) from one record that starts with EN low, raises EN at
 --enable and runs on long after the filter has settled. The final values are the means over the last
---final seconds; if the common mode still drifts across that window the record is too short to give
-a final value, and that is an error rather than a figure.
+--final seconds. final_drift_mv, the common mode's drift across that window, shows whether the record
+was long enough to give a final value at all.
 """
 
 import argparse
@@ -15,7 +15,6 @@ from . import records, sampling
 
 GAIN_TOLERANCE_DB = 1.0
 CM_TOLERANCE = 10e-3
-DRIFT_LIMIT = 2e-3
 
 
 def settled_after(times, inside):
@@ -39,8 +38,7 @@ def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
     final_gain = np.mean(np.abs(y[last])) / amplitude
     final_cm = np.mean(common[last])
     halves = np.array_split(common[last], 2)
-    if abs(halves[1].mean() - halves[0].mean()) > DRIFT_LIMIT:
-        raise records.RecordError("the common mode still drifts in the final window, so the record gives no final value")
+    drift = abs(halves[1].mean() - halves[0].mean())
 
     # Gain counts only once the rotation runs; before that the channel gain is zero
     gain_db = 20 * np.log10(np.maximum(np.abs(y) / amplitude, 1e-12) / final_gain)
@@ -60,6 +58,7 @@ def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
         "cm_settle_us": ((cm_at if cm_at is not None else time[-1]) - enable) * 1e6,
         "final_gain_db": 20 * np.log10(final_gain),
         "final_cm_v": final_cm,
+        "final_drift_mv": drift * 1e3,
         "record_us": span * 1e6,
     }
 

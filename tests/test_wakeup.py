@@ -33,9 +33,11 @@ class Wakeup(unittest.TestCase):
         figures = wakeup.analyse(record(tail=lambda t: 0.04 * np.exp(-t / 10e-6)), ENABLE, AMPLITUDE)
         self.assertGreater(figures["cm_settle_us"], 10)
 
-    def test_short_record_with_a_tail_gives_no_final_value(self):
-        with self.assertRaises(records.RecordError):
-            wakeup.analyse(record(length=12e-6, tail=lambda t: 0.04 * np.exp(-t / 10e-6)), ENABLE, AMPLITUDE)
+    def test_short_record_with_a_tail_shows_its_drift(self):
+        short = wakeup.analyse(record(length=12e-6, tail=lambda t: 0.04 * np.exp(-t / 10e-6)), ENABLE, AMPLITUDE)
+        # 40 mV exp(-t/10 us) falls 6 mV between the halves of the 8 to 12 us window
+        self.assertAlmostEqual(short["final_drift_mv"], 40 * (np.exp(-0.9) - np.exp(-1.1)), delta=0.3)
+        self.assertLess(wakeup.analyse(record(), ENABLE, AMPLITUDE)["final_drift_mv"], 0.1)
 
     def test_half_the_amplitude_changes_nothing_but_final_gain(self):
         full = wakeup.analyse(record(), ENABLE, AMPLITUDE)
@@ -43,10 +45,15 @@ class Wakeup(unittest.TestCase):
         self.assertAlmostEqual(full["final_gain_db"] - half["final_gain_db"], 6.02, delta=0.01)
         self.assertEqual(full["gain_settle_us"], half["gain_settle_us"])
 
-    def test_never_settled_reads_as_the_whole_record(self):
+    def test_step_in_the_final_window_shows_as_drift(self):
         table = record(tail=lambda t: np.where(t > 27e-6, 0.05, 0.0))
-        with self.assertRaises(records.RecordError):
-            wakeup.analyse(table, ENABLE, AMPLITUDE)
+        self.assertGreater(wakeup.analyse(table, ENABLE, AMPLITUDE)["final_drift_mv"], 20)
+
+    def test_never_settled_reads_as_the_whole_record(self):
+        table = record()
+        table["h0"] = table["h0"] + np.where(table["time"] > 29e-6, 0.5, 0.0)
+        figures = wakeup.analyse(table, ENABLE, AMPLITUDE)
+        self.assertAlmostEqual(figures["gain_settle_us"], figures["record_us"], delta=1e-6)
 
     def test_last_excursion_counts_either_way(self):
         times = np.arange(10.0)
