@@ -41,3 +41,4 @@ runs named in each entry.
 - **Hand runs at the wrong supply.** flow/simulate.py put the corner's header after the title, so a deck's own .param vdd default won and ss runs ran at 1.8 V. The corner's parameters now come last, as in a sign-off run.
 - **Pass-band fit biased by the integration window.** A bare first-order pole fitted to the four in-band tones read an ideal rotor's centre 4 kHz low and its bandwidth 1% narrow, because the integration window tilts the pass-band by 0.5 dB across 300 kHz. The fit now includes the window's response and reads the ideal centre within 0.3 kHz.
 - **Reversed rotation gave no figure.** A record with the rotation reversed made the pole fit fail, so the bench would have stopped rather than failed its rows. Selectivity now uses the fitted gain at f_clk/8 and the image's power on both sides, and reads -57 dB on such a record.
+- **A settled drift read as a unit slip.** The row wakeup_final_settled failed its first CI run because the sign-off tool took a drift of 0.0004 mV against a 2 mV limit for a figure printed in the wrong unit. The drift really is that small in a settled record, so the wakeup bench lists final_drift_mv as printed as it is.
