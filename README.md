@@ -58,10 +58,19 @@ and ff (1.98 V, 85 C, passives low). Nothing has been drawn or extracted yet.
 | smallest loop phase margin | at least 45 deg | 80.5 | 80.8 | 79.3 | loops |
 | bias start-up | at most 10 us | 1.02 | 1.26 | 0.79 | startup |
 | input noise, estimate (stretch) | at most 20 uV | 14.0 | 12.4 | 15.1 | noise |
+| image mirror at +1.1 MHz (project row) | at least 18 dB | 71.3 | 70.3 | 72.1 | filter |
+| wake-up record settled: drift of the final window (project row) | at most 2 mV | 0.0004 | 0.00001 | 0.0002 | wakeup |
 
 The mismatch row runs ten fixed-seed samples at tt; the worst image mirror among them is 51 dB below
-the channel, so the image's own response (22.3 dB) decides the row. Rows not built yet are listed in
-`signoff/pending` and below.
+the channel, so the image's own response (22.3 dB) decides the row. The last two rows are the
+project's own, kept from the second review of the plan (`doc/design_review.rst`). Each whole-circuit
+run takes 2 to 4.7 minutes of CPU on one thread at ss (`runs/r4_cpu_ss.txt`), and a whole CI run
+about 12 minutes on 8 cores. Rows not built yet are listed in `signoff/pending` and below.
+
+The review runs in `runs/` add block figures at the corners: the test buffer's gain is 0.979 to 0.982
+over VCM +- 100 mV at ss and ff (R1); the transconductor's tails keep 111 mV or more at ss with the
+inputs 30 mV off VCMI (R2); the rotor's alpha1 is 0.855 held and 0.851 to 0.853 rotating, a carry of
+0.18 to 0.23 dB (R5); the C_R share error is at most 0.03% at ss (R9).
 
 ## Pins
 
