@@ -42,3 +42,4 @@ runs named in each entry.
 - **Pass-band fit biased by the integration window.** A bare first-order pole fitted to the four in-band tones read an ideal rotor's centre 4 kHz low and its bandwidth 1% narrow, because the integration window tilts the pass-band by 0.5 dB across 300 kHz. The fit now includes the window's response and reads the ideal centre within 0.3 kHz.
 - **Reversed rotation gave no figure.** A record with the rotation reversed made the pole fit fail, so the bench would have stopped rather than failed its rows. Selectivity now uses the fitted gain at f_clk/8 and the image's power on both sides, and reads -57 dB on such a record.
 - **A settled drift read as a unit slip.** The row wakeup_final_settled failed its first CI run because the sign-off tool took a drift of 0.0004 mV against a 2 mV limit for a figure printed in the wrong unit. The drift really is that small in a settled record, so the wakeup bench lists final_drift_mv as printed as it is.
+- **alterparam and reset lost the kit's model parameters.** A deck that changed a parameter between transients with alterparam and reset ran its second transient without the models' parameters. The testmode bench is therefore one 36 us record in three parts (+5 mV, -5 mV, then the centre tone), and the loops bench switches the rotor's state with an alter on a plain source between .ac runs.
