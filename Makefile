@@ -129,7 +129,7 @@ review-r8: build
 	{ echo "# Written by make review-r8. R8: testmode bench at +-5, +-10 and +-20 mV at $(SS) (benches/testmode.sp, measure/testmode.py, schematic)"; \
 	  for level in 5 10 20; do echo "## level +-$$level mV"; \
 	    python3 flow/simulate.py benches/testmode.sp $(SS) --param level=$${level}m --out $(REVIEW)/r8/$$level > /dev/null || echo "run failed"; \
-	    python3 -m measure.testmode $(REVIEW)/r8/$$level --level $${level}e-3 --amplitude 5e-3 --ends 12e-6 24e-6 36e-6 2>&1 || echo "measurement failed"; \
+	    python3 -m measure.testmode $(REVIEW)/r8/$$level 2>&1 || echo "measurement failed"; \
 	  done; } > runs/r8_testmode_levels.txt
 	@cat runs/r8_testmode_levels.txt
 
@@ -148,3 +148,34 @@ review-r4: build
 	  signoff sim $(CONFIG) filter wakeup testmode power powerdown --corner $(SS) --samples 0 -j 5 2>&1 | grep -E '^(filter|wakeup|testmode|power|powerdown) ' \
 	    | sed -E 's/^([a-z]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
 	@cat runs/r4_cpu_ss.txt
+
+# Crossed corners and mismatch beyond CI, recorded in runs/ (failures too); not part of CI.
+# Each bench runs once at each crossing of the locked corners' process, supply, temperature and
+# passives (flow/crossed_corners.toml), one ngspice thread a run.
+CROSSED := ss_085C_1v62,ff_m40C_1v98,ff_085C_1v62_rchigh,ss_m40C_1v62_rclow,tt_m40C_1v80,tt_085C_1v80
+CROSSED_BENCHES := startup loops noise testbuf headroom filter testmode
+JOBS ?= 4
+.PHONY: crossed-corners mismatch
+crossed-corners: build
+	@mkdir -p runs
+	status=0; signoff sim flow/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) \
+	  --out $(BUILD)/crossed > $(BUILD)/crossed.log 2>&1 || status=$$?; \
+	{ echo "# Written by make crossed-corners: signoff sim flow/crossed_corners.toml at the crossed corners, one run a bench and corner."; \
+	  echo "# Benches: $(CROSSED_BENCHES). Rows are the locked limits and the project's rows, judged at each crossing."; \
+	  echo "# signoff sim exit status: $$status"; \
+	  grep -vE '^(Not a sign-off|  )' $(BUILD)/crossed.log; } > runs/crossed_corners.txt
+	@cat runs/crossed_corners.txt
+
+# 30 fixed-seed samples of the filter and 10 of testmode at the typical corner, untrimmed
+mismatch: build
+	@mkdir -p runs
+	status=0; signoff sim flow/mismatch.toml filter --corner $(TYPICAL) --samples 30 -j $(JOBS) --out $(BUILD)/mismatch-filter \
+	  > $(BUILD)/mismatch-filter.log 2>&1 || status=$$?; \
+	signoff sim flow/mismatch.toml testmode --corner $(TYPICAL) --samples 10 -j $(JOBS) --out $(BUILD)/mismatch-testmode \
+	  > $(BUILD)/mismatch-testmode.log 2>&1 || status=$$((status + $$?)); \
+	{ echo "# Written by make mismatch: signoff sim flow/mismatch.toml, 30 filter and 10 testmode samples at $(TYPICAL), fixed seeds."; \
+	  echo "# signoff sim exit status: $$status"; \
+	  grep -h '^row ' $(BUILD)/mismatch-filter.log $(BUILD)/mismatch-testmode.log; \
+	  python3 -m measure.mismatch --filter $(BUILD)/mismatch-filter/spec/filter --testmode $(BUILD)/mismatch-testmode/spec/testmode \
+	    --corner $(TYPICAL) 2>&1 || echo "summary failed"; } > runs/mismatch_tt.txt
+	@cat runs/mismatch_tt.txt

@@ -1,7 +1,8 @@
-* HAMROT transconductor noise and transconductance at the centre frequency
+* HAMROT transconductor noise and transconductance, and the rotor's capacitors at the corner
 .include ../build/netlists/gm_cell.spice
 .include ../build/netlists/cmfb.spice
 .include ../build/netlists/bias.spice
+.include ../build/netlists/rotor.spice
 
 Vdd vdda 0 {vdd}
 Ven en0 0 {vdd}
@@ -28,21 +29,43 @@ Voutn outn vcm 0
 Hp idp 0 Voutp 1
 Hn idiff idp Voutn -1
 
+* Rotor capacitors with every switch open but the C_R connect gate of the first: X0 then sees C_R
+* beside its own node, and H0 sees C_H. 1 GOhm gives each node its DC level.
+Xcon vdda 0 vcm xc0 xc1 xc2 xc3 hc0 hc1 hc2 hc3 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda rotor
+Xopen vdda 0 vcm xo0 xo1 xo2 xo3 ho0 ho1 ho2 ho3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rotor
+Xheld vdda 0 vcm xh0 xh1 xh2 xh3 hh0 hh1 hh2 hh3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rotor
+Rxc xc0 vcm 1g
+Rxo xo0 vcm 1g
+Rhh hh0 vcm 1g
+Icon 0 xc0 dc 0 ac 1
+Iopen 0 xo0 dc 0 ac 1
+Iheld 0 hh0 dc 0 ac 1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the channel, then every frequency that the integration window folds onto it
 noise v(idiff) Vin lin 201 0.9meg 1.1meg
 setplot noise1
 wrdata noise_in.txt inoise_spectrum
 let in_1mhz = inoise_spectrum[100]
 print in_1mhz
+setplot const
+noise v(idiff) Vin lin 100 1meg 100meg
+setplot noise3
+wrdata noise_fold.txt inoise_spectrum
 
 setplot const
-save idiff ap an
+save idiff ap an xc0 xo0 hh0
 ac lin 1 1meg 1meg
 let gm = v(idiff)/(v(ap)-v(an))
 wrdata noise_gm.txt gm
+let c_x_connected = imag(1/v(xc0))/(2*pi*1meg)
+let c_x_open = imag(1/v(xo0))/(2*pi*1meg)
+let c_r = c_x_connected - c_x_open
+let c_h = imag(1/v(hh0))/(2*pi*1meg)
+print c_h c_r > noise_caps.txt
 rusage time
 .endc
 .end

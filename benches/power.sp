@@ -1,5 +1,6 @@
 HAMROT power: steady rotation with the phase generator as transistors, test buffer off
 .include ../spice/hamrot.spice
+.include mixer.spice
 .param vdd=1.8 vddd=1.8
 .param ten=0.1u ptest=0 ptbuf=0
 xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi
@@ -22,17 +23,10 @@ vtsel0 tsel0_s 0 0
 rtsel0 tsel0_s tsel0 50
 vtsel1 tsel1_s 0 0
 rtsel1 tsel1_s tsel1 50
-* mixer: I and Q around VCMI through 1 kOhm
+* mixer: I and Q signals about its common mode, VCMI
 bi isig 0 v = 0
 bq qsig 0 v = 0
-bip inip_s 0 v = v(vcmi) + v(isig)/2
-bin inin_s 0 v = v(vcmi) - v(isig)/2
-bqp inqp_s 0 v = v(vcmi) + v(qsig)/2
-bqn inqn_s 0 v = v(vcmi) - v(qsig)/2
-rip inip_s inip 1k
-rin inin_s inin 1k
-rqp inqp_s inqp 1k
-rqn inqn_s inqn 1k
+xmixer vcmi isig qsig inip inin inqp inqn mixer
 
 * loads: 100 fF on the outputs, 10 pF tester on the buffer
 cop outip 0 100f

@@ -1,5 +1,6 @@
 HAMROT powerdown: the clock stops 10 ns before EN falls, then the supply current is read
 .include ../spice/hamrot.spice
+.include mixer.spice
 .param vdd=1.8 vddd=1.8
 * the clock stops low at tstop and EN falls at toff
 .param ten=0.1u tstop=3.01u toff=3.02u ptest=0 ptbuf=0
@@ -25,17 +26,10 @@ vtsel0 tsel0_s 0 0
 rtsel0 tsel0_s tsel0 50
 vtsel1 tsel1_s 0 0
 rtsel1 tsel1_s tsel1 50
-* mixer: I and Q around VCMI through 1 kOhm
+* mixer: I and Q signals about its common mode, VCMI
 bi isig 0 v = 0
 bq qsig 0 v = 0
-bip inip_s 0 v = v(vcmi) + v(isig)/2
-bin inin_s 0 v = v(vcmi) - v(isig)/2
-bqp inqp_s 0 v = v(vcmi) + v(qsig)/2
-bqn inqn_s 0 v = v(vcmi) - v(qsig)/2
-rip inip_s inip 1k
-rin inin_s inin 1k
-rqp inqp_s inqp 1k
-rqn inqn_s inqn 1k
+xmixer vcmi isig qsig inip inin inqp inqn mixer
 
 * loads: 100 fF on the outputs, 10 pF tester on the buffer
 cop outip 0 100f

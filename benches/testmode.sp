@@ -1,5 +1,6 @@
 HAMROT testmode: test-mode DC through the buffer at +-level, then a normal-mode centre tone
 .include hamrot_gates.spice
+.include mixer.spice
 .param vdd=1.8 vddd=1.8
 * One record in three parts: test mode with +level on I and Q, test mode with -level, then normal mode
 * with a centre tone and the buffer off. Each part runs 12 us, long enough to settle from the last.
@@ -24,19 +25,12 @@ vtsel0 tsel0_s 0 0
 rtsel0 tsel0_s tsel0 50
 vtsel1 tsel1_s 0 0
 rtsel1 tsel1_s tsel1 50
-* mixer: I and Q around VCMI through 1 kOhm
+* mixer: I and Q signals about its common mode, VCMI
 vlevel dc_level 0 pwl(0 {level} {tpart} {level} {tpart+1n} {-level} {2*tpart} {-level} {2*tpart+1n} 0)
 vamp tone_amp 0 pwl(0 0 {2*tpart} 0 {2*tpart+1n} {amp})
 bi isig 0 v = v(dc_level) + v(tone_amp)*cos(2*pi*fc*time)
 bq qsig 0 v = v(dc_level) + v(tone_amp)*sin(2*pi*fc*time)
-bip inip_s 0 v = v(vcmi) + v(isig)/2
-bin inin_s 0 v = v(vcmi) - v(isig)/2
-bqp inqp_s 0 v = v(vcmi) + v(qsig)/2
-bqn inqn_s 0 v = v(vcmi) - v(qsig)/2
-rip inip_s inip 1k
-rin inin_s inin 1k
-rqp inqp_s inqp 1k
-rqn inqn_s inqn 1k
+xmixer vcmi isig qsig inip inin inqp inqn mixer
 
 * loads: 100 fF on the outputs, 10 pF tester on the buffer
 cop outip 0 100f
@@ -46,10 +40,13 @@ coqn outqn 0 100f
 ctp toutp 0 10p
 ctn toutn 0 10p
 
+* the levels and times as run, for the measurement
+.csparam level={level} amp={amp} tpart={tpart} tstop={3*tpart}
+
 .options klu
 .control
 save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(toutp) v(toutn)
-tran 1n 36u 0 5n
+tran 1n $&tstop 0 5n
 linearize v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(toutp) v(toutn)
 let h0 = v(outip)
 let h1 = v(outqp)
@@ -61,6 +58,7 @@ let toutn = v(toutn)
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.txt h0 h1 h2 h3 pa toutp toutn
+print level amp tpart > testmode_params.txt
 rusage time
 .endc
 .end

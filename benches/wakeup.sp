@@ -1,5 +1,6 @@
 HAMROT wakeup: EN step with a centre tone, clock running
 .include hamrot_gates.spice
+.include mixer.spice
 .param vdd=1.8 vddd=1.8
 * EN rises at ten; the record runs on long after settling, for the final values
 .param ten=0.5u ptest=0 ptbuf=0 amp=5m fc=1meg
@@ -23,17 +24,10 @@ vtsel0 tsel0_s 0 0
 rtsel0 tsel0_s tsel0 50
 vtsel1 tsel1_s 0 0
 rtsel1 tsel1_s tsel1 50
-* mixer: I and Q around VCMI through 1 kOhm
+* mixer: I and Q signals about its common mode, VCMI
 bi isig 0 v = amp*cos(2*pi*fc*time)
 bq qsig 0 v = amp*sin(2*pi*fc*time)
-bip inip_s 0 v = v(vcmi) + v(isig)/2
-bin inin_s 0 v = v(vcmi) - v(isig)/2
-bqp inqp_s 0 v = v(vcmi) + v(qsig)/2
-bqn inqn_s 0 v = v(vcmi) - v(qsig)/2
-rip inip_s inip 1k
-rin inin_s inin 1k
-rqp inqp_s inqp 1k
-rqn inqn_s inqn 1k
+xmixer vcmi isig qsig inip inin inqp inqn mixer
 
 * loads: 100 fF on the outputs, 10 pF tester on the buffer
 cop outip 0 100f
@@ -43,19 +37,24 @@ coqn outqn 0 100f
 ctp toutp 0 10p
 ctn toutn 0 10p
 
+* the enable time and tone as run, for the measurement
+.csparam ten={ten} amp={amp}
+
 .options klu
 .control
-save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa)
+save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi)
 tran 1n 30u 0 5n
-linearize v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa)
+linearize v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi)
 let h0 = v(outip)
 let h1 = v(outqp)
 let h2 = v(outin)
 let h3 = v(outqn)
 let pa = v(xdut.pa)
+let vcmi = v(vcmi)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt h0 h1 h2 h3 pa
+wrdata wakeup.txt h0 h1 h2 h3 pa vcmi
+print ten amp > wakeup_params.txt
 rusage time
 .endc
 .end

@@ -1,8 +1,9 @@
 """Centre, bandwidth, gain, selectivity and image of the whole filter from one multi-tone record.
 
-The deck writes filter.txt: time, h0..h3 (OUTIP, OUTQP, OUTIN, OUTQN) and pa (the phase generator's PA).
-The complex output y = (H0 - H2) + j (H1 - H3) is sampled at the end of every PB, so a tone at input
-frequency f appears at f - f_clk/8, and the I/Q mirror of a tone at f appears at -f - f_clk/8.
+The deck writes filter.txt: time, h0..h3 (OUTIP, OUTQP, OUTIN, OUTQN) and pa (the phase generator's PA),
+and filter_params.txt: the tone plan as run and tflip, when the image's sign reverses. The complex
+output y = (H0 - H2) + j (H1 - H3) is sampled at the end of every PB, so a tone at input frequency f
+appears at f - f_clk/8, and the I/Q mirror of a tone at f appears at -f - f_clk/8.
 """
 
 import argparse
@@ -16,28 +17,59 @@ from . import plan, records, sampling, spectral
 NUISANCE = [0.0, plan.CENTRE, -plan.CENTRE, 2 * plan.CENTRE]
 
 
-def analyse(table, settle=10e-6, tones=None):
+def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones=None):
+    """Figures of one record whose FLIPPED tones reverse their sign at 'flip'.
+
+    The samples from 'flip' to 'flip + flip_settle' are dropped, and what is left of the pole's
+    transient after the reversal is fitted as a decaying tone of its own, with the pole found by a
+    first fit. A reversed tone is fitted with its sign, so the part of its output frequency that does
+    not reverse (the switch pattern at the Nyquist frequency) is a tone of its own.
+    """
     tones = tones or plan.TONES
     instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
+    before, after = instants < flip, instants >= flip + flip_settle
+    if before.sum() < 16 or after.sum() < 16:
+        raise records.RecordError(f"the record holds {before.sum()} samples before the image reverses at {flip:g} s"
+                                  f" and {after.sum()} after it settles; each part needs 16")
+    instants = instants[before | after]
+    sign = np.where(instants < flip, 1.0, -1.0)
     y, _ = sampling.outputs(table, instants)
+
     where = {name: frequency for name, frequency, _ in tones}
-    tone_out = [frequency - plan.CENTRE for _, frequency, _ in tones]
-    mirror_out = [-frequency - plan.CENTRE for _, frequency, _ in tones]
-    # Where the image lands if the channel sits on the wrong side (a reversed rotation)
-    wrong_side = [where["image"] + plan.CENTRE]
-    found = spectral.fit_tones(instants, y, tone_out + mirror_out + wrong_side + NUISANCE, plan.UPDATE)
-    count = len(tones)
-    gains = {name: abs(found[index]) / amplitude for index, (name, _, amplitude) in enumerate(tones)}
-    mirrors = {name: abs(found[count + index]) / amplitude for index, (name, _, amplitude) in enumerate(tones)}
-    amplitude = dict((name, level) for name, _, level in tones)["image"]
-    gains["image"] = float(np.hypot(gains["image"], abs(found[2 * count]) / amplitude))
-    figures = judge(gains, mirrors, where)
+    level = {name: amplitude for name, _, amplitude in tones}
+    columns, envelopes = [], []
+    for name, frequency, _ in tones:
+        envelope = sign if name in plan.FLIPPED else None
+        columns += [frequency - plan.CENTRE, -frequency - plan.CENTRE]
+        envelopes += [envelope, envelope]
+    # Where the second image tone lands if the channel sits on the wrong side (a reversed rotation)
+    columns.append(where[plan.MIRROR_TONE] + plan.CENTRE)
+    envelopes.append(None)
+    columns += NUISANCE
+    envelopes += [None] * len(NUISANCE)
+
+    alpha, offset = plan.ALPHA_NOMINAL, 0.0
+    for _ in range(2):
+        decay = np.where(instants >= flip, alpha ** ((instants - flip) * plan.UPDATE), 0.0)
+        found = spectral.fit_tones(instants, y, columns + [offset], plan.UPDATE, envelopes=envelopes + [decay])
+        gains = {name: abs(found[2 * index]) / level[name] for index, (name, _, _) in enumerate(tones)}
+        mirrors = {name: abs(found[2 * index + 1]) / level[name] for index, (name, _, _) in enumerate(tones)}
+        # A reversed rotation moves a tone to where its mirror lands, and the second image tone to -0.1 MHz
+        wrong = {name: mirrors[name] for name in plan.FLIPPED}
+        wrong[plan.MIRROR_TONE] = abs(found[2 * len(tones)]) / level[plan.MIRROR_TONE]
+        figures, shape = judge(gains, mirrors, where, wrong, with_shape=True)
+        if shape is None:
+            break
+        alpha, offset = shape.alpha, shape.shape.centre - plan.CENTRE
+    figures["nyquist_pattern_mv"] = abs(found[-2]) * 1e3
     figures["samples"] = float(len(instants))
     return figures
 
 
-def judge(gains, mirrors, where):
+def judge(gains, mirrors, where, wrong=None, with_shape=False):
     """Figures from each tone's gain and its mirror's gain (both against the tone's input amplitude).
+    wrong holds the gain found where a tone would land if the rotation ran backwards, which
+    selectivity counts with the tone's own.
 
     A filter that selects no channel has no peak to fit: centre, bandwidth and the mirror then have
     no value (printed as nan, which fails their rows), while gain and selectivity still read.
@@ -50,32 +82,46 @@ def judge(gains, mirrors, where):
     # Centre gain at f_clk/8, where the specification puts the centre
     gain_db = spectral.db(float(shape.gain(plan.CENTRE)[0]) if shape else max(inband))
     image_own_db = gain_db - spectral.db(gains["image"])
-    # The mirror against the channel gain where the mirror lands
-    image_mirror_db = spectral.db(float(shape.gain(-where["image"])[0])) - spectral.db(mirrors["image"]) if shape else math.nan
-    return {
+    # The second image tone's mirror against the channel gain where the mirror lands
+    tone = plan.MIRROR_TONE
+    image_mirror_db = spectral.db(float(shape.gain(-where[tone])[0])) - spectral.db(mirrors[tone]) if shape else math.nan
+    figures = {
         "centre_mhz": shape.centre / 1e6 if shape else math.nan,
         "bw_khz": shape.bandwidth / 1e3 if shape else math.nan,
         "gain_db": gain_db,
         "peak_gain_db": spectral.db(shape.peak) if shape else math.nan,
-        "selectivity_db": gain_db - max(spectral.db(gains[name]) for name in plan.OUT_OF_CHANNEL),
+        "selectivity_db": gain_db - max(spectral.db(math.hypot(gains[name], (wrong or {}).get(name, 0.0))) for name in plan.OUT_OF_CHANNEL),
         "image_db": min(image_own_db, image_mirror_db) if shape else math.nan,
         "image_own_db": image_own_db,
         "image_mirror_db": image_mirror_db,
         "atten_low_db": gain_db - spectral.db(gains["low_0p4"]),
         "atten_high_db": gain_db - spectral.db(gains["high_1p6"]),
     }
+    return (figures, shape) if with_shape else figures
+
+
+def deck_plan(path, tones=None):
+    """The time at which the image reverses, from the plan that the deck wrote, after checking that
+    the deck ran the tones that the measurement fits."""
+    tones = tones or plan.TONES
+    names = [f"{kind}{index}" for kind in "fa" for index in range(1, len(tones) + 1)] + ["tflip"]
+    run = records.parameters(path, names)
+    for index, (name, frequency, amplitude) in enumerate(tones, start=1):
+        if not math.isclose(run[f"f{index}"], abs(frequency), rel_tol=1e-6) or not math.isclose(run[f"a{index}"], amplitude, rel_tol=1e-6):
+            raise records.RecordError(f"the deck ran tone {index} at {run[f'f{index}']:g} Hz and {run[f'a{index}']:g} V,"
+                                      f" where the plan has {name} at {abs(frequency):g} Hz and {amplitude:g} V")
+    return run["tflip"]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--settle", type=float, default=10e-6, help="samples before this time are dropped")
     args = parser.parse_args()
 
     def run():
         place = records.folder(args.folder)
         table = records.read(place / "filter.txt", ["time"])
-        figures = analyse(table, args.settle)
+        figures = analyse(table, deck_plan(place / "filter_params.txt"))
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

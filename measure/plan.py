@@ -7,6 +7,9 @@ UPDATE = CLOCK / 2           # one update every two phases
 CENTRE = CLOCK / 8           # the channel lands at DC
 
 # Filter bench: (name, frequency in Hz, differential amplitude in V). Negative is the lower side.
+# The image at exactly -1.00 MHz reverses its sign halfway (FLIPPED), because it lands on the output's
+# Nyquist frequency together with the rotation pattern of switch charge. The tone at -1.10 MHz gives
+# the image's I/Q mirror, which lands inside the channel at +0.1 MHz, clear of every other tone.
 TONES = [
     ("inband_0p85", 0.85e6, 2e-3),
     ("inband_0p95", 0.95e6, 2e-3),
@@ -14,10 +17,17 @@ TONES = [
     ("inband_1p15", 1.15e6, 2e-3),
     ("low_0p4", 0.40e6, 2e-3),
     ("high_1p6", 1.60e6, 2e-3),
-    ("image", -1.10e6, 5e-3),
+    ("image", -1.00e6, 5e-3),
+    ("image_1p1", -1.10e6, 5e-3),
 ]
 INBAND = [name for name, _, _ in TONES if name.startswith("inband")]
 OUT_OF_CHANNEL = ["low_0p4", "high_1p6", "image"]
+FLIPPED = ["image"]
+MIRROR_TONE = "image_1p1"
+
+# Samples dropped after EN, and after the image's sign reversal, while the pole's transient decays
+SETTLE = 10e-6
+FLIP_SETTLE = 4e-6
 
 # Nominal pole of the unit ratio C_H : C_R = 18 : 3
 ALPHA_NOMINAL = 18 / 21

@@ -44,6 +44,31 @@ def read(path, wanted=()):
     return table
 
 
+def parameters(path, wanted):
+    """{name: value} of the lines 'name = value' that a deck printed, with every wanted name present."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").split("\n"):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            raise RecordError(f"{path}: '{line.strip()}' is not 'name = number'") from None
+        if not equals or not name.strip() or not math.isfinite(number):
+            raise RecordError(f"{path}: '{line.strip()}' is not 'name = number'")
+        if name.strip().lower() in found:
+            raise RecordError(f"{path} gives {name.strip()} twice")
+        found[name.strip().lower()] = number
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise RecordError(f"{path} has no {', '.join(missing)}")
+    return found
+
+
 def folder(argument):
     """The run folder: the argument, or the sign-off tool's $SIGNOFF_DIR."""
     place = argument or os.environ.get("SIGNOFF_DIR")

@@ -13,22 +13,27 @@ def fold(frequency, rate):
     return rate / 2 if math.isclose(folded, -rate / 2, abs_tol=1e-6 * rate) else folded
 
 
-def fit_tones(time, samples, frequencies, rate, apart=1e3):
-    """Complex amplitudes c_k of samples = sum c_k exp(j 2 pi f_k t), by least squares.
+def fit_tones(time, samples, frequencies, rate, apart=1e3, envelopes=None):
+    """Complex amplitudes c_k of samples = sum c_k e_k(t) exp(j 2 pi f_k t), by least squares.
 
-    The frequencies are folded by the sample rate first; two that fold within 'apart' of each other
-    can't be told apart, so that is an error.
+    envelopes holds one real array e_k per tone, a value for each sample (None: always 1), for a tone
+    whose sign the bench reverses or a transient that decays. The frequencies are folded by the sample
+    rate first; two tones with the same envelope that fold within 'apart' of each other can't be told
+    apart, so that is an error.
     """
+    time = np.asarray(time, float)
+    signs = [np.ones(len(time)) if sign is None else np.asarray(sign, float) for sign in (envelopes or [None] * len(frequencies))]
+    if len(signs) != len(frequencies) or any(sign.shape != time.shape for sign in signs):
+        raise RecordError("each tone needs one envelope value for every sample")
     folded = np.array([fold(f, rate) for f in frequencies])
     for i in range(len(folded)):
         for j in range(i):
             gap = abs(folded[i] - folded[j])
-            if min(gap, rate - gap) < apart:
+            if min(gap, rate - gap) < apart and np.array_equal(signs[i], signs[j]):
                 raise RecordError(f"tones at {frequencies[j]:g} and {frequencies[i]:g} Hz fall on one output frequency")
-    time = np.asarray(time, float)
     if len(time) < 2 * len(folded):
         raise RecordError(f"{len(time)} samples are too few to fit {len(folded)} tones")
-    basis = np.exp(2j * np.pi * np.outer(time - time[0], folded))
+    basis = np.exp(2j * np.pi * np.outer(time - time[0], folded)) * np.column_stack(signs)
     if np.linalg.cond(basis) > 1e6:
         raise RecordError("the record is too short to separate the tones")
     solution, *_ = np.linalg.lstsq(basis, np.asarray(samples, complex), rcond=None)

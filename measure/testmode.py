@@ -1,9 +1,9 @@
 """Test-mode prediction: the DC gain read through the test buffer in test mode, with the datasheet's
 fixed correction, against the normal-mode centre gain.
 
-The deck writes testmode.txt (time, h0..h3, pa, toutp, toutn) from one record in three parts: test
-mode with a DC input of +level on I and Q, test mode with -level, then normal mode with a centre
-tone. The tester's reading is the mean of TOUTP - TOUTN over whole updates, which sits below the
+The deck writes testmode.txt (time, h0..h3, pa, toutp, toutn) from one record in three parts of
+tpart each: test mode with a DC input of +level on I and Q, test mode with -level, then normal mode
+with a centre tone of amplitude amp. It prints level, amp and tpart to testmode_params.txt. The tester's reading is the mean of TOUTP - TOUTN over whole updates, which sits below the
 end-of-PB value because the held history capacitor ramps within each update.
 """
 
@@ -62,15 +62,14 @@ def analyse(table, ends, level, amplitude, updates=4, correction=plan.TEST_CORRE
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--level", type=float, required=True, help="test-mode DC input, differential, V")
-    parser.add_argument("--amplitude", type=float, required=True, help="normal-mode centre tone amplitude, V")
-    parser.add_argument("--ends", type=float, nargs=3, required=True, help="ends of the +level, -level and tone parts, s")
     parser.add_argument("--updates", type=int, default=4, help="whole updates that each reading averages")
     args = parser.parse_args()
 
     def run():
         place = records.folder(args.folder)
-        figures = analyse(records.read(place / "testmode.txt", ["time"]), args.ends, args.level, args.amplitude, args.updates)
+        run = records.parameters(place / "testmode_params.txt", ["level", "amp", "tpart"])
+        ends = [run["tpart"] * part for part in (1, 2, 3)]
+        figures = analyse(records.read(place / "testmode.txt", ["time"]), ends, run["level"], run["amp"], args.updates)
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

@@ -1,8 +1,9 @@
 """Wake-up: from EN rising until the centre-tone gain stays within 1 dB, and the output common mode
 within 10 mV, of their final values.
 
-The deck writes wakeup.txt (time, h0..h3, pa) from one record that starts with EN low, raises EN at
---enable and runs on long after the filter has settled. The final values are the means over the last
+The deck writes wakeup.txt (time, h0..h3, pa and vcmi) from one record that starts with EN low, raises EN at
+ten and runs on long after the filter has settled, and prints ten and the tone's amplitude amp to
+wakeup_params.txt. The final values are the means over the last
 --final seconds. final_drift_mv, the common mode's drift across that window, shows whether the record
 was long enough to give a final value at all.
 """
@@ -53,7 +54,7 @@ def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
 
     # A trace that never settles reads as the whole record: a lower bound that fails the row
     span = time[-1] - enable
-    return {
+    figures = {
         "gain_settle_us": ((gain_at if gain_at is not None else time[-1]) - enable) * 1e6,
         "cm_settle_us": ((cm_at if cm_at is not None else time[-1]) - enable) * 1e6,
         "final_gain_db": 20 * np.log10(final_gain),
@@ -61,19 +62,24 @@ def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
         "final_drift_mv": drift * 1e3,
         "record_us": span * 1e6,
     }
+    # The enable kick that the mixer's common mode sees
+    if "vcmi" in table:
+        vcmi = np.asarray(table["vcmi"], float)
+        figures["vcmi_peak_v"] = vcmi[time >= enable].max()
+        figures["vcmi_final_v"] = vcmi[time >= time[-1] - final].mean()
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--enable", type=float, required=True, help="time at which EN rises, s")
-    parser.add_argument("--amplitude", type=float, required=True, help="differential amplitude of the centre tone, V")
     parser.add_argument("--final", type=float, default=4e-6, help="length of the final window, s")
     args = parser.parse_args()
 
     def run():
         place = records.folder(args.folder)
-        figures = analyse(records.read(place / "wakeup.txt", ["time"]), args.enable, args.amplitude, args.final)
+        run = records.parameters(place / "wakeup_params.txt", ["ten", "amp"])
+        figures = analyse(records.read(place / "wakeup.txt", ["time"]), run["ten"], run["amp"], args.final)
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

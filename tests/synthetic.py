@@ -1,6 +1,7 @@
 """Records with a known answer: an ideal charge-rotation filter, written as the decks write theirs."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -49,13 +50,16 @@ def rotor(inputs, length, g=(40e-6,) * 4, c_h=9e-12, c_r=1.5e-12, start=2e-6, te
     return np.array(times), VCM + np.array(values).T, np.array(phase_a)
 
 
-def tones(plan_tones, phases=None):
-    """inputs(t) for complex tones: a cos(2 pi f t + p) on I and a sin(2 pi f t + p) on Q."""
+def tones(plan_tones, phases=None, flips=None):
+    """inputs(t) for complex tones: a cos(2 pi f t + p) on I and a sin(2 pi f t + p) on Q. flips
+    gives, for a tone's name, the time from which its sign is reversed."""
     phases = phases or [0.7 * index for index in range(len(plan_tones))]
+    flips = flips or {}
 
     def inputs(t):
-        i = sum(a * math.cos(2 * math.pi * f * t + p) for (_, f, a), p in zip(plan_tones, phases))
-        q = sum(a * math.sin(2 * math.pi * f * t + p) for (_, f, a), p in zip(plan_tones, phases))
+        signs = [-1.0 if t >= flips.get(name, math.inf) else 1.0 for name, _, _ in plan_tones]
+        i = sum(s * a * math.cos(2 * math.pi * f * t + p) for (_, f, a), p, s in zip(plan_tones, phases, signs))
+        q = sum(s * a * math.sin(2 * math.pi * f * t + p) for (_, f, a), p, s in zip(plan_tones, phases, signs))
         return i, q
 
     return inputs
@@ -71,9 +75,21 @@ def write(path, columns):
             stream.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
 
 
-def filter_record(path, plan_tones, **options):
-    time, h, pa = rotor(tones(plan_tones), 30e-6, **options)
+def filter_record(path, plan_tones, flip=18e-6, flipped=("image",), pattern=0.0, **options):
+    """The filter bench's record. The flipped tones reverse their sign at 'flip'. pattern adds a
+    switch-charge pattern to H0 that alternates every update, which lands on the output's Nyquist
+    frequency."""
+    time, h, pa = rotor(tones(plan_tones, flips=dict.fromkeys(flipped, flip)), 30e-6, **options)
+    h = h.copy()
+    h[0] += pattern * np.where(np.floor((time - 2e-6 - 0.5e-9) / (2 * PHASE)) % 2 == 0, 1.0, -1.0)
     write(path, {"time": time, "h0": h[0], "h1": h[1], "h2": h[2], "h3": h[3], "pa": pa})
+
+
+def filter_params(path, plan_tones, flip=18e-6):
+    """filter_params.txt as the filter deck prints it."""
+    lines = [f"f{index} = {abs(frequency):e}" for index, (_, frequency, _) in enumerate(plan_tones, start=1)]
+    lines += [f"a{index} = {amplitude:e}" for index, (_, _, amplitude) in enumerate(plan_tones, start=1)]
+    Path(path).write_text("\n".join(lines + [f"tflip = {flip:e}"]) + "\n")
 
 
 def ideal_gain(g=40e-6, c_h=9e-12, c_r=1.5e-12, frequency=1e6):
@@ -87,3 +103,24 @@ def ideal_response(frequency, alpha, gain_at_centre):
     """|H(f)| of the ideal first-order complex pole alpha exp(j pi/2) at 4 MS/s (window left out)."""
     omega = 2 * math.pi * frequency / (CLOCK / 2)
     return gain_at_centre * (1 - alpha) / abs(1 - alpha * complex(math.cos(math.pi / 2 - omega), math.sin(math.pi / 2 - omega)))
+
+
+def run_log(folder, seconds=12.5):
+    """A run.log that ends as ngspice's rusage leaves it."""
+    Path(folder, "run.log").write_text(f"Note: no compatibility mode selected!\nTotal analysis time (seconds) = {seconds}\n")
+
+
+def measure(module, folder, *arguments, environment=None):
+    """Run 'python3 -m measure.MODULE FOLDER ARGUMENTS' as the sign-off tool does: (exit code, figures)."""
+    import os
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    done = subprocess.run([sys.executable, "-m", f"measure.{module}", str(folder), *arguments], cwd=root, capture_output=True,
+                          text=True, env=dict(os.environ, **(environment or {})))
+    figures = {}
+    for line in done.stdout.split("\n"):
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return done.returncode, figures

@@ -28,11 +28,14 @@ class FilterDeck(unittest.TestCase):
         for index, (name, frequency, amplitude) in enumerate(plan.TONES, start=1):
             self.assertAlmostEqual(number(found[f"f{index}"]), abs(frequency), delta=1)
             self.assertAlmostEqual(number(found[f"a{index}"]), amplitude, delta=1e-9)
-        # The image is the one tone on the lower side, written with a negative frequency in the deck
+        # The image tones are the lower side, written with negative frequencies; the first reverses at tflip
         deck = (ROOT / "benches/filter.sp").read_text()
-        self.assertIn("cos(-2*pi*f7*time+p7)", deck)
-        self.assertIn("sin(-2*pi*f7*time+p7)", deck)
-        self.assertEqual([name for name, frequency, _ in plan.TONES if frequency < 0], ["image"])
+        self.assertIn("v(flip)*a7*cos(-2*pi*f7*time+p7)", deck)
+        self.assertIn("v(flip)*a7*sin(-2*pi*f7*time+p7)", deck)
+        self.assertIn("a8*cos(-2*pi*f8*time+p8)", deck)
+        self.assertIn("a8*sin(-2*pi*f8*time+p8)", deck)
+        self.assertEqual([name for name, frequency, _ in plan.TONES if frequency < 0], ["image", "image_1p1"])
+        self.assertEqual(plan.FLIPPED, ["image"])
 
 
 if __name__ == "__main__":

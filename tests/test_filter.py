@@ -10,12 +10,25 @@ from measure import plan, records, sampling, spectral
 from tests import synthetic
 
 ALPHA = 9 / 10.5
+FLIP = 18e-6
 
 
 def true_response(frequency, alpha=ALPHA):
     """The exact pass-band of the ideal rotor: its pole times its integration window."""
     omega = 2 * math.pi * frequency / plan.UPDATE
     return plan.window(alpha, frequency) / abs(1 - alpha * complex(math.cos(math.pi / 2 - omega), math.sin(math.pi / 2 - omega)))
+
+
+def lone_tone_gain(folder, frequency):
+    """Gain of the synthetic rotor to one tone alone, fitted where it lands."""
+    path = folder / f"lone{frequency:g}.txt"
+    synthetic.filter_record(path, [("tone", frequency, 2e-3)], flipped=())
+    table = records.read(path)
+    instants = sampling.pb_ends(table["time"], table["pa"], after=10e-6)
+    y, _ = sampling.outputs(table, instants)
+    landing = frequency - plan.CENTRE
+    found = spectral.fit_tones(instants, y, [landing, 1e6 if landing == 0 else 0.0], plan.UPDATE)
+    return abs(found[0]) / 2e-3
 
 
 class Filter(unittest.TestCase):
@@ -26,7 +39,7 @@ class Filter(unittest.TestCase):
         # The Q transconductor's output scaled by 0.74: an I/Q error whose mirror is 16.5 dB down
         synthetic.filter_record(cls.folder / "planted.txt", plan.TONES, g=(40e-6, 29.6e-6, 40e-6, 29.6e-6))
         synthetic.filter_record(cls.folder / "reversed.txt", plan.TONES, reverse=True)
-        cls.plain = bench.analyse(records.read(cls.folder / "plain.txt"))
+        cls.plain = bench.analyse(records.read(cls.folder / "plain.txt"), FLIP)
         grid = np.linspace(0.7e6, 1.3e6, 60001)
         response = np.array([true_response(f) for f in grid])
         cls.true_centre = grid[np.argmax(response)]
@@ -41,43 +54,60 @@ class Filter(unittest.TestCase):
         expected = spectral.db(synthetic.ideal_gain(frequency=plan.CENTRE))
         self.assertAlmostEqual(self.plain["gain_db"], expected, delta=0.05)
 
-    def test_image_of_an_ideal_rotor(self):
-        expected = spectral.db(true_response(self.true_centre) / true_response(-1.1e6))
-        self.assertAlmostEqual(self.plain["image_db"], expected, delta=0.1)
-        self.assertGreater(self.plain["image_mirror_db"], 50)
+    def test_image_of_an_ideal_rotor_at_exactly_minus_1_mhz(self):
+        # The rotor's own response to lone tones at +1.00, -1.00 and -1.10 MHz; the last lies 0.17 dB away
+        lone = {frequency: lone_tone_gain(self.folder, frequency) for frequency in (1e6, -1e6, -1.1e6)}
+        expected = spectral.db(lone[1e6] / lone[-1e6])
+        self.assertGreater(abs(spectral.db(lone[1e6] / lone[-1.1e6]) - expected), 0.15)
+        self.assertAlmostEqual(self.plain["image_own_db"], expected, delta=0.03)
+        self.assertEqual(self.plain["image_db"], self.plain["image_own_db"])
+        self.assertGreater(self.plain["image_mirror_db"], 70)
+
+    def test_switch_pattern_at_nyquist_is_set_apart_from_the_image(self):
+        for pattern in (1e-3, -3e-3):
+            path = self.folder / f"pattern{pattern:g}.txt"
+            synthetic.filter_record(path, plan.TONES, pattern=pattern)
+            figures = bench.analyse(records.read(path), FLIP)
+            self.assertAlmostEqual(figures["nyquist_pattern_mv"], abs(pattern) * 1e3, delta=0.02 * abs(pattern) * 1e3)
+            self.assertAlmostEqual(figures["image_own_db"], self.plain["image_own_db"], delta=0.01)
+
+    def test_wrong_reversal_time_reads_a_different_image(self):
+        # Told that the image reverses 2 us late, the fit takes 8 samples of the second half as the first
+        figures = bench.analyse(records.read(self.folder / "plain.txt"), FLIP + 2e-6)
+        self.assertGreater(abs(figures["image_own_db"] - self.plain["image_own_db"]), 1.0)
 
     def test_planted_quadrature_scale_reads_16p5_db(self):
-        planted = bench.analyse(records.read(self.folder / "planted.txt"))
+        planted = bench.analyse(records.read(self.folder / "planted.txt"), FLIP)
         self.assertAlmostEqual(planted["image_db"], -20 * math.log10(0.26 / 1.74), delta=0.3)
         self.assertEqual(planted["image_db"], planted["image_mirror_db"])
 
     def test_reversed_rotation_selects_the_image(self):
-        reversed_ = bench.analyse(records.read(self.folder / "reversed.txt"))
+        reversed_ = bench.analyse(records.read(self.folder / "reversed.txt"), FLIP)
         self.assertLess(reversed_["selectivity_db"], -10)
 
     def test_wrong_edge_would_be_caught(self):
         # Sampling at the end of PA in place of PB shifts the gain far beyond the test's tolerance
         table = records.read(self.folder / "plain.txt")
         flipped = dict(table, pa=synthetic.HIGH - table["pa"])
-        wrong = bench.analyse(flipped)
+        wrong = bench.analyse(flipped, FLIP)
         self.assertGreater(abs(wrong["gain_db"] - self.plain["gain_db"]), 0.3)
 
     def test_half_the_transconductance_reads_6_db_less(self):
         path = self.folder / "half.txt"
         synthetic.filter_record(path, plan.TONES, g=(20e-6,) * 4)
-        self.assertAlmostEqual(bench.analyse(records.read(path))["gain_db"], self.plain["gain_db"] - 6.02, delta=0.05)
+        self.assertAlmostEqual(bench.analyse(records.read(path), FLIP)["gain_db"], self.plain["gain_db"] - 6.02, delta=0.05)
 
     def test_selectivity_takes_the_largest_out_of_channel_gain_either_way(self):
         where = {name: frequency for name, frequency, _ in plan.TONES}
         gains = {name: true_response(where[name]) for name in plan.INBAND}
         mirrors = dict.fromkeys(where, 1e-6)
         for low, high in ((0.5, 0.1), (0.1, 0.5)):
-            figures = bench.judge(dict(gains, low_0p4=low, high_1p6=high, image=0.05), mirrors, where)
+            figures = bench.judge(dict(gains, low_0p4=low, high_1p6=high, image=0.05, image_1p1=0.05), mirrors, where)
             self.assertAlmostEqual(figures["selectivity_db"], figures["gain_db"] - spectral.db(0.5), places=6)
 
     def test_image_is_the_worse_of_own_response_and_mirror_either_way(self):
         where = {name: frequency for name, frequency, _ in plan.TONES}
-        gains = dict({name: true_response(where[name]) for name in plan.INBAND}, low_0p4=0.1, high_1p6=0.1, image=0.3)
+        gains = dict({name: true_response(where[name]) for name in plan.INBAND}, low_0p4=0.1, high_1p6=0.1, image=0.3, image_1p1=0.3)
         for mirror in (0.01, 0.5):
             figures = bench.judge(gains, dict.fromkeys(where, mirror), where)
             self.assertEqual(figures["image_db"], min(figures["image_own_db"], figures["image_mirror_db"]))
@@ -108,13 +138,51 @@ class Inputs(unittest.TestCase):
         path = Path(tempfile.mkdtemp()) / "filter.txt"
         path.write_text(" time h0 h1 h2 pa\n 0 0.6 0.6 0.6 0\n 1e-9 0.6 0.6 0.6 0\n")
         with self.assertRaises(records.RecordError):
-            bench.analyse(records.read(path))
+            bench.analyse(records.read(path), FLIP)
 
     def test_phases_that_never_ran_fail(self):
         time = np.linspace(0, 30e-6, 3001)
         table = {"time": time, "pa": np.zeros_like(time), **{f"h{index}": np.full_like(time, 0.6) for index in range(4)}}
         with self.assertRaises(records.RecordError):
-            bench.analyse(table)
+            bench.analyse(table, FLIP)
+
+    def test_reversal_too_late_for_a_second_part_fails(self):
+        path = Path(tempfile.mkdtemp()) / "filter.txt"
+        synthetic.filter_record(path, plan.TONES)
+        with self.assertRaises(records.RecordError):
+            bench.analyse(records.read(path), 27e-6)
+
+
+class DeckPlan(unittest.TestCase):
+    def setUp(self):
+        self.path = Path(tempfile.mkdtemp()) / "filter_params.txt"
+
+    def test_plan_as_run_gives_the_reversal_time(self):
+        synthetic.filter_params(self.path, plan.TONES, flip=17e-6)
+        self.assertAlmostEqual(bench.deck_plan(self.path), 17e-6, delta=1e-12)
+
+    def test_a_tone_moved_in_the_deck_fails(self):
+        moved = [(name, -1.1e6 if name == "image" else frequency, amplitude) for name, frequency, amplitude in plan.TONES]
+        synthetic.filter_params(self.path, moved)
+        with self.assertRaises(records.RecordError):
+            bench.deck_plan(self.path)
+
+    def test_a_level_changed_in_the_deck_fails(self):
+        louder = [(name, frequency, 2 * amplitude if name == "inband_0p95" else amplitude) for name, frequency, amplitude in plan.TONES]
+        synthetic.filter_params(self.path, louder)
+        with self.assertRaises(records.RecordError):
+            bench.deck_plan(self.path)
+
+    def test_missing_or_garbled_plan_fails(self):
+        with self.assertRaises(records.RecordError):
+            bench.deck_plan(self.path)
+        synthetic.filter_params(self.path, plan.TONES)
+        self.path.write_text(self.path.read_text().replace("tflip = ", "tflip "))
+        with self.assertRaises(records.RecordError):
+            bench.deck_plan(self.path)
+        self.path.write_text("f1 = 8.5e5\nf1 = 8.5e5\n")
+        with self.assertRaises(records.RecordError):
+            records.parameters(self.path, ["f1"])
 
     def test_tones_on_one_output_frequency_fail(self):
         with self.assertRaises(records.RecordError):

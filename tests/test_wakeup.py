@@ -19,6 +19,17 @@ def record(length=30e-6, tail=None):
 
 
 class Wakeup(unittest.TestCase):
+    def test_vcmi_kick_and_final_value(self):
+        table = record()
+        # A 0.3 V kick at a point of the record that decays with 0.5 us, and a higher level before EN
+        time = table["time"]
+        kick = time[np.searchsorted(time, 5e-6)]
+        table["vcmi"] = 0.7 + 0.3 * np.exp(-np.maximum(time - kick, 0) / 0.5e-6) * (time >= kick)
+        table["vcmi"][time < ENABLE] = 1.5
+        figures = wakeup.analyse(table, ENABLE, AMPLITUDE)
+        self.assertAlmostEqual(figures["vcmi_peak_v"], 1.0, delta=1e-3)
+        self.assertAlmostEqual(figures["vcmi_final_v"], 0.7, delta=1e-6)
+
     def test_gain_settles_as_the_pole_says(self):
         figures = wakeup.analyse(record(), ENABLE, AMPLITUDE)
         alpha = 9 / 10.5

@@ -1,0 +1,151 @@
+"""The measurements' command lines, run as the sign-off tool runs them, on files as the decks write them."""
+
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from measure import filter as bench
+from measure import loops, plan, records, testmode, wakeup
+from tests import synthetic
+from tests.test_loops import two_pole
+from tests.test_testmode import ENDS, LEVEL, AMPLITUDE, PART
+from tests.test_testmode import record as testmode_record
+from tests.test_wakeup import ENABLE
+from tests.test_wakeup import record as wakeup_record
+
+
+def folder():
+    place = Path(tempfile.mkdtemp())
+    synthetic.run_log(place)
+    return place
+
+
+def loop_file(place, name, dc, second):
+    frequency = np.logspace(0, 9, 451)
+    gain = two_pole(dc, 1e3, second, frequency)
+    synthetic.write(place / f"loop_{name}.txt", {"frequency": frequency, "t": gain.real, "t ": gain.imag})
+    text = (place / f"loop_{name}.txt").read_text().split("\n", 1)
+    (place / f"loop_{name}.txt").write_text(" frequency t t\n" + text[1])
+
+
+class Loops(unittest.TestCase):
+    def test_the_worst_loop_decides_in_either_order(self):
+        place = folder()
+        loop_file(place, "fast", 1000, 30e6)
+        loop_file(place, "slow", 1000, 1e6)
+        fast, _, _ = loops.margin(np.logspace(0, 9, 451), two_pole(1000, 1e3, 30e6, np.logspace(0, 9, 451)))
+        slow, _, _ = loops.margin(np.logspace(0, 9, 451), two_pole(1000, 1e3, 1e6, np.logspace(0, 9, 451)))
+        self.assertGreater(fast - slow, 20)
+        for order in (("fast", "slow"), ("slow", "fast")):
+            code, figures = synthetic.measure("loops", place, "--loop", order[0], "--loop", order[1])
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["phase_margin_deg"], slow, delta=1e-3)
+            self.assertAlmostEqual(figures["pm_fast"], fast, delta=1e-3)
+
+    def test_missing_loop_fails(self):
+        place = folder()
+        loop_file(place, "fast", 1000, 30e6)
+        code, _ = synthetic.measure("loops", place, "--loop", "fast", "--loop", "absent")
+        self.assertNotEqual(code, 0)
+
+
+class Supply(unittest.TestCase):
+    def setUp(self):
+        self.place = folder()
+        time = np.linspace(0, 8e-6, 8001)
+        synthetic.write(self.place / "power.txt", {"time": time, "p": np.where(time < 4e-6, 0.9e-3, 0.3e-3),
+                                                   "ia": np.full_like(time, 70e-6), "id": np.full_like(time, 20e-6)})
+
+    def test_each_column_at_its_own_scale(self):
+        code, figures = synthetic.measure("supply", self.place, "--file", "power.txt", "--column", "p=active_mw:1e3",
+                                          "--column", "ia=idda_ua:1e6", "--column", "id=iddd_ua:1e6", "--start", "5e-6", "--stop", "7e-6")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["active_mw"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(figures["idda_ua"], 70, delta=1e-4)
+        self.assertAlmostEqual(figures["iddd_ua"], 20, delta=1e-4)
+
+    def test_the_window_from_the_command_line(self):
+        _, early = synthetic.measure("supply", self.place, "--file", "power.txt", "--column", "p=active_mw:1e3",
+                                     "--start", "1e-6", "--stop", "3e-6")
+        self.assertAlmostEqual(early["active_mw"], 0.9, delta=1e-6)
+
+    def test_garbled_column_fails(self):
+        code, _ = synthetic.measure("supply", self.place, "--file", "power.txt", "--column", "p=active_mw",
+                                    "--start", "1e-6", "--stop", "3e-6")
+        self.assertNotEqual(code, 0)
+
+
+class Filter(unittest.TestCase):
+    def test_figures_from_the_record_and_the_plan_as_run(self):
+        place = folder()
+        synthetic.filter_record(place / "filter.txt", plan.TONES)
+        synthetic.filter_params(place / "filter_params.txt", plan.TONES)
+        code, figures = synthetic.measure("filter", place)
+        self.assertEqual(code, 0)
+        expected = bench.analyse(records.read(place / "filter.txt"), 18e-6)
+        for name in ("gain_db", "image_db", "bw_khz", "centre_mhz"):
+            self.assertAlmostEqual(figures[name], expected[name], delta=1e-4 * max(1, abs(expected[name])))
+
+    def test_missing_plan_fails(self):
+        place = folder()
+        synthetic.filter_record(place / "filter.txt", plan.TONES)
+        code, _ = synthetic.measure("filter", place)
+        self.assertNotEqual(code, 0)
+
+
+class Testmode(unittest.TestCase):
+    def place(self, level=LEVEL, amplitude=AMPLITUDE, part=PART):
+        place = folder()
+        synthetic.write(place / "testmode.txt", testmode_record())
+        (place / "testmode_params.txt").write_text(f"level = {level:e}\namp = {amplitude:e}\ntpart = {part:e}\n")
+        return place
+
+    def test_levels_and_parts_as_the_deck_ran_them(self):
+        code, figures = synthetic.measure("testmode", self.place())
+        self.assertEqual(code, 0)
+        expected = testmode.analyse(testmode_record(), ENDS, LEVEL, AMPLITUDE)
+        self.assertAlmostEqual(figures["predict_error_db"], expected["predict_error_db"], delta=1e-4)
+
+    def test_a_level_twice_as_large_reads_6_db_less(self):
+        _, plain = synthetic.measure("testmode", self.place())
+        _, doubled = synthetic.measure("testmode", self.place(level=2 * LEVEL))
+        _, louder = synthetic.measure("testmode", self.place(amplitude=2 * AMPLITUDE))
+        self.assertAlmostEqual(doubled["test_gain_db"] - plain["test_gain_db"], -6.02, delta=0.01)
+        self.assertAlmostEqual(louder["centre_gain_db"] - plain["centre_gain_db"], -6.02, delta=0.01)
+
+    def test_missing_or_garbled_parameters_fail(self):
+        place = self.place()
+        (place / "testmode_params.txt").write_text("level = 5e-3\namp = 5e-3\n")
+        self.assertNotEqual(synthetic.measure("testmode", place)[0], 0)
+        (place / "testmode_params.txt").unlink()
+        self.assertNotEqual(synthetic.measure("testmode", place)[0], 0)
+
+
+class Wakeup(unittest.TestCase):
+    def place(self, enable=ENABLE, amplitude=5e-3):
+        place = folder()
+        synthetic.write(place / "wakeup.txt", wakeup_record())
+        (place / "wakeup_params.txt").write_text(f"ten = {enable:e}\namp = {amplitude:e}\n")
+        return place
+
+    def test_enable_time_and_amplitude_as_the_deck_ran_them(self):
+        code, figures = synthetic.measure("wakeup", self.place())
+        self.assertEqual(code, 0)
+        expected = wakeup.analyse(wakeup_record(), ENABLE, 5e-3)
+        self.assertAlmostEqual(figures["gain_settle_us"], expected["gain_settle_us"], delta=1e-4)
+        self.assertAlmostEqual(figures["final_gain_db"], expected["final_gain_db"], delta=1e-4)
+        _, later = synthetic.measure("wakeup", self.place(enable=ENABLE + 0.5e-6))
+        self.assertAlmostEqual(later["gain_settle_us"], expected["gain_settle_us"] - 0.5, delta=1e-4)
+        _, half = synthetic.measure("wakeup", self.place(amplitude=2.5e-3))
+        self.assertAlmostEqual(half["final_gain_db"] - figures["final_gain_db"], 6.02, delta=0.01)
+
+    def test_missing_parameters_fail(self):
+        place = self.place()
+        (place / "wakeup_params.txt").unlink()
+        self.assertNotEqual(synthetic.measure("wakeup", place)[0], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
