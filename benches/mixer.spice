@@ -3,10 +3,10 @@
 * its 1 kOhm output resistance. The sources float on VCMI, so the transconductor inputs' charge,
 * the enable kick among it, returns through VCMI as it would from a real mixer.
 .subckt mixer vcmi isig qsig inip inin inqp inqn
-bip inip_s vcmi v = v(isig)/2
-bin inin_s vcmi v = -v(isig)/2
-bqp inqp_s vcmi v = v(qsig)/2
-bqn inqn_s vcmi v = -v(qsig)/2
+eip inip_s vcmi isig 0 0.5
+ein inin_s vcmi isig 0 -0.5
+eqp inqp_s vcmi qsig 0 0.5
+eqn inqn_s vcmi qsig 0 -0.5
 rip inip_s inip 1k
 rin inin_s inin 1k
 rqp inqp_s inqp 1k
