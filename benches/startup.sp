@@ -1,4 +1,4 @@
-* HAMROT bias start-up on an enable step and on a slow supply ramp
+* HAMROT bias start-up on an enable step, a 100 us supply ramp and a 100 ms supply ramp
 .include ../build/netlists/gm_cell.spice
 .include ../build/netlists/cmfb.spice
 .include ../build/netlists/bias.spice
@@ -26,36 +26,59 @@ Cvbn vbn 0 1p
 Xunit ibout vbp vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .ends
 
+* event times, written out for the measurement
+.param enable_at=1u ramp_end=100u slow_ramp_end=100m
+.csparam enable_at=enable_at
+.csparam ramp_end=ramp_end
+.csparam slow_ramp_end=slow_ramp_end
+
 * enable step: the DC value sets the operating point with EN high, the PWL the transient
 Vdd vdda 0 {vdd}
-Ven en0 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
+Ven en0 0 dc {vdd} pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
 Ren en0 en 50
 Xa vdda en iba loaded
 Vib iba 0 0.6
 
-* supply ramp with EN tied to VDDA
-Vramp vramp 0 pwl(0 0 100u {vdd})
+* supply ramps with EN tied to VDDA
+Vramp vramp 0 pwl(0 0 {ramp_end} {vdd})
 Rent vramp enr 50
 Xr vramp enr ibr loaded
 Vibr ibr 0 0.6
+
+Vslow vslow 0 pwl(0 0 {slow_ramp_end} {vdd})
+Rens vslow ens 50
+Xs vslow ens ibs loaded
+Vibs ibs 0 0.6
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vib) i(vibr)
+echo "enable_at ramp_end slow_ramp_end" > startup_times.txt
+echo "$&enable_at $&ramp_end $&slow_ramp_end" >> startup_times.txt
+
+save i(vib) i(vibr) i(vibs)
 op
 let ibias = i(vib)
 wrdata startup_op.txt ibias
 print ibias
 
-tran 5n 20u
+let stop = enable_at + 19u
+tran 5n $&stop
 let ibias = i(vib)
 wrdata startup_en.txt ibias
 
-tran 20n 120u
+let stop = ramp_end + 20u
+tran 20n $&stop
 let ibias = i(vibr)
 wrdata startup_ramp.txt ibias
+
+* Steps of at most 10 us on the slow ramp (0.2 mV of supply each). The simulator shortens
+* them wherever the bias moves, and again after the ramp's end.
+let stop = slow_ramp_end + 100u
+tran 10u $&stop
+let ibias = i(vibs)
+wrdata startup_slow_ramp.txt ibias
 rusage time
 .endc
 .end

@@ -1,6 +1,7 @@
-"""Start-up of the bias: from EN rising, and from the end of a slow supply ramp, until the bias
-current stays within 5% of its final value, which the deck takes from the operating point with EN
-high. The deck writes startup_op.txt, startup_en.txt and startup_ramp.txt (time, ibias)."""
+"""Start-up of the bias: from EN rising, and from the end of each supply ramp with EN high, until the
+bias current stays within 5% of its final value, which the deck takes from the operating point with
+EN high. The deck writes startup_op.txt, one record (time, ibias) for each case in CASES, and the
+event times in startup_times.txt."""
 
 import argparse
 
@@ -9,6 +10,13 @@ import numpy as np
 from . import records
 
 TOLERANCE = 0.05
+
+# case: (record, column of startup_times.txt that the settling is counted from)
+CASES = {
+    "en": ("startup_en.txt", "enable_at"),
+    "ramp": ("startup_ramp.txt", "ramp_end"),
+    "slow_ramp": ("startup_slow_ramp.txt", "slow_ramp_end"),
+}
 
 
 def settle(time, current, final, since):
@@ -25,31 +33,39 @@ def settle(time, current, final, since):
     return max(0.0, time[outside[-1] + 1] - since)
 
 
-def analyse(final, enable_run, ramp_run, enable_at, ramp_end, floor):
-    # A dead bias (no start-up) would settle at zero; it never reaches an operating current
-    if final < floor:
-        return {"bias_settle_us": (enable_run["time"][-1] - enable_at) * 1e6, "ibias_final_ua": final * 1e6,
-                "en_settle_us": (enable_run["time"][-1] - enable_at) * 1e6, "ramp_settle_us": (ramp_run["time"][-1] - ramp_end) * 1e6}
-    by_enable = settle(enable_run["time"], enable_run["ibias"], final, enable_at)
-    by_ramp = settle(ramp_run["time"], ramp_run["ibias"], final, ramp_end)
-    return {"bias_settle_us": max(by_enable, by_ramp) * 1e6, "en_settle_us": by_enable * 1e6,
-            "ramp_settle_us": by_ramp * 1e6, "ibias_final_ua": final * 1e6}
+def analyse(final, runs, floor):
+    """Figures from {case: (record, since)}; bias_settle_us is the worst case."""
+    figures = {}
+    for case, (run, since) in runs.items():
+        settled = settle(run["time"], run["ibias"], final, since)
+        # A dead bias (no start-up) would settle at zero, so it gets the rest of every record
+        if final < floor:
+            settled = run["time"][-1] - since
+        figures[f"{case}_settle_us"] = settled * 1e6
+    worst = max(figures.values())
+    return {"bias_settle_us": worst, **figures, "ibias_final_ua": final * 1e6}
+
+
+def load(place):
+    """The final current and {case: (record, since)} from a run folder."""
+    operating = records.read(place / "startup_op.txt", ["ibias"])
+    final = float(np.real(operating["ibias"][-1]))
+    times = records.read(place / "startup_times.txt", [column for _, column in CASES.values()])
+    runs = {case: (records.read(place / name, ["time", "ibias"]), float(times[column][-1]))
+            for case, (name, column) in CASES.items()}
+    return final, runs
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--enable-at", type=float, required=True, help="time at which EN rises, s")
-    parser.add_argument("--ramp-end", type=float, required=True, help="time at which the supply ramp ends, s")
     parser.add_argument("--floor", type=float, default=0.1e-6, help="least final current of a working bias, A")
     args = parser.parse_args()
 
     def run():
         place = records.folder(args.folder)
-        operating = records.read(place / "startup_op.txt", ["ibias"])
-        final = float(np.real(operating["ibias"][-1]))
-        figures = analyse(final, records.read(place / "startup_en.txt", ["time", "ibias"]),
-                          records.read(place / "startup_ramp.txt", ["time", "ibias"]), args.enable_at, args.ramp_end, args.floor)
+        final, runs = load(place)
+        figures = analyse(final, runs, args.floor)
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

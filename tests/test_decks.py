@@ -2,7 +2,7 @@ import re
 import unittest
 from pathlib import Path
 
-from measure import plan
+from measure import plan, startup
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,6 +33,19 @@ class FilterDeck(unittest.TestCase):
         self.assertIn("cos(-2*pi*f7*time+p7)", deck)
         self.assertIn("sin(-2*pi*f7*time+p7)", deck)
         self.assertEqual([name for name, frequency, _ in plan.TONES if frequency < 0], ["image"])
+
+
+class StartupDeck(unittest.TestCase):
+    def test_deck_writes_what_the_measurement_reads(self):
+        deck = (ROOT / "benches/startup.sp").read_text()
+        found = parameters("benches/startup.sp")
+        for name, column in startup.CASES.values():
+            self.assertIn(f"wrdata {name} ibias", deck)
+            self.assertIn(column, found)
+            self.assertIn(f".csparam {column}={column}", deck)
+            self.assertIn(f"$&{column}", deck)
+        header = " ".join(column for _, column in startup.CASES.values())
+        self.assertIn(f'echo "{header}" > startup_times.txt', deck)
 
 
 if __name__ == "__main__":

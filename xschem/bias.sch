@@ -102,7 +102,7 @@ C {lab_pin.sym} 540 850 0 1 {name=l34 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 540 880 0 1 {name=l35 sig_type=std_logic lab=VDDA}
 T {VBP diode, 8 uA: fast settling of VBP} 570 830 0 0 0.2 0.2 {}
 T {start-up and power-down} 980 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MSU L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MSU L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -111,12 +111,18 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l36 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1020 0 0 0 {name=l37 sig_type=std_logic lab=SUG}
 C {lab_pin.sym} 1060 30 0 1 {name=l38 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 0 0 1 {name=l39 sig_type=std_logic lab=VSSA}
-T {start-up device: pulls VBP down while SUG is high} 1090 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 220 0 0 {name=CSU model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 190 0 1 {name=l40 sig_type=std_logic lab=ENA}
-C {lab_pin.sym} 1040 250 0 1 {name=l41 sig_type=std_logic lab=SUG}
-T {kicks SUG high on the EN edge} 1090 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=MSD L=1 W=8 nf=1 mult=1
+T {start-up device: pulls VBP down while SUG is high, L 2 against overshoot} 1090 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 250 0 1 {name=l40 sig_type=std_logic lab=SUG}
+C {lab_pin.sym} 1020 220 0 0 {name=l41 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 190 0 1 {name=l155 sig_type=std_logic lab=ENA}
+C {lab_pin.sym} 1060 220 0 1 {name=l156 sig_type=std_logic lab=VDDA}
+T {weak pull-up, 1 uA at tt: SUG is high whenever the core is off} 1090 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=MSD L=1 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -125,7 +131,7 @@ C {lab_pin.sym} 1060 410 0 1 {name=l42 sig_type=std_logic lab=SUG}
 C {lab_pin.sym} 1020 440 0 0 {name=l43 sig_type=std_logic lab=VN1}
 C {lab_pin.sym} 1060 470 0 1 {name=l44 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 440 0 1 {name=l45 sig_type=std_logic lab=VSSA}
-T {drains SUG once the core runs} 1090 390 0 0 0.2 0.2 {}
+T {drains SUG once the core runs, sinks twice what MSP gives} 1090 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=MSR L=0.5 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
