@@ -67,7 +67,7 @@ C {lab_pin.sym} 1020 0 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1060 -30 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1060 0 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {half of the gm_cell tail} 1090 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 220 0 0 {name=MRP L=8 W=40 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 220 0 0 {name=MRP L=8 W=72 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

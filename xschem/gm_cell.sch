@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 T {W/L 44/8: 3 uA from VBP, area for I/Q matching} 50 -50 0 0 0.2 0.2 {}
 T {input inverters} 460 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MPA L=8 W=40 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MPA L=8 W=72 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -34,8 +34,8 @@ C {lab_pin.sym} 540 30 0 1 {name=l5 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=SP}
-T {W/L 40/8: weak inversion, well on source for headroom} 570 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 220 0 0 {name=MPB L=8 W=40 nf=2 mult=1
+T {W/L 72/8: low V_SG leaves the tail 50 mV beyond VDSAT at ss, well on source} 570 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 220 0 0 {name=MPB L=8 W=72 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

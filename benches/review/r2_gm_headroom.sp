@@ -33,15 +33,13 @@ set num_threads=1
 alter vshift dc=0.03
 op
 
-* tails
-let ptail_i = v(vdda) - v(xgmi.sp)
-let ptail_q = v(vdda) - v(xgmq.sp)
-let ntail_i = v(xgmi.sn)
-let ntail_q = v(xgmq.sn)
-let ptail_vds = min(vecmin(ptail_i), vecmin(ptail_q))
-let ntail_vds = min(vecmin(ntail_i), vecmin(ntail_q))
-let ptail_sat = min(ptail_i - @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat], ptail_q - @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-let ntail_sat = min(ntail_i - @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat], ntail_q - @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
+* tails: saturation margin VDS - VDSAT, the worse of I and Q
+let ptail_i = v(vdda) - v(xgmi.sp) - @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+let ptail_q = v(vdda) - v(xgmq.sp) - @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+let ntail_i = v(xgmi.sn) - @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let ntail_q = v(xgmq.sn) - @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let ptail_margin = min(ptail_i, ptail_q)
+let ntail_margin = min(ntail_i, ntail_q)
 
 * input devices: PMOS, and the drain-side device of each NMOS stack
 let pa_i = v(xgmi.sp) - v(oin) - @m.xgmi.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -56,10 +54,8 @@ let pin_sat = min(min(pa_i, pb_i), min(pa_q, pb_q))
 let nin_sat = min(min(na_i, nb_i), min(na_q, nb_q))
 let input_sat = min(pin_sat, nin_sat)
 
-echo "ptail_vds_cm_lo = $&ptail_vds"
-echo "ntail_vds_cm_lo = $&ntail_vds"
-echo "ptail_sat_cm_lo = $&ptail_sat"
-echo "ntail_sat_cm_lo = $&ntail_sat"
+echo "ptail_margin_cm_lo = $&ptail_margin"
+echo "ntail_margin_cm_lo = $&ntail_margin"
 echo "pin_sat_cm_lo = $&pin_sat"
 echo "nin_sat_cm_lo = $&nin_sat"
 echo "input_sat_cm_lo = $&input_sat"
@@ -68,15 +64,13 @@ echo "input_sat_cm_lo = $&input_sat"
 alter vshift dc=-0.03
 op
 
-* tails
-let ptail_i = v(vdda) - v(xgmi.sp)
-let ptail_q = v(vdda) - v(xgmq.sp)
-let ntail_i = v(xgmi.sn)
-let ntail_q = v(xgmq.sn)
-let ptail_vds = min(vecmin(ptail_i), vecmin(ptail_q))
-let ntail_vds = min(vecmin(ntail_i), vecmin(ntail_q))
-let ptail_sat = min(ptail_i - @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat], ptail_q - @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-let ntail_sat = min(ntail_i - @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat], ntail_q - @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
+* tails: saturation margin VDS - VDSAT, the worse of I and Q
+let ptail_i = v(vdda) - v(xgmi.sp) - @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+let ptail_q = v(vdda) - v(xgmq.sp) - @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+let ntail_i = v(xgmi.sn) - @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let ntail_q = v(xgmq.sn) - @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let ptail_margin = min(ptail_i, ptail_q)
+let ntail_margin = min(ntail_i, ntail_q)
 
 * input devices: PMOS, and the drain-side device of each NMOS stack
 let pa_i = v(xgmi.sp) - v(oin) - @m.xgmi.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -91,10 +85,8 @@ let pin_sat = min(min(pa_i, pb_i), min(pa_q, pb_q))
 let nin_sat = min(min(na_i, nb_i), min(na_q, nb_q))
 let input_sat = min(pin_sat, nin_sat)
 
-echo "ptail_vds_cm_hi = $&ptail_vds"
-echo "ntail_vds_cm_hi = $&ntail_vds"
-echo "ptail_sat_cm_hi = $&ptail_sat"
-echo "ntail_sat_cm_hi = $&ntail_sat"
+echo "ptail_margin_cm_hi = $&ptail_margin"
+echo "ntail_margin_cm_hi = $&ntail_margin"
 echo "pin_sat_cm_hi = $&pin_sat"
 echo "nin_sat_cm_hi = $&nin_sat"
 echo "input_sat_cm_hi = $&input_sat"
