@@ -43,3 +43,10 @@ runs named in each entry.
 - **Reversed rotation gave no figure.** A record with the rotation reversed made the pole fit fail, so the bench would have stopped rather than failed its rows. Selectivity now uses the fitted gain at f_clk/8 and the image's power on both sides, and reads -57 dB on such a record.
 - **A settled drift read as a unit slip.** The row wakeup_final_settled failed its first CI run because the sign-off tool took a drift of 0.0004 mV against a 2 mV limit for a figure printed in the wrong unit. The drift really is that small in a settled record, so the wakeup bench lists final_drift_mv as printed as it is.
 - **alterparam and reset lost the kit's model parameters.** A deck that changed a parameter between transients with alterparam and reset ran its second transient without the models' parameters. The testmode bench is therefore one 36 us record in three parts (+5 mV, -5 mV, then the centre tone), and the loops bench switches the rotor's state with an alter on a plain source between .ac runs.
+
+## Corners, mismatch and the drawn rotor
+
+### Benches and measurements
+
+- **Behavioural mixer sources stalled the test-mode record.** Floating B sources on VCMI whose value read other nodes (the test levels and the tone's envelope) took about 30 Newton iterations a time point after EN, so the testmode record at tt ran for more than 16 minutes of CPU instead of about 4. The mixer stand-in (`benches/mixer.spice`) uses linear controlled sources instead: 82 s at tt.
+- **The image's reversal left a transient in the fit.** Reversing the -1.00 MHz image at 18 us starts the pole's own transient, and with only the first 4 us after it dropped, the mirror of an ideal rotor read 55 dB instead of an infinite rejection. What is left of the transient is now fitted as a decaying tone at the pole found by a first fit: the ideal rotor's mirror reads above 80 dB and its image within 0.02 dB of its lone-tone response.
