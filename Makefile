@@ -13,10 +13,10 @@ TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98
 export TMPDIR := /tmp
 
-.PHONY: all build netlists logic corners filter test unit logic-test signoff lock review datasheet-plots clean
+.PHONY: all build netlists logic corners layout layout-png filter test unit logic-test signoff lock review datasheet-plots clean
 all: build filter
 
-build: netlists logic corners
+build: netlists logic corners layout
 
 netlists: $(NETLISTS)
 
@@ -42,6 +42,19 @@ $(PHASEGEN)/gates.json: $(PHASEGEN)/phasegen.v
 
 $(PHASEGEN)/phasegen_gates.spice: $(PHASEGEN)/gates.json flow/netlist_xspice.py
 	python3 flow/netlist_xspice.py $< --output $@
+
+# Drawn rotor: the kit's device generators placed and wired in Magic
+LAYOUT := $(BUILD)/layout/rotor.gds
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/rotor.py
+	python3 layout/rotor.py --out $(BUILD)/layout
+
+# Picture of the drawn rotor for the documents; not part of CI
+layout-png: doc/rotor_layout.png
+
+doc/rotor_layout.png: $(LAYOUT) layout/rotor_png.py
+	klayout -zz -r layout/rotor_png.py -rd gds=$(LAYOUT) -rd png=$@
 
 corners: $(CORNERS:%=$(BUILD)/corners/%.spice)
 

@@ -513,63 +513,19 @@ C {lab_pin.sym} 640 1030 0 1 {name=l263 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1000 0 0 {name=CR3[2:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1840 970 0 1 {name=l264 lab=CR3}
 C {lab_pin.sym} 1840 1030 0 1 {name=l265 lab=VSSA}
-T {Estimated wire loads} -200 1160 0 0 0.4 0.4 {}
-T {X: 6 fF for 60 um of metal 2 from the transconductor output and the local straps of five gates} -200 1200 0 0 0.25 0.25 {}
-T {CR: 20 fF for the route to three units spread over the array} -200 1225 0 0 0.25 0.25 {}
-T {H: 40 fF for the route to 18 units, the rotator and the output pin} -200 1250 0 0 0.25 0.25 {}
-C {capa.sym} -200 1350 0 0 {name=CwX0 value=6f m=1}
-C {lab_pin.sym} -200 1320 0 1 {name=l266 lab=X0}
-C {lab_pin.sym} -200 1380 0 1 {name=l267 lab=VSSA}
-C {capa.sym} 1000 1350 0 0 {name=CwCR0 value=20f m=1}
-C {lab_pin.sym} 1000 1320 0 1 {name=l268 lab=CR0}
-C {lab_pin.sym} 1000 1380 0 1 {name=l269 lab=VSSA}
-C {capa.sym} 2200 1350 0 0 {name=CwH0 value=40f m=1}
-C {lab_pin.sym} 2200 1320 0 1 {name=l270 lab=H0}
-C {lab_pin.sym} 2200 1380 0 1 {name=l271 lab=VSSA}
-C {capa.sym} 80 1350 0 0 {name=CwX1 value=6f m=1}
-C {lab_pin.sym} 80 1320 0 1 {name=l272 lab=X1}
-C {lab_pin.sym} 80 1380 0 1 {name=l273 lab=VSSA}
-C {capa.sym} 1280 1350 0 0 {name=CwCR1 value=20f m=1}
-C {lab_pin.sym} 1280 1320 0 1 {name=l274 lab=CR1}
-C {lab_pin.sym} 1280 1380 0 1 {name=l275 lab=VSSA}
-C {capa.sym} 2480 1350 0 0 {name=CwH1 value=40f m=1}
-C {lab_pin.sym} 2480 1320 0 1 {name=l276 lab=H1}
-C {lab_pin.sym} 2480 1380 0 1 {name=l277 lab=VSSA}
-C {capa.sym} 360 1350 0 0 {name=CwX2 value=6f m=1}
-C {lab_pin.sym} 360 1320 0 1 {name=l278 lab=X2}
-C {lab_pin.sym} 360 1380 0 1 {name=l279 lab=VSSA}
-C {capa.sym} 1560 1350 0 0 {name=CwCR2 value=20f m=1}
-C {lab_pin.sym} 1560 1320 0 1 {name=l280 lab=CR2}
-C {lab_pin.sym} 1560 1380 0 1 {name=l281 lab=VSSA}
-C {capa.sym} 2760 1350 0 0 {name=CwH2 value=40f m=1}
-C {lab_pin.sym} 2760 1320 0 1 {name=l282 lab=H2}
-C {lab_pin.sym} 2760 1380 0 1 {name=l283 lab=VSSA}
-C {capa.sym} 640 1350 0 0 {name=CwX3 value=6f m=1}
-C {lab_pin.sym} 640 1320 0 1 {name=l284 lab=X3}
-C {lab_pin.sym} 640 1380 0 1 {name=l285 lab=VSSA}
-C {capa.sym} 1840 1350 0 0 {name=CwCR3 value=20f m=1}
-C {lab_pin.sym} 1840 1320 0 1 {name=l286 lab=CR3}
-C {lab_pin.sym} 1840 1380 0 1 {name=l287 lab=VSSA}
-C {capa.sym} 3040 1350 0 0 {name=CwH3 value=40f m=1}
-C {lab_pin.sym} 3040 1320 0 1 {name=l288 lab=H3}
-C {lab_pin.sym} 3040 1380 0 1 {name=l289 lab=VSSA}
-T {Unit plan of the capacitor array for the layout (15 x 9 units, top view)
-0-3: C_H units of H0-H3, A-D: C_R units of CR0-CR3, -: dummy unit tied to VSSA
+T {Unit plan of the capacitor array as drawn (21 x 7 units, top view)
+0-3: C_H units of H0-H3, A-D: C_R units of CR0-CR3, -: dummy unit tied to VSSA,
+O T: switch hub with the connect and reset gates (no unit), |: dummy under the X lines
 
-- - - - - - - - - - - - - - -
-- - 0 1 3 2 0 1 0 3 2 3 1 - -
-- 0 2 B 2 D 2 A 2 1 0 C 3 1 -
-- 3 1 0 3 0 1 3 1 3 2 3 0 2 -
-- - 2 C 1 D 0 - 0 B 1 A 2 - -
-- 2 0 3 2 3 1 3 1 0 3 0 1 3 -
-- 1 3 A 0 1 2 C 2 B 2 D 2 0 -
-- - 1 3 2 3 0 1 0 2 3 1 0 - -
-- - - - - - - - - - - - - - -
+---------------------
+-0213230--A--0323120-
+-13022311CCDB1322031-
+-0213010DBOA-0103120-
+-1302231-BTD11322031-
+-0213230-A|C-0323120-
+----------|----------
 
-Every C_R and C_H has its centroid on the centre unit.
-C_R units sit two pitches apart, never beside another C_R unit
-or the dummy ring, and the eight neighbours of each C_R's three
-units are six units of each history capacitor, so the four C_R
-see the same surroundings. CR0 and CR2 (also CR1 and CR3) are
-point mirrors of each other. The ring and seven inner spares are
-dummies.} 2100 -1420 0 0 0.3 0.3 {font=monospace}
+Each C_R has its centroid on the centre (O), and the C_H units are
+point mirrors about it, so all eight capacitors share that centroid.
+The C_R units sit around the hub, which keeps each C_R top plate
+route short; the X lines come up the centre column to the hub.} 2100 -1420 0 0 0.3 0.3 {font=monospace}

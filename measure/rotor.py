@@ -1,0 +1,88 @@
+"""Rotor bench: the pole and bandwidth of the drawn rotor's free decay, and the wiring capacitance that
+its extraction put on each X, C_R and H net. The deck writes decay.txt (time, h0..h3, pa)."""
+
+import argparse
+import math
+import os
+import re
+from collections import Counter
+from pathlib import Path
+
+from . import alpha, plan, records
+
+NETS = [f"{group}{index}" for group in ("X", "CR", "H") for index in range(4)]
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def bandwidth_khz(alpha1, clock=plan.CLOCK):
+    """-3 dB bandwidth of a first-order complex pole of magnitude alpha1 updated at f_clk/2."""
+    if not 0 < alpha1 < 1:
+        raise records.RecordError(f"the pole's magnitude {alpha1:.4g} is not a decay")
+    return (clock / 2) / math.pi * math.acos(1 - (1 - alpha1) ** 2 / (2 * alpha1)) / 1e3
+
+
+def value(text):
+    """A SPICE number with an optional scale, in farads."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", text.lower())
+    if not match:
+        raise records.RecordError(f"'{text}' is not a capacitance")
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+def wiring(netlist, cell, nets=NETS):
+    """fF on each net from the capacitors in the cell's extracted subcircuit, to ground and coupling alike."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise records.RecordError(f"{path} is missing")
+    total, inside, found = Counter(), False, False
+    for line in path.read_text(errors="replace").split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) < 4:
+                raise records.RecordError(f"{path}: a capacitor line is cut off: {line.strip()}")
+            farads = value(words[3])
+            for net in {words[1].upper(), words[2].upper()}:
+                total[net] += farads * 1e15
+    if not found:
+        raise records.RecordError(f"{path} has no subcircuit {cell}")
+    missing = [net for net in nets if total[net.upper()] == 0]
+    if missing:
+        raise records.RecordError(f"the {cell} in {path} carries no extracted capacitance on {', '.join(missing)}")
+    return {net: total[net.upper()] for net in nets}
+
+
+def analyse(table, netlist, cell="rotor", skip=2):
+    pole = alpha.pole(table, skip)
+    figures = {"alpha1": abs(pole), "bw_khz": bandwidth_khz(abs(pole))}
+    figures.update({f"{net.lower()}_ff": farads for net, farads in wiring(netlist, cell).items()})
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", help="netlist that the run simulated (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--cell", default="rotor")
+    args = parser.parse_args()
+
+    def run():
+        place = records.folder(args.folder)
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            raise records.RecordError("no netlist given and SIGNOFF_NETLIST is not set")
+        figures = analyse(records.read(place / "decay.txt", ["time"]), netlist, args.cell)
+        figures["cpu_s"] = records.cpu_seconds(place / "run.log")
+        records.report(figures)
+
+    records.main(run)
+
+
+if __name__ == "__main__":
+    main()
