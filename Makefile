@@ -96,8 +96,8 @@ clean:
 REVIEW := $(BUILD)/review
 SS := ss_m40C_1v62
 FF := ff_085C_1v98
-.PHONY: review review-r1 review-r2 review-r4 review-r5 review-r8 review-r9
-review: review-r1 review-r2 review-r4 review-r5 review-r8 review-r9
+.PHONY: review review-r1 review-r2 review-r4 review-r5 review-r8 review-r9 review-a1
+review: review-r1 review-r2 review-r4 review-r5 review-r8 review-r9 review-a1
 
 review-r1: build
 	@mkdir -p runs
@@ -148,3 +148,24 @@ review-r4: build
 	  signoff sim $(CONFIG) filter wakeup testmode power powerdown --corner $(SS) --samples 0 -j 5 2>&1 | grep -E '^(filter|wakeup|testmode|power|powerdown) ' \
 	    | sed -E 's/^([a-z]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
 	@cat runs/r4_cpu_ss.txt
+
+# The filter record with the phase generator as transistors (benches/filter_cells.sp) on the phase
+# generator of an earlier revision, at tt, the analog cells being today's: once as committed, and once
+# without its breakpoint sources, which is how the whole-circuit decks ran that phase generator before
+OLD_LOGIC := afc7f12
+A1 := $(BUILD)/a1
+review-a1: build
+	@mkdir -p runs
+	rm -rf $(A1) && mkdir -p $(A1)/tree
+	git archive $(OLD_LOGIC) | tar -x -C $(A1)/tree
+	$(MAKE) -C $(A1)/tree logic > $(A1)/logic.log
+	sed -e 's|\.\./build/phasegen/|tree/build/phasegen/|' -e 's|\.\./build/netlists/|../netlists/|' spice/hamrot.spice > $(A1)/hamrot.spice
+	sed -e 's|^\.include \.\./spice/hamrot\.spice|.include hamrot.spice|' benches/filter_cells.sp > $(A1)/filter_cells.sp
+	sed -e '/^[vr]step[01] /d' $(A1)/filter_cells.sp > $(A1)/filter_cells_default_steps.sp
+	{ echo "# Written by make review-a1. benches/filter_cells.sp at $(TYPICAL) with the phase generator of $(OLD_LOGIC) as sky130_fd_sc_hd transistors (schematic analog cells, measure/filter_cells.py)"; \
+	  for deck in filter_cells filter_cells_default_steps; do \
+	    case $$deck in *default_steps) echo "## the same deck without its breakpoint sources (vstep0, vstep1)" ;; *) echo "## the deck as committed" ;; esac; \
+	    python3 flow/simulate.py $(A1)/$$deck.sp $(TYPICAL) --out $(A1)/$$deck | grep -v '^log:' || echo "run failed"; \
+	    python3 -m measure.filter_cells $(A1)/$$deck 2>&1 || echo "measurement failed"; \
+	  done; } > runs/a1_filter_cells_old_tt.txt
+	@cat runs/a1_filter_cells_old_tt.txt

@@ -2,7 +2,9 @@
 // switches drop to the precharge state without a clock. After EN rises and passes a two-flop
 // synchroniser, PRE is held for 16 more clocks, then each update runs PA and PB for one clock
 // period each and the one-hot rotation state steps at the end of PB (held at state 0 in test mode).
-// ROT, PA, PB and PRE are flop outputs because they feed the break-before-make driver directly.
+// The rotation ring and the phase pair correct themselves, so a lost or extra bit is gone within
+// one rotation. ROT, PA, PB and PRE are flop outputs because they feed the break-before-make
+// driver directly.
 
 module phasegen (
     input  logic       CLK,
@@ -25,6 +27,9 @@ module phasegen (
   logic [3:0] precharge_count;
   logic       enabled;
   logic       test_mode;
+  logic       running;
+  logic       rotate;
+  logic [3:0] ring_next;
 
   assign enabled   = enable_sync[1];
   assign test_mode = test_sync[1];
@@ -53,15 +58,27 @@ module phasegen (
   end
 
   // Phases and rotation
+  assign running   = enabled && (!PRE || precharge_count == 4'(PRECHARGE_CLOCKS - 1));
+  assign rotate    = running && PB && !PRE;
+  assign ring_next = {ROT[2:0], ~|ROT[2:0]};
+
+  // PB follows PA rather than swapping with it, so PA and PB are complements one clock after any
+  // upset. The ring feeds back a 1 only when ROT[2:0] are all low: extra bits shift out and a lost
+  // bit is replaced, and any value is one-hot again within three updates.
   always_ff @(posedge CLK or negedge EN) begin
     if (!EN) begin
       PA  <= 1'b0;
       PB  <= 1'b1;
       ROT <= 4'b0001;
-    end else if (enabled && (!PRE || precharge_count == 4'(PRECHARGE_CLOCKS - 1))) begin
-      PA <= PB;
-      PB <= PA;
-      if (PB && !PRE) ROT <= test_mode ? 4'b0001 : {ROT[2:0], ROT[3]};
+    end else begin
+      if (running) begin
+        PA <= ~PA;
+        PB <= PA;
+      end else begin
+        PA <= 1'b0;
+        PB <= 1'b1;
+      end
+      if (rotate) ROT <= test_mode ? 4'b0001 : ring_next;
     end
   end
 

@@ -20,6 +20,7 @@ module test_phasegen;
   int failures = 0;
   int unknown_outputs = 0;
   string first_failure = "";
+  logic [3:0] upset_value;  // static, because Icarus forces no automatic variable
 
   phasegen dut (.*);
 
@@ -73,6 +74,56 @@ module test_phasegen;
     end
   endtask
 
+  function automatic logic one_hot(input logic [3:0] value);
+    return value === 4'b0001 || value === 4'b0010 || value === 4'b0100 || value === 4'b1000;
+  endfunction
+
+  // Upset of the rotation state: the value is forced on ROT across a PA-to-PB edge, where the
+  // ring holds, so the registers take it whether they are RTL variables or the netlist's flops.
+  // It must be one-hot after four updates and step in order from the first one-hot update on.
+  task automatic upset_rotation(input logic [3:0] value);
+    logic [3:0] previous;
+    upset_value = value;
+    while (PA !== 1'b1) @(negedge CLK);
+    force dut.ROT = upset_value;
+    @(posedge CLK);
+    #1 release dut.ROT;
+    check(ROT === value, $sformatf("upset %b did not take", value));
+    for (int update = 1; update <= 8; update++) begin
+      previous = ROT;
+      repeat (2) @(negedge CLK);
+      check(PA === 1'b1 && PB === 1'b0, $sformatf("PA, PB wrong %0d updates after upset %b", update, value));
+      if (one_hot(previous))
+        check(ROT === {previous[2:0], previous[3]}, $sformatf("ROT %b after %b, %0d updates after upset %b", ROT, previous, update, value));
+      if (update == 4) check(one_hot(ROT), $sformatf("ROT %b four updates after upset %b", ROT, value));
+    end
+  endtask
+
+  // Upset of the phases: PA and PB both forced high across one edge
+  task automatic upset_phases();
+    while (PA !== 1'b1) @(negedge CLK);
+    force dut.PA = 1'b1;
+    force dut.PB = 1'b1;
+    @(posedge CLK);
+    #1 release dut.PA;
+    release dut.PB;
+    @(negedge CLK);
+    for (int phase = 0; phase < 8; phase++) begin
+      logic previous;
+      previous = PA;
+      @(negedge CLK);
+      check(PA === ~PB && ^{PA, PB} !== 1'bx, $sformatf("PA %b PB %b, %0d clocks after the phase upset", PA, PB, phase + 2));
+      check(PA === ~previous, $sformatf("PA stopped %0d clocks after the phase upset", phase + 2));
+    end
+    for (int update = 0; update < 8; update++) begin
+      logic [3:0] previous;
+      while (PA !== 1'b1) @(negedge CLK);
+      previous = ROT;
+      repeat (2) @(negedge CLK);
+      check(one_hot(ROT) && ROT === {previous[2:0], previous[3]}, $sformatf("ROT %b after %b following the phase upset", ROT, previous));
+    end
+  endtask
+
   initial begin
     // Reset with the clock stopped
     #20 EN = 1'b0;
@@ -102,6 +153,10 @@ module test_phasegen;
       repeat (2) @(negedge CLK);
       check(ROT === expected, $sformatf("rotation order broken after test mode, ROT %b", ROT));
     end
+
+    // Upsets of the rotation state, every value, and of the phases
+    for (int value = 0; value < 16; value++) upset_rotation(value[3:0]);
+    upset_phases();
 
     // Buffer enable and select
     TBUF = 1'b1;
