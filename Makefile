@@ -165,7 +165,7 @@ review-a1: build
 	{ echo "# Written by make review-a1. benches/filter_cells.sp at $(TYPICAL) with the phase generator of $(OLD_LOGIC) as sky130_fd_sc_hd transistors (schematic analog cells, measure/filter_cells.py)"; \
 	  for deck in filter_cells filter_cells_default_steps; do \
 	    case $$deck in *default_steps) echo "## the same deck without its breakpoint sources (vstep0, vstep1)" ;; *) echo "## the deck as committed" ;; esac; \
-	    python3 flow/simulate.py $(A1)/$$deck.sp $(TYPICAL) --out $(A1)/$$deck | grep -v '^log:' || echo "run failed"; \
+	    python3 flow/simulate.py $(A1)/$$deck.sp $(TYPICAL) --out $(A1)/$$deck > /dev/null || echo "run failed"; \
 	    python3 -m measure.filter_cells $(A1)/$$deck 2>&1 || echo "measurement failed"; \
 	  done; } > runs/a1_filter_cells_old_tt.txt
 	@cat runs/a1_filter_cells_old_tt.txt
