@@ -174,10 +174,11 @@ review-a1: build
 	$(MAKE) -C $(A1)/tree logic > $(A1)/logic.log
 	sed -e 's|\.\./build/phasegen/|tree/build/phasegen/|' -e 's|\.\./build/netlists/|../netlists/|' spice/hamrot.spice > $(A1)/hamrot.spice
 	sed -e 's|^\.include \.\./spice/hamrot\.spice|.include hamrot.spice|' benches/filter_cells.sp > $(A1)/filter_cells.sp
-	sed -e '/^[vr]step[01] /d' $(A1)/filter_cells.sp > $(A1)/filter_cells_default_steps.sp
+	cp benches/filter_stimulus.spice benches/mixer.spice benches/clock_edges.spice $(A1)/
+	sed -e '/^\.include clock_edges\.spice/d' $(A1)/filter_cells.sp > $(A1)/filter_cells_default_steps.sp
 	{ echo "# Written by make review-a1. benches/filter_cells.sp at $(TYPICAL) with the phase generator of $(OLD_LOGIC) as sky130_fd_sc_hd transistors (schematic analog cells, measure/filter_cells.py)"; \
 	  for deck in filter_cells filter_cells_default_steps; do \
-	    case $$deck in *default_steps) echo "## the same deck without its breakpoint sources (vstep0, vstep1)" ;; *) echo "## the deck as committed" ;; esac; \
+	    case $$deck in *default_steps) echo "## the same deck without its breakpoint sources (benches/clock_edges.spice)" ;; *) echo "## the deck as committed" ;; esac; \
 	    python3 flow/simulate.py $(A1)/$$deck.sp $(TYPICAL) --out $(A1)/$$deck > /dev/null || echo "run failed"; \
 	    python3 -m measure.filter_cells $(A1)/$$deck 2>&1 || echo "measurement failed"; \
 	  done; } > runs/a1_filter_cells_old_tt.txt
@@ -187,7 +188,7 @@ review-a1: build
 # Each bench runs once at each crossing of the locked corners' process, supply, temperature and
 # passives (flow/crossed_corners.toml), one ngspice thread a run.
 CROSSED := ss_085C_1v62,ff_m40C_1v98,ff_085C_1v62_rchigh,ss_m40C_1v62_rclow,tt_m40C_1v80,tt_085C_1v80
-CROSSED_BENCHES := startup loops noise testbuf headroom filter testmode
+CROSSED_BENCHES := startup loops noise testbuf headroom rotor filter testmode filter_cells
 JOBS ?= 4
 .PHONY: crossed-corners mismatch
 crossed-corners: build

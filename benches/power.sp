@@ -1,6 +1,7 @@
 HAMROT power: steady rotation with the phase generator as transistors, test buffer off
 .include ../spice/hamrot.spice
 .include mixer.spice
+.include clock_edges.spice
 .param vdd=1.8 vddd=1.8
 .param ten=0.1u ptest=0 ptbuf=0
 xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi

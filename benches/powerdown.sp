@@ -1,6 +1,7 @@
 HAMROT powerdown: the clock stops 10 ns before EN falls, then the supply current is read
 .include ../spice/hamrot.spice
 .include mixer.spice
+.include clock_edges.spice
 .param vdd=1.8 vddd=1.8
 * the clock stops low at tstop and EN falls at toff
 .param ten=0.1u tstop=3.01u toff=3.02u ptest=0 ptbuf=0

@@ -121,3 +121,128 @@ Second review
        referred to the centre.
      - The row image_mirror (filter.image_mirror_db at least 18 dB, every corner) beside the image
        and image_mismatch rows in CI; ``tests/test_filter.py`` (planted 0.74 scale).
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was reviewed from its netlists, its measurements and decks run on cases that
+the project's benches did not run. Each finding below has its failing case as it was reported, and
+what the design does about it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the phase generator as sky130_fd_sc_hd transistors, the filter record at tt lost its
+       output after 6.94 us: ROT0..3 stopped being one-hot (two bits at 7.0 us, four from 15 us),
+       history capacitors were shorted through the rotator, and the gain read -49.8 dB. The old
+       ring had no way back to one-hot.
+     - high
+     - The cause was not a hold race. All fifteen flops sit on one clock buffer (10 ps of spread),
+       and the rotation flops' data moves 0.64 ns after their clock. ngspice took the whole clock
+       edge in one 280 to 600 ps step, and inside it a flop of the kit's parasitic-free cell
+       netlists lost its stored state with its input steady. Every deck that runs the cells as
+       transistors now puts breakpoints through each clock edge (``benches/clock_edges.spice``).
+       The ring is also made self-correcting (the first bit takes the NOR of the other three, and
+       PB follows PA), so any corrupted state is one-hot again within three updates.
+     - ``tests/logic/test_phasegen.sv`` forces all sixteen rotation values and PA equal to PB, in
+       Icarus on the RTL and the gate-level netlist (36 failures on the old RTL). The bench
+       ``filter_cells`` runs the whole filter with the cells as transistors at every corner in CI,
+       with the rows logic_cells_gain, logic_cells_rotation and logic_cells_phases.
+       ``make review-a1`` (``runs/a1_filter_cells_old_tt.txt``) runs it on the old phase generator
+       with and without the breakpoints.
+   * - F2
+     - The bias start-up was kicked through a capacitor on the EN edge, so with EN tied high and
+       VDDA ramping over 100 ms it never started (5,051 us at tt, 319,229 us at ss).
+     - high
+     - The capacitor is gone. A pfet_01v8 of 0.42/10 with its gate on VSSA holds the start node
+       high whenever EN is high and the core is off, and a stronger drain device (16/1) pulls it
+       down once the core runs. The start-up device has L = 2 um against overshoot on an EN step.
+     - The startup bench adds a 100 ms VDDA ramp with EN high at every corner in CI.
+       ``runs/a2_startup_old_tt.txt`` shows the old bias never starting on it. The planted
+       start-up fault is still caught by the startup row.
+   * - F3
+     - The XSPICE gates of the long records have the same delays at every corner, so the cells'
+       timing at ss (clock to output up to 1.1 ns) was never simulated.
+     - medium
+     - Covered by F1's run: ``filter_cells`` simulates the synthesised cells as transistors with
+       each corner's models. The XSPICE gates keep their typical delays, which the README states.
+     - The ``filter_cells`` rows at every corner in CI.
+   * - F4
+     - image_db was read at -1.10 MHz. At exactly -1.00 MHz the image read 22.09 dB at tt where the
+       bench printed 22.27 dB.
+     - medium
+     - The filter records carry a second image tone at exactly -1.00 MHz. It lands on the output's
+       Nyquist frequency with the switch-charge pattern of the rotation, so the deck reverses its
+       sign halfway and the fit separates the two. The -1.10 MHz tone stays for the in-channel
+       mirror. image_db is the worse of the two.
+     - filter.image_db in CI. ``tests/test_filter.py`` checks the figure against the rotor's own
+       response to a lone -1.00 MHz tone within 0.03 dB (the -1.10 MHz response lies 0.17 dB away),
+       and that a planted Nyquist pattern of 1 or 3 mV leaves it unchanged.
+   * - F5
+     - The input sources read v(vcmi) with no load, so the enable kick through the transconductor
+       inputs never reached VCMI. Loaded as a mixer would load it, VCMI peaked at 1.165 V at ss and
+       the common mode settled in 3.19 us, not 1.63 us.
+     - medium
+     - Every whole-circuit bench drives the inputs through ``benches/mixer.spice``: the mixer's
+       common mode is VCMI itself and each output has its 1 kOhm. The pin table states this load.
+       The wakeup bench prints the peak of VCMI.
+     - The wakeup rows in CI. ``tests/test_decks.py`` fails on a deck that reads v(vcmi) without
+       loading it (it fails on the old decks).
+   * - F6
+     - Three mutations of the measurements passed their tests: the best loop taken for the worst,
+       a figure halved in the --column scaling of supply, and g doubled in noise's command line.
+     - medium
+     - The command lines of every measurement are tested as the sign-off tool runs them, on files
+       written as the decks write them, with unequal values in both orders and known scales.
+     - ``tests/test_commands.py``, ``tests/test_noise.py``. Each of the three mutations, and two
+       of the new parameter readers, was applied once by hand and failed the tests.
+   * - F7
+     - ``.ci/run`` asked for numpy>=1.26, but np.trapezoid came with NumPy 2.0.
+     - medium
+     - It asks for numpy>=2.0.
+     - ``tests/test_decks.py`` (fails on the old ``.ci/run``).
+   * - F8
+     - The transconductor's PMOS tail kept about 20 mV beyond saturation at ss, -40 C, with the
+       inputs 30 mV off VCMI.
+     - medium
+     - A wider tail or L = 4 um on the same VBP keeps the same current density, so its VDSAT does
+       not fall. The input pfets are widened instead (72/8, nf = 4, and the CMFB replica with
+       them), which lowers their V_SG and gives the tail 51 mV of saturation margin there. g rises
+       6 to 9%.
+     - ``make review-r2`` (``runs/r2_gm_headroom.txt``) prints VDS - VDSAT of both tails.
+   * - F9
+     - The measurements' arguments repeated the decks' parameters with nothing to check them.
+     - low
+     - Each deck prints the parameters that its measurement needs (levels, times, the tone plan)
+       into its run folder, and the measurement reads them there. The filter measurement checks
+       the deck's tone plan against its own.
+     - ``tests/test_commands.py``, ``tests/test_filter.py``.
+   * - F10
+     - The noise estimate used nominal capacitors and a formula gain, left out the C_R reset noise
+       and counted the transconductor's noise only from 0.9 to 1.1 MHz.
+     - low
+     - The noise deck measures C_H and C_R on the rotor at its corner, and the gain uses them with
+       the corner's g. The transconductor's density is read up to 100 MHz, so the noise that the
+       window folds from 1 + 4k MHz is counted (x1.21 at tt). The reset of C_R and the opening of
+       its connect gate are both counted. Together they settle to kT/C_H on each history
+       capacitor, of which the channel keeps its share. The gain is still the formula's, which
+       reads about 0.4 dB above the filter bench because it has no carry.
+     - ``tests/test_noise.py``. Stretch row only.
+   * - F11
+     - The README quoted better run times than the runs gave.
+     - low
+     - The README quotes the CPU time of each whole-circuit bench from the final CI run, and that
+       run's wall time.
+     - The CI log prints cpu_s of every run.
+   * - F12
+     - A next stage that resets its 100 fF between samples takes 1.1% of the history each time.
+     - low
+     - The pin table states 100 fF of continuous load, and what a sampling load costs.
+     - Documented only.

@@ -21,8 +21,8 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
     """Figures of one record whose FLIPPED tones reverse their sign at 'flip'.
 
     The samples from 'flip' to 'flip + flip_settle' are dropped, and what is left of the pole's
-    transient after the reversal is fitted as a decaying tone of its own, with the pole found by a
-    first fit. A reversed tone is fitted with its sign, so the part of its output frequency that does
+    transients, from the start of the rotation and from the reversal, is fitted as decaying tones of
+    their own, with the pole found by a first fit. A reversed tone is fitted with its sign, so the part of its output frequency that does
     not reverse (the switch pattern at the Nyquist frequency) is a tone of its own.
     """
     tones = tones or plan.TONES
@@ -51,7 +51,8 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
     alpha, offset = plan.ALPHA_NOMINAL, 0.0
     for _ in range(2):
         decay = np.where(instants >= flip, alpha ** ((instants - flip) * plan.UPDATE), 0.0)
-        found = spectral.fit_tones(instants, y, columns + [offset], plan.UPDATE, envelopes=envelopes + [decay])
+        start = alpha ** ((instants - instants[0]) * plan.UPDATE)
+        found = spectral.fit_tones(instants, y, columns + [offset, offset], plan.UPDATE, envelopes=envelopes + [decay, start])
         gains = {name: abs(found[2 * index]) / level[name] for index, (name, _, _) in enumerate(tones)}
         mirrors = {name: abs(found[2 * index + 1]) / level[name] for index, (name, _, _) in enumerate(tones)}
         # A reversed rotation moves a tone to where its mirror lands, and the second image tone to -0.1 MHz
@@ -61,7 +62,7 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
         if shape is None:
             break
         alpha, offset = shape.alpha, shape.shape.centre - plan.CENTRE
-    figures["nyquist_pattern_mv"] = abs(found[-2]) * 1e3
+    figures["nyquist_pattern_mv"] = abs(found[-3]) * 1e3
     figures["samples"] = float(len(instants))
     return figures
 

@@ -1,7 +1,8 @@
 """Filter figures and phase-generator faults from the filter record with the logic as transistors.
 
-The deck writes filter_cells.txt: time, h0..h3, clk, pa, pb and rot0..rot3. The filter figures come
-from measure.filter on the same samples. The logic is read LEAD before every rising clock edge, at
+The deck writes filter_cells.txt: time, h0..h3, clk, pa, pb and rot0..rot3, and filter_cells_params.txt,
+the tone plan as run. The filter figures come from measure.filter on the same samples, in a record
+shorter than the filter bench's, so its start and the image's reversal leave less time to settle. The logic is read LEAD before every rising clock edge, at
 the end of each phase. A rotation fault is an end at which ROT0..3 is not one-hot. A phase fault is
 an end, from the first PA on, at which PA equals PB or PA has not toggled since the previous end.
 """
@@ -14,6 +15,8 @@ from . import filter as bench
 from . import records, sampling
 
 ROTATION = [f"rot{index}" for index in range(4)]
+SETTLE = 7e-6
+FLIP_SETTLE = 3e-6
 
 
 def phase_ends(table):
@@ -52,14 +55,14 @@ def faults(table):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--settle", type=float, default=8e-6, help="filter samples before this time are dropped")
     args = parser.parse_args()
 
     def run():
         place = records.folder(args.folder)
         table = records.read(place / "filter_cells.txt", ["time", "clk", "pa", "pb", *ROTATION])
         figures = faults(table)
-        figures.update(bench.analyse(table, args.settle))
+        flip = bench.deck_plan(place / "filter_cells_params.txt")
+        figures.update(bench.analyse(table, flip, settle=SETTLE, flip_settle=FLIP_SETTLE))
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

@@ -24,12 +24,12 @@ def number(text):
 
 class FilterDeck(unittest.TestCase):
     def test_tone_plan_matches_the_measurement(self):
-        found = parameters("benches/filter.sp")
+        found = parameters("benches/filter_stimulus.spice")
         for index, (name, frequency, amplitude) in enumerate(plan.TONES, start=1):
             self.assertAlmostEqual(number(found[f"f{index}"]), abs(frequency), delta=1)
             self.assertAlmostEqual(number(found[f"a{index}"]), amplitude, delta=1e-9)
         # The image tones are the lower side, written with negative frequencies; the first reverses at tflip
-        deck = (ROOT / "benches/filter.sp").read_text()
+        deck = (ROOT / "benches/filter_stimulus.spice").read_text()
         self.assertIn("v(flip)*a7*cos(-2*pi*f7*time+p7)", deck)
         self.assertIn("v(flip)*a7*sin(-2*pi*f7*time+p7)", deck)
         self.assertIn("a8*cos(-2*pi*f8*time+p8)", deck)
@@ -49,6 +49,30 @@ class StartupDeck(unittest.TestCase):
             self.assertIn(f"$&{column}", deck)
         header = " ".join(column for _, column in startup.CASES.values())
         self.assertIn(f'echo "{header}" > startup_times.txt', deck)
+
+    def test_both_filter_records_run_the_same_stimulus(self):
+        for deck in ("benches/filter.sp", "benches/filter_cells.sp"):
+            text = (ROOT / deck).read_text()
+            self.assertIn(".include filter_stimulus.spice", text)
+            self.assertIn("tflip", parameters(deck))
+
+
+class MixerLoad(unittest.TestCase):
+    def test_whole_circuit_decks_load_vcmi_as_the_mixer_does(self):
+        # A source that only reads v(vcmi) hides the enable kick that the inputs return through VCMI
+        for deck in ("filter_stimulus.spice", "wakeup.sp", "testmode.sp", "power.sp", "powerdown.sp"):
+            circuit = (ROOT / "benches" / deck).read_text().lower().split(".control")[0]
+            self.assertIn("xmixer vcmi isig qsig inip inin inqp inqn mixer", circuit, deck)
+            self.assertNotIn("v(vcmi)", circuit, deck)
+
+
+class Requirements(unittest.TestCase):
+    def test_ci_asks_for_the_numpy_that_the_measurements_use(self):
+        # np.trapezoid came with NumPy 2.0
+        text = (ROOT / ".ci/run").read_text()
+        match = re.search(r'"numpy>=(\d+)\.(\d+)"', text)
+        self.assertIsNotNone(match)
+        self.assertGreaterEqual((int(match[1]), int(match[2])), (2, 0))
 
 
 if __name__ == "__main__":

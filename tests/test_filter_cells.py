@@ -129,12 +129,13 @@ class Inputs(unittest.TestCase):
 class Record(unittest.TestCase):
     def test_figures_of_an_ideal_rotor_with_one_upset(self):
         folder = Path(tempfile.mkdtemp())
-        time, h, _ = synthetic.rotor(synthetic.tones(plan.TONES), 20e-6)
+        time, h, _ = synthetic.rotor(synthetic.tones(plan.TONES, flips={"image": 14e-6}), 22e-6)
         table = logic(time, start=2e-6, delay=0.0, upsets={30: 0b0101})
         columns = {"time": time, **{f"h{index}": h[index] for index in range(4)}}
         columns.update({name: table[name] for name in ("clk", "pa", "pb", *filter_cells.ROTATION)})
         synthetic.write(folder / "filter_cells.txt", columns)
         (folder / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+        synthetic.filter_params(folder / "filter_cells_params.txt", plan.TONES, flip=14e-6)
         printed = io.StringIO()
         with mock.patch("sys.argv", ["filter_cells", str(folder)]), contextlib.redirect_stdout(printed):
             filter_cells.main()
@@ -142,7 +143,7 @@ class Record(unittest.TestCase):
         self.assertEqual(figures["rotation_faults"], 1)
         self.assertEqual(figures["phase_faults"], 0)
         self.assertEqual(figures["cpu_s"], 12.5)
-        reference = bench.analyse(records.read(folder / "filter_cells.txt"), 8e-6)
+        reference = bench.analyse(records.read(folder / "filter_cells.txt"), 14e-6, settle=7e-6, flip_settle=3e-6)
         self.assertAlmostEqual(figures["gain_db"], reference["gain_db"], places=4)
         self.assertAlmostEqual(figures["gain_db"], spectral.db(synthetic.ideal_gain(frequency=plan.CENTRE)), delta=0.05)
 
