@@ -50,3 +50,27 @@ runs named in each entry.
 
 - **Behavioural mixer sources stalled the test-mode record.** Floating B sources on VCMI whose value read other nodes (the test levels and the tone's envelope) took about 30 Newton iterations a time point after EN, so the testmode record at tt ran for more than 16 minutes of CPU instead of about 4. The mixer stand-in (`benches/mixer.spice`) uses linear controlled sources instead: 82 s at tt.
 - **The image's reversal left a transient in the fit.** Reversing the -1.00 MHz image at 18 us starts the pole's own transient, and with only the first 4 us after it dropped, the mirror of an ideal rotor read 55 dB instead of an infinite rejection. What is left of the transient is now fitted as a decaying tone at the pole found by a first fit: the ideal rotor's mirror reads above 80 dB and its image within 0.02 dB of its lone-tone response.
+
+### Phase generator
+
+- **A flip-flop lost its state inside one time step.** With the phase generator as the kit's cells (netlists with no junction areas or wiring), ngspice took a whole clock edge in one 280 to 600 ps step, and the master latch of a rotation flop flipped with its D input steady. The old one-hot ring could not recover, so two, then four, history capacitors were shorted together and the gain collapsed. The cells' nodes hold a few fC, below ngspice's default charge tolerance, so the step control ignored them. Fixed with breakpoints every 0.25 ns over the first 1.75 ns of each clock edge (`benches/clock_edges.spice`) in every deck that runs the cells as transistors, and a self-correcting ring.
+- **The slow corner was not safe either.** With default steps the new logic at ss also took an extra ROT bit at 6.56 us. The ring recovered within three updates, but the record counted 6 rotation faults. Same fix.
+- **A PWL clock with a repeat lost breakpoints.** Some edges of a PWL clock with `r=` got no breakpoint, and PA's delay scattered by 62 ps at tt. Two idle pulse sources give the breakpoints instead.
+- **A tighter charge tolerance cost too much.** chgtol=1e-16 resolved the edges too but took 636 s at ss. Not used.
+- **Icarus cannot force an automatic variable.** The logic test forces a static one.
+
+### Bias and transconductor
+
+- **Pull-up beside the edge capacitor overshot.** With the 0.42/10 pull-up added to the start node and the EN-edge capacitor kept, the start node reached 1.6 V, the bias current overshot to 2.2 times its final value, and the EN-step settling at ss rose from 1.26 to 1.70 us. Fixed by removing the capacitor and giving the start-up device L = 2 um: 1.13 us at ss.
+- **Drain device too weak against the pull-up.** At 8/1 the device that drains the start node once the core runs left it at 50 mV at ff, close to turning the start-up device on. Fixed with 16/1 (19 mV).
+- **A 0.42/20 pull-up fell in a bad model bin.** At ss its bin fails the BSIM parameter check (negative Pclm) without ng_nomodcheck. L = 10 um is used.
+- **A wider or shorter PMOS tail gave no headroom.** On the same VBP a tail keeps its current density, so 22/4 gave 17 mV and 88/8 or 44/4 doubled the current with negative margin. Halving the density of the whole VBP family gave 44 mV but slowed the bias start-up to 2.81 us at ss. Fixed by widening the input pfets to 72/8 (51 mV at ss).
+
+### Drawn rotor
+
+- **A spread C_R plan went over its budget.** The schematic's plan put each C_R's units two pitches apart across a 15 x 9 array. At about 0.16 fF/um of route that is about 210 um of wire a C_R, well over 40 fF. Fixed by clustering the C_R units around a switch hub at the array's centre (21 x 7 array) with the connect and reset gates in the hub.
+- **The MIM top-plate contact added 22 fF a unit.** The generator's full top-plate contact extracts about 22 fF to its own bottom plate. A 0.32 um contact strip (`ccov 1`) brings it to about 2.9 fF.
+- **Rows too close.** Abutted rows put the MIM plates 0.4 um apart (capm.2a needs 0.84 um) and the bottom-plate contacts 0.12 um apart (m4.2). Fixed with a 16.5 um row pitch and metal 3 filled between rows.
+- **Guard rings shared between unlike devices.** Rings shared between nfets of different widths put contact rows at different heights and broke licon and mcon spacing. Ring sides are shared only between like devices, unlike ones sit 2.05 um apart, and the hub is built in two tiers.
+- **A stale Magic cell.** Magic loaded the previous run's rotor.mag and drew over it, which gave LVS shorts. The script deletes old .mag and .gds files first.
+- **Metal notches.** Path corners and via pads wider than their rails left m2.2, m3.2, m4.1 and m5.1 errors. Segments run on by half a width, and rails and jogs are as wide as their pads.
