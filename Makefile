@@ -157,9 +157,9 @@ review-r9: build
 # CPU time of every whole-circuit bench at the slow corner, one thread each, from signoff sim
 review-r4: build
 	@mkdir -p runs
-	{ echo "# Written by make review-r4. R4: CPU seconds of the whole-circuit benches at $(SS), one ngspice thread each (signoff sim, schematic)"; \
-	  signoff sim $(CONFIG) filter wakeup testmode power powerdown --corner $(SS) --samples 0 -j 5 2>&1 | grep -E '^(filter|wakeup|testmode|power|powerdown) ' \
-	    | sed -E 's/^([a-z]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
+	{ echo "# Written by make review-r4. R4: CPU seconds of the whole-circuit benches at $(SS), one ngspice thread each (signoff sim; the rotor extracted, the other blocks schematic)"; \
+	  signoff sim $(CONFIG) filter filter_cells wakeup testmode power powerdown --corner $(SS) --samples 0 -j 6 2>&1 \
+	    | grep -E '^(filter|filter_cells|wakeup|testmode|power|powerdown) ' | sed -E 's/^([a-z_]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
 	@cat runs/r4_cpu_ss.txt
 
 # The filter record with the phase generator as transistors (benches/filter_cells.sp) on the phase

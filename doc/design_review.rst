@@ -155,8 +155,12 @@ what the design does about it now.
        Icarus on the RTL and the gate-level netlist (36 failures on the old RTL). The bench
        ``filter_cells`` runs the whole filter with the cells as transistors at every corner in CI,
        with the rows logic_cells_gain, logic_cells_rotation and logic_cells_phases.
-       ``make review-a1`` (``runs/a1_filter_cells_old_tt.txt``) runs it on the old phase generator
-       with and without the breakpoints.
+       ``make review-a1`` (``runs/a1_filter_cells_old_tt.txt``) runs that bench on the old phase
+       generator at tt with and without the breakpoints. With the first circuit's analog cells the
+       run without breakpoints lost the one-hot state at the 6,937.5 ns edge (35 rotation faults,
+       image 4.8 dB; the record as committed in 0befb67). With today's analog cells neither run
+       loses it: the state loss hangs on the exact time steps, which is why the Icarus test, not
+       this record, is the check that fails on the old design.
    * - F2
      - The bias start-up was kicked through a capacitor on the EN edge, so with EN tied high and
        VDDA ramping over 100 ms it never started (5,051 us at tt, 319,229 us at ss).

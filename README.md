@@ -37,40 +37,70 @@ a first-order complex IIR whose pole alpha1 exp(j pi/2) sits at +f_clk/8.
 
 ## Results
 
-Every figure below comes from the schematic view (xschem netlists with junction areas and estimated
-wire loads; the phase generator synthesised to sky130_fd_sc_hd) in the CI run `signoff run
-signoff/hamrot.toml`, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high)
-and ff (1.98 V, 85 C, passives low). Nothing has been drawn or extracted yet.
+Every row below is from the CI run `signoff run signoff/hamrot.toml` of commit @COMMIT@, at the three
+locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives
+low). The view of each figure is given in the last column. "extracted rotor" means the rotor as drawn
+in Magic and extracted with its wiring capacitance, with every other analog block from its xschem
+schematic (junction areas on every device, estimated wire loads between blocks). The phase generator
+runs as its synthesised gate-level netlist in XSPICE gates in the filter, wakeup and testmode
+records, with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each
+corner's models in the filter_cells, power and powerdown records, so the cells' own timing at each
+corner is simulated there.
 
-| row | limit | tt | ss | ff | bench |
+@RESULTS@
+
+The mismatch row runs ten fixed-seed samples at tt in CI. The rows under the line are the project's
+own, from the reviews (`doc/design_review.rst`). The test-mode prediction error grew from 0.09 dB on
+the first circuit to about 0.2 dB: the drawn rotor's X wiring and the wider transconductor inputs
+carry more charge between history capacitors in normal mode, which test mode does not see.
+
+## Drawn rotor
+
+![rotor layout](doc/rotor_layout.png)
+
+The rotor is drawn by `layout/rotor.py`, which places and wires the kit's own Magic device
+generators (`make layout` writes `build/layout/rotor.gds`; `make layout-png` redraws the picture).
+It is 367.7 x 134.5 um (49,439 um2). The 84 MIM units sit in a 21 x 7 array inside a ring of
+dummies. Each C_R's three units are placed about the array's centre, and the C_H units are point
+mirrors about the same point, so all eight capacitors share one centroid. The 16 rotator and 4
+precharge gates sit in a strip under the array beside the X pins. The 4 C_R connect and 4 reset gates
+sit in a two-unit hub at the centre, among the C_R units, because beside the X pins each C_R would
+have needed 34 to 38 fF of wire. The X lines run up the centre column, over dummies, to reach them.
+Only the nfet guard rings tap the substrate (VSSA), and every port is labelled on metal.
+
+`signoff run signoff/rotor.toml` checks it alone: Magic's and KLayout's DRC, netgen LVS, and the
+bandwidth of its free decay while it rotates with its clock driver and transconductors.
+
+| net | extracted wiring, fF | budget, fF |
+|---|---|---|
+| X0, X1, X2, X3 | @X@ | 40 |
+| CR0, CR1, CR2, CR3 (top plates, besides the MIM) | @CR@ | 40 |
+| H0, H1, H2, H3 | @H@ | none; it only narrows the band |
+
+| rotor row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| centre frequency | 0.95 to 1.05 MHz | 0.9957 | 0.9960 | 0.9954 | filter |
-| -3 dB bandwidth | 170 to 230 kHz | 203.6 | 202.4 | 205.4 | filter |
-| centre gain | at least 12 dB | 15.86 | 14.13 | 17.63 | filter |
-| image rejection | at least 18 dB | 22.27 | 22.33 | 22.19 | filter |
-| image rejection, 10 mismatch samples | at least 18 dB | 22.27 worst | | | filter |
-| selectivity (main function) | at least 0 dB | 14.47 | 14.52 | 14.39 | filter |
-| gain within 1 dB after EN | at most 10 us | 5.69 | 5.69 | 5.69 | wakeup |
-| common mode within 10 mV after EN | at most 10 us | 1.25 | 1.63 | 1.25 | wakeup |
-| active power, buffer off | at most 0.8 mW (tt) | 0.157 | | | power |
-| power-down current, clock stopped | at most 1 uA (ff, 85 C) | | | 0.085 | powerdown |
-| test-mode prediction error | -1 to 1 dB | 0.085 | 0.098 | 0.096 | testmode |
-| smallest loop phase margin | at least 45 deg | 80.5 | 80.8 | 79.3 | loops |
-| bias start-up | at most 10 us | 1.02 | 1.26 | 0.79 | startup |
-| input noise, estimate (stretch) | at most 20 uV | 14.0 | 12.4 | 15.1 | noise |
-| image mirror at +1.1 MHz (project row) | at least 18 dB | 71.3 | 70.3 | 72.1 | filter |
-| wake-up record settled: drift of the final window (project row) | at most 2 mV | 0.0004 | 0.00001 | 0.0002 | wakeup |
+@ROTOR@
 
-The mismatch row runs ten fixed-seed samples at tt; the worst image mirror among them is 51 dB below
-the channel, so the image's own response (22.3 dB) decides the row. The last two rows are the
-project's own, kept from the second review of the plan (`doc/design_review.rst`). Each whole-circuit
-run takes 2 to 4.7 minutes of CPU on one thread at ss (`runs/r4_cpu_ss.txt`), and a whole CI run
-about 12 minutes on 8 cores. Rows not built yet are listed in `signoff/pending` and below.
+Not modelled: the hub has no dummy units around it, so CR1 has two units facing it and the other
+C_R one each. Any systematic edge effect on those units is not in the mismatch models.
 
-The review runs in `runs/` add block figures at the corners: the test buffer's gain is 0.979 to 0.982
-over VCM +- 100 mV at ss and ff (R1); the transconductor's tails keep 111 mV or more at ss with the
-inputs 30 mV off VCMI (R2); the rotor's alpha1 is 0.855 held and 0.851 to 0.853 rotating, a carry of
-0.18 to 0.23 dB (R5); the C_R share error is at most 0.03% at ss (R9).
+## Corners beyond CI
+
+`make crossed-corners` runs each block's bench, the filter and testmode records and the filter record
+with the logic as transistors once at six crossings of the locked corners (ss at 85 C and 1.62 V;
+ff at -40 C and 1.98 V; ff at 85 C and 1.62 V with high passives; ss at -40 C and 1.62 V with low
+passives; tt at -40 C and at 85 C), and writes `runs/crossed_corners.txt`. Every row held at every
+crossing. The lowest centre gain is 14.08 dB (ff, 85 C, 1.62 V, high passives), the widest band
+205.25 kHz and the worst test-mode prediction error 0.26 dB (both ss, -40 C, low passives), and the
+smallest phase margin 77.7 degrees. The thinnest margin seen is the transconductor's PMOS tail at ss,
+-40 C, 1.62 V with low passives and the inputs 30 mV above VCMI: 5 mV beyond saturation (51 mV at
+the locked ss corner). Low passives raise the bias current there. Nothing failed with it, and the
+filter's gain at that crossing is 18.4 dB.
+
+`make mismatch` runs 30 fixed-seed samples of the filter and 10 of the testmode record at tt,
+untrimmed, and writes `runs/mismatch_tt.txt`. The worst image is 22.09 dB, the worst in-channel
+mirror 47.7 dB below the channel, the centre gain spreads over 0.22 dB (16.15 to 16.37 dB, sigma
+0.06 dB), and the worst test-mode prediction error is +0.23 dB.
 
 ## Pins
 
@@ -82,13 +112,14 @@ inputs 30 mV off VCMI (R2); the rotor's alpha1 is 0.855 held and 0.851 to 0.853 
 | EN | input | enable; low powers every analog block down at once and clears the phase generator, with or without a clock |
 | TEST | input | test mode: rotation held in state 0, so the pass-band folds to DC |
 | TBUF, TSEL1:0 | input | test buffer on; selects the I pair (0), the Q pair (1), VCM (2) or the bias monitor (3) |
-| INIP, ININ, INQP, INQN | input | mixer I and Q, common mode at VCMI +- 30 mV |
-| VCMI | output | input common-mode reference for the mixer, high impedance |
-| OUTIP, OUTQP, OUTIN, OUTQN | output | history capacitors H0 to H3: zero-IF I = OUTIP - OUTIN and Q = OUTQP - OUTQN, valid at the end of PB, at most 100 fF load |
+| INIP, ININ, INQP, INQN | input | mixer I and Q, common mode at VCMI +- 30 mV, about 1 kOhm source resistance |
+| VCMI | output | the mixer's output common mode: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At enable it kicks up to @VCMI@ and settles with the filter's common mode |
+| OUTIP, OUTQP, OUTIN, OUTQN | output | history capacitors H0 to H3: zero-IF I = OUTIP - OUTIN and Q = OUTQP - OUTQN, valid at the end of PB. At most 100 fF of continuous load. A load that is reset between samples takes its share of the history at every sample (1.1% for 100 fF against 9 pF), which lowers alpha1 and widens the band |
 | TOUTP, TOUTN | output | test buffer, 10 pF load |
 
 The outputs are valid at the end of each PB (4 MS/s). After EN rises, the phase generator holds
-precharge until 16 clocks after its two-flop synchroniser, then starts the rotation.
+precharge until 16 clocks after its two-flop synchroniser, then starts the rotation. The rotation
+state comes back to one-hot within three updates from any corrupted value.
 
 ## Test mode
 
@@ -101,35 +132,41 @@ weakly inverted pair (`make review-r8`).
 
 ## Using the repository
 
-Two commands on a fresh machine of this kind (ngspice, xschem, Yosys, Icarus and the SKY130 kit under
-PDK_ROOT are installed there):
+Two commands on a fresh machine of this kind (ngspice, xschem, Magic, Yosys, Icarus and the SKY130 kit
+under PDK_ROOT are installed there):
 
-    make            # build every netlist from source, then run the whole filter at tt and print its table
+    make            # build every netlist and the rotor's layout from source, then run the whole filter at tt and print its table
     make test       # the measurements' own tests, the logic's test, then signoff run on each configuration
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge every row. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every row that
-is built is met, and the parts below are open in `signoff/pending`. CI (`.ci/run`) installs what it
-uses and calls `make test`.
+line is the verdict, and only SIGNOFF PASS is signed off. Today `signoff/rotor.toml` ends SIGNOFF
+PASS and `signoff/hamrot.toml` ends SIGNOFF OPEN: every row that is built is met, and the parts below
+are open in `signoff/pending`. CI (`.ci/run`) installs what it uses and calls `make test`.
 
 | what | where |
 |---|---|
 | leaf cells (xschem, with symbols) | `xschem/` |
 | top level | `spice/hamrot.spice` |
+| drawn rotor | `layout/rotor.py` |
 | phase generator | `rtl/phasegen.sv`, synthesised by `flow/synth.tcl` |
 | testbenches (plain ngspice decks) | `benches/` |
 | measurements of the benches, and their tests | `measure/`, `tests/` |
-| sign-off configuration, locked limits, open items | `signoff/` |
+| sign-off configurations, locked limits, open items | `signoff/` |
+| crossed corners and mismatch beyond CI | `flow/crossed_corners.toml`, `flow/mismatch.toml`, `make crossed-corners`, `make mismatch` |
 | design review, design failures | `doc/design_review.rst`, `doc/failures.md` |
-| recorded review runs | `runs/` |
+| recorded runs | `runs/` |
 
-The long records (filter, wakeup, testmode) run the phase generator as its synthesised gate-level
-netlist in XSPICE gates (`benches/hamrot_gates.spice`); the power and powerdown benches run its
-sky130_fd_sc_hd transistors. Every bench prints its CPU time as cpu_s.
+## Run times
+
+@TIMES@
+
+The records in `runs/` that come from make targets name their run. `r1` and `r9` (test buffer and
+rotor switches) were recorded on the first circuit and their blocks have not changed since. `r5`
+(rotor free decay on the schematic with estimated wire loads) is from the first circuit and is
+replaced by the rotor configuration's own bench.
 
 ## Open items
 
 Not built yet: the real-number model and its agreement row, the phase generator's bench and flow and
-their rows, the drawn rotor with its DRC, LVS and extraction, the datasheet, and the planted faults
-that come with the layout, the model and the logic. The crossed-corner runs come with closing the
-corners. `signoff/pending` lists each with its reason.
+their rows, the datasheet, and the planted faults that come with the model and the logic.
+`signoff/pending` lists each with its reason.
