@@ -197,8 +197,9 @@ what the design does about it now.
      - Every whole-circuit bench drives the inputs through ``benches/mixer.spice``: the mixer's
        common mode is VCMI itself and each output has its 1 kOhm. The pin table states this load.
        The wakeup bench prints the peak of VCMI.
-     - The wakeup rows in CI. ``tests/test_decks.py`` fails on a deck that reads v(vcmi) without
-       loading it (it fails on the old decks).
+     - The wakeup rows in CI: with the mixer's load and the wider input pair of F8, the common mode
+       at ss settles in 5.19 us and VCMI peaks at 1.23 V (CI run of e85baa6). ``tests/test_decks.py``
+       fails on a deck that reads v(vcmi) without loading it (it fails on the old decks).
    * - F6
      - Three mutations of the measurements passed their tests: the best loop taken for the worst,
        a figure halved in the --column scaling of supply, and g doubled in noise's command line.

@@ -37,7 +37,7 @@ a first-order complex IIR whose pole alpha1 exp(j pi/2) sits at +f_clk/8.
 
 ## Results
 
-Every row below is from the CI run `signoff run signoff/hamrot.toml` of commit @COMMIT@, at the three
+Every row below is from the CI run `signoff run signoff/hamrot.toml` of commit e85baa6, at the three
 locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives
 low). The view of each figure is given in the last column. "extracted rotor" means the rotor as drawn
 in Magic and extracted with its wiring capacitance, with every other analog block from its xschem
@@ -47,12 +47,41 @@ records, with the same typical delays at every corner, and as sky130_fd_sc_hd tr
 corner's models in the filter_cells, power and powerdown records, so the cells' own timing at each
 corner is simulated there.
 
-@RESULTS@
+| row | limit | tt | ss | ff | bench | view |
+|---|---|---|---|---|---|---|
+| selectivity (main function) | at least 0 dB | 14.46 | 14.51 | 14.38 | filter | extracted rotor |
+| centre frequency, MHz | 0.95 to 1.05 | 0.9943 | 0.9948 | 0.9938 | filter | extracted rotor |
+| -3 dB bandwidth, kHz | 170 to 230 | 203.9 | 202.7 | 205.9 | filter | extracted rotor |
+| centre gain, dB | at least 12 | 16.25 | 14.46 | 18.13 | filter | extracted rotor |
+| image rejection at -1.00 MHz, dB | at least 18 | 22.10 | 22.16 | 22.01 | filter | extracted rotor |
+| image rejection, 10 mismatch samples, dB | at least 18 | 22.09 worst | | | filter | extracted rotor |
+| gain within 1 dB after EN, us | at most 10 | 5.69 | 5.94 | 5.69 | wakeup | extracted rotor |
+| common mode within 10 mV after EN, us | at most 10 | 1.12 | 5.19 | 1.50 | wakeup | extracted rotor |
+| active power, buffer off, mW | at most 0.8 (tt) | 0.160 |  |  | power | extracted rotor, logic as transistors |
+| power-down current, clock stopped, uA | at most 1 (ff, 85 C) |  |  | 0.084 | powerdown | extracted rotor, logic as transistors |
+| test-mode prediction error, dB | -1 to 1 | 0.203 | 0.211 | 0.228 | testmode | extracted rotor |
+| smallest loop phase margin, deg | at least 45 | 80.5 | 81.0 | 79.2 | loops | extracted rotor as the VCM loop's load |
+| bias start-up (EN step, 100 us and 100 ms ramps), us | at most 10 | 1.05 | 1.13 | 0.78 | startup | schematic (bias, cmfb, gm_cell) |
+| input noise, estimate (stretch), uV | at most 20 | 14.2 | 12.7 | 15.1 | noise | schematic, rotor extracted for C_H and C_R |
+| *project rows* | | | | | | |
+| image mirror at +1.1 MHz, dB | at least 18 | 64.8 | 63.5 | 65.1 | filter | extracted rotor |
+| wake-up record settled: drift of the final window, mV | at most 2 | 0.0005 | 0.0002 | 0.0001 | wakeup | extracted rotor |
+| centre gain with the logic as transistors, dB | at least 12 | 16.26 | 14.45 | 18.13 | filter_cells | extracted rotor, logic as transistors |
+| rotation not one-hot, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
+| PA and PB not complementary, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 
 The mismatch row runs ten fixed-seed samples at tt in CI. The rows under the line are the project's
 own, from the reviews (`doc/design_review.rst`). The test-mode prediction error grew from 0.09 dB on
 the first circuit to about 0.2 dB: the drawn rotor's X wiring and the wider transconductor inputs
 carry more charge between history capacitors in normal mode, which test mode does not see.
+
+The common mode at ss now takes 5.19 us to settle (1.63 us on the first circuit). The benches load
+VCMI as a mixer does, and the wider input pair couples more of the enable kick into it: VCMI rises to
+1.23 V at ss and takes about 1.8 us to come back to 0.74 V. The transconductors' common-mode current
+over that time is integrated once precharge ends, and the output common mode peaks 34 mV above its
+final value at 3.25 us (read from the ss wakeup record of the same CI run). The row is met with 4.8 us to spare. The transconductor's PMOS tail keeps
+51 mV of saturation margin (VDS - VDSAT) at ss with the inputs 30 mV above VCMI, and its NMOS tail
+32 mV at ff with them 30 mV below (`runs/r2_gm_headroom.txt`).
 
 ## Drawn rotor
 
@@ -73,13 +102,13 @@ bandwidth of its free decay while it rotates with its clock driver and transcond
 
 | net | extracted wiring, fF | budget, fF |
 |---|---|---|
-| X0, X1, X2, X3 | @X@ | 40 |
-| CR0, CR1, CR2, CR3 (top plates, besides the MIM) | @CR@ | 40 |
-| H0, H1, H2, H3 | @H@ | none; it only narrows the band |
+| X0, X1, X2, X3 | 20.6, 18.4, 21.2, 18.4 | 40 |
+| CR0, CR1, CR2, CR3 (top plates, besides the MIM) | 28.8, 26.9, 25.1, 28.1 | 40 |
+| H0, H1, H2, H3 | 252, 264, 218, 210 | none; it only narrows the band |
 
 | rotor row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-@ROTOR@
+| bandwidth of the drawn rotor's free decay, kHz | 170 to 230 | 203.9 | 202.9 | 205.8 | extracted rotor |
 
 Not modelled: the hub has no dummy units around it, so CR1 has two units facing it and the other
 C_R one each. Any systematic edge effect on those units is not in the mismatch models.
@@ -87,7 +116,8 @@ C_R one each. Any systematic edge effect on those units is not in the mismatch m
 ## Corners beyond CI
 
 `make crossed-corners` runs each block's bench, the filter and testmode records and the filter record
-with the logic as transistors once at six crossings of the locked corners (ss at 85 C and 1.62 V;
+with the logic as transistors once at six crossings of the locked corners, on the extracted rotor
+(ss at 85 C and 1.62 V;
 ff at -40 C and 1.98 V; ff at 85 C and 1.62 V with high passives; ss at -40 C and 1.62 V with low
 passives; tt at -40 C and at 85 C), and writes `runs/crossed_corners.txt`. Every row held at every
 crossing. The lowest centre gain is 14.08 dB (ff, 85 C, 1.62 V, high passives), the widest band
@@ -113,7 +143,7 @@ mirror 47.7 dB below the channel, the centre gain spreads over 0.22 dB (16.15 to
 | TEST | input | test mode: rotation held in state 0, so the pass-band folds to DC |
 | TBUF, TSEL1:0 | input | test buffer on; selects the I pair (0), the Q pair (1), VCM (2) or the bias monitor (3) |
 | INIP, ININ, INQP, INQN | input | mixer I and Q, common mode at VCMI +- 30 mV, about 1 kOhm source resistance |
-| VCMI | output | the mixer's output common mode: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At enable it kicks up to @VCMI@ and settles with the filter's common mode |
+| VCMI | output | the mixer's output common mode: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At enable it kicks up to 1.27 V (1.23 to 1.27 V over the corners) and settles with the filter's common mode |
 | OUTIP, OUTQP, OUTIN, OUTQN | output | history capacitors H0 to H3: zero-IF I = OUTIP - OUTIN and Q = OUTQP - OUTQN, valid at the end of PB. At most 100 fF of continuous load. A load that is reset between samples takes its share of the history at every sample (1.1% for 100 fF against 9 pF), which lowers alpha1 and widens the band |
 | TOUTP, TOUTN | output | test buffer, 10 pF load |
 
@@ -158,7 +188,23 @@ are open in `signoff/pending`. CI (`.ci/run`) installs what it uses and calls `m
 
 ## Run times
 
-@TIMES@
+These are the CPU seconds of each run in that CI run (one ngspice thread a run), at tt, ss and ff
+where a bench runs at all three:
+
+| bench | record | CPU, s |
+|---|---|---|
+| filter (XSPICE logic) | 30 us | 75 to 101, over the three corners and the ten mismatch samples |
+| filter_cells (logic as transistors) | 22 us | 227, 299, 227 |
+| wakeup | 30 us | 76, 71, 70 |
+| testmode | 36 us | 100, 101, 97 |
+| power (logic as transistors) | 7 us | 81 |
+| powerdown (logic as transistors) | 8 us | 58 |
+| rotor (signoff/rotor.toml) | 5.2 us | 62, 60, 57 |
+| startup (bias only, three records) | up to 100 ms | 19 to 20 |
+
+The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `make test`) took
+10 min 45 s on 8 cores. `make review-r4` records the whole-circuit runs at ss alone
+(`runs/r4_cpu_ss.txt`); filter_cells is the longest, at 306 s.
 
 The records in `runs/` that come from make targets name their run. `r1` and `r9` (test buffer and
 rotor switches) were recorded on the first circuit and their blocks have not changed since. `r5`
