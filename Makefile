@@ -68,23 +68,36 @@ filter: build
 	signoff sim $(CONFIG) filter --corner $(TYPICAL) --samples 0
 	@cat $(BUILD)/signoff/hamrot.sim.filter/spec/table.md
 
-# Checks: the measurements' own tests, the logic's test, then the sign-off of every configuration
-test: unit logic-test signoff
+# Checks: the measurements' own tests, then the sign-off of every configuration, whose logic bench
+# runs the phase generator's testbench and reset test
+test: unit signoff
 
 unit:
 	python3 -m unittest discover -s tests -t . -p 'test_*.py'
 
-# The phase generator's testbench on its RTL and on the synthesised gate-level netlist
+# The phase generator's testbench around the filter model, on the RTL and on the synthesised
+# gate-level netlist, and the reset test on the netlist. signoff's logic bench runs this in its own
+# folder (LOGIC_OUT).
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_SOURCES := $(PHASEGEN)/phasegen.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+GATE_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
+MODEL := model/hamrot_model.sv
+LOGIC_OUT ?= $(BUILD)/logic
+LOGIC_BENCH := benches/logic/bench_phasegen.sv
+RESET_TEST := benches/logic/reset_phasegen.sv
+VVP := timeout 600 vvp -n
 logic-test: $(PHASEGEN)/phasegen.v
-	@mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/test_phasegen rtl/phasegen.sv tests/logic/test_phasegen.sv
-	vvp -n $(BUILD)/logic/test_phasegen | tee $(BUILD)/logic/test_phasegen.log
-	@tail -n 1 $(BUILD)/logic/test_phasegen.log | grep -qx PASS
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $(BUILD)/logic/test_phasegen_gates $< tests/logic/test_phasegen.sv \
-	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v 2> $(BUILD)/logic/gates_compile.log
-	vvp -n $(BUILD)/logic/test_phasegen_gates | tee $(BUILD)/logic/test_phasegen_gates.log
-	@tail -n 1 $(BUILD)/logic/test_phasegen_gates.log | grep -qx PASS
+	@mkdir -p $(LOGIC_OUT)
+	rm -f $(LOGIC_OUT)/bench_rtl.log $(LOGIC_OUT)/bench_gates.log $(LOGIC_OUT)/reset_gates.log
+	iverilog -g2012 -o $(LOGIC_OUT)/bench_rtl rtl/phasegen.sv $(MODEL) $(LOGIC_BENCH)
+	iverilog -g2012 $(GATE_DEFINES) -o $(LOGIC_OUT)/bench_gates $(GATE_SOURCES) $(MODEL) $(LOGIC_BENCH)
+	iverilog -g2012 $(GATE_DEFINES) -o $(LOGIC_OUT)/reset_gates $(GATE_SOURCES) $(RESET_TEST)
+	$(VVP) $(LOGIC_OUT)/reset_gates > $(LOGIC_OUT)/reset_gates.log
+	$(VVP) $(LOGIC_OUT)/bench_rtl > $(LOGIC_OUT)/bench_rtl.log & rtl=$$!; \
+	$(VVP) $(LOGIC_OUT)/bench_gates > $(LOGIC_OUT)/bench_gates.log & gates=$$!; \
+	wait $$rtl; rtl_status=$$?; wait $$gates; gates_status=$$?; \
+	test $$rtl_status -eq 0 -a $$gates_status -eq 0
+	python3 -m measure.logic $(LOGIC_OUT)
 
 # Each configuration's verdict, then every row's figure at each corner and every run's CPU time
 signoff: build

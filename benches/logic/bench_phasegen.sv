@@ -1,0 +1,359 @@
+// Self-checking testbench of the phase generator driving the filter's real-number model
+`timescale 1ns / 1ps
+
+module bench_phasegen;
+
+  localparam real HALF_PERIOD = 62.5;
+  localparam real UPDATE_NS = 250.0;
+  localparam real PI = 3.141592653589793;
+  localparam real CENTRE_HZ = 1.0e6;
+  localparam real INPUT_STEP = 0.25;
+  localparam int RELEASE_EDGE = 18;  // two synchroniser edges and 16 precharge clocks
+  localparam int SETTLE_UPDATES = 48;
+  localparam int MEASURE_UPDATES = 16;
+
+  // The closed form leaves out the model's output resistance, X-node carry and break-before-make
+  // gaps, which together move its gain by about 1 dB. 2 dB still fails a factor of 2 (6 dB) and a
+  // swapped channel, which turns the 22 dB image ratio into -22 dB.
+  localparam real GAIN_TOLERANCE_DB = 2.0;
+  localparam real IMAGE_TOLERANCE_DB = 2.0;
+
+  logic       CLK = 1'b0;
+  logic       EN = 1'b1;
+  logic       TEST = 1'b0;
+  logic       TBUF = 1'b0;
+  logic [1:0] TSEL = 2'd0;
+  logic [3:0] ROT;
+  logic       PA, PB, PRE, TBEN;
+  logic [3:0] SEL;
+
+  real vin_i = 0.0, vin_q = 0.0;
+  real out_a, out_b;
+
+  logic clock_on = 1'b0;
+  logic watch_unknown = 1'b0;
+  int failures = 0;
+  string first_failure = "";
+  logic [3:0] upset_value;  // static, because Icarus forces no automatic variable
+  logic       upset_level;
+
+  phasegen dut (.*);
+
+  hamrot_model model (
+      .EN(EN), .ROT(ROT), .PA(PA), .PB(PB), .PRE(PRE),
+      .vin_i(vin_i), .vin_q(vin_q), .out_a(out_a), .out_b(out_b)
+  );
+
+  always #(HALF_PERIOD) CLK = clock_on ? ~CLK : 1'b0;
+
+  // Mixer outputs: a complex tone plus DC on each pair, updated between the model's steps
+  real tone_hz = 0.0, tone_v = 0.0, dc_i = 0.0, dc_q = 0.0;
+  initial begin
+    #(INPUT_STEP / 2);
+    forever begin
+      vin_i = dc_i + tone_v * $cos(2.0 * PI * tone_hz * $realtime * 1.0e-9);
+      vin_q = dc_q + tone_v * $sin(2.0 * PI * tone_hz * $realtime * 1.0e-9);
+      #(INPUT_STEP);
+    end
+  end
+
+  // Outputs read at the end of every PB, just before the edge that moves the switches
+  event end_of_pb;
+  real sample_a, sample_b;
+  always @(negedge CLK)
+    if (PB === 1'b1 && PRE === 1'b0) begin
+      #(HALF_PERIOD - INPUT_STEP / 2);
+      sample_a = out_a;
+      sample_b = out_b;
+      ->end_of_pb;
+    end
+
+  task automatic check(input logic condition, input string message);
+    if (condition !== 1'b1) begin
+      failures++;
+      if (first_failure == "") first_failure = $sformatf("%s at %0.1f ns", message, $realtime);
+      $display("error: %s at %0.1f ns", message, $realtime);
+    end
+  endtask
+
+  task automatic check_cleared(input string when);
+    check({PRE, PB, PA} === 3'b110, {"PRE, PB, PA not cleared ", when});
+    check(ROT === 4'b0001, {"ROT not 0001 ", when});
+    check(TBEN === 1'b0 && SEL === 4'b0000, {"TBEN or SEL on ", when});
+  endtask
+
+  function automatic logic one_hot(input logic [3:0] value);
+    return value === 4'b0001 || value === 4'b0010 || value === 4'b0100 || value === 4'b1000;
+  endfunction
+
+  function automatic real db(input real ratio);
+    return 20.0 * $log10(ratio);
+  endfunction
+
+  // Every output known once EN has first fallen. The reduction XOR stands in for $isunknown,
+  // which Icarus 13 gets wrong inside a logical AND.
+  always @(ROT, PA, PB, PRE, TBEN, SEL, watch_unknown) begin
+    if (watch_unknown && ^{ROT, PA, PB, PRE, TBEN, SEL} === 1'bx)
+      check(1'b0, $sformatf("unknown output (ROT %b PA %b PB %b PRE %b TBEN %b SEL %b)", ROT, PA, PB, PRE, TBEN, SEL));
+  end
+
+  // TBEN is TBUF and EN, and SEL is one-hot on TSEL while TBEN is high: A, B, VCM, bias monitor
+  task automatic check_select(input string when);
+    logic       saved_tbuf;
+    logic [1:0] saved_tsel;
+    saved_tbuf = TBUF;
+    saved_tsel = TSEL;
+    for (int buffer = 0; buffer < 2; buffer++)
+      for (int select = 0; select < 4; select++) begin
+        TBUF = buffer[0];
+        TSEL = select[1:0];
+        #0.1;
+        check(TBEN === (buffer[0] & EN), $sformatf("TBEN %b with TBUF %0d and EN %b %s", TBEN, buffer, EN, when));
+        check(SEL === ((buffer[0] & EN) ? 4'b0001 << select : 4'b0000),
+              $sformatf("SEL %b with TBUF %0d, TSEL %0d and EN %b %s", SEL, buffer, select, EN, when));
+      end
+    TBUF = saved_tbuf;
+    TSEL = saved_tsel;
+    #0.1;
+  endtask
+
+  // Wake-up: PRE holds the switches through two synchroniser edges and 16 clocks, and falls at the
+  // 18th edge after EN together with the first PA
+  task automatic wake(input real enable_offset);
+    @(posedge CLK);
+    #(enable_offset) EN = 1'b1;
+    for (int edge_count = 1; edge_count <= RELEASE_EDGE; edge_count++) begin
+      @(posedge CLK);
+      #1;
+      if (edge_count < RELEASE_EDGE) begin
+        check(PRE === 1'b1, $sformatf("PRE fell at edge %0d after EN (enable %0.1f ns after an edge)", edge_count, enable_offset));
+        check({PA, PB, ROT} === 6'b01_0001, $sformatf("PA, PB or ROT moved during PRE, edge %0d", edge_count));
+      end else begin
+        check(PRE === 1'b0, $sformatf("PRE still high at edge %0d after EN (enable %0.1f ns after an edge)", edge_count, enable_offset));
+      end
+    end
+  endtask
+
+  // Phases and rotation from the release on: state u+1 follows state u
+  task automatic follow(input int phases, input logic held);
+    for (int phase = 0; phase < phases; phase++) begin
+      @(negedge CLK);
+      check(PRE === 1'b0, "PRE came back while running");
+      check(PA === (phase % 2 == 0) && PB === (phase % 2 == 1), $sformatf("PA, PB wrong in phase %0d", phase));
+      if (held) check(ROT === 4'b0001, $sformatf("ROT %b in phase %0d of test mode", ROT, phase));
+      else      check(ROT === 4'b0001 << ((phase / 2) % 4), $sformatf("ROT %b in phase %0d", ROT, phase));
+    end
+  endtask
+
+  // Mean of the end-of-PB outputs (A + jB) at DC and at the output's Nyquist frequency, over whole rotations
+  task automatic measure(output real dc_re, output real dc_im, output real nyquist_re, output real nyquist_im);
+    real sign;
+    dc_re = 0.0;
+    dc_im = 0.0;
+    nyquist_re = 0.0;
+    nyquist_im = 0.0;
+    repeat (SETTLE_UPDATES) @(end_of_pb);
+    for (int update = 0; update < MEASURE_UPDATES; update++) begin
+      @(end_of_pb);
+      sign = update % 2 == 0 ? 1.0 : -1.0;
+      dc_re += sample_a;
+      dc_im += sample_b;
+      nyquist_re += sign * sample_a;
+      nyquist_im += sign * sample_b;
+    end
+    dc_re /= MEASURE_UPDATES;
+    dc_im /= MEASURE_UPDATES;
+    nyquist_re /= MEASURE_UPDATES;
+    nyquist_im /= MEASURE_UPDATES;
+  endtask
+
+  // Upset of the rotation state: the value is forced on ROT across a PA-to-PB edge, where the
+  // ring holds, so the registers take it whether they are RTL variables or the netlist's flops.
+  // It must be one-hot within three updates and step in order from the first one-hot update on.
+  task automatic upset_rotation(input logic [3:0] value);
+    logic [3:0] previous;
+    upset_value = value;
+    while (PA !== 1'b1) @(negedge CLK);
+    force dut.ROT = upset_value;
+    @(posedge CLK);
+    #1 release dut.ROT;
+    check(ROT === value, $sformatf("upset %b did not take", value));
+    for (int update = 1; update <= 8; update++) begin
+      previous = ROT;
+      repeat (2) @(negedge CLK);
+      check(PA === 1'b1 && PB === 1'b0, $sformatf("PA, PB wrong %0d updates after upset %b", update, value));
+      if (one_hot(previous))
+        check(ROT === {previous[2:0], previous[3]}, $sformatf("ROT %b after %b, %0d updates after upset %b", ROT, previous, update, value));
+      if (update == 3) check(one_hot(ROT), $sformatf("ROT %b three updates after upset %b", ROT, value));
+    end
+  endtask
+
+  // Upset of the phases: PA and PB forced equal across one edge
+  task automatic upset_phases(input logic level);
+    logic previous;
+    logic [3:0] earlier;
+    upset_level = level;
+    while (PA !== 1'b1) @(negedge CLK);
+    force dut.PA = upset_level;
+    force dut.PB = upset_level;
+    @(posedge CLK);
+    #1 release dut.PA;
+    release dut.PB;
+    @(negedge CLK);
+    for (int phase = 0; phase < 8; phase++) begin
+      previous = PA;
+      @(negedge CLK);
+      check(PA === ~PB && ^{PA, PB} !== 1'bx, $sformatf("PA %b PB %b, %0d clocks after PA = PB = %b", PA, PB, phase + 2, level));
+      check(PA === ~previous, $sformatf("PA stopped %0d clocks after PA = PB = %b", phase + 2, level));
+    end
+    for (int update = 0; update < 8; update++) begin
+      while (PA !== 1'b1) @(negedge CLK);
+      earlier = ROT;
+      repeat (2) @(negedge CLK);
+      check(one_hot(ROT) && ROT === {earlier[2:0], earlier[3]}, $sformatf("ROT %b after %b following PA = PB = %b", ROT, earlier, level));
+    end
+  endtask
+
+  // Expected responses from the model's own parameters
+  real g, c_r, alpha1, theta, window;
+  real expected_dc_gain, expected_gain, expected_image_db;
+  real re, im, nyquist_re, nyquist_im;
+  real centre_gain, image_gain, test_gain, test_q_ratio;
+
+  initial begin
+    #1;
+    g = model.g;
+    c_r = model.c_r;
+    alpha1 = model.alpha1;
+
+    // Window weighted alpha1 in PA and 1 in PB, against DC, for a tone at the centre
+    theta = PI * CENTRE_HZ * UPDATE_NS * 1.0e-9;
+    window = 2.0 * $sin(theta / 2.0) / theta * $sqrt((alpha1 + $cos(theta)) ** 2 + $sin(theta) ** 2) / (1.0 + alpha1);
+    expected_dc_gain = g * UPDATE_NS * 1.0e-9 / c_r * (1.0 + alpha1) / (2.0 * alpha1);
+    expected_gain = expected_dc_gain * window;
+    expected_image_db = db((1.0 + alpha1) / (1.0 - alpha1));
+
+    // Power-down with no clock at all
+    #19 EN = 1'b0;
+    #0.1 watch_unknown = 1'b1;
+    check_cleared("after EN fell with no clock");
+    check_select("with EN low");
+
+    #100 clock_on = 1'b1;
+    repeat (4) @(negedge CLK);
+    check_cleared("with EN low and the clock running");
+
+    // Centre tone: rotation order, then the channel's gain
+    tone_hz = CENTRE_HZ;
+    tone_v = 1.0e-3;
+    wake(30.0);
+    follow(24, 1'b0);
+    measure(re, im, nyquist_re, nyquist_im);
+    centre_gain = $sqrt(re ** 2 + im ** 2) / tone_v;
+
+    // EN falls between edges with the clock running
+    @(posedge CLK);
+    #40 EN = 1'b0;
+    #0.1 check_cleared("within 0.1 ns of EN falling, clock running");
+    repeat (4) @(negedge CLK);
+    check_cleared("four clocks after EN fell");
+
+    // Image tone, woken 1 ns after an edge
+    tone_hz = -CENTRE_HZ;
+    wake(1.0);
+    follow(8, 1'b0);
+    measure(re, im, nyquist_re, nyquist_im);
+    image_gain = $sqrt(nyquist_re ** 2 + nyquist_im ** 2) / tone_v;
+
+    check(centre_gain > 0.0 && image_gain > 0.0, "no output from the model");
+    if (centre_gain > 0.0 && image_gain > 0.0) begin
+      check($abs(db(centre_gain / expected_gain)) <= GAIN_TOLERANCE_DB,
+            $sformatf("centre gain %0.2f dB, expected %0.2f dB", db(centre_gain), db(expected_gain)));
+      check($abs(db(centre_gain / image_gain) - expected_image_db) <= IMAGE_TOLERANCE_DB,
+            $sformatf("image rejection %0.2f dB, expected %0.2f dB", db(centre_gain / image_gain), expected_image_db));
+    end
+
+    // Test mode holds state 0 from the next update boundary, so DC folds onto the pass-band
+    TEST = 1'b1;
+    tone_v = 0.0;
+    dc_i = 1.0e-3;
+    dc_q = -0.5e-3;
+    repeat (6) @(negedge CLK);
+    while (PB !== 1'b1) @(negedge CLK);
+    follow(16, 1'b1);
+    measure(re, im, nyquist_re, nyquist_im);
+    test_gain = $abs(re) / dc_i;
+    test_q_ratio = im / re;
+    check(test_gain > 0.0 && $abs(db(test_gain / expected_dc_gain)) <= GAIN_TOLERANCE_DB,
+          $sformatf("test-mode DC gain %0.2f dB, expected %0.2f dB", db(test_gain), db(expected_dc_gain)));
+    check($abs(test_q_ratio - dc_q / dc_i) <= 0.05 * $abs(dc_q / dc_i),
+          $sformatf("test-mode B over A %0.4f, expected %0.4f", test_q_ratio, dc_q / dc_i));
+    dc_i = 0.0;
+    dc_q = 0.0;
+
+    // Rotation resumes at state 1 after test mode
+    while (PB !== 1'b1) @(negedge CLK);
+    TEST = 1'b0;
+    for (int wait_clocks = 0; wait_clocks < 8 && ROT === 4'b0001; wait_clocks++) @(negedge CLK);
+    check(ROT === 4'b0010 && PA === 1'b1, "rotation did not resume at state 1");
+    for (int step = 0; step < 6; step++) begin
+      logic [3:0] expected;
+      expected = {ROT[2:0], ROT[3]};
+      repeat (2) @(negedge CLK);
+      check(ROT === expected, $sformatf("rotation order broken after test mode, ROT %b", ROT));
+    end
+
+    // Upsets of every rotation value and of the phases
+    for (int value = 0; value < 16; value++) upset_rotation(value[3:0]);
+    upset_phases(1'b1);
+    upset_phases(1'b0);
+
+    check_select("with EN high");
+
+    // EN falls in the middle of a PA with the clock stopped
+    TBUF = 1'b1;
+    while (!(PA === 1'b1 && ROT !== 4'b0001)) @(negedge CLK);
+    clock_on = 1'b0;
+    #200 check(PA === 1'b1 && TBEN === 1'b1, "state lost before EN fell");
+    EN = 1'b0;
+    #0.1 check_cleared("within 0.1 ns of EN falling, no clock");
+    #1000 check_cleared("1 us after EN fell, no clock");
+    TBUF = 1'b0;
+
+    // Wake-up in test mode, EN 0.5 ns before an edge
+    clock_on = 1'b1;
+    TEST = 1'b1;
+    repeat (3) @(negedge CLK);
+    check_cleared("after the clock restarted with EN low");
+    wake(HALF_PERIOD * 2 - 0.5);
+    follow(16, 1'b1);
+    EN = 1'b0;
+    #0.1 check_cleared("within 0.1 ns of EN falling in test mode");
+    TEST = 1'b0;
+
+    $display("centre_gain_db = %0.3f", db(centre_gain));
+    $display("expected_gain_db = %0.3f", db(expected_gain));
+    $display("image_db = %0.3f", db(centre_gain / image_gain));
+    $display("expected_image_db = %0.3f", expected_image_db);
+    $display("test_gain_db = %0.3f", db(test_gain));
+    $display("expected_test_gain_db = %0.3f", db(expected_dc_gain));
+    $display("simulated_us = %0.1f", $realtime / 1000.0);
+    finish(failures, "");
+  end
+
+  task automatic finish(input int count, input string reason);
+    $display("failures = %0d", count);
+    if (count == 0) $display("PASS");
+    else if (reason != "") $display("FAIL: %s", reason);
+    else $display("FAIL: %s", first_failure);
+    $display("end of bench_phasegen");
+    $finish(0);
+  endtask
+
+  initial begin
+    #400000;
+    if (first_failure == "") finish(failures + 1, "timeout");
+    else finish(failures + 1, {"timeout after ", first_failure});
+  end
+
+endmodule
