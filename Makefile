@@ -77,7 +77,9 @@ unit:
 
 # The phase generator's testbench around the filter model, on the RTL and on the synthesised
 # gate-level netlist, and the reset test on the netlist. signoff's logic bench runs this in its own
-# folder (LOGIC_OUT).
+# folder (LOGIC_OUT). The reset test runs on the netlist alone: with EN low from time zero, the
+# RTL's asynchronous clear sees no edge and Icarus leaves its registers unknown until the first
+# clock edge, while the cells' flops clear on the level as the silicon does.
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATE_SOURCES := $(PHASEGEN)/phasegen.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 GATE_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
