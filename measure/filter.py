@@ -25,15 +25,24 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
     their own, with the pole found by a first fit. A reversed tone is fitted with its sign, so the part of its output frequency that does
     not reverse (the switch pattern at the Nyquist frequency) is a tone of its own.
     """
-    tones = tones or plan.TONES
     instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
+    y, _ = sampling.outputs(table, instants)
+    return analyse_samples(instants, y, flip, flip_settle, tones)
+
+
+def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None):
+    """The same figures from end-of-PB samples y = (H0 - H2) + j (H1 - H3) at the given instants,
+    all taken after the start-up has settled."""
+    tones = tones or plan.TONES
+    instants, y = np.asarray(instants, float), np.asarray(y, complex)
+    if instants.shape != y.shape:
+        raise records.RecordError("each sample needs one instant")
     before, after = instants < flip, instants >= flip + flip_settle
     if before.sum() < 16 or after.sum() < 16:
         raise records.RecordError(f"the record holds {before.sum()} samples before the image reverses at {flip:g} s"
                                   f" and {after.sum()} after it settles; each part needs 16")
-    instants = instants[before | after]
+    instants, y = instants[before | after], y[before | after]
     sign = np.where(instants < flip, 1.0, -1.0)
-    y, _ = sampling.outputs(table, instants)
 
     where = {name: frequency for name, frequency, _ in tones}
     level = {name: amplitude for name, _, amplitude in tones}

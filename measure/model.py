@@ -1,0 +1,266 @@
+"""Model bench: the real-number model's parameters from block runs at the corner, its response from
+the filter bench's tone plan and a dense sweep, and its centre gain against a whole-circuit centre
+tone on the transistors. Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import alpha, filter as filter_bench, plan, records, sampling, spectral
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SOURCES = [ROOT / "rtl" / "phasegen.sv", ROOT / "model" / "hamrot_model.sv", ROOT / "model" / "model_bench.sv"]
+GATES = ROOT / "build" / "phasegen" / "phasegen_gates.spice"
+
+# Reference: a centre tone on both views, averaged over the same end-of-PB samples
+REFERENCE_AMPLITUDE = 2e-3
+REFERENCE_STOP = 15e-6
+AVERAGE = (11e-6, 15e-6)
+
+# Plan record as the filter bench runs it, and the dense sweep for the datasheet's curve
+PLAN_STOP, PLAN_FLIP = 30e-6, 18e-6
+SWEEP = [k * 50e3 for k in range(-39, 40)]
+SWEEP_STOP, SWEEP_SINCE = 60e-6, 10e-6
+
+# Free decay of the model, started after the precharge
+DECAY_AT, DECAY_STOP, DECAY_START = 4e-6, 9e-6, 0.1
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def delays(table, vdd, vddd):
+    """Switch delays of the clock driver in ns: from each edge of its input at half VDDD to the next
+    edge of its output at half VDDA, the median over the record."""
+    time = table["time"]
+    pairs = {"rot": ("rot1", "rt1"), "con": ("pa", "con"), "rst": ("pb", "rst")}
+    found = {}
+    for name, (driven, gate) in pairs.items():
+        for label, rising in (("on", True), ("off", False)):
+            inputs = sampling.crossings(time, sampling.column(table, driven), vddd / 2, rising)
+            outputs = sampling.crossings(time, sampling.column(table, gate), vdd / 2, rising)
+            lags = []
+            for edge in inputs:
+                later = outputs[outputs >= edge]
+                if len(later):
+                    lags.append(later[0] - edge)
+            if not lags:
+                raise records.RecordError(f"{gate} never follows {driven} {'up' if rising else 'down'}")
+            lag = float(np.median(lags)) * 1e9
+            if not 0 < lag < 30:
+                raise records.RecordError(f"{gate} follows {driven} after {lag:.3g} ns, which is no gate delay")
+            found[f"t_{name}_{label}"] = lag
+    return found
+
+
+def settled_gain(instants, y, amplitude, window=AVERAGE):
+    """|mean of y| over the end-of-PB samples inside the window, against the tone's amplitude."""
+    instants, y = np.asarray(instants, float), np.asarray(y, complex)
+    inside = (instants >= window[0]) & (instants <= window[1])
+    if inside.sum() < 8:
+        raise records.RecordError(f"only {inside.sum()} samples lie between {window[0]:g} and {window[1]:g} s")
+    return abs(np.mean(y[inside])) / amplitude
+
+
+def decay_pole(instants, y, since):
+    """Pole magnitude of a free decay: the ratio of successive samples after 'since'."""
+    instants, y = np.asarray(instants, float), np.asarray(y, complex)
+    y = y[instants > since]
+    if len(y) < 4 or np.min(np.abs(y)) < 1e-9:
+        raise records.RecordError("the model's decay holds too few samples or dies out")
+    return abs(np.vdot(y[:-1], y[1:]) / np.vdot(y[:-1], y[:-1]))
+
+
+def calibrate(pole_of, target, start, rounds=30, tolerance=1e-5):
+    """The history capacitance whose pole (pole_of(c_h)) is the target, by bisection in log c_h
+    between a quarter and four times the start."""
+    low, high = start / 4, start * 4
+    if not pole_of(low) < target < pole_of(high):
+        raise records.RecordError(f"no history capacitance between {low:g} and {high:g} F gives a pole of {target:.4g}")
+    for _ in range(rounds):
+        middle = math.sqrt(low * high)
+        found = pole_of(middle)
+        if abs(found - target) < tolerance:
+            return middle
+        low, high = (middle, high) if found < target else (low, middle)
+    raise records.RecordError(f"the history capacitance did not converge to a pole of {target:.4g}")
+
+
+def sweep_gains(instants, y, frequencies, amplitude, since=SWEEP_SINCE):
+    """Gain of each tone of a multi-tone record, which lands at f - f_clk/8."""
+    instants, y = np.asarray(instants, float), np.asarray(y, complex)
+    inside = instants >= since
+    found = spectral.fit_tones(instants[inside], y[inside], [f - plan.CENTRE for f in frequencies], plan.UPDATE)
+    return np.abs(found) / amplitude
+
+
+def write_params(path, values):
+    Path(path).write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+
+
+class Runner:
+    """ngspice decks and model runs in one run folder."""
+
+    def __init__(self, place, header, netlist):
+        self.place, self.header, self.netlist = Path(place), Path(header), Path(netlist)
+        self.cpu = 0.0
+        for path in (self.header, self.netlist, *SOURCES):
+            if not path.is_file():
+                raise records.RecordError(f"{path} is missing")
+
+    def spice(self, name, body, extra=()):
+        folder = self.place / name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f"HAMROT model bench: {name}", f".include {self.header}", f".include {self.netlist}",
+                 *[f".include {path}" for path in extra], f".include {body}", ".end", ""]
+        (folder / "run.sp").write_text("\n".join(lines))
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (folder / "run.log").read_text(errors="replace")
+        errors = [line for line in text.split("\n") if re.match(r"(?i)\s*error", line)]
+        if done.returncode or errors:
+            raise records.RecordError(f"ngspice failed in {folder}: {(errors or ['exit %d' % done.returncode])[0].strip()}")
+        if (folder / "run.log").read_text(errors="replace").count("Total analysis time"):
+            self.cpu += records.cpu_seconds(folder / "run.log")
+        return folder
+
+    def compile(self):
+        self.binary = self.place / "model_bench.vvp"
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), *map(str, SOURCES)],
+                              capture_output=True, text=True)
+        if done.returncode:
+            raise records.RecordError(f"iverilog failed: {done.stderr.strip()}")
+
+    def model(self, name, params, tones=(), stop=15e-6, flip=None, decay=None):
+        """End-of-PB samples (time, y) of one model run."""
+        folder = self.place / "model"
+        folder.mkdir(exist_ok=True)
+        out = folder / f"{name}.txt"
+        arguments = ["vvp", "-n", str(self.binary), f"+model_params={params}", f"+stop={stop * 1e9:.6g}", f"+out={out}"]
+        if tones:
+            (folder / f"{name}.tones").write_text("".join(f"{f:.9g} {a:.9g} {p:.9g} {int(s)}\n" for f, a, p, s in tones))
+            arguments.append(f"+tones={folder / f'{name}.tones'}")
+        if flip is not None:
+            arguments.append(f"+flip_at={flip * 1e9:.6g}")
+        if decay is not None:
+            arguments += [f"+decay={decay:.6g}", f"+decay_at={DECAY_AT * 1e9:.6g}"]
+        done = subprocess.run(arguments, capture_output=True, text=True)
+        if done.returncode or "FATAL" in done.stdout.upper() or "ERROR" in done.stdout.upper():
+            raise records.RecordError(f"the model run {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+        table = records.read(out, ["time", "a", "b"])
+        return table["time"], table["a"] + 1j * table["b"]
+
+
+def run_bench(place, header, netlist, vdd, vddd):
+    runner = Runner(place, header, netlist)
+
+    # Block runs: transconductor and rotor capacitances, the rotating decay and the switch delays
+    blocks = records.parameters(runner.spice("blocks", DECKS / "blocks.spice") / "blocks.txt",
+                                ["g", "r_out", "c_x", "c_r", "c_h_node"])
+    rotation = runner.spice("rotation", DECKS / "rotation.spice")
+    alpha1 = abs(alpha.pole(records.read(rotation / "decay.txt", ["time"])))
+    timing = delays(records.read(rotation / "drive.txt", ["time"]), vdd, vddd)
+    if not (blocks["g"] > 0 and blocks["r_out"] > 0 and 0 < blocks["c_x"] < blocks["c_r"] < blocks["c_h_node"]):
+        raise records.RecordError(f"the block run gave no usable transconductor or capacitances: {blocks}")
+
+    # History capacitance that gives the rotating run's pole in the model
+    runner.compile()
+    params = runner.place / "model_params.txt"
+    values = {"g": blocks["g"], "r_out": blocks["r_out"], "c_r": blocks["c_r"], "c_x": blocks["c_x"],
+              "alpha1": alpha1, **timing}
+
+    def pole_of(c_h):
+        write_params(params, {**values, "c_h": c_h})
+        time, y = runner.model("decay", params, stop=DECAY_STOP, decay=DECAY_START)
+        return decay_pole(time, y, DECAY_AT + 2 / plan.UPDATE)
+
+    values["c_h"] = calibrate(pole_of, alpha1, blocks["c_r"] * alpha1 / (1 - alpha1))
+    write_params(params, values)
+
+    # Transistor reference and the same centre tone on the model
+    tone = [(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)]
+    top = runner.place / "top.spice"
+    top.write_text(top_level())
+    reference = runner.spice("reference", DECKS / "reference.spice", [ROOT / "benches" / "mixer.spice", top, GATES])
+    params_run = records.parameters(reference / "reference_params.txt", ["amp", "tone"])
+    if not (math.isclose(params_run["amp"], REFERENCE_AMPLITUDE) and math.isclose(params_run["tone"], plan.CENTRE)):
+        raise records.RecordError(f"the reference deck ran {params_run}, not the bench's centre tone")
+    table = records.read(reference / "reference.txt", ["time"])
+    instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"))
+    y, _ = sampling.outputs(table, instants)
+    transistors = settled_gain(instants, y, REFERENCE_AMPLITUDE)
+    model = settled_gain(*runner.model("reference", params, tone, stop=REFERENCE_STOP), REFERENCE_AMPLITUDE)
+
+    # The filter bench's tone plan on the model
+    plan_tones = [(f, a, p, name in plan.FLIPPED) for (name, f, a), p in zip(plan.TONES, PHASES)]
+    time, y = runner.model("plan", params, plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP)
+    settled = time >= plan.SETTLE
+    response = filter_bench.analyse_samples(time[settled], y[settled], PLAN_FLIP)
+
+    # Dense sweep for the datasheet's curve
+    time, y = runner.model("sweep", params, [(f, 1e-3, 0.0, False) for f in SWEEP], stop=SWEEP_STOP)
+    gains = sweep_gains(time, y, SWEEP, 1e-3)
+    with open(runner.place / "model_sweep.csv", "w") as table_file:
+        table_file.write("f_hz,gain_db\n")
+        table_file.writelines(f"{f:.6g},{spectral.db(gain):.4f}\n" for f, gain in zip(SWEEP, gains))
+
+    return {
+        "gain_error_db": spectral.db(model / transistors),
+        "atten_1p6_db": response["atten_high_db"],
+        "model_gain_db": spectral.db(model),
+        "transistor_gain_db": spectral.db(transistors),
+        "centre_mhz": response["centre_mhz"],
+        "bw_khz": response["bw_khz"],
+        "image_db": response["image_own_db"],
+        "plan_gain_db": response["gain_db"],
+        "alpha1": alpha1,
+        "g_us": blocks["g"] * 1e6,
+        "r_out_mohm": blocks["r_out"] / 1e6,
+        "c_r_pf": blocks["c_r"] * 1e12,
+        "c_h_pf": values["c_h"] * 1e12,
+        "c_h_node_pf": blocks["c_h_node"] * 1e12,
+        "c_x_ff": blocks["c_x"] * 1e15,
+        **{f"{name}_ns": value for name, value in timing.items()},
+        "cpu_s": runner.cpu,
+    }
+
+
+# Tone phases as benches/filter_stimulus.spice sets them, in plan order
+PHASES = [0.0, 0.7, 1.4, 2.1, 2.8, 3.5, 4.2, 4.9]
+
+
+def top_level():
+    """The top level and its gate-level wrapper without their includes, whose cells the sign-off
+    netlist brings (the drawn rotor extracted) and whose gates the bench includes itself."""
+    text = []
+    for path in (ROOT / "spice" / "hamrot.spice", ROOT / "benches" / "hamrot_gates.spice"):
+        if not path.is_file():
+            raise records.RecordError(f"{path} is missing")
+        text += [line for line in path.read_text().split("\n") if not line.lower().startswith(".include")]
+    return "\n".join(text) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args()
+
+    def run():
+        place = records.folder(args.folder)
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD"):
+            if not os.environ.get(name):
+                raise records.RecordError(f"{name} is not set")
+        records.report(run_bench(place, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                 float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])))
+
+    records.main(run)
+
+
+if __name__ == "__main__":
+    main()
