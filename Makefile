@@ -56,6 +56,12 @@ layout-png: doc/rotor_layout.png
 doc/rotor_layout.png: $(LAYOUT) layout/rotor_png.py
 	klayout -zz -r layout/rotor_png.py -rd gds=$(LAYOUT) -rd png=$@
 
+# Datasheet plots from the folders of the last sign-off run; not part of CI
+PLOT_DATA ?= $(BUILD)/signoff/hamrot/spec
+datasheet-plots:
+	@python3 -c 'import matplotlib' 2> /dev/null || { echo "datasheet-plots: matplotlib is missing, install it with 'python3 -m pip install matplotlib'" >&2; exit 1; }
+	python3 doc/plots.py $(PLOT_DATA) --out doc
+
 corners: $(CORNERS:%=$(BUILD)/corners/%.spice)
 
 # Model headers for decks run by hand, from the corners of the locked limits

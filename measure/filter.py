@@ -17,8 +17,9 @@ from . import plan, records, sampling, spectral
 NUISANCE = [0.0, plan.CENTRE, -plan.CENTRE, 2 * plan.CENTRE]
 
 
-def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones=None):
-    """Figures of one record whose FLIPPED tones reverse their sign at 'flip'.
+def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False):
+    """Figures of one record whose FLIPPED tones reverse their sign at 'flip'. with_gains adds each
+    tone's gain (output amplitude where the tone lands over its input amplitude), by tone name.
 
     The samples from 'flip' to 'flip + flip_settle' are dropped, and what is left of the pole's
     transients, from the start of the rotation and from the reversal, is fitted as decaying tones of
@@ -64,7 +65,7 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
         alpha, offset = shape.alpha, shape.shape.centre - plan.CENTRE
     figures["nyquist_pattern_mv"] = abs(found[-3]) * 1e3
     figures["samples"] = float(len(instants))
-    return figures
+    return (figures, gains) if with_gains else figures
 
 
 def judge(gains, mirrors, where, wrong=None, with_shape=False):

@@ -27,7 +27,9 @@ def settled_after(times, inside):
     return times[0] if not len(outside) else times[outside[-1] + 1]
 
 
-def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
+def traces(table, enable, amplitude, final=4e-6, grid=125e-9):
+    """The settling traces of one record: the centre-tone gain against its final value (dB) at every
+    end of PB after EN, the output common mode from EN on, and the final values they are held to."""
     time = table["time"]
     ends = sampling.pb_ends(time, sampling.column(table, "pa"), after=enable)
     if len(ends) < 8:
@@ -39,27 +41,38 @@ def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
     final_gain = np.mean(np.abs(y[last])) / amplitude
     final_cm = np.mean(common[last])
     halves = np.array_split(common[last], 2)
-    drift = abs(halves[1].mean() - halves[0].mean())
 
     # Gain counts only once the rotation runs; before that the channel gain is zero
     gain_db = 20 * np.log10(np.maximum(np.abs(y) / amplitude, 1e-12) / final_gain)
-    gain_at = settled_after(ends, np.abs(gain_db) <= GAIN_TOLERANCE_DB)
 
     # Common mode on a plain grid until the rotation starts, then at the end of every PB
     early = np.arange(enable, ends[0], grid)
     _, early_cm = sampling.outputs(table, early)
-    cm_times = np.concatenate([early, ends])
-    cm = np.concatenate([early_cm, common])
-    cm_at = settled_after(cm_times, np.abs(cm - final_cm) <= CM_TOLERANCE)
+    return {
+        "gain_times": ends,
+        "gain_db": gain_db,
+        "cm_times": np.concatenate([early, ends]),
+        "cm": np.concatenate([early_cm, common]),
+        "final_gain": final_gain,
+        "final_cm": final_cm,
+        "drift": abs(halves[1].mean() - halves[0].mean()),
+    }
+
+
+def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
+    time = table["time"]
+    trace = traces(table, enable, amplitude, final, grid)
+    gain_at = settled_after(trace["gain_times"], np.abs(trace["gain_db"]) <= GAIN_TOLERANCE_DB)
+    cm_at = settled_after(trace["cm_times"], np.abs(trace["cm"] - trace["final_cm"]) <= CM_TOLERANCE)
 
     # A trace that never settles reads as the whole record: a lower bound that fails the row
     span = time[-1] - enable
     figures = {
         "gain_settle_us": ((gain_at if gain_at is not None else time[-1]) - enable) * 1e6,
         "cm_settle_us": ((cm_at if cm_at is not None else time[-1]) - enable) * 1e6,
-        "final_gain_db": 20 * np.log10(final_gain),
-        "final_cm_v": final_cm,
-        "final_drift_mv": drift * 1e3,
+        "final_gain_db": 20 * np.log10(trace["final_gain"]),
+        "final_cm_v": trace["final_cm"],
+        "final_drift_mv": trace["drift"] * 1e3,
         "record_us": span * 1e6,
     }
     # The enable kick that the mixer's common mode sees

@@ -1,0 +1,331 @@
+# HAMROT datasheet
+
+HAMROT is a complex channel filter for the low-IF receiver of a sub-GHz wireless microcontroller, on
+SKY130. It takes the mixer's differential I and Q outputs, passes the channel at +1 MHz with a
+bandwidth of about 200 kHz and rejects the image at -1 MHz. The filter works in the charge domain.
+An 8 MHz clock sets the centre at f_clk/8 and a capacitor ratio sets the bandwidth, so the part is
+not trimmed. It is awake and settled within 10 us of enable, which suits duty-cycled listen windows.
+
+## How it works
+
+Two inverter transconductors (I and Q) turn the input voltages into four quadrature currents, I+,
+Q+, I- and Q- (nodes X0 to X3). Four history capacitors C_H (H0 to H3) hold the filter state. A rotor
+of transmission gates connects every current to a different history capacitor in each update and
+steps one place per update, so each history capacitor is fed by I+, Q+, I- and Q- in turn. One
+update lasts two clock periods (250 ns at 8 MHz), so the rotation repeats every 1 us and the +1 MHz
+channel arrives at the history capacitors as DC.
+
+Each current carries its own rotating capacitor C_R. In the first phase of an update (PA) C_R joins
+the history capacitor, takes its share of the stored charge and integrates the input current
+together with C_H. In the second phase (PB) C_R is disconnected and reset to the output common mode
+VCM, which throws that share away. Each history capacitor therefore keeps
+
+    alpha1 = C_H / (C_H + C_R)
+
+of its charge per update and acts as a leaky integrator. Seen from the input, the filter is a
+first-order complex IIR whose pole alpha1 exp(j pi/2) advances 90 degrees per update:
+
+    H(f) = K W(f) / (1 - alpha1 exp(j pi/2) exp(-j 2 pi f / f_u)),   f_u = f_clk/2 = 4 MHz
+
+The peak sits at f_u/4 = f_clk/8. The -3 dB bandwidth follows from alpha1 alone,
+
+    BW = (f_u / pi) arccos(1 - (1 - alpha1)^2 / (2 alpha1))
+
+and the image at -f_clk/8 is (1 + alpha1)/(1 - alpha1) below the centre. The centre gain is
+
+    G = g T / C_R x (1 + alpha1) / (2 alpha1) x W,   T = 2 / f_clk = 250 ns
+
+where g is the transconductance of one inverter and W is the response of the integration window
+(weight alpha1 in PA, 1 in PB) to the centre tone, relative to DC. The drawn unit ratio is
+C_H : C_R = 18 : 3 (9 pF and 1.5 pF of cap_mim_m3_1), which gives alpha1 = 0.857, W = 0.901
+(-0.91 dB), 197 kHz and 22.3 dB. In the circuit the transconductor output node carries a little
+charge from one history capacitor to the next at every update, so the effective pole of the rotating
+filter is about 0.852: 204 kHz, a 22 dB image and a time constant of 6.25 updates (1.56 us). The
+background for charge-sharing filters, including C_H, C_R, alpha1 and the complex band-pass, is in
+*Evaluation of Discrete-Time Wideband Receivers for NB-IoT*, sections 2.4 to 2.6.
+
+The output is taken at zero IF. OUTIP - OUTIN (H0 - H2) is the in-phase and OUTQP - OUTQN (H1 - H3)
+the quadrature component, valid at the end of every PB (4 MS/s). The image lands at the output's
+Nyquist frequency. The rotor also chops the transconductors, so their offset and 1/f noise appear at
+-1 MHz and are filtered like the image.
+
+### Block diagram
+
+```
+               +-----------+  X0 (I+), X2 (I-)  +--------------------+
+ INIP, ININ -->| gm_cell I |------------------->| rotor              |--> OUTIP (H0)
+               +-----------+                    |                    |--> OUTQP (H1)
+               +-----------+  X1 (Q+), X3 (Q-)  | 16 rotator gates   |--> OUTIN (H2)
+ INQP, INQN -->| gm_cell Q |------------------->| 4 C_R, 4 C_H       |--> OUTQN (H3)
+               +-----------+                    | reset, precharge   |      |
+                 ^ VBP   ^ VCTRL                +--------------------+      v
+               +------+ +------+                   ^ gate drive  ^ VCM  +---------+
+ EN ---------->| bias | | cmfb |                +--------------+ |      | testbuf |--> TOUTP, TOUTN
+               +------+ +------+                | clock_driver | |      +---------+
+                 |   |                          +--------------+ |           ^
+   VCMI <--------+   +---- VCM ------------------------|---------+           |
+                                                       | ROT0..3, PA, PB,    | TBEN, SEL0..3
+                                                       | PRE                 |
+               +-------------------------------------------------------------+--+
+ CLK, EN, ---->| phasegen (sky130_fd_sc_hd, on VDDD)                            |
+ TEST, TBUF,   +----------------------------------------------------------------+
+ TSEL1:0
+```
+
+The bias block makes the transconductors' PMOS tail bias VBP, VCM (the common mode of the history
+capacitors and C_R, about 0.6 V) and VCMI (the mixer's common mode, about 0.75 V). The CMFB sets the
+NMOS tails (VCTRL) so that a replica of the transconductor output sits at VCM. EN turns all of them
+on and off directly. The clock driver gives break-before-make gate drive on VDDA. The phase
+generator is synthesised to sky130_fd_sc_hd cells and runs on VDDD.
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V | analog supply and ground |
+| VDDD, VSSD | supply | 1.62 to 1.98 V | phase generator supply and ground |
+| CLK | input | VSSD to VDDD | 8 MHz clock, which puts the centre at f_clk/8 |
+| EN | input | VSSD to VDDD | enable. Low turns every analog block off and clears the phase generator at once, with or without a clock |
+| TEST | input | VSSD to VDDD | test mode: the rotation is held in state 0, so the pass-band folds to DC. Synchronised by two flip-flops |
+| TBUF | input | VSSD to VDDD | test buffer on (only while EN is high) |
+| TSEL1, TSEL0 | input | VSSD to VDDD | buffer source: 0 selects OUTIP and OUTIN (the I pair), 1 OUTQP and OUTQN, 2 VCM, 3 the bias monitor |
+| INIP, ININ, INQP, INQN | input | VCMI +- 30 mV | mixer I and Q outputs, differential, about 1 kOhm source resistance each |
+| VCMI | output | about 0.75 V | common-mode reference for the mixer. It drives only the mixer's common-mode input, with no DC load. It sits at about 30 mV while EN is low |
+| OUTIP, OUTQP, OUTIN, OUTQN | output | VCM, about 0.6 V | history capacitors H0 to H3, high impedance. At most 100 fF of continuous load |
+| TOUTP, TOUTN | output | | test buffer outputs, for 10 pF of tester load |
+
+The outputs must see a continuous load of at most 100 fF. A next stage that resets its own
+capacitor before every sample takes part of the history with it each time: 100 fF reset against
+9 pF removes 1.1% of the state per sample, which lowers alpha1 and widens the band. A sampling next
+stage needs its own analysis.
+
+VCMI is meant to be wired straight to the mixer's common-mode input. In every whole-circuit bench
+each mixer output is VCMI plus half of its signal, through 1 kOhm, so the charge that the
+transconductor inputs draw returns through VCMI as it would from a real mixer. At enable the
+transconductor tails start up and kick VCMI. In the wake-up record at tt it first dips to -0.12 V
+for about 0.2 us, then rises to 1.27 V and is back near its final 0.75 V about 1.3 us after EN. The
+peak is 1.23 to 1.27 V over the three corners. The mixer must tolerate that excursion.
+
+Every bench runs VDDA and VDDD at the same voltage. EN enters the analog blocks directly, which are
+on VDDA, so the two supplies are expected to be equal.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| clock frequency | | 8 | | MHz |
+| input common mode | VCMI - 30 mV | VCMI | VCMI + 30 mV | |
+| input source resistance, each input | | 1 | | kOhm |
+| load on each of OUTIP, OUTQP, OUTIN, OUTQN, continuous | | | 100 | fF |
+| load on each of TOUTP, TOUTN | | | 10 | pF |
+
+The benches feed the clock and logic inputs through 50 Ohm with 1 ns edges and a 50% duty cycle,
+and only an 8 MHz clock has been simulated. The filter bench's tones are 2 mV differential each in
+the band and 5 mV for the image, and the test levels are +-5 mV.
+
+## Electrical characteristics
+
+The conditions are those of the table above, at the three locked corners: tt_027C_1v80 (tt, 1.8 V,
+27 C), ss_m40C_1v62 (ss, 1.62 V, -40 C, passives high) and ff_085C_1v98 (ff, 1.98 V, 85 C, passives
+low). Min and max are taken over those corners and, where a row says so, over the fixed-seed
+mismatch samples at tt. The corner or sample that gives the min or max is in brackets. Nothing is
+trimmed.
+
+The runs are:
+
+- **CI**: the CI run `signoff run signoff/hamrot.toml` of commit e85baa6.
+- **MM**: `make mismatch` (`runs/mismatch_tt.txt`), 30 fixed-seed samples of the filter bench and 10
+  of the testmode bench at tt, on the same circuit.
+- **SIM**: `signoff sim signoff/hamrot.toml BENCH --corner CORNER` of the filter, wakeup, power and
+  powerdown benches, one bench and corner at a time, on the circuit of commit e85baa6. Its figures
+  for the rows above agree with CI's.
+- **R1**: `make review-r1` (`runs/r1_testbuf_dc.txt`).
+
+The views are:
+
+- **extracted rotor**: the rotor as drawn in Magic and extracted with its wiring capacitance, every
+  other analog block from its xschem schematic (junction areas on every device, estimated wire loads
+  between blocks). The phase generator runs as its synthesised gate-level netlist in XSPICE gates
+  with typical delays at every corner.
+- **extracted rotor, logic as transistors**: the same, with the phase generator as sky130_fd_sc_hd
+  transistors with each corner's models.
+- **schematic**: xschem schematics alone.
+- **model**: the real-number model.
+
+| parameter | min | typ | max | limit | unit | bench, run | view |
+|---|---|---|---|---|---|---|---|
+| centre frequency | 0.9938 (ff) | 0.9943 | 0.9948 (ss) | 0.95 to 1.05 | MHz | filter, CI | extracted rotor |
+| -3 dB bandwidth | 202.7 (ss) | 203.9 | 205.9 (ff) | 170 to 230 | kHz | filter, CI | extracted rotor |
+| -3 dB bandwidth, 30 mismatch samples at tt | 203.8 | | 204.1 | 170 to 230 | kHz | filter, MM | extracted rotor |
+| centre gain | 14.46 (ss) | 16.25 | 18.13 (ff) | at least 12 | dB | filter, CI | extracted rotor |
+| centre gain, 30 mismatch samples at tt | 16.15 | | 16.37 | at least 12 | dB | filter, MM | extracted rotor |
+| image rejection at -1.00 MHz, worse of own response and I/Q mirror | 22.01 (ff) | 22.10 | 22.16 (ss) | at least 18 | dB | filter, CI | extracted rotor |
+| image rejection, 10 mismatch samples at tt | 22.09 | | | at least 18 | dB | filter, CI | extracted rotor |
+| image rejection, 30 mismatch samples at tt | 22.09 (sample 8) | | 22.10 | at least 18 | dB | filter, MM | extracted rotor |
+| image's I/Q mirror in the channel, against the gain where it lands | 47.7 (MM sample 28) | 64.8 | 65.1 (ff) | at least 18 | dB | filter, CI and MM | extracted rotor |
+| selectivity: centre gain over the largest out-of-channel tone | 14.38 (ff) | 14.46 | 14.51 (ss) | at least 0 | dB | filter, CI | extracted rotor |
+| attenuation at +1.6 MHz, transistors | | 16.70 | | | dB | filter, SIM (tt) | extracted rotor |
+| attenuation at +1.6 MHz, stretch | | pending | | at least 14 | dB | model, final CI run | model |
+| model centre gain minus transistors | pending | | pending | -0.5 to 0.5 | dB | model, final CI run | model against extracted rotor |
+| centre gain, logic as transistors | 14.45 (ss) | 16.26 | 18.13 (ff) | at least 12 | dB | filter_cells, CI | extracted rotor, logic as transistors |
+| phase ends with the rotation not one-hot, or PA and PB not complementary | | 0 | 0 | 0 | | filter_cells, CI | extracted rotor, logic as transistors |
+| gain within 1 dB of final, from EN | 5.69 (tt, ff) | 5.69 | 5.94 (ss) | at most 10 | us | wakeup, CI | extracted rotor |
+| output common mode within 10 mV of final, from EN | 1.12 (tt) | 1.12 | 5.19 (ss) | at most 10 | us | wakeup, CI | extracted rotor |
+| output common mode (VCM), settled | | 0.595 | | | V | wakeup, SIM (tt) | extracted rotor |
+| VCMI, settled | | 0.752 | | | V | wakeup, SIM (tt) | extracted rotor |
+| active power, both supplies, test buffer off, tt | | 0.160 | | at most 0.8 | mW | power, CI | extracted rotor, logic as transistors |
+| active supply current, VDDA and VDDD, tt | | 86.3 and 2.53 | | | uA | power, SIM (tt) | extracted rotor, logic as transistors |
+| power-down current, VDDA, clock stopped, ff and 85 C | | | 0.084 | at most 1 | uA | powerdown, CI | extracted rotor, logic as transistors |
+| power-down current, VDDD, clock stopped, ff and 85 C | | | 0.0067 | | uA | powerdown, SIM (ff) | extracted rotor, logic as transistors |
+| test-mode prediction error | 0.203 (tt) | 0.203 | 0.228 (ff) | -1 to 1 | dB | testmode, CI | extracted rotor |
+| test-mode prediction error, 10 mismatch samples at tt | 0.178 (sample 2) | | 0.229 (sample 1) | -1 to 1 | dB | testmode, MM | extracted rotor |
+| test buffer gain over VCM +- 100 mV, 10 pF load, ss and ff | 0.979 (ss) | | 0.982 (ff) | | V/V | r1_testbuf_dc, R1 | schematic |
+| smallest phase margin of the CMFB and VCM loops | 79.2 (ff) | 80.5 | 81.0 (ss) | at least 45 | deg | loops, CI | schematic, with the extracted rotor as the VCM loop's load |
+| bias start-up, worst of an EN step and 100 us and 100 ms supply ramps | 0.78 (ff) | 1.05 | 1.13 (ss) | at most 10 | us | startup, CI | schematic |
+| in-channel input-referred noise, estimate, stretch | 12.7 (ss) | 14.2 | 15.1 (ff) | at most 20 | uV rms | noise, CI | schematic, C_H and C_R from the extracted rotor |
+| phase generator bench failures | | pending | | 0 | | logic, final CI run | RTL |
+| outputs unknown after reset | | pending | | 0 | | logic, final CI run | RTL |
+| worst setup slack, slow and fast corners, 5% derate | pending | | | at least 0 | ns | flow, final CI run | routed phase generator |
+| worst hold slack, slow and fast corners, 5% derate | pending | | | at least 0 | ns | flow, final CI run | routed phase generator |
+| routing and design-rule violations | | pending | | 0 | | flow, final CI run | routed phase generator |
+
+The rows marked pending belong to the real-number model and to the phase generator's own bench and
+flow, which are not built yet. Each stands in `signoff/pending` until then. The mismatch samples
+record centre gain, bandwidth and image, but not the centre frequency. The mismatch run covers tt
+only.
+
+![frequency response](frequency_response.png)
+
+The frequency response above comes from the SIM run of the filter bench at tt_027C_1v80 (extracted
+rotor), drawn by `doc/plots.py`. Each marker is one tone of the filter record, fitted as the filter
+bench's own measurement fits it: four tones in the band, tones at 0.4 and 1.6 MHz, and the image tones
+at -1.00 and -1.10 MHz. The model's curve is drawn under the markers once the model bench writes its
+sweep. This picture was made before that and has none.
+
+## Power modes and wake-up
+
+| mode | EN | TBUF | what runs | supply current |
+|---|---|---|---|---|
+| active | high | low | everything but the test buffer | 86.3 uA VDDA, 2.53 uA VDDD at tt (0.160 mW) |
+| buffer on | high | high | everything, with the buffer driving TOUTP and TOUTN | not measured |
+| power-down | low | any | nothing, and the phase generator is cleared | 0.084 uA VDDA, 0.0067 uA VDDD at ff and 85 C, clock stopped |
+
+EN acts on the analog blocks directly. When EN falls, the bias, VCM, VCMI, the CMFB and the
+transconductors turn off and the phase generator is cleared asynchronously (PRE high, PA low, PB
+high, rotation state 0), so power-down needs no clock edge. The powerdown bench stops the clock 10 ns
+before EN falls. The filter state is lost in power-down, and every wake-up starts from precharge.
+
+Wake-up follows from EN rising:
+
+1. The bias, VCM, VCMI, the CMFB and the transconductors turn on at once, and PRE holds the history
+   capacitors and C_R at VCM. The bias current settles within 1.13 us at every corner.
+2. EN passes a two-flop synchroniser on CLK, and PRE is held for 16 more clocks. The rotation starts
+   about 18 clock periods (2.25 us) after EN.
+3. The filter then settles with its own time constant of about 1.56 us. The gain is within 1 dB of
+   final about 3.4 us later.
+
+The clock must run while EN is high. The benches start it before EN rises.
+
+![wake-up](wakeup.png)
+
+The wake-up record above is the SIM run of the wakeup bench at tt_027C_1v80 (extracted rotor), drawn
+by `doc/plots.py`. EN rises at time 0 with a 5 mV centre tone on the input. The top trace is the
+tone's gain at each end of PB against its final value, the middle one the output common mode against
+its final value, and the bottom one VCMI. The grey bands are the 1 dB and 10 mV tolerances, and the
+dashed line is the specification's 10 us limit. The final values are the means over the last 4 us of
+the 30 us record.
+
+## Production test
+
+Test mode lets a tester read the filter's gain at DC, without a 1 MHz source. With TEST high the
+rotation is held in state 0, so each transconductor output always feeds the same history capacitor.
+The same leaky integrator then sits at DC instead of at +1 MHz, so the pass-band folds to DC and a DC
+input settles to the pass-band gain. The procedure, as the testmode bench runs it, is:
+
+1. Power up with EN, TEST and TBUF high and TSEL = 0, so TOUTP follows OUTIP and TOUTN follows OUTIN.
+2. Apply +5 mV differential to both I and Q around VCMI, hold it for 12 us, and read TOUTP - TOUTN at
+   the end as its mean over whole updates (the bench uses the last 4 updates, 1 us, from one PA
+   rising edge to another).
+3. Apply -5 mV for another 12 us and read again in the same way.
+4. The test-mode DC gain is the difference of the two readings over 10 mV. The predicted centre gain
+   is that DC gain plus the fixed correction of **-0.24 dB**.
+
+Larger test levels read the secant gain of the weakly inverted input pair, so the levels must stay at
++-5 mV. A mean over whole updates is needed because the held history capacitor ramps within each
+update, as shown below. A reading at the end of PB instead would sit 0.67 dB higher.
+
+The correction is derived as follows. In normal mode the centre tone turns 90 degrees per update,
+and the window weights the charge of PA by alpha1 (the share that C_R takes away at reset) and that of
+PB by 1. Its response to the centre tone against DC is W = 0.901 (-0.91 dB) at alpha1 = 18/21. In test
+mode the same history capacitor integrates a DC current, and its end-of-PB value would give the centre
+gain divided by W. The tester, however, reads the mean of a sawtooth. Take the end-of-PB value as 1.
+When C_R joins at the start of PA the voltage drops to alpha1. The current then raises it by
+alpha1 s during PA (C_H and C_R together) and by s during PB (C_H alone). The update must end where it
+started, so s = (1 - alpha1)/(1 + alpha1). The mean of the two linear ramps is
+
+    M = [ (alpha1 + alpha1 (1 + s)) / 2 + (alpha1 (1 + s) + 1) / 2 ] / 2
+
+which is 0.926 (-0.67 dB) at alpha1 = 18/21. The centre gain is therefore the mean reading times W/M,
+and the correction is 20 log10(W/M) = -0.91 + 0.67 = -0.24 dB. It is fixed at the drawn unit ratio
+and is the same for every part and corner. The poles of the built circuit sit slightly below the
+drawn ratio's, which moves the exact correction by a few hundredths of a dB. That is part of the
+prediction error.
+
+The prediction error is the predicted minus the measured centre gain. The bench reads both from one
+record: the two test-mode parts, then a normal-mode centre tone of 5 mV with the buffer off. It is
+0.20 to 0.23 dB over the corners and the mismatch samples (table above), against the
+specification's 1 dB. It comes mostly from the charge that the transconductor output node carries
+between history capacitors in normal mode. That lowers the centre gain but not the test-mode gain,
+and the buffer's gain of about 0.98 (-0.17 dB) offsets part of it. The testmode bench reads only the
+I pair (TSEL = 0).
+
+## Noise
+
+The in-channel input-referred noise is an estimate. ngspice has no periodic noise analysis, and its
+devices make no noise in a transient, so the figure is not taken from a simulation of the clocked
+circuit. The noise bench adds two terms in power:
+
+- The transconductor's input-referred density from .noise over the 0.9 to 1.1 MHz channel, driven
+  through the mixer's 1 kOhm source resistors (whose noise is included), times the share that the
+  integration window folds onto the channel from 1 + 4k MHz (x1.21 at tt).
+- The sampling noise of the history capacitors. The C_R reset and the opening of its connect gate
+  settle through the pole to kT/C_H on each history capacitor. The share of it inside the channel is
+  referred to the input through the centre gain formula, with the corner's g and with C_H and C_R
+  measured on the extracted rotor.
+
+The estimate is 14.2 uV rms at tt (12.7 to 15.1 uV over the corners) against the specification's
+stretch goal of 20 uV. The gain formula has no carry and reads about 0.4 dB above the filter bench,
+which makes the sampling term a few percent low.
+
+## Rotor layout
+
+![rotor layout](rotor_layout.png)
+
+The rotor (rotator, connect, reset and precharge gates, with C_H and C_R) is the one block drawn in
+Magic. It is 367.7 x 134.5 um. Its 84 MIM units sit in a 21 x 7 array in a ring of dummies, and all
+eight capacitors share one centroid. The picture is drawn from the layout with `make layout-png`.
+The rotor passes Magic's and KLayout's DRC and netgen LVS in `signoff run signoff/rotor.toml`.
+
+## What was not simulated
+
+- Noise of the clocked circuit. The noise figure is the estimate above.
+- Layout of anything but the rotor. The transconductors, CMFB, bias, clock driver, test buffer,
+  phase generator and top-level wiring are schematic, with estimated wire loads between blocks, and
+  the rotor is extracted for capacitance only.
+- The phase generator's own timing at the corners in the filter, wakeup and testmode records, where
+  it runs as XSPICE gates with typical delays. The filter_cells, power and powerdown benches run it
+  as the kit's cell transistors, whose netlists carry no parasitics or junction areas.
+- The phase generator's place and route. The OpenROAD flow is not built yet, and the flow's own LVS
+  fails as installed, so the rotor's LVS is run with Magic and netgen.
+- Clock frequencies other than 8 MHz, clock jitter and duty cycles other than 50%.
+- VDDA and VDDD at different voltages, supply noise and supply rejection.
+- Input common mode beyond VCMI +- 30 mV and large-signal linearity or blocking.
+- Mismatch at ss and ff. Mismatch runs at tt only.
+- Test mode through the Q pair (TSEL = 1), and power with the test buffer on.
+- Systematic edge effects on the C_R units beside the rotor's central switch hub, which has no
+  dummies around it. The mismatch models do not contain them.
+- Crossings of the locked corners in CI. They were run once outside it (`make crossed-corners`,
+  `runs/crossed_corners.txt`), and every row held there. The lowest centre gain there is 14.08 dB
+  (ff, 85 C, 1.62 V, high passives).
