@@ -28,10 +28,10 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
     """
     instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
     y, _ = sampling.outputs(table, instants)
-    return analyse_samples(instants, y, flip, flip_settle, tones)
+    return analyse_samples(instants, y, flip, flip_settle, tones, with_gains)
 
 
-def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None):
+def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False):
     """The same figures from end-of-PB samples y = (H0 - H2) + j (H1 - H3) at the given instants,
     all taken after the start-up has settled."""
     tones = tones or plan.TONES
