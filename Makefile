@@ -13,7 +13,7 @@ TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98
 export TMPDIR := /tmp
 
-.PHONY: all build netlists logic corners layout layout-png filter test unit logic-test signoff lock review datasheet-plots clean
+.PHONY: all build netlists logic corners layout layout-png filter flow test unit logic-test signoff lock review datasheet-plots clean
 all: build filter
 
 build: netlists logic corners layout
@@ -55,6 +55,11 @@ layout-png: doc/rotor_layout.png
 
 doc/rotor_layout.png: $(LAYOUT) layout/rotor_png.py
 	klayout -zz -r layout/rotor_png.py -rd gds=$(LAYOUT) -rd png=$@
+
+# Phase generator through the stock OpenROAD flow into build/flow, as the flow bench runs it
+flow:
+	bash flow/orfs/run.sh $(BUILD)/flow
+	python3 -m measure.flow $(BUILD)/flow
 
 corners: $(CORNERS:%=$(BUILD)/corners/%.spice)
 
