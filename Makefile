@@ -13,7 +13,7 @@ TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98
 export TMPDIR := /tmp
 
-.PHONY: all build netlists logic corners layout layout-png filter test unit logic-test signoff lock review datasheet-plots clean
+.PHONY: all build netlists logic corners layout layout-png filter flow test unit logic-test signoff lock review datasheet-plots clean
 all: build filter
 
 build: netlists logic corners layout
@@ -61,6 +61,11 @@ PLOT_DATA ?= $(BUILD)/signoff/hamrot/spec
 datasheet-plots:
 	@python3 -c 'import matplotlib' 2> /dev/null || { echo "datasheet-plots: matplotlib is missing, install it with 'python3 -m pip install matplotlib'" >&2; exit 1; }
 	python3 doc/plots.py $(PLOT_DATA) --out doc
+
+# Phase generator through the stock OpenROAD flow into build/flow, as the flow bench runs it
+flow:
+	bash flow/orfs/run.sh $(BUILD)/flow
+	python3 -m measure.flow $(BUILD)/flow
 
 corners: $(CORNERS:%=$(BUILD)/corners/%.spice)
 
