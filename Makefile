@@ -106,8 +106,9 @@ signoff: build
 	  name=$$(basename $$config .toml); \
 	  echo "== $$name: figures at each corner (build/signoff/$$name/spec/values.csv)"; \
 	  column -t -s, build/signoff/$$name/spec/values.csv || status=1; \
-	  echo "== $$name: CPU seconds of each run, one ngspice thread"; \
-	  grep -H '^cpu_s' build/signoff/$$name/spec/*/*/post.log | sed -E 's|.*/spec/([^/]+)/([^/]+)/post.log:cpu_s = |\1 \2 |' | column -t || status=1; \
+	  echo "== $$name: CPU seconds of each run (one ngspice thread each; the flow on two cores)"; \
+	  grep -H '^cpu_s' build/signoff/$$name/spec/*/*/post.log build/signoff/$$name/spec/*/*/command.log 2>/dev/null \
+	    | sed -E 's|.*/spec/([^/]+)/([^/]+)/[a-z]+.log:cpu_s = |\1 \2 |' | column -t || status=1; \
 	done; exit $$status
 
 lock:

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -227,7 +228,8 @@ def run_bench(place, header, netlist, vdd, vddd):
         "c_h_node_pf": blocks["c_h_node"] * 1e12,
         "c_x_ff": blocks["c_x"] * 1e15,
         **{f"{name}_ns": value for name, value in timing.items()},
-        "cpu_s": runner.cpu,
+        "spice_cpu_s": runner.cpu,
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
     }
 
 
