@@ -13,7 +13,7 @@ TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98
 export TMPDIR := /tmp
 
-.PHONY: all build netlists logic corners layout layout-png filter test unit logic-test signoff lock review datasheet-plots clean
+.PHONY: all build netlists logic corners layout layout-png filter flow test unit logic-test signoff lock review datasheet-plots clean
 all: build filter
 
 build: netlists logic corners layout
@@ -55,6 +55,17 @@ layout-png: doc/rotor_layout.png
 
 doc/rotor_layout.png: $(LAYOUT) layout/rotor_png.py
 	klayout -zz -r layout/rotor_png.py -rd gds=$(LAYOUT) -rd png=$@
+
+# Datasheet plots from the folders of the last sign-off run; not part of CI
+PLOT_DATA ?= $(BUILD)/signoff/hamrot/spec
+datasheet-plots:
+	@python3 -c 'import matplotlib' 2> /dev/null || { echo "datasheet-plots: matplotlib is missing, install it with 'python3 -m pip install matplotlib'" >&2; exit 1; }
+	python3 doc/plots.py $(PLOT_DATA) --out doc
+
+# Phase generator through the stock OpenROAD flow into build/flow, as the flow bench runs it
+flow:
+	bash flow/orfs/run.sh $(BUILD)/flow
+	python3 -m measure.flow $(BUILD)/flow
 
 corners: $(CORNERS:%=$(BUILD)/corners/%.spice)
 
@@ -110,8 +121,9 @@ signoff: build
 	  name=$$(basename $$config .toml); \
 	  echo "== $$name: figures at each corner (build/signoff/$$name/spec/values.csv)"; \
 	  column -t -s, build/signoff/$$name/spec/values.csv || status=1; \
-	  echo "== $$name: CPU seconds of each run, one ngspice thread"; \
-	  grep -H '^cpu_s' build/signoff/$$name/spec/*/*/post.log | sed -E 's|.*/spec/([^/]+)/([^/]+)/post.log:cpu_s = |\1 \2 |' | column -t || status=1; \
+	  echo "== $$name: CPU seconds of each run (one ngspice thread each; the flow on two cores)"; \
+	  grep -H '^cpu_s' build/signoff/$$name/spec/*/*/post.log build/signoff/$$name/spec/*/*/command.log 2>/dev/null \
+	    | sed -E 's|.*/spec/([^/]+)/([^/]+)/[a-z]+.log:cpu_s = |\1 \2 |' | column -t || status=1; \
 	done; exit $$status
 
 lock:

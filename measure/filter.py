@@ -17,23 +17,33 @@ from . import plan, records, sampling, spectral
 NUISANCE = [0.0, plan.CENTRE, -plan.CENTRE, 2 * plan.CENTRE]
 
 
-def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones=None):
-    """Figures of one record whose FLIPPED tones reverse their sign at 'flip'.
+def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False):
+    """Figures of one record whose FLIPPED tones reverse their sign at 'flip'. with_gains adds each
+    tone's gain (output amplitude where the tone lands over its input amplitude), by tone name.
 
     The samples from 'flip' to 'flip + flip_settle' are dropped, and what is left of the pole's
     transients, from the start of the rotation and from the reversal, is fitted as decaying tones of
     their own, with the pole found by a first fit. A reversed tone is fitted with its sign, so the part of its output frequency that does
     not reverse (the switch pattern at the Nyquist frequency) is a tone of its own.
     """
-    tones = tones or plan.TONES
     instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
+    y, _ = sampling.outputs(table, instants)
+    return analyse_samples(instants, y, flip, flip_settle, tones, with_gains)
+
+
+def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False):
+    """The same figures from end-of-PB samples y = (H0 - H2) + j (H1 - H3) at the given instants,
+    all taken after the start-up has settled."""
+    tones = tones or plan.TONES
+    instants, y = np.asarray(instants, float), np.asarray(y, complex)
+    if instants.shape != y.shape:
+        raise records.RecordError("each sample needs one instant")
     before, after = instants < flip, instants >= flip + flip_settle
     if before.sum() < 16 or after.sum() < 16:
         raise records.RecordError(f"the record holds {before.sum()} samples before the image reverses at {flip:g} s"
                                   f" and {after.sum()} after it settles; each part needs 16")
-    instants = instants[before | after]
+    instants, y = instants[before | after], y[before | after]
     sign = np.where(instants < flip, 1.0, -1.0)
-    y, _ = sampling.outputs(table, instants)
 
     where = {name: frequency for name, frequency, _ in tones}
     level = {name: amplitude for name, _, amplitude in tones}
@@ -64,7 +74,7 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
         alpha, offset = shape.alpha, shape.shape.centre - plan.CENTRE
     figures["nyquist_pattern_mv"] = abs(found[-3]) * 1e3
     figures["samples"] = float(len(instants))
-    return figures
+    return (figures, gains) if with_gains else figures
 
 
 def judge(gains, mirrors, where, wrong=None, with_shape=False):
