@@ -98,19 +98,13 @@ MODEL := model/hamrot_model.sv
 LOGIC_OUT ?= $(BUILD)/logic
 LOGIC_BENCH := benches/logic/bench_phasegen.sv
 RESET_TEST := benches/logic/reset_phasegen.sv
-VVP := timeout 600 vvp -n
 logic-test: $(PHASEGEN)/phasegen.v
 	@mkdir -p $(LOGIC_OUT)
-	rm -f $(LOGIC_OUT)/bench_rtl.log $(LOGIC_OUT)/bench_gates.log $(LOGIC_OUT)/reset_gates.log
+	rm -f $(LOGIC_OUT)/bench_rtl* $(LOGIC_OUT)/bench_gates* $(LOGIC_OUT)/reset_gates*
 	iverilog -g2012 -o $(LOGIC_OUT)/bench_rtl rtl/phasegen.sv $(MODEL) $(LOGIC_BENCH)
 	iverilog -g2012 $(GATE_DEFINES) -o $(LOGIC_OUT)/bench_gates $(GATE_SOURCES) $(MODEL) $(LOGIC_BENCH)
 	iverilog -g2012 $(GATE_DEFINES) -o $(LOGIC_OUT)/reset_gates $(GATE_SOURCES) $(RESET_TEST)
-	$(VVP) $(LOGIC_OUT)/reset_gates > $(LOGIC_OUT)/reset_gates.log
-	$(VVP) $(LOGIC_OUT)/bench_rtl > $(LOGIC_OUT)/bench_rtl.log & rtl=$$!; \
-	$(VVP) $(LOGIC_OUT)/bench_gates > $(LOGIC_OUT)/bench_gates.log & gates=$$!; \
-	wait $$rtl; rtl_status=$$?; wait $$gates; gates_status=$$?; \
-	test $$rtl_status -eq 0 -a $$gates_status -eq 0
-	python3 -m measure.logic $(LOGIC_OUT)
+	python3 -m measure.logic $(LOGIC_OUT) --run
 
 # Each configuration's verdict, then every row's figure at each corner and every run's CPU time
 signoff: build

@@ -1,4 +1,4 @@
-"""Counts of the phase generator's Icarus runs (make logic-test).
+"""Counts of the phase generator's Icarus runs (make logic-test), which --run starts first.
 
 Each log must end with the run's closing line and give each count exactly once. A log that is
 missing, cut short or contradicts itself (an error line under a count of zero) is an error, never
@@ -8,6 +8,8 @@ a count of zero.
 import argparse
 import math
 import re
+import resource
+import subprocess
 
 from . import records
 
@@ -19,6 +21,30 @@ RESET_END = "end of reset_phasegen"
 MODEL_FIGURES = ["centre_gain_db", "expected_gain_db", "image_db", "expected_image_db", "test_gain_db", "expected_test_gain_db"]
 
 LINE = re.compile(r"^([a-z_]+) = (\S+)$")
+TIMEOUT_S = 600
+
+
+def run(place):
+    """Run the compiled reset test, then both testbenches side by side, each into its log."""
+    for group in ([RESET_LOG], list(BENCH_LOGS.values())):
+        started = []
+        for log in group:
+            program = place / log.removesuffix(".log")
+            stream = open(place / log, "w")
+            started.append((program, stream, subprocess.Popen(["vvp", "-n", str(program)], stdout=stream, stderr=subprocess.STDOUT)))
+        problems = []
+        for program, stream, process in started:
+            try:
+                code = process.wait(timeout=TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+                code = f"a time-out of {TIMEOUT_S} s"
+            stream.close()
+            if code != 0:
+                problems.append(f"vvp {program} ended with {code}")
+        if problems:
+            raise records.RecordError("; ".join(problems))
 
 
 def read_log(path, closing, counts, tallies, optional=()):
@@ -79,9 +105,21 @@ def analyse(place):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="folder of the logs (default $SIGNOFF_DIR)")
+    parser.add_argument("folder", nargs="?", help="folder of the compiled runs and their logs (default $SIGNOFF_DIR)")
+    parser.add_argument("--run", action="store_true", help="run the compiled simulations first")
     args = parser.parse_args()
-    records.main(lambda: records.report(analyse(records.folder(args.folder))))
+
+    def measure():
+        place = records.folder(args.folder)
+        if args.run:
+            run(place)
+        figures = analyse(place)
+        if args.run:
+            children = resource.getrusage(resource.RUSAGE_CHILDREN)
+            figures["cpu_s"] = children.ru_utime + children.ru_stime
+        records.report(figures)
+
+    records.main(measure)
 
 
 if __name__ == "__main__":

@@ -95,6 +95,12 @@ class BadLogs(unittest.TestCase):
     def test_no_power_up_order_fails(self):
         self.assertFails(folder(bench_log(0), bench_log(0), reset_log(0, orders=0)))
 
+    def test_run_without_compiled_simulations_fails(self):
+        place = folder(bench_log(0), bench_log(0), reset_log(0))
+        code, figures = synthetic.measure("logic", place, "--run")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("failures", figures)
+
     def test_figure_that_is_not_a_number_fails(self):
         self.assertFails(folder(bench_log(0).replace("image_db = 21.159", "image_db = nan"), bench_log(0), reset_log(0)))
 
