@@ -12,9 +12,12 @@ module bench_phasegen;
   localparam int SETTLE_UPDATES = 48;
   localparam int MEASURE_UPDATES = 16;
 
-  // The closed form leaves out the model's output resistance, X-node carry and break-before-make
-  // gaps, which together move its gain by about 1 dB. 2 dB still fails a factor of 2 (6 dB) and a
-  // swapped channel, which turns the 22 dB image ratio into -22 dB.
+  // The closed form leaves out three things that the model has. Its output resistance costs about
+  // 0.7 dB of gain at 2 MOhm, the charge that each X node carries to the next history capacitor
+  // about 0.35 dB more in rotation, and the break-before-make gaps under 0.01 dB. At the model's
+  // typical parameters the centre gain reads 1.0 dB and the image ratio 0.7 dB below the closed
+  // form. 2 dB still fails a factor of 2 (6 dB) and a swapped channel, which turns the 22 dB image
+  // ratio into -22 dB.
   localparam real GAIN_TOLERANCE_DB = 2.0;
   localparam real IMAGE_TOLERANCE_DB = 2.0;
 
