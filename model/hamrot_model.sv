@@ -18,19 +18,19 @@ module hamrot_model (
     output real        out_b
 );
 
-  // Parameters at the typical corner, overridden by +model_params=FILE
-  real g         = 39.0e-6;   // S, g_mn + g_mp of one transconductor inverter
-  real r_out     = 2.0e6;     // Ohm, at each transconductor output
-  real c_r       = 1.50e-12;  // F, C_R node with its switches and wiring
-  real c_h       = 8.80e-12;  // F, H node with the output pin's load
-  real c_x       = 60.0e-15;  // F, X node: transconductor drains, rotator side and wiring
-  real alpha1    = 0.850;     // pole magnitude from a rotating run, which c_h is set to give
-  real t_rot_on  = 3.5;       // ns, from a ROT edge to its rotator gates on or off
-  real t_rot_off = 0.5;
-  real t_con_on  = 4.0;       // ns, from a PA edge to the C_R connect gates on or off
-  real t_con_off = 0.5;
-  real t_rst_on  = 4.0;       // ns, from a PB edge to the C_R reset gates on or off
-  real t_rst_off = 0.5;
+  // Parameters from the model bench at tt_027C_1v80 (extracted rotor), overridden by +model_params=FILE
+  real g         = 43.34e-6;  // S, g_mn + g_mp of one transconductor inverter
+  real r_out     = 70.7e6;    // Ohm, at each transconductor output
+  real c_r       = 1.530e-12; // F, C_R node with its switches and wiring
+  real c_h       = 9.160e-12; // F, H node with the output pin's load, set to give alpha1
+  real c_x       = 53.6e-15;  // F, X node: transconductor drains, rotator side and wiring
+  real alpha1    = 0.8523;    // pole magnitude of a rotating run of the transistors
+  real t_rot_on  = 2.92;      // ns, from a ROT edge to its rotator gates on or off
+  real t_rot_off = 0.64;
+  real t_con_on  = 10.33;     // ns, from a PA edge to the C_R connect gates on or off
+  real t_con_off = 0.67;
+  real t_rst_on  = 10.31;     // ns, from a PB edge to the C_R reset gates on or off
+  real t_rst_off = 0.65;
   real step      = 0.25;      // ns, integration step
 
   // Node voltages against VCM
@@ -107,7 +107,7 @@ module hamrot_model (
   // One integration step: every X with what is joined to it shares its charge, then takes its
   // current less what its output resistance leaks
   always begin : integrate
-    real charge, capacitance, v;
+    real charge, capacitance, v, decay;
     int  joined;
 
     #(step);
@@ -127,8 +127,9 @@ module hamrot_model (
         capacitance += c_r;
       end
 
-      v = charge / capacitance;
-      v += (current(k) - v / r_out) * step * 1.0e-9 / capacitance;
+      // Exact for a current held over the step, so a floating X with little capacitance stays stable
+      decay = $exp(-step * 1.0e-9 / (r_out * capacitance));
+      v = charge / capacitance * decay + current(k) * r_out * (1.0 - decay);
 
       x[k] = v;
       if (joined >= 0) h[joined] = v;

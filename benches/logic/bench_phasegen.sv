@@ -12,14 +12,13 @@ module bench_phasegen;
   localparam int SETTLE_UPDATES = 48;
   localparam int MEASURE_UPDATES = 16;
 
-  // The closed form leaves out three things that the model has. Its output resistance costs about
-  // 0.7 dB of gain at 2 MOhm, the charge that each X node carries to the next history capacitor
-  // about 0.35 dB more in rotation, and the break-before-make gaps under 0.01 dB. At the model's
-  // typical parameters the centre gain reads 1.0 dB and the image ratio 0.7 dB below the closed
-  // form. 2 dB still fails a factor of 2 (6 dB) and a swapped channel, which turns the 22 dB image
-  // ratio into -22 dB.
-  localparam real GAIN_TOLERANCE_DB = 2.0;
-  localparam real IMAGE_TOLERANCE_DB = 2.0;
+  // The closed form puts every loss of the pole into the C_R share, while the model also has its
+  // output resistance, the charge that each X node carries to the next history capacitor and the
+  // break-before-make gaps. At the model's typical parameters the centre gain reads 0.36 dB below
+  // the closed form, the test-mode gain 0.05 dB below and the image ratio 0.03 dB above. 1 dB still
+  // fails a factor of 2 (6 dB) and a swapped channel, which turns the 22 dB image ratio into -22 dB.
+  localparam real GAIN_TOLERANCE_DB = 1.0;
+  localparam real IMAGE_TOLERANCE_DB = 1.0;
 
   logic       CLK = 1'b0;
   logic       EN = 1'b1;
