@@ -40,8 +40,9 @@ First review
      - high
      - EN acts on the analog blocks directly and clears the phase generator asynchronously; only
        the release of PRE is synchronised.
-     - The powerdown bench (clock stopped 10 ns before EN falls, ff, 85 C) in CI;
-       ``tests/logic/test_phasegen.sv`` drops EN with no clock edge.
+     - The powerdown bench (clock stopped 10 ns before EN falls, ff, 85 C) in CI; the logic bench
+       (``benches/logic/bench_phasegen.sv``, row logic_bench) drops EN with no clock edge and checks
+       that PRE, PA, PB and the rotation clear at once.
    * - R4
      - Each whole-circuit run with the phase generator as about 700 transistors takes 5 to 10
        minutes, so CI cannot finish in 30 minutes.
@@ -151,8 +152,9 @@ what the design does about it now.
        transistors now puts breakpoints through each clock edge (``benches/clock_edges.spice``).
        The ring is also made self-correcting (the first bit takes the NOR of the other three, and
        PB follows PA), so any corrupted state is one-hot again within three updates.
-     - ``tests/logic/test_phasegen.sv`` forces all sixteen rotation values and PA equal to PB, in
-       Icarus on the RTL and the gate-level netlist (36 failures on the old RTL). The bench
+     - The logic bench (``benches/logic/bench_phasegen.sv``, row logic_bench) forces all sixteen
+       rotation values and PA equal to PB, high and low, in Icarus on the RTL and the gate-level
+       netlist (53 failures and a time-out on the RTL of commit afc7f12). The bench
        ``filter_cells`` runs the whole filter with the cells as transistors at every corner in CI,
        with the rows logic_cells_gain, logic_cells_rotation and logic_cells_phases.
        ``make review-a1`` (``runs/a1_filter_cells_old_tt.txt``) runs that bench on the old phase

@@ -74,3 +74,26 @@ runs named in each entry.
 - **Guard rings shared between unlike devices.** Rings shared between nfets of different widths put contact rows at different heights and broke licon and mcon spacing. Ring sides are shared only between like devices, unlike ones sit 2.05 um apart, and the hub is built in two tiers.
 - **A stale Magic cell.** Magic loaded the previous run's rotor.mag and drew over it, which gave LVS shorts. The script deletes old .mag and .gds files first.
 - **Metal notches.** Path corners and via pads wider than their rails left m2.2, m3.2, m4.1 and m5.1 errors. Segments run on by half a width, and rails and jogs are as wide as their pads.
+
+## Model, logic bench and flow
+
+### Model and its bench
+
+- **The rotor's test currents moved VCM.** The first block run read the transconductor's output resistance as -41 kOhm and its output capacitance as 25 pF. The 1 A AC test currents of the rotor copies drove their nets to kilovolts, and those copies shared VCM with the transconductors. The rotors now sit on a copy of VCM made by a unity controlled source, and the output resistance reads 71 MOhm at tt.
+- **Measures that could not be read back.** ngspice printed the `.meas` results of the switch delays but the control section could not use them as vectors. The delays are now read from the driver's waveforms by `measure/model.py`, which has its own tests.
+- **A case statement on a string in Icarus.** The parameter reader's `case (name)` failed at run time with an operand width error and went on with the defaults. It is an if/else chain now, and an unknown name stops the run.
+- **No tones, no run.** A free decay wrote an empty tone file, which the bench refused as garbled. The tone file is given only when there are tones.
+- **A cell missing from the command bench.** Without testbuf in the bench's cell list the whole-circuit reference stopped at an unknown subcircuit. Every analog cell is listed.
+- **An unstable step for a floating X node.** The explicit step of the model's first version went unstable for an X capacitance below step/(2 r_out), about 0.06 fF at the first default parameters. The step is now the exact solution for a current held over the step.
+- **Default parameters that did not give their own pole.** The first defaults (8.8 pF, 2 MOhm, 60 fF) gave an effective pole of 0.839, not the 0.850 they were meant to. The defaults are now the model bench's figures at tt, with C_H set to give the rotating run's pole.
+
+### Logic bench
+
+- **The RTL cannot be reset-tested from time zero.** With EN low from the start, `always_ff @(posedge CLK or negedge EN)` sees no edge in Icarus, so the RTL's registers stay unknown until the first clock. The netlist's flops clear on the level, as the silicon does, so the reset test runs on the netlist.
+- **A reset test that never armed.** For the power-up order with EN low from time zero, the test waited for an EN edge that never came. It waits for the level.
+- **Test-mode checks one phase off.** The first draft read test mode one phase early. The bench waits for PB first.
+
+### Flow
+
+- **Delay buffers with DRC markers.** Magic's DRC of the first routed phase generator gave 34 licon.8a markers. The resizer had used `clkdlybuf4s15_1` as port and hold buffers, and that cell's own GDS gives 2 markers. `DONT_USE_CELLS` leaves the clkdlybuf4s cells out, and Magic reports none.
+- **No slack for each corner.** The flow's final report and metrics give only the worst slack over both corners. A hook after the final report writes each corner's slack, which the measurement checks against the flow's own worst within 2 ps.
