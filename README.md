@@ -37,15 +37,17 @@ a first-order complex IIR whose pole alpha1 exp(j pi/2) sits at +f_clk/8.
 
 ## Results
 
-Every row below is from the CI run `signoff run signoff/hamrot.toml` of commit e85baa6, at the three
-locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives
-low). The view of each figure is given in the last column. "extracted rotor" means the rotor as drawn
-in Magic and extracted with its wiring capacitance, with every other analog block from its xschem
-schematic (junction areas on every device, estimated wire loads between blocks). The phase generator
-runs as its synthesised gate-level netlist in XSPICE gates in the filter, wakeup and testmode
-records, with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each
-corner's models in the filter_cells, power and powerdown records, so the cells' own timing at each
-corner is simulated there.
+Every row below is from the clean-clone CI run (`env HOME= bash .ci/run`, which runs
+`signoff run signoff/hamrot.toml`) of commit e454d88, at the three locked corners: tt (1.8 V, 27 C),
+ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives low). Both configurations ended
+SIGNOFF PASS. The view of each figure is given in the last column. "extracted rotor" means the rotor
+as drawn in Magic and extracted with its wiring capacitance, with every other analog block from its
+xschem schematic (junction areas on every device, estimated wire loads between blocks). The sign-off
+tool's own table labels these rows "schematic" because most cells are. The phase generator runs as
+its synthesised gate-level netlist in XSPICE gates in the filter, wakeup, testmode and model records,
+with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each corner's
+models in the filter_cells, power and powerdown records, so the cells' own timing at each corner is
+simulated there.
 
 | row | limit | tt | ss | ff | bench | view |
 |---|---|---|---|---|---|---|
@@ -63,6 +65,13 @@ corner is simulated there.
 | smallest loop phase margin, deg | at least 45 | 80.5 | 81.0 | 79.2 | loops | extracted rotor as the VCM loop's load |
 | bias start-up (EN step, 100 us and 100 ms ramps), us | at most 10 | 1.05 | 1.13 | 0.78 | startup | schematic (bias, cmfb, gm_cell) |
 | input noise, estimate (stretch), uV | at most 20 | 14.2 | 12.7 | 15.1 | noise | schematic, rotor extracted for C_H and C_R |
+| model centre gain minus transistors, dB | -0.5 to 0.5 | +0.204 | +0.231 | +0.223 | model | model against extracted rotor |
+| attenuation at +1.6 MHz (stretch), dB | at least 14 | 16.74 | 16.77 | 16.68 | model | model |
+| phase generator bench failures | 0 | 0 | | | logic | RTL and gate-level netlist around the model |
+| outputs unknown after reset | 0 | 0 | | | logic | gate-level netlist, kit cell models |
+| setup slack, slow and fast, 5% derate, ns | at least 0 | 70.14 | | | flow | routed phase generator |
+| hold slack, slow and fast, 5% derate, ns | at least 0 | 0.112 | | | flow | routed phase generator |
+| routing and design-rule violations | 0 | 0 | | | flow | routed phase generator |
 | *project rows* | | | | | | |
 | image mirror at +1.1 MHz, dB | at least 18 | 64.8 | 63.5 | 65.1 | filter | extracted rotor |
 | wake-up record settled: drift of the final window, mV | at most 2 | 0.0005 | 0.0002 | 0.0001 | wakeup | extracted rotor |
@@ -70,7 +79,8 @@ corner is simulated there.
 | rotation not one-hot, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 | PA and PB not complementary, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 
-The mismatch row runs ten fixed-seed samples at tt in CI. The rows under the line are the project's
+The logic and flow rows run once, with no corner; the flow times its own slow and fast Liberty
+corners. The mismatch row runs ten fixed-seed samples at tt in CI. The rows under the line are the project's
 own, from the reviews (`doc/design_review.rst`). The test-mode prediction error grew from 0.09 dB on
 the first circuit to about 0.2 dB: the drawn rotor's X wiring and the wider transconductor inputs
 carry more charge between history capacitors in normal mode, which test mode does not see.
@@ -112,6 +122,86 @@ bandwidth of its free decay while it rotates with its clock driver and transcond
 
 Not modelled: the hub has no dummy units around it, so CR1 has two units facing it and the other
 C_R one each. Any systematic edge effect on those units is not in the mismatch models.
+
+## Real-number model
+
+`model/hamrot_model.sv` is the filter in real numbers, driven by the phase generator's own outputs
+(`model/model_bench.sv` puts both in one Icarus run). Each transconductor output X_k takes a current
+of g v/2 less what its output resistance leaks, and in rotation state u it joins history capacitor
+H_((k-u) mod 4). Its C_R joins it in PA and is reset in PB. The switches follow ROT, PA and PB with
+the clock driver's delays, so X floats in the break-before-make gaps and carries its charge to the
+next history capacitor. At every 0.25 ns step the nodes that are joined share their charge and
+integrate their current. The outputs are H0 - H2 and H1 - H3 at the end of PB.
+
+The model bench (`python3 -m measure.model`, decks in `benches/model/`) runs at every corner on the
+same cells that the other benches use, the extracted rotor among them:
+
+| parameter | from | tt | ss | ff |
+|---|---|---|---|---|
+| g of one inverter, uS | AC at 1 MHz, outputs held at VCM | 43.3 | 39.7 | 47.8 |
+| output resistance, MOhm | the same run | 70.7 | 77.7 | 41.5 |
+| X node, fF | transconductor drains and rotor X with its switches open | 53.6 | 55.8 | 54.1 |
+| C_R node, pF | extracted rotor, connect gate on minus off | 1.530 | 1.723 | 1.350 |
+| pole alpha1 | free decay of the extracted rotor rotating with its clock driver and transconductors | 0.8523 | 0.8530 | 0.8511 |
+| C_H, pF | set so that the model's own rotating decay gives alpha1 (the node alone reads 8.89, 10.01, 7.84) | 9.16 | 10.33 | 8.06 |
+| switch delays on, ns (rotator, connect, reset) | the same rotating run, inputs at VDDD/2 to gates at VDDA/2 | 2.9, 10.3, 10.3 | 4.6, 16.4, 16.4 | 2.0, 7.5, 7.5 |
+
+The reference is a whole-circuit centre tone at f_clk/8 (2 mV, 15 us) on the transistors, read as
+the mean of the end-of-PB outputs from 11 to 15 us. The model runs the same tone and window, then
+the filter bench's tone plan (fitted by the filter bench's own code) and a sweep of 79 tones from
+-1.95 to +1.95 MHz (`model_sweep.csv`, the datasheet's curve).
+
+| figure | tt | ss | ff | view |
+|---|---|---|---|---|
+| centre gain, model, dB | 16.45 | 14.68 | 18.34 | model |
+| centre gain, reference tone, dB | 16.24 | 14.45 | 18.11 | extracted rotor |
+| model minus transistors, dB | +0.204 | +0.231 | +0.223 | |
+| centre, model, MHz | 0.9942 | 0.9945 | 0.9935 | model |
+| bandwidth, model, kHz | 203.7 | 202.7 | 205.5 | model |
+| image at -1.00 MHz, model, dB | 21.99 | 22.04 | 21.90 | model |
+| attenuation at +1.6 MHz, model, dB | 16.74 | 16.77 | 16.68 | model |
+
+The gain errors are the CI run's. The other model figures come from `signoff sim signoff/hamrot.toml
+model --corner C` runs of the same circuit, whose gain errors equal the CI run's within 1e-5 dB. The
+filter bench gives 0.9943, 0.9948 and 0.9938 MHz, 203.9, 202.7 and 205.9 kHz and 22.10, 22.16 and
+22.01 dB for the same figures on the transistors. The model reads 0.20 to 0.23 dB high at every
+corner. Its own closed form, run with no output resistance, no X node and no gaps, agrees with it
+within 0.1 dB (`tests/test_model.py`), and the measured C_H in place of the set one moves the tt gain
+by 0.01 dB, so the offset lies in the transconductor or window parameters. Which of them was not
+isolated.
+
+![frequency response](doc/frequency_response.png)
+
+The transistor tones of the filter record at tt over the model's sweep (`make datasheet-plots`, from
+`signoff sim` runs of the filter and model benches at tt on commit e454d88).
+
+A planted fault swaps the C_R connect and reset drives at the rotor in the top level
+(`tests/faults/rotor_drives_swapped.patch`). The block runs still see correct cells, and the model's
+gain error moves to +0.87 dB at tt, so model_agreement fails.
+
+## Phase generator: bench and flow
+
+The logic bench (`benches/logic/bench_phasegen.sv`) runs the phase generator, as RTL and as the
+synthesised gate-level netlist with the kit's cell models, around the filter model in Icarus. It
+computes its own expectations from the model's parameters and the closed form, and checks that the
++1 MHz tone passes with the model's gain and the -1 MHz image is rejected by its ratio (within
+1 dB), that PRE is released exactly 16 clocks after the synchronised EN, that EN falling with no
+clock clears PRE, PA, PB and the rotation at once, that every one of the 16 rotation values and
+PA = PB recover, that test mode holds state 0 and folds the pass-band to DC, and that TBUF and TSEL
+select as the pin table says. The reset test (`benches/logic/reset_phasegen.sv`) runs the
+gate-level netlist through 14 orders of EN and CLK at power-up, each with TEST and TBUF low, high and
+switching, and counts every output that is X or Z afterwards. The RTL cannot take that test in
+Icarus for EN low from time zero, because `negedge EN` then never fires. The netlist's flops clear on
+the level, as the silicon does. A planted fault reverses the rotation order
+(`tests/faults/phasegen_rotation_reversed.patch`), and the bench then counts 290 failures.
+
+The flow (`flow/orfs/`) takes rtl/phasegen.sv through the stock OpenROAD flow for sky130hd with
+CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5% derate in the SDC, a 0.1 ns hold margin and
+a fixed seed, on a 50 x 50 um die (72 cells). `make flow` runs it by hand into build/flow. Setup
+slack is 70.14 ns (slow corner) and hold slack 0.112 ns (fast corner), with no route DRC, antenna or
+final-report violation. The flow's `make lvs` fails as installed and is left out, and its KLayout
+`make drc` is not run because its deck fixes KLayout at four threads. The flow synthesises the RTL
+itself, so its netlist is not the one that ngspice simulates (that one comes from `flow/synth.tcl`).
 
 ## Corners beyond CI
 
@@ -162,48 +252,59 @@ weakly inverted pair (`make review-r8`).
 
 ## Using the repository
 
-Two commands on a fresh machine of this kind (ngspice, xschem, Magic, Yosys, Icarus and the SKY130 kit
-under PDK_ROOT are installed there):
+Two commands on a fresh machine of this kind (ngspice, xschem, Magic, Netgen, KLayout, Yosys,
+OpenROAD with its flow scripts under FLOW_HOME, Icarus and the SKY130 kit under PDK_ROOT are installed
+there):
 
     make            # build every netlist and the rotor's layout from source, then run the whole filter at tt and print its table
-    make test       # the measurements' own tests, the logic's test, then signoff run on each configuration
+    make test       # the measurements' own tests, then signoff run on each configuration (the logic bench and the flow among its benches)
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge every row. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. Today `signoff/rotor.toml` ends SIGNOFF
-PASS and `signoff/hamrot.toml` ends SIGNOFF OPEN: every row that is built is met, and the parts below
-are open in `signoff/pending`. CI (`.ci/run`) installs what it uses and calls `make test`.
+line is the verdict, and only SIGNOFF PASS is signed off. Today both `signoff/hamrot.toml` and
+`signoff/rotor.toml` end SIGNOFF PASS, and `signoff/pending` holds no row. CI (`.ci/run`) installs
+what it uses and calls `make test`. The datasheet's plots (`make datasheet-plots`) need matplotlib
+(`python3 -m pip install matplotlib`) and are not part of CI.
 
 | what | where |
 |---|---|
+| datasheet | `doc/datasheet.md` |
 | leaf cells (xschem, with symbols) | `xschem/` |
 | top level | `spice/hamrot.spice` |
 | drawn rotor | `layout/rotor.py` |
 | phase generator | `rtl/phasegen.sv`, synthesised by `flow/synth.tcl` |
-| testbenches (plain ngspice decks) | `benches/` |
+| real-number model | `model/hamrot_model.sv`, `model/model_bench.sv` |
+| testbenches (plain ngspice decks, the model bench's in `benches/model/`) | `benches/` |
+| logic bench and reset test (Icarus) | `benches/logic/` |
+| OpenROAD flow of the phase generator | `flow/orfs/`, `make flow` |
 | measurements of the benches, and their tests | `measure/`, `tests/` |
 | sign-off configurations, locked limits, open items | `signoff/` |
+| planted faults | `tests/faults/` |
 | crossed corners and mismatch beyond CI | `flow/crossed_corners.toml`, `flow/mismatch.toml`, `make crossed-corners`, `make mismatch` |
 | design review, design failures | `doc/design_review.rst`, `doc/failures.md` |
 | recorded runs | `runs/` |
 
 ## Run times
 
-These are the CPU seconds of each run in that CI run (one ngspice thread a run), at tt, ss and ff
-where a bench runs at all three:
+These are the CPU seconds of each run in the CI run of commit e454d88 (one ngspice thread a run), at
+tt, ss and ff where a bench runs at all three:
 
 | bench | record | CPU, s |
 |---|---|---|
-| filter (XSPICE logic) | 30 us | 75 to 101, over the three corners and the ten mismatch samples |
-| filter_cells (logic as transistors) | 22 us | 227, 299, 227 |
-| wakeup | 30 us | 76, 71, 70 |
-| testmode | 36 us | 100, 101, 97 |
-| power (logic as transistors) | 7 us | 81 |
-| powerdown (logic as transistors) | 8 us | 58 |
-| rotor (signoff/rotor.toml) | 5.2 us | 62, 60, 57 |
-| startup (bias only, three records) | up to 100 ms | 19 to 20 |
+| filter (XSPICE logic) | 30 us | 93 to 109, over the three corners and the ten mismatch samples |
+| filter_cells (logic as transistors) | 22 us | 249, 273, 244 |
+| wakeup | 30 us | 96, 100, 100 |
+| testmode | 36 us | 85, 85, 85 |
+| power (logic as transistors) | 7 us | 82 |
+| powerdown (logic as transistors) | 8 us | 55 |
+| model (block runs, a 15 us reference and the model runs in Icarus, every child process) | 15 us | 160, 165, 159 |
+| rotor (signoff/rotor.toml) | 5.2 us | 63, 66, 57 |
+| startup (bias only, three records) | up to 100 ms | 20 |
+| logic (Icarus, three runs) | | 39 |
+| flow (OpenROAD, two cores) | | 72 |
 
+The faults rerun their rows: the start-up and model faults at every corner, the logic fault once.
 The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `make test`) took
-10 min 45 s on 8 cores. `make review-r4` records the whole-circuit runs at ss alone
+16 min 52 s on 8 cores. `make review-r4` records the whole-circuit runs at ss alone
 (`runs/r4_cpu_ss.txt`); filter_cells is the longest, at 306 s.
 
 The records in `runs/` that come from make targets name their run. `r1` and `r9` (test buffer and
@@ -213,6 +314,11 @@ replaced by the rotor configuration's own bench.
 
 ## Open items
 
-Not built yet: the real-number model and its agreement row, the phase generator's bench and flow and
-their rows, the datasheet, and the planted faults that come with the model and the logic.
-`signoff/pending` lists each with its reason.
+Every row and part of the specification is built, and `signoff/pending` holds no row. These are
+known and are not rows:
+
+- The model reads 0.20 to 0.23 dB above the transistors, for a reason not yet isolated.
+- VCMI dips to -0.12 V for about 0.2 us after EN, before its 1.27 V kick (wakeup record at tt, ss and
+  ff not read).
+- Mismatch runs at tt only.
+- Only the rotor is drawn.

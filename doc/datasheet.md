@@ -135,12 +135,13 @@ trimmed.
 
 The runs are:
 
-- **CI**: the CI run `signoff run signoff/hamrot.toml` of commit e85baa6.
+- **CI**: the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/hamrot.toml`) of
+  commit e454d88. It ended SIGNOFF PASS.
 - **MM**: `make mismatch` (`runs/mismatch_tt.txt`), 30 fixed-seed samples of the filter bench and 10
   of the testmode bench at tt, on the same circuit.
-- **SIM**: `signoff sim signoff/hamrot.toml BENCH --corner CORNER` of the filter, wakeup, power and
-  powerdown benches, one bench and corner at a time, on the circuit of commit e85baa6. Its figures
-  for the rows above agree with CI's.
+- **SIM**: `signoff sim signoff/hamrot.toml BENCH --corner CORNER --samples 0`, one bench and
+  corner at a time: filter, wakeup and model at tt on commit e454d88, power and powerdown on commit
+  7f73b74, whose circuit is the same. Their figures for the rows above equal CI's.
 - **R1**: `make review-r1` (`runs/r1_testbuf_dc.txt`).
 
 The views are:
@@ -167,8 +168,8 @@ The views are:
 | image's I/Q mirror in the channel, against the gain where it lands | 47.7 (MM sample 28) | 64.8 | 65.1 (ff) | at least 18 | dB | filter, CI and MM | extracted rotor |
 | selectivity: centre gain over the largest out-of-channel tone | 14.38 (ff) | 14.46 | 14.51 (ss) | at least 0 | dB | filter, CI | extracted rotor |
 | attenuation at +1.6 MHz, transistors | | 16.70 | | | dB | filter, SIM (tt) | extracted rotor |
-| attenuation at +1.6 MHz, stretch | | pending | | at least 14 | dB | model, final CI run | model |
-| model centre gain minus transistors | pending | | pending | -0.5 to 0.5 | dB | model, final CI run | model against extracted rotor |
+| attenuation at +1.6 MHz, stretch | 16.68 (ff) | 16.74 | 16.77 (ss) | at least 14 | dB | model, CI | model |
+| model centre gain minus transistors | +0.204 (tt) | +0.204 | +0.231 (ss) | -0.5 to 0.5 | dB | model, CI | model against extracted rotor |
 | centre gain, logic as transistors | 14.45 (ss) | 16.26 | 18.13 (ff) | at least 12 | dB | filter_cells, CI | extracted rotor, logic as transistors |
 | phase ends with the rotation not one-hot, or PA and PB not complementary | | 0 | 0 | 0 | | filter_cells, CI | extracted rotor, logic as transistors |
 | gain within 1 dB of final, from EN | 5.69 (tt, ff) | 5.69 | 5.94 (ss) | at most 10 | us | wakeup, CI | extracted rotor |
@@ -185,24 +186,22 @@ The views are:
 | smallest phase margin of the CMFB and VCM loops | 79.2 (ff) | 80.5 | 81.0 (ss) | at least 45 | deg | loops, CI | schematic, with the extracted rotor as the VCM loop's load |
 | bias start-up, worst of an EN step and 100 us and 100 ms supply ramps | 0.78 (ff) | 1.05 | 1.13 (ss) | at most 10 | us | startup, CI | schematic |
 | in-channel input-referred noise, estimate, stretch | 12.7 (ss) | 14.2 | 15.1 (ff) | at most 20 | uV rms | noise, CI | schematic, C_H and C_R from the extracted rotor |
-| phase generator bench failures | | pending | | 0 | | logic, final CI run | RTL |
-| outputs unknown after reset | | pending | | 0 | | logic, final CI run | RTL |
-| worst setup slack, slow and fast corners, 5% derate | pending | | | at least 0 | ns | flow, final CI run | routed phase generator |
-| worst hold slack, slow and fast corners, 5% derate | pending | | | at least 0 | ns | flow, final CI run | routed phase generator |
-| routing and design-rule violations | | pending | | 0 | | flow, final CI run | routed phase generator |
+| phase generator bench failures | | 0 | | 0 | | logic, CI | RTL and gate-level netlist around the model |
+| outputs unknown after reset, 14 power-up orders | | 0 | | 0 | | logic, CI | gate-level netlist, kit cell models |
+| worst setup slack, slow and fast corners, 5% derate | 70.14 (slow) | | | at least 0 | ns | flow, CI | routed phase generator |
+| worst hold slack, slow and fast corners, 5% derate | 0.112 (fast) | | | at least 0 | ns | flow, CI | routed phase generator |
+| routing and design-rule violations | | 0 | | 0 | | flow, CI | routed phase generator |
 
-The rows marked pending belong to the real-number model and to the phase generator's own bench and
-flow, which are not built yet. Each stands in `signoff/pending` until then. The mismatch samples
-record centre gain, bandwidth and image, but not the centre frequency. The mismatch run covers tt
-only.
+The mismatch samples record centre gain, bandwidth and image, but not the centre frequency. The
+mismatch run covers tt only.
 
 ![frequency response](frequency_response.png)
 
-The frequency response above comes from the SIM run of the filter bench at tt_027C_1v80 (extracted
-rotor), drawn by `doc/plots.py`. Each marker is one tone of the filter record, fitted as the filter
-bench's own measurement fits it: four tones in the band, tones at 0.4 and 1.6 MHz, and the image tones
-at -1.00 and -1.10 MHz. The model's curve is drawn under the markers once the model bench writes its
-sweep. This picture was made before that and has none.
+The frequency response above comes from the SIM runs at tt_027C_1v80 of commit e454d88, drawn by
+`doc/plots.py` (`make datasheet-plots`). Each marker is one tone of the filter bench's record
+(extracted rotor), fitted as the filter bench's own measurement fits it: four tones in the band,
+tones at 0.4 and 1.6 MHz, and the image tones at -1.00 and -1.10 MHz. The line is the model's sweep
+of 79 tones from the model bench at the same corner (model).
 
 ## Power modes and wake-up
 
@@ -308,6 +307,28 @@ Magic. It is 367.7 x 134.5 um. Its 84 MIM units sit in a 21 x 7 array in a ring 
 eight capacitors share one centroid. The picture is drawn from the layout with `make layout-png`.
 The rotor passes Magic's and KLayout's DRC and netgen LVS in `signoff run signoff/rotor.toml`.
 
+## Real-number model
+
+`model/hamrot_model.sv` is a real-number SystemVerilog model of the filter for system simulation. It
+takes the phase generator's outputs, so it runs with the real `rtl/phasegen.sv` in front of it, and
+the differential inputs as reals.
+
+| port | direction | type | description |
+|---|---|---|---|
+| EN | input | logic | enable, as the pin |
+| ROT[3:0], PA, PB, PRE | input | logic | phase generator outputs |
+| vin_i, vin_q | input | real | INIP - ININ and INQP - INQN, V |
+| out_a, out_b | output | real | OUTIP - OUTIN and OUTQP - OUTQN, V, valid at the end of PB |
+
+Its parameters (transconductance, output resistance, the X, C_R and C_H nodes, the clock driver's
+switch delays) default to the typical corner and can be loaded from a file with
+`+model_params=FILE`, one `name = value` a line. The model bench writes that file at each corner
+from block runs of the transistors, and checks the model against a whole-circuit centre tone. The
+model reads 0.20 to 0.23 dB above the transistors at the three corners (CI), against the
+specification's 0.5 dB, and gives the same centre within 0.5 kHz, the same bandwidth within 0.5 kHz
+and an image about 0.1 dB lower (SIM at tt, model bench runs at ss and ff). It has no noise, no
+mismatch, no tanh of the input pair and no switch charge, and its outputs hold no common mode.
+
 ## What was not simulated
 
 - Noise of the clocked circuit. The noise figure is the estimate above.
@@ -317,8 +338,10 @@ The rotor passes Magic's and KLayout's DRC and netgen LVS in `signoff run signof
 - The phase generator's own timing at the corners in the filter, wakeup and testmode records, where
   it runs as XSPICE gates with typical delays. The filter_cells, power and powerdown benches run it
   as the kit's cell transistors, whose netlists carry no parasitics or junction areas.
-- The phase generator's place and route. The OpenROAD flow is not built yet, and the flow's own LVS
-  fails as installed, so the rotor's LVS is run with Magic and netgen.
+- The routed phase generator in ngspice. The OpenROAD flow places and routes it (slack and
+  violations above), but its routed netlist is not simulated, the flow's own LVS fails as installed
+  and is not run, and its KLayout DRC is not run. The flow synthesises the RTL itself, so its netlist
+  differs from the one that the benches simulate (from `flow/synth.tcl`).
 - Clock frequencies other than 8 MHz, clock jitter and duty cycles other than 50%.
 - VDDA and VDDD at different voltages, supply noise and supply rejection.
 - Input common mode beyond VCMI +- 30 mV and large-signal linearity or blocking.
