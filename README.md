@@ -43,7 +43,8 @@ ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives low). Both conf
 SIGNOFF PASS. The view of each figure is given in the last column. "extracted rotor" means the rotor
 as drawn in Magic and extracted with its wiring capacitance, with every other analog block from its
 xschem schematic (junction areas on every device, estimated wire loads between blocks). The sign-off
-tool's own table labels these rows "schematic" because most cells are. The phase generator runs as
+tool's table (`spec/values.csv`) labels every row "schematic", while its notes list the cells
+simulated from their SPICE netlists, and the rotor is not among them. The phase generator runs as
 its synthesised gate-level netlist in XSPICE gates in the filter, wakeup, testmode and model records,
 with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each corner's
 models in the filter_cells, power and powerdown records, so the cells' own timing at each corner is
@@ -261,7 +262,9 @@ there):
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge every row. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. Today both `signoff/hamrot.toml` and
-`signoff/rotor.toml` end SIGNOFF PASS, and `signoff/pending` holds no row. CI (`.ci/run`) installs
+`signoff/rotor.toml` end SIGNOFF PASS, and `signoff/pending` holds no row. `signoff run --release`
+of both configurations, run once in the clean clone of commit e454d88 after its CI run, also ended
+SIGNOFF PASS. CI (`.ci/run`) installs
 what it uses and calls `make test`. The datasheet's plots (`make datasheet-plots`) need matplotlib
 (`python3 -m pip install matplotlib`) and are not part of CI.
 
