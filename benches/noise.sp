@@ -29,14 +29,21 @@ Voutn outn vcm 0
 Hp idp 0 Voutp 1
 Hn idiff idp Voutn -1
 
+* Output admittance: a second transconductor at rest, one output driven
+Xgmo vdda 0 vbp vctrl vcmi vcmi drive rest gm_cell
+Vdrive drive vcm dc 0 ac 1
+Vrest rest vcm 0
+
 * Rotor capacitors with every switch open but the C_R connect gate of the first: X0 then sees C_R
-* beside its own node, and H0 sees C_H. 1 GOhm gives each node its DC level.
-Xcon vdda 0 vcm xc0 xc1 xc2 xc3 hc0 hc1 hc2 hc3 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda rotor
-Xopen vdda 0 vcm xo0 xo1 xo2 xo3 ho0 ho1 ho2 ho3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rotor
-Xheld vdda 0 vcm xh0 xh1 xh2 xh3 hh0 hh1 hh2 hh3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rotor
-Rxc xc0 vcm 1g
-Rxo xo0 vcm 1g
-Rhh hh0 vcm 1g
+* beside its own node, and H0 sees C_H. 1 GOhm gives each node its DC level. The rotors sit on a
+* copy of VCM, so that their test currents leave the transconductors alone.
+Evcm vcmr 0 vcm 0 1
+Xcon vdda 0 vcmr xc0 xc1 xc2 xc3 hc0 hc1 hc2 hc3 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 0 vdda 0 vdda rotor
+Xopen vdda 0 vcmr xo0 xo1 xo2 xo3 ho0 ho1 ho2 ho3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rotor
+Xheld vdda 0 vcmr xh0 xh1 xh2 xh3 hh0 hh1 hh2 hh3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rotor
+Rxc xc0 vcmr 1g
+Rxo xo0 vcmr 1g
+Rhh hh0 vcmr 1g
 Icon 0 xc0 dc 0 ac 1
 Iopen 0 xo0 dc 0 ac 1
 Iheld 0 hh0 dc 0 ac 1
@@ -57,7 +64,7 @@ setplot noise3
 wrdata noise_fold.txt inoise_spectrum
 
 setplot const
-save idiff ap an xc0 xo0 hh0
+save idiff ap an xc0 xo0 hh0 vdrive#branch
 ac lin 1 1meg 1meg
 let gm = v(idiff)/(v(ap)-v(an))
 wrdata noise_gm.txt gm
@@ -66,6 +73,11 @@ let c_x_open = imag(1/v(xo0))/(2*pi*1meg)
 let c_r = c_x_connected - c_x_open
 let c_h = imag(1/v(hh0))/(2*pi*1meg)
 print c_h c_r > noise_caps.txt
+* output resistance and X node of one transconductor output, for the filter model
+let y_out = -vdrive#branch
+let r_out = 1/real(y_out)
+let c_x = c_x_open + imag(y_out)/(2*pi*1meg)
+print r_out c_x > noise_blocks.txt
 rusage time
 .endc
 .end

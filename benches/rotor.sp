@@ -55,7 +55,7 @@ ch3 h3 0 100f
 .options reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save v(h0) v(h1) v(h2) v(h3) v(pa) v(vcm)
+save v(h0) v(h1) v(h2) v(h3) v(pa) v(vcm) v(pb) v(rot1) v(rt1) v(con) v(rst)
 tran 0.2n 5.2u
 let pa = v(pa)
 let vcm_v = v(vcm)[0]
@@ -63,6 +63,9 @@ echo "vcm_v = $&vcm_v"
 set wr_singlescale
 set wr_vecnames
 wrdata decay.txt v(h0) v(h1) v(h2) v(h3) pa
+* the driver's inputs and gates, for the switch delays that the filter model takes
+linearize v(pa) v(pb) v(rot1) v(rt1) v(con) v(rst)
+wrdata drive.txt v(pa) v(pb) v(rot1) v(rt1) v(con) v(rst)
 rusage time
 .endc
 .end

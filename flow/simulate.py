@@ -13,9 +13,10 @@ sys.path.insert(0, str(ROOT / "flow"))
 import corner as corners  # noqa: E402
 
 
-def inline(path, seen=()):
+def inline(path, seen=(), drop=()):
     """The file's lines with $ROOT filled in and the project's own includes read in, as the sign-off
-    tool reads a deck. Includes outside the project (the kit's models) stay as absolute paths."""
+    tool reads a deck. Includes outside the project (the kit's models) stay as absolute paths, and
+    includes from the folders in 'drop' are left out, for a caller that brings those cells itself."""
     lines = []
     for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
         match = re.match(r"""(?i)^\.inc\w*\s+['"]?([^'"\s]+)""", line)
@@ -23,17 +24,19 @@ def inline(path, seen=()):
             lines.append(line)
             continue
         name = Path(match[1]) if os.path.isabs(match[1]) else (path.parent / match[1]).resolve()
+        if any(Path(folder).resolve() in name.parents for folder in drop):
+            continue
         if ROOT in name.parents and name not in seen:
-            lines += inline(name, (*seen, path))
+            lines += inline(name, (*seen, path), drop)
         else:
             lines.append(f".include {name}")
     return lines
 
 
-def prepare(deck, header):
+def prepare(deck, header, drop=()):
     """The deck with the corner's models after its title, and the corner's parameters last, where
     they win over the deck's own defaults as they do in a sign-off run."""
-    lines = inline(deck)
+    lines = inline(deck, drop=drop)
     split = header.split("\n")
     cut = next(index for index, line in enumerate(split) if line.startswith(".temp"))
     models, parameters = split[:cut + 1], split[cut + 1:]

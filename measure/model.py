@@ -8,16 +8,24 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import alpha, filter as filter_bench, plan, records, sampling, spectral
+from . import alpha, filter as filter_bench, noise, plan, records, sampling, spectral
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "benches" / "model"
+sys.path.insert(0, str(ROOT / "flow"))
+import simulate  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "phasegen.sv", ROOT / "model" / "hamrot_model.sv", ROOT / "model" / "model_bench.sv"]
-GATES = ROOT / "build" / "phasegen" / "phasegen_gates.spice"
+# The project's own decks: the transconductor and rotor nodes, the rotor's rotating decay with its
+# driver, and the whole circuit with a centre tone. The analog cells come from the sign-off netlist.
+BLOCKS = ROOT / "benches" / "noise.sp"
+ROTATION = ROOT / "benches" / "rotor.sp"
+REFERENCE = ROOT / "benches" / "model_reference.sp"
+CELLS = ROOT / "build" / "netlists"
 
 # Reference: a centre tone on both views, averaged over the same end-of-PB samples
 REFERENCE_AMPLITUDE = 2e-3
@@ -114,12 +122,15 @@ class Runner:
             if not path.is_file():
                 raise records.RecordError(f"{path} is missing")
 
-    def spice(self, name, body, extra=()):
+    def spice(self, name, deck):
+        """Run one of the project's decks at the corner, with the sign-off netlist's cells in place of
+        its own includes of them."""
         folder = self.place / name
         folder.mkdir(parents=True, exist_ok=True)
-        lines = [f"HAMROT model bench: {name}", f".include {self.header}", f".include {self.netlist}",
-                 *[f".include {path}" for path in extra], f".include {body}", ".end", ""]
-        (folder / "run.sp").write_text("\n".join(lines))
+        if not deck.is_file():
+            raise records.RecordError(f"{deck} is missing")
+        header = self.header.read_text() + f".include {self.netlist}\n"
+        (folder / "run.sp").write_text(simulate.prepare(deck, header, drop=[CELLS]))
         (folder / ".spiceinit").write_text(SPICEINIT)
         with open(folder / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -127,8 +138,7 @@ class Runner:
         errors = [line for line in text.split("\n") if re.match(r"(?i)\s*error", line)]
         if done.returncode or errors:
             raise records.RecordError(f"ngspice failed in {folder}: {(errors or ['exit %d' % done.returncode])[0].strip()}")
-        if (folder / "run.log").read_text(errors="replace").count("Total analysis time"):
-            self.cpu += records.cpu_seconds(folder / "run.log")
+        self.cpu += records.cpu_seconds(folder / "run.log")
         return folder
 
     def compile(self):
@@ -161,10 +171,13 @@ class Runner:
 def run_bench(place, header, netlist, vdd, vddd):
     runner = Runner(place, header, netlist)
 
-    # Block runs: transconductor and rotor capacitances, the rotating decay and the switch delays
-    blocks = records.parameters(runner.spice("blocks", DECKS / "blocks.spice") / "blocks.txt",
-                                ["g", "r_out", "c_x", "c_r", "c_h_node"])
-    rotation = runner.spice("rotation", DECKS / "rotation.spice")
+    # Block runs: transconductor and rotor nodes, the rotating decay and the switch delays
+    nodes = runner.spice("blocks", BLOCKS)
+    blocks = {"g": noise.transconductance(nodes / "noise_gm.txt", in_phase=True),
+              **records.parameters(nodes / "noise_blocks.txt", ["r_out", "c_x"])}
+    caps = records.parameters(nodes / "noise_caps.txt", ["c_h", "c_r"])
+    blocks.update(c_r=caps["c_r"], c_h_node=caps["c_h"])
+    rotation = runner.spice("rotation", ROTATION)
     alpha1 = abs(alpha.pole(records.read(rotation / "decay.txt", ["time"])))
     timing = delays(records.read(rotation / "drive.txt", ["time"]), vdd, vddd)
     if not (blocks["g"] > 0 and blocks["r_out"] > 0 and 0 < blocks["c_x"] < blocks["c_r"] < blocks["c_h_node"]):
@@ -186,12 +199,11 @@ def run_bench(place, header, netlist, vdd, vddd):
 
     # Transistor reference and the same centre tone on the model
     tone = [(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)]
-    top = runner.place / "top.spice"
-    top.write_text(top_level())
-    reference = runner.spice("reference", DECKS / "reference.spice", [ROOT / "benches" / "mixer.spice", top, GATES])
-    params_run = records.parameters(reference / "reference_params.txt", ["amp", "tone"])
-    if not (math.isclose(params_run["amp"], REFERENCE_AMPLITUDE) and math.isclose(params_run["tone"], plan.CENTRE)):
-        raise records.RecordError(f"the reference deck ran {params_run}, not the bench's centre tone")
+    reference = runner.spice("reference", REFERENCE)
+    ran = records.parameters(reference / "reference_params.txt", ["f1", "tflip"] + [f"a{index}" for index in range(1, 9)])
+    silent = all(ran[f"a{index}"] == 0 for index in range(2, 9))
+    if not (math.isclose(ran["f1"], plan.CENTRE) and math.isclose(ran["a1"], REFERENCE_AMPLITUDE) and silent and ran["tflip"] > REFERENCE_STOP):
+        raise records.RecordError(f"the reference deck ran {ran}, not one centre tone of {REFERENCE_AMPLITUDE:g} V")
     table = records.read(reference / "reference.txt", ["time"])
     instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"))
     y, _ = sampling.outputs(table, instants)
@@ -235,17 +247,6 @@ def run_bench(place, header, netlist, vdd, vddd):
 
 # Tone phases as benches/filter_stimulus.spice sets them, in plan order
 PHASES = [0.0, 0.7, 1.4, 2.1, 2.8, 3.5, 4.2, 4.9]
-
-
-def top_level():
-    """The top level and its gate-level wrapper without their includes, whose cells the sign-off
-    netlist brings (the drawn rotor extracted) and whose gates the bench includes itself."""
-    text = []
-    for path in (ROOT / "spice" / "hamrot.spice", ROOT / "benches" / "hamrot_gates.spice"):
-        if not path.is_file():
-            raise records.RecordError(f"{path} is missing")
-        text += [line for line in path.read_text().split("\n") if not line.lower().startswith(".include")]
-    return "\n".join(text) + "\n"
 
 
 def main():

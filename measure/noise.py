@@ -91,6 +91,17 @@ def analyse(channel, fold, transconductance, c_h, c_r, celsius, band=(0.9e6, 1.1
     }
 
 
+def transconductance(path, in_phase=False):
+    """g at 1 MHz from the deck's table of the complex gm (frequency, then gm): its magnitude, or
+    with in_phase its part in phase with the input, without the feedthrough of the gate-drain
+    capacitance."""
+    table = records.read(path)
+    if len(table) < 2:
+        raise records.RecordError(f"{path} holds no gm column")
+    gm = complex(table[list(table)[1]][-1])
+    return abs(gm.real) if in_phase else abs(gm)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
@@ -102,11 +113,10 @@ def main():
         celsius = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
         if celsius is None:
             raise records.RecordError("no temperature: give --temp or set SIGNOFF_TEMP")
-        gm_table = records.read(place / "noise_gm.txt")
-        transconductance = abs(gm_table[list(gm_table)[1]][-1])
+        transconductance_s = transconductance(place / "noise_gm.txt")
         caps = records.parameters(place / "noise_caps.txt", ["c_h", "c_r"])
         figures = analyse(records.read(place / "noise_in.txt", ["frequency"]), records.read(place / "noise_fold.txt", ["frequency"]),
-                          transconductance, caps["c_h"], caps["c_r"], float(celsius))
+                          transconductance_s, caps["c_h"], caps["c_r"], float(celsius))
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         print("note: input_uv is an estimate, from .noise of the transconductor plus calculated sampling noise")
         records.report(figures)

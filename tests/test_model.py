@@ -110,11 +110,15 @@ class FilesTest(unittest.TestCase):
             read = records.parameters(path, ["g", "c_h"])
         self.assertTrue(math.isclose(read["g"], 4.3e-5) and math.isclose(read["c_h"], 8.9e-12))
 
-    def test_top_level_has_no_includes(self):
-        text = model.top_level()
-        self.assertNotIn(".include", text.lower())
+    def test_reference_deck_takes_the_cells_from_outside(self):
+        # The built gates are left out too, since the unit tests run before the build
+        header = "* corner\n.lib models\n.temp 27\n.param vdd=1.62\n"
+        text = model.simulate.prepare(model.REFERENCE, header, drop=[model.CELLS, model.ROOT / "build"])
+        self.assertNotIn("build/netlists", text)
         self.assertIn(".subckt hamrot_gates", text)
         self.assertIn(".subckt hamrot_core", text)
+        # The corner's supply comes after the decks' own defaults
+        self.assertGreater(text.rindex(".param vdd=1.62"), text.rindex(".param vdd=1.8"))
 
     def test_missing_header_fails(self):
         with tempfile.TemporaryDirectory() as folder:

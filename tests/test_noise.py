@@ -117,5 +117,25 @@ class Command(unittest.TestCase):
         self.assertNotEqual(code, 0)
 
 
+class Transconductance(unittest.TestCase):
+    def write(self, folder, text):
+        path = Path(folder) / "noise_gm.txt"
+        path.write_text(text)
+        return path
+
+    def test_magnitude_and_in_phase_part(self):
+        with tempfile.TemporaryDirectory() as folder:
+            # an inverting 40 uS with 3 uS of gate-drain feedthrough in quadrature
+            path = self.write(folder, "frequency gm gm\n1e6 -4e-05 3e-06\n")
+            self.assertAlmostEqual(noise.transconductance(path) / 1e-6, 40.1123, places=3)
+            self.assertAlmostEqual(noise.transconductance(path, in_phase=True) / 1e-6, 40.0, places=6)
+
+    def test_no_gm_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "frequency\n1e6\n")
+            with self.assertRaises(records.RecordError):
+                noise.transconductance(path)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,59 +1,0 @@
-* Free decay of the rotor while it rotates with its clock driver and transconductors, and the
-* driver's switch delays, for the filter model
-vdda vdda 0 {vdd}
-ven en 0 {vdd}
-
-xbias vdda 0 en vbp vbn vcm vcm vcmi vmon bias
-xcmfb vdda 0 en vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
-xgmi vdda 0 vbp vctrl inip inin x0 x2 gm_cell
-xgmq vdda 0 vbp vctrl inqp inqn x1 x3 gm_cell
-
-* mixer at rest
-rip vcmi inip 1k
-rin vcmi inin 1k
-rqp vcmi inqp 1k
-rqn vcmi inqn 1k
-
-* phase generator outputs: 50 Ohm, 1 ns edges; rotation state u for 250 ns, PA then PB
-vrot0 rot0s 0 pulse(0 {vddd} 125n 1n 1n 249n 1u)
-rrot0 rot0s rot0 50
-vrot1 rot1s 0 pulse(0 {vddd} 375n 1n 1n 249n 1u)
-rrot1 rot1s rot1 50
-vrot2 rot2s 0 pulse(0 {vddd} 625n 1n 1n 249n 1u)
-rrot2 rot2s rot2 50
-vrot3 rot3s 0 pulse({vddd} 0 125n 1n 1n 749n 1u)
-rrot3 rot3s rot3 50
-vpa pas 0 pulse(0 {vddd} 125n 1n 1n 124n 250n)
-rpa pas pa 50
-vpb pbs 0 pulse({vddd} 0 125n 1n 1n 124n 250n)
-rpb pbs pb 50
-rpre pre 0 50
-
-xdrv vdda 0 rot0 rot1 rot2 rot3 pa pb pre rt0 rt0b rt1 rt1b rt2 rt2b rt3 rt3b con conb rst rstb pch pchb
-+ clock_driver
-xrot vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 rt0 rt0b rt1 rt1b rt2 rt2b rt3 rt3b con conb rst rstb pch pchb
-+ rotor
-
-* output pins at the largest load allowed
-ch0 h0 0 100f
-ch1 h1 0 100f
-ch2 h2 0 100f
-ch3 h3 0 100f
-
-* differential start, 100 mV on the I pair
-.ic v(h0)=0.65 v(h1)=0.6 v(h2)=0.55 v(h3)=0.6
-
-.options reltol=1e-4 chgtol=1e-16
-.control
-set num_threads=1
-save v(h0) v(h1) v(h2) v(h3) v(pa) v(pb) v(rot1) v(rt1) v(con) v(rst)
-tran 0.2n 5.2u
-let pa = v(pa)
-set wr_singlescale
-set wr_vecnames
-wrdata decay.txt v(h0) v(h1) v(h2) v(h3) pa
-linearize v(pa) v(pb) v(rot1) v(rt1) v(con) v(rst)
-wrdata drive.txt v(pa) v(pb) v(rot1) v(rt1) v(con) v(rst)
-rusage time
-.endc
-.end

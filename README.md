@@ -134,17 +134,19 @@ the clock driver's delays, so X floats in the break-before-make gaps and carries
 next history capacitor. At every 0.25 ns step the nodes that are joined share their charge and
 integrate their current. The outputs are H0 - H2 and H1 - H3 at the end of PB.
 
-The model bench (`python3 -m measure.model`, decks in `benches/model/`) runs at every corner on the
-same cells that the other benches use, the extracted rotor among them:
+The model bench (`python3 -m measure.model`) runs at every corner on the same cells that the other
+benches use, the extracted rotor among them. Its transistor runs are the project's own decks:
+`benches/noise.sp` for the transconductor and rotor nodes, `benches/rotor.sp` for the rotating decay
+and the switch delays, and `benches/model_reference.sp` for the whole-circuit centre tone.
 
 | parameter | from | tt | ss | ff |
 |---|---|---|---|---|
-| g of one inverter, uS | AC at 1 MHz, outputs held at VCM | 43.3 | 39.7 | 47.8 |
+| g of one inverter, uS | AC at 1 MHz, outputs held at VCM, the part in phase with the input | 43.3 | 39.7 | 47.8 |
 | output resistance, MOhm | the same run | 70.7 | 77.7 | 41.5 |
 | X node, fF | transconductor drains and rotor X with its switches open | 53.6 | 55.8 | 54.1 |
 | C_R node, pF | extracted rotor, connect gate on minus off | 1.530 | 1.723 | 1.350 |
 | pole alpha1 | free decay of the extracted rotor rotating with its clock driver and transconductors | 0.8523 | 0.8530 | 0.8511 |
-| C_H, pF | set so that the model's own rotating decay gives alpha1 (the node alone reads 8.89, 10.01, 7.84) | 9.16 | 10.33 | 8.06 |
+| C_H, pF | set so that the model's own rotating decay gives alpha1 (the node alone reads 9.24, 10.40, 8.16, and the output pin adds 0.1) | 9.16 | 10.33 | 8.06 |
 | switch delays on, ns (rotator, connect, reset) | the same rotating run, inputs at VDDD/2 to gates at VDDA/2 | 2.9, 10.3, 10.3 | 4.6, 16.4, 16.4 | 2.0, 7.5, 7.5 |
 
 The reference is a whole-circuit centre tone at f_clk/8 (2 mV, 15 us) on the transistors, read as
@@ -162,14 +164,16 @@ the filter bench's tone plan (fitted by the filter bench's own code) and a sweep
 | image at -1.00 MHz, model, dB | 21.99 | 22.04 | 21.90 | model |
 | attenuation at +1.6 MHz, model, dB | 16.74 | 16.77 | 16.68 | model |
 
-The gain errors are the CI run's. The other model figures come from `signoff sim signoff/hamrot.toml
-model --corner C` runs of the same circuit, whose gain errors equal the CI run's within 1e-5 dB. The
+The gain errors are the CI run's. The other figures come from `signoff sim signoff/hamrot.toml model
+--corner C` runs of the same circuit, made after the bench moved onto the project's own decks, whose
+gain errors equal the CI run's within 1e-5 dB. The
 filter bench gives 0.9943, 0.9948 and 0.9938 MHz, 203.9, 202.7 and 205.9 kHz and 22.10, 22.16 and
 22.01 dB for the same figures on the transistors. The model reads 0.20 to 0.23 dB high at every
 corner. Its own closed form, run with no output resistance, no X node and no gaps, agrees with it
-within 0.1 dB (`tests/test_model.py`), and the measured C_H in place of the set one moves the tt gain
-by 0.01 dB, so the offset lies in the transconductor or window parameters. Which of them was not
-isolated.
+within 0.1 dB (`tests/test_model.py`). With the measured C_H node and pin load (9.34 pF at tt) in
+place of the set 9.16 pF, the model's pole rises to 0.8548 against the transistors' 0.8523 and its
+gain moves by only 0.02 dB, so the offset lies in the transconductor or window parameters. Which of
+them was not isolated.
 
 ![frequency response](doc/frequency_response.png)
 
@@ -276,7 +280,7 @@ what it uses and calls `make test`. The datasheet's plots (`make datasheet-plots
 | drawn rotor | `layout/rotor.py` |
 | phase generator | `rtl/phasegen.sv`, synthesised by `flow/synth.tcl` |
 | real-number model | `model/hamrot_model.sv`, `model/model_bench.sv` |
-| testbenches (plain ngspice decks, the model bench's in `benches/model/`) | `benches/` |
+| testbenches (plain ngspice decks) | `benches/` |
 | logic bench and reset test (Icarus) | `benches/logic/` |
 | OpenROAD flow of the phase generator | `flow/orfs/`, `make flow` |
 | measurements of the benches, and their tests | `measure/`, `tests/` |

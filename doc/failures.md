@@ -85,6 +85,9 @@ runs named in each entry.
 - **No tones, no run.** A free decay wrote an empty tone file, which the bench refused as garbled. The tone file is given only when there are tones.
 - **A cell missing from the command bench.** Without testbuf in the bench's cell list the whole-circuit reference stopped at an unknown subcircuit. Every analog cell is listed.
 - **An unstable step for a floating X node.** The explicit step of the model's first version went unstable for an X capacitance below step/(2 r_out), about 0.06 fF at the first default parameters. The step is now the exact solution for a current held over the step.
+- **The history node read beside a driven X.** The first block deck read the H node (8.89 pF at tt) on the same rotor copy whose X0 took a 1 A test current, and the off switches coupled it in. The noise bench reads it on a copy of its own, 9.24 pF. That figure only checks the model's set C_H, so no row moved.
+- **Copies of the project's decks.** The model bench first carried its own copies of the rotor bench and of the noise bench's node measurements. It now runs `benches/rotor.sp` and `benches/noise.sp` themselves, with the sign-off netlist's cells in place of their includes, and the noise deck gained the output resistance and the X node.
+- **Magnitude in place of the in-phase transconductance.** Taking g as the magnitude of the complex gm at 1 MHz, as the noise estimate does, adds the gate-drain feedthrough and raised the model's gain error by 0.02 to 0.03 dB. The model takes the in-phase part.
 - **Default parameters that did not give their own pole.** The first defaults (8.8 pF, 2 MOhm, 60 fF) gave an effective pole of 0.839, not the 0.850 they were meant to. The defaults are now the model bench's figures at tt, with C_H set to give the rotating run's pole.
 
 ### Logic bench
