@@ -143,9 +143,9 @@ review-r1: build
 
 review-r2: build
 	@mkdir -p runs
-	{ echo "# Written by make review-r2. R2: saturation margin (VDS - VDSAT) of the transconductor tails and input devices, inputs at VCMI +-30 mV, outputs at VCM +-100 mV (benches/review/r2_gm_headroom.sp, schematic)"; \
+	{ echo "# Written by make review-r2. R2: saturation margin (VDS - VDSAT) of the transconductor tails and input devices, inputs at VCMI +-30 mV, outputs at VCM +-100 mV (benches/headroom.sp, schematic)"; \
 	  for corner in $(SS) $(TYPICAL) $(FF); do echo "## $$corner"; \
-	    python3 flow/simulate.py benches/review/r2_gm_headroom.sp $$corner --out $(REVIEW)/r2/$$corner | grep -v '^log:' || echo "run failed"; \
+	    python3 flow/simulate.py benches/headroom.sp $$corner --out $(REVIEW)/r2/$$corner | grep -v '^log:' || echo "run failed"; \
 	  done; } > runs/r2_gm_headroom.txt
 	@cat runs/r2_gm_headroom.txt
 

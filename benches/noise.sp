@@ -7,7 +7,7 @@
 Vdd vdda 0 {vdd}
 Ven en0 0 {vdd}
 Ren en0 en 50
-Xbias vdda 0 en vbp vbn vcm vcm vcmi vmon bias
+Xbias vdda 0 en vbp vbn vcm vcm vcmi vcmi vmon bias
 Rl vcm vl 1k
 Cl vl 0 6p
 
@@ -20,8 +20,8 @@ Rin an inin 1k
 Riq vcmi inqp 1k
 Riqn vcmi inqn 1k
 
-Xcmfb vdda 0 en vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
-Xgm vdda 0 vbp vctrl inip inin outp outn gm_cell
+Xcmfb vdda 0 en 0 vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
+Xgm vdda 0 en vbp vctrl inip inin outp outn gm_cell
 
 * outputs held at VCM, and the H sources turn I(OUTP) - I(OUTN) into a noiseless voltage
 Voutp outp vcm 0
@@ -30,7 +30,7 @@ Hp idp 0 Voutp 1
 Hn idiff idp Voutn -1
 
 * Output admittance: a second transconductor at rest, one output driven
-Xgmo vdda 0 vbp vctrl vcmi vcmi drive rest gm_cell
+Xgmo vdda 0 en vbp vctrl vcmi vcmi drive rest gm_cell
 Vdrive drive vcm dc 0 ac 1
 Vrest rest vcm 0
 

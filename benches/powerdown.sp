@@ -1,4 +1,4 @@
-HAMROT powerdown: the clock stops 10 ns before EN falls, then the supply current is read
+HAMROT powerdown: the clock stops 10 ns before EN falls, EN stays low for 11 us, then the supply current is read
 .include ../spice/hamrot.spice
 .include mixer.spice
 .include clock_edges.spice
@@ -40,15 +40,42 @@ coqn outqn 0 100f
 ctp toutp 0 10p
 ctn toutn 0 10p
 
+* the instant EN falls and the supply, for the measurement
+.csparam toff={toff} vdd={vdd}
+
 .options klu
 .control
-save i(vdda) i(vddd)
-tran 1n 8u 0 5n
+save i(vdda) i(vddd) v(vcmi) v(inip) v(inin) v(inqp) v(inqn) v(xdut.xcore.xgmi.sp) v(xdut.xcore.xgmi.sn) v(xdut.xcore.xgmi.nna) v(xdut.xcore.xgmi.nnb) v(xdut.xcore.xgmq.sp) v(xdut.xcore.xgmq.sn) v(xdut.xcore.xgmq.nna) v(xdut.xcore.xgmq.nnb) v(xdut.xcore.x0) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3) v(xdut.xcore.xcmfb.rsp) v(xdut.xcore.xcmfb.rsn) v(xdut.xcore.xcmfb.nrn) v(xdut.xcore.xcmfb.ro) v(xdut.xcore.xcmfb.cms)
+tran 1n 14u 0 5n
 let ia = -i(vdda)
 let id = -i(vddd)
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt ia id
+let in_vcmi = v(vcmi)
+let in_ip = v(inip)
+let in_in = v(inin)
+let in_qp = v(inqp)
+let in_qn = v(inqn)
+let node_gmi_sp = v(xdut.xcore.xgmi.sp)
+let node_gmi_sn = v(xdut.xcore.xgmi.sn)
+let node_gmi_nna = v(xdut.xcore.xgmi.nna)
+let node_gmi_nnb = v(xdut.xcore.xgmi.nnb)
+let node_gmq_sp = v(xdut.xcore.xgmq.sp)
+let node_gmq_sn = v(xdut.xcore.xgmq.sn)
+let node_gmq_nna = v(xdut.xcore.xgmq.nna)
+let node_gmq_nnb = v(xdut.xcore.xgmq.nnb)
+let node_x0 = v(xdut.xcore.x0)
+let node_x1 = v(xdut.xcore.x1)
+let node_x2 = v(xdut.xcore.x2)
+let node_x3 = v(xdut.xcore.x3)
+let node_cmfb_rsp = v(xdut.xcore.xcmfb.rsp)
+let node_cmfb_rsn = v(xdut.xcore.xcmfb.rsn)
+let node_cmfb_nrn = v(xdut.xcore.xcmfb.nrn)
+let node_cmfb_ro = v(xdut.xcore.xcmfb.ro)
+let node_cmfb_cms = v(xdut.xcore.xcmfb.cms)
+wrdata powerdown_nodes.txt in_vcmi in_ip in_in in_qp in_qn node_gmi_sp node_gmi_sn node_gmi_nna node_gmi_nnb node_gmq_sp node_gmq_sn node_gmq_nna node_gmq_nnb node_x0 node_x1 node_x2 node_x3 node_cmfb_rsp node_cmfb_rsn node_cmfb_nrn node_cmfb_ro node_cmfb_cms
+print toff vdd > powerdown_params.txt
 rusage time
 .endc
 .end

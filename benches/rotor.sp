@@ -11,10 +11,10 @@ vdda vdda 0 {vdd}
 ven en 0 {vdd}
 
 * bias, common-mode feedback and both transconductors, wired as in the top level
-xbias vdda 0 en vbp vbn vcm vcm vcmi vmon bias
-xcmfb vdda 0 en vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
-xgmi vdda 0 vbp vctrl inip inin x0 x2 gm_cell
-xgmq vdda 0 vbp vctrl inqp inqn x1 x3 gm_cell
+xbias vdda 0 en vbp vbn vcm vcm vcmi vcmi vmon bias
+xcmfb vdda 0 en 0 vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
+xgmi vdda 0 en vbp vctrl inip inin x0 x2 gm_cell
+xgmq vdda 0 en vbp vctrl inqp inqn x1 x3 gm_cell
 
 * mixer at rest: every input at VCMI through 1 kOhm
 rip vcmi inip 1k

@@ -6,14 +6,14 @@
 * Bias with its real loads: both gm_cells and the CMFB on VBP and VCMI, the rotor
 * precharge on VCM, and a unit PMOS on VBP whose drain current is ibias.
 .subckt loaded vdda en ibout
-Xbias vdda 0 en vbp vbn vcm vcm vcmi vmon bias
+Xbias vdda 0 en vbp vbn vcm vcm vcmi vcmi vmon bias
 Rip vcmi inip 1k
 Rin vcmi inin 1k
 Riq vcmi inqp 1k
 Riqn vcmi inqn 1k
-Xcmfb vdda 0 en vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
-Xgmi vdda 0 vbp vctrl inip inin oip oin gm_cell
-Xgmq vdda 0 vbp vctrl inqp inqn oqp oqn gm_cell
+Xcmfb vdda 0 en 0 vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
+Xgmi vdda 0 en vbp vctrl inip inin oip oin gm_cell
+Xgmq vdda 0 en vbp vctrl inqp inqn oqp oqn gm_cell
 Voip oip vcm 0
 Voin oin vcm 0
 Voqp oqp vcm 0

@@ -38,12 +38,40 @@ ctp toutp 0 10p
 ctn toutn 0 10p
 
 * the enable time and tone as run, for the measurement
-.csparam ten={ten} amp={amp}
+.csparam ten={ten} amp={amp} vdd={vdd}
 
 .options klu
 .control
-save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi)
+save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi) v(xdut.pre)
++ v(xdut.xcore.xgmi.sp) v(xdut.xcore.xgmi.sn) v(xdut.xcore.xgmi.nna) v(xdut.xcore.xgmi.nnb) v(xdut.xcore.xgmq.sp) v(xdut.xcore.xgmq.sn) v(xdut.xcore.xgmq.nna) v(xdut.xcore.xgmq.nnb) v(xdut.xcore.x0) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3) v(xdut.xcore.xcmfb.rsp) v(xdut.xcore.xcmfb.rsn) v(xdut.xcore.xcmfb.nrn) v(xdut.xcore.xcmfb.ro) v(xdut.xcore.xcmfb.cms) v(inip) v(inin) v(inqp) v(inqn)
 tran 1n 30u 0 5n
+* every node of the transconductors, their replica, VCMI and the inputs, on the simulator's own steps
+let in_vcmi = v(vcmi)
+let in_ip = v(inip)
+let in_in = v(inin)
+let in_qp = v(inqp)
+let in_qn = v(inqn)
+let node_gmi_sp = v(xdut.xcore.xgmi.sp)
+let node_gmi_sn = v(xdut.xcore.xgmi.sn)
+let node_gmi_nna = v(xdut.xcore.xgmi.nna)
+let node_gmi_nnb = v(xdut.xcore.xgmi.nnb)
+let node_gmq_sp = v(xdut.xcore.xgmq.sp)
+let node_gmq_sn = v(xdut.xcore.xgmq.sn)
+let node_gmq_nna = v(xdut.xcore.xgmq.nna)
+let node_gmq_nnb = v(xdut.xcore.xgmq.nnb)
+let node_x0 = v(xdut.xcore.x0)
+let node_x1 = v(xdut.xcore.x1)
+let node_x2 = v(xdut.xcore.x2)
+let node_x3 = v(xdut.xcore.x3)
+let node_cmfb_rsp = v(xdut.xcore.xcmfb.rsp)
+let node_cmfb_rsn = v(xdut.xcore.xcmfb.rsn)
+let node_cmfb_nrn = v(xdut.xcore.xcmfb.nrn)
+let node_cmfb_ro = v(xdut.xcore.xcmfb.ro)
+let node_cmfb_cms = v(xdut.xcore.xcmfb.cms)
+let pre = v(xdut.pre)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_nodes.txt pre in_vcmi in_ip in_in in_qp in_qn node_gmi_sp node_gmi_sn node_gmi_nna node_gmi_nnb node_gmq_sp node_gmq_sn node_gmq_nna node_gmq_nnb node_x0 node_x1 node_x2 node_x3 node_cmfb_rsp node_cmfb_rsn node_cmfb_nrn node_cmfb_ro node_cmfb_cms
 linearize v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi)
 let h0 = v(outip)
 let h1 = v(outqp)
@@ -54,7 +82,7 @@ let vcmi = v(vcmi)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt h0 h1 h2 h3 pa vcmi
-print ten amp > wakeup_params.txt
+print ten amp vdd > wakeup_params.txt
 rusage time
 .endc
 .end

@@ -2,20 +2,25 @@
 within 10 mV, of their final values.
 
 The deck writes wakeup.txt (time, h0..h3, pa and vcmi) from one record that starts with EN low, raises EN at
-ten and runs on long after the filter has settled, and prints ten and the tone's amplitude amp to
-wakeup_params.txt. The final values are the means over the last
+ten and runs on long after the filter has settled, and prints ten, the tone's amplitude amp and the
+supply vdd to wakeup_params.txt. The final values are the means over the last
 --final seconds. final_drift_mv, the common mode's drift across that window, shows whether the record
 was long enough to give a final value at all.
+
+wakeup_nodes.txt holds PRE, VCMI and the inputs (in_*) and every node of the transconductors and their
+replica (node_*) on the simulator's own steps. From them come the lowest and highest node after EN, and
+how long before PRE is released VCMI is within 10 mV of its final value.
 """
 
 import argparse
 
 import numpy as np
 
-from . import records, sampling
+from . import excursion, records, sampling
 
 GAIN_TOLERANCE_DB = 1.0
 CM_TOLERANCE = 10e-3
+VCMI_TOLERANCE = 10e-3
 
 
 def settled_after(times, inside):
@@ -83,6 +88,31 @@ def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
     return figures
 
 
+def nodes(table, enable, vdd, final=4e-6):
+    """Excursions of the watched nodes from EN on, and VCMI's settling against the release of PRE."""
+    time = table["time"]
+    if time[-1] - final <= enable:
+        raise records.RecordError("the node record ends before its final window")
+    low, _, high, _ = excursion.extremes(table, excursion.nodes(table, ["in_", "node_"]), enable)
+    release = sampling.crossings(time, table["pre"], table["pre"].max() / 2, rising=False)
+    release = release[release > enable]
+    if not len(release):
+        raise records.RecordError("PRE is never released after EN")
+    vcmi = np.asarray(table["in_vcmi"], float)
+    final_vcmi = vcmi[time >= time[-1] - final].mean()
+    after = time >= enable
+    settled = settled_after(time[after], np.abs(vcmi[after] - final_vcmi) <= VCMI_TOLERANCE)
+    settled = time[-1] if settled is None else settled
+    return {
+        "node_low_mv": low * 1e3,
+        "node_high_mv": (high - vdd) * 1e3,
+        "pre_release_us": (release[0] - enable) * 1e6,
+        "vcmi_settle_us": (settled - enable) * 1e6,
+        "vcmi_lead_us": (release[0] - settled) * 1e6,
+        "vcmi_low_v": vcmi[after].min(),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
@@ -91,8 +121,10 @@ def main():
 
     def run():
         place = records.folder(args.folder)
-        run = records.parameters(place / "wakeup_params.txt", ["ten", "amp"])
+        run = records.parameters(place / "wakeup_params.txt", ["ten", "amp", "vdd"])
         figures = analyse(records.read(place / "wakeup.txt", ["time"]), run["ten"], run["amp"], args.final)
+        table = records.read(place / "wakeup_nodes.txt", ["time", "pre", "in_vcmi"])
+        figures.update(nodes(table, run["ten"], run["vdd"], args.final))
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

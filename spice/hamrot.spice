@@ -13,12 +13,12 @@
 + ROT0 ROT1 ROT2 ROT3 PA PB PRE TBEN SEL0 SEL1 SEL2 SEL3
 
 * references and bias; VCM is sensed at the rotor
-xbias VDDA VSSA EN vbp vbn vcm vcm VCMI vmon bias
-xcmfb VDDA VSSA EN vbp vbn INIP ININ INQP INQN vcm vctrl vctrl cmfb
+xbias VDDA VSSA EN vbp vbn vcm vcm VCMI VCMI vmon bias
+xcmfb VDDA VSSA EN pch vbp vbn INIP ININ INQP INQN vcm vctrl vctrl cmfb
 
 * transconductors: X0..X3 = I+, Q+, I-, Q-
-xgmi VDDA VSSA vbp vctrl INIP ININ x0 x2 gm_cell
-xgmq VDDA VSSA vbp vctrl INQP INQN x1 x3 gm_cell
+xgmi VDDA VSSA EN vbp vctrl INIP ININ x0 x2 gm_cell
+xgmq VDDA VSSA EN vbp vctrl INQP INQN x1 x3 gm_cell
 
 * charge rotation: in state u, X_k feeds H_((k-u) mod 4)
 xrotor VDDA VSSA vcm x0 x1 x2 x3 OUTIP OUTQP OUTIN OUTQN

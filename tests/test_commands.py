@@ -12,7 +12,7 @@ from tests import synthetic
 from tests.test_loops import two_pole
 from tests.test_testmode import ENDS, LEVEL, AMPLITUDE, PART
 from tests.test_testmode import record as testmode_record
-from tests.test_wakeup import ENABLE
+from tests.test_wakeup import ENABLE, node_table
 from tests.test_wakeup import record as wakeup_record
 
 
@@ -127,7 +127,8 @@ class Wakeup(unittest.TestCase):
     def place(self, enable=ENABLE, amplitude=5e-3):
         place = folder()
         synthetic.write(place / "wakeup.txt", wakeup_record())
-        (place / "wakeup_params.txt").write_text(f"ten = {enable:e}\namp = {amplitude:e}\n")
+        synthetic.write(place / "wakeup_nodes.txt", node_table())
+        (place / "wakeup_params.txt").write_text(f"ten = {enable:e}\namp = {amplitude:e}\nvdd = 1.8\n")
         return place
 
     def test_enable_time_and_amplitude_as_the_deck_ran_them(self):
@@ -144,6 +145,15 @@ class Wakeup(unittest.TestCase):
     def test_missing_parameters_fail(self):
         place = self.place()
         (place / "wakeup_params.txt").unlink()
+        self.assertNotEqual(synthetic.measure("wakeup", place)[0], 0)
+
+    def test_node_figures_and_a_missing_node_record(self):
+        code, figures = synthetic.measure("wakeup", self.place())
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["pre_release_us"], 2.19, delta=0.002)
+        self.assertAlmostEqual(figures["node_high_mv"], 0, delta=1e-3)
+        place = self.place()
+        (place / "wakeup_nodes.txt").unlink()
         self.assertNotEqual(synthetic.measure("wakeup", place)[0], 0)
 
 

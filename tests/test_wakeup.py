@@ -80,6 +80,58 @@ class Wakeup(unittest.TestCase):
         with self.assertRaises(records.RecordError):
             wakeup.analyse(table, ENABLE, AMPLITUDE)
 
+    def test_outputs_are_read_at_the_end_of_pb(self):
+        # 20 mV on H0 while PA is high only: the end of PB never sees it, the end of PA would
+        clean = wakeup.analyse(record(), ENABLE, AMPLITUDE)
+        table = record()
+        table["h0"] = table["h0"] + 0.02 * (table["pa"] > 0.9)
+        marked = wakeup.analyse(table, ENABLE, AMPLITUDE)
+        self.assertAlmostEqual(marked["final_cm_v"], clean["final_cm_v"], delta=1e-6)
+        self.assertAlmostEqual(marked["final_gain_db"], clean["final_gain_db"], delta=1e-6)
+
+
+def node_table(vcmi_from=1.8, settle=0.2e-6, release=2.19e-6, length=12e-6, dip=0.0):
+    """PRE released 'release' after EN, VCMI settling exponentially from vcmi_from to 0.7 V after EN,
+    and one transconductor node that dips by 'dip' at 1 us after EN."""
+    time = np.linspace(0, length, 12001)
+    after = np.maximum(time - ENABLE, 0)
+    vcmi = np.where(time < ENABLE, vcmi_from, 0.7 + (vcmi_from - 0.7) * np.exp(-after / settle))
+    pre = np.where(time < ENABLE + release, 1.8, 0.0)
+    node = 0.2 - dip * np.exp(-((after - 1e-6) / 0.05e-6) ** 2)
+    return {"time": time, "pre": pre, "in_vcmi": vcmi, "in_ip": vcmi, "node_gmi_sn": node, "node_gmi_sp": np.full_like(time, 1.2)}
+
+
+class Nodes(unittest.TestCase):
+    def test_vcmi_settles_as_its_time_constant_says(self):
+        figures = wakeup.nodes(node_table(), ENABLE, 1.8)
+        expected = 0.2 * math.log(1.1 / 0.01)
+        self.assertAlmostEqual(figures["vcmi_settle_us"], expected, delta=0.002)
+        self.assertAlmostEqual(figures["pre_release_us"], 2.19, delta=0.002)
+        self.assertAlmostEqual(figures["vcmi_lead_us"], 2.19 - expected, delta=0.003)
+
+    def test_vcmi_from_either_side(self):
+        above = wakeup.nodes(node_table(vcmi_from=1.8), ENABLE, 1.8)
+        below = wakeup.nodes(node_table(vcmi_from=-0.4), ENABLE, 1.8)
+        self.assertAlmostEqual(above["vcmi_settle_us"], below["vcmi_settle_us"], delta=0.002)
+        self.assertAlmostEqual(below["node_low_mv"], -400, delta=0.5)
+        self.assertAlmostEqual(above["vcmi_low_v"], 0.7, delta=1e-3)
+
+    def test_late_vcmi_leads_by_a_negative_time(self):
+        figures = wakeup.nodes(node_table(settle=1e-6), ENABLE, 1.8)
+        self.assertLess(figures["vcmi_lead_us"], 0)
+
+    def test_node_dip_and_supply(self):
+        figures = wakeup.nodes(node_table(dip=0.26), ENABLE, 1.8)
+        self.assertAlmostEqual(figures["node_low_mv"], -60, delta=0.5)
+        self.assertAlmostEqual(figures["node_high_mv"], 0, delta=1e-6)
+        self.assertAlmostEqual(wakeup.nodes(node_table(), ENABLE, 1.62)["node_high_mv"], 180, delta=1e-6)
+
+    def test_pre_never_released_fails(self):
+        table = node_table()
+        table["pre"] = np.full_like(table["time"], 1.8)
+        with self.assertRaises(records.RecordError):
+            wakeup.nodes(table, ENABLE, 1.8)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -13,7 +13,8 @@ C {opin.sym} -300 160 0 0 {name=p5 lab=VBN}
 C {opin.sym} -300 200 0 0 {name=p6 lab=VCM}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=VCMFB}
 C {opin.sym} -300 280 0 0 {name=p8 lab=VCMI}
-C {opin.sym} -300 320 0 0 {name=p9 lab=VMON}
+C {ipin.sym} -300 320 0 0 {name=p10 lab=VCMIFB}
+C {opin.sym} -300 360 0 0 {name=p9 lab=VMON}
 T {enable on VDDA} -60 -120 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MI1P L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,62 +209,42 @@ C {lab_pin.sym} 1560 850 0 1 {name=l74 sig_type=std_logic lab=VMON}
 C {lab_pin.sym} 1560 910 0 1 {name=l75 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1540 880 0 0 {name=l76 sig_type=std_logic lab=VSSA}
 T {500 kOhm: VMON about 0.5 V} 1610 830 0 0 0.2 0.2 {}
-T {VCMI} 2020 -120 0 0 0.35 0.35 {}
+T {VCMI reference} 2020 -120 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=M7 L=8 W=22.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 30 0 1 {name=l77 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 2100 30 0 1 {name=l77 sig_type=std_logic lab=VCMR}
 C {lab_pin.sym} 2060 0 0 0 {name=l78 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2100 -30 0 1 {name=l79 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2100 0 0 1 {name=l80 sig_type=std_logic lab=VDDA}
 T {one gm inverter current} 2130 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 220 0 0 {name=MC1 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 220 0 0 {name=MC1 L=4 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 190 0 1 {name=l81 sig_type=std_logic lab=NC}
-C {lab_pin.sym} 2060 220 0 0 {name=l82 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 2060 220 0 0 {name=l82 sig_type=std_logic lab=VCMR}
 C {lab_pin.sym} 2100 250 0 1 {name=l83 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 2100 220 0 1 {name=l84 sig_type=std_logic lab=VSSA}
 T {replica of the gm input at its density} 2130 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 440 0 0 {name=MC2 L=1 W=16 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 440 0 0 {name=MC2 L=1 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 410 0 1 {name=l85 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 2060 440 0 0 {name=l86 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 2100 410 0 1 {name=l85 sig_type=std_logic lab=VCMR}
+C {lab_pin.sym} 2060 440 0 0 {name=l86 sig_type=std_logic lab=VCMR}
 C {lab_pin.sym} 2100 470 0 1 {name=l87 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 2100 440 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-T {16/1, nf 2: shields the stack from the drain} 2130 390 0 0 0.2 0.2 {}
+T {48/1, nf 4: shields the stack from the drain} 2130 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 660 0 0 {name=R2 W=0.69 L=239.91 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 630 0 1 {name=l89 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 2080 690 0 1 {name=l90 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2060 660 0 0 {name=l91 sig_type=std_logic lab=VSSA}
 T {sets the NMOS tail headroom} 2130 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 880 0 0 {name=MCL1 L=1 W=30 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 850 0 1 {name=l92 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 2060 880 0 0 {name=l93 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 2100 910 0 1 {name=l94 sig_type=std_logic lab=CL}
-C {lab_pin.sym} 2100 880 0 1 {name=l95 sig_type=std_logic lab=VSSA}
-T {clamp: two diodes, off near 0.8 V} 2130 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1100 0 0 {name=MCL2 L=1 W=30 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 1070 0 1 {name=l96 sig_type=std_logic lab=CL}
-C {lab_pin.sym} 2060 1100 0 0 {name=l97 sig_type=std_logic lab=CL}
-C {lab_pin.sym} 2100 1130 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 2100 1100 0 1 {name=l99 sig_type=std_logic lab=VSSA}
-T {drains the start-up kick from the gm inputs} 2130 1050 0 0 0.2 0.2 {}
 T {VCM reference} 2540 -120 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M10 L=8 W=15.3 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -398,3 +379,68 @@ C {capa.sym} 4160 440 0 0 {name=Cw3 value=20f m=1}
 C {lab_pin.sym} 4160 410 0 1 {name=l153 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 4160 470 0 1 {name=l154 sig_type=std_logic lab=VSSA}
 T {VCMI to the pad} 4210 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 880 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 850 0 1 {name=l1001 sig_type=std_logic lab=VCMR}
+C {lab_pin.sym} 2080 910 0 1 {name=l1002 sig_type=std_logic lab=VSSA}
+T {1 pF: holds VCMR above VSSA against the VBP step through M7} 2130 830 0 0 0.2 0.2 {}
+T {VCMI buffer} 4700 -120 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4760 0 0 0 {name=MBT L=2 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4780 -30 0 1 {name=l1003 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4740 0 0 0 {name=l1004 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 4780 30 0 1 {name=l1005 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 4780 0 0 1 {name=l1006 sig_type=std_logic lab=VDDA}
+T {about 13 uA: slews the 25 pF of mixer inputs 1 V in 2 us} 4810 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 220 0 0 {name=MB1 L=1 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4780 190 0 1 {name=l1007 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 4740 220 0 0 {name=l1008 sig_type=std_logic lab=VCMR}
+C {lab_pin.sym} 4780 250 0 1 {name=l1009 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 4780 220 0 1 {name=l1010 sig_type=std_logic lab=VDDA}
+T {lvt pair, wells on VDDA because VCMI sits at VDDA in power-down} 4810 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 440 0 0 {name=MB2 L=1 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4780 410 0 1 {name=l1011 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 4740 440 0 0 {name=l1012 sig_type=std_logic lab=VCMIFB}
+C {lab_pin.sym} 4780 470 0 1 {name=l1013 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 4780 440 0 1 {name=l1014 sig_type=std_logic lab=VDDA}
+T {matched to MB1; VCMIFB is VCMI sensed at the pad} 4810 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 660 0 0 {name=MB3 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4780 630 0 1 {name=l1015 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 4740 660 0 0 {name=l1016 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 4780 690 0 1 {name=l1017 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 4780 660 0 1 {name=l1018 sig_type=std_logic lab=VSSA}
+T {mirror load} 4810 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 880 0 0 {name=MB4 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4780 850 0 1 {name=l1019 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 4740 880 0 0 {name=l1020 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 4780 910 0 1 {name=l1021 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 4780 880 0 1 {name=l1022 sig_type=std_logic lab=VSSA}
+T {output; the 25 pF load is the dominant pole} 4810 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4760 1100 0 0 {name=MVU L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4780 1070 0 1 {name=l1023 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4740 1100 0 0 {name=l1024 sig_type=std_logic lab=ENA}
+C {lab_pin.sym} 4780 1130 0 1 {name=l1025 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 4780 1100 0 1 {name=l1026 sig_type=std_logic lab=VDDA}
+T {VCMI to VDDA in power-down, slowly, so the inputs do not kick SP above VDDA} 4810 1050 0 0 0.2 0.2 {}

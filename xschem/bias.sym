@@ -35,6 +35,9 @@ T {VCMFB} -75 24 0 0 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=VCMI dir=out}
 L 4 80 30 100 30 {}
 T {VCMI} 75 24 0 1 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=VCMIFB dir=in}
+L 4 -100 70 -80 70 {}
+T {VCMIFB} -75 64 0 0 0.2 0.2 {}
 B 5 97.5 67.5 102.5 72.5 {name=VMON dir=out}
 L 4 80 70 100 70 {}
 T {VMON} 75 64 0 1 0.2 0.2 {}

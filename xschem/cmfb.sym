@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -240 80 -240 {}
-L 4 80 -240 80 240 {}
-L 4 80 240 -80 240 {}
-L 4 -80 240 -80 -240 {}
+L 4 80 -240 80 280 {}
+L 4 80 280 -80 280 {}
+L 4 -80 280 -80 -240 {}
 B 5 -102.5 -212.5 -97.5 -207.5 {name=VDDA dir=inout}
 L 4 -100 -210 -80 -210 {}
 T {VDDA} -75 -216 0 0 0.2 0.2 {}
@@ -20,6 +20,9 @@ T {VSSA} -75 -176 0 0 0.2 0.2 {}
 B 5 -102.5 -132.5 -97.5 -127.5 {name=EN dir=in}
 L 4 -100 -130 -80 -130 {}
 T {EN} -75 -136 0 0 0.2 0.2 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=PCH dir=in}
+L 4 -100 230 -80 230 {}
+T {PCH} -75 224 0 0 0.2 0.2 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=VBP dir=in}
 L 4 -100 -90 -80 -90 {}
 T {VBP} -75 -96 0 0 0.2 0.2 {}
@@ -48,4 +51,4 @@ B 5 -102.5 187.5 -97.5 192.5 {name=VCTRLFB dir=in}
 L 4 -100 190 -80 190 {}
 T {VCTRLFB} -75 184 0 0 0.2 0.2 {}
 T {@symname} -60 -270 0 0 0.3 0.3 {}
-T {@name} -60 245 0 0 0.2 0.2 {}
+T {@name} -60 285 0 0 0.2 0.2 {}

@@ -8,15 +8,18 @@ V {}
 S {}
 E {}
 L 4 -80 -140 80 -140 {}
-L 4 80 -140 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -140 {}
+L 4 80 -140 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -140 {}
 B 5 -102.5 -112.5 -97.5 -107.5 {name=VDDA dir=inout}
 L 4 -100 -110 -80 -110 {}
 T {VDDA} -75 -116 0 0 0.2 0.2 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=VSSA dir=inout}
 L 4 -100 -70 -80 -70 {}
 T {VSSA} -75 -76 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=EN dir=in}
+L 4 -100 130 -80 130 {}
+T {EN} -75 124 0 0 0.2 0.2 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=VBP dir=in}
 L 4 -100 -30 -80 -30 {}
 T {VBP} -75 -36 0 0 0.2 0.2 {}
@@ -36,4 +39,4 @@ B 5 97.5 -72.5 102.5 -67.5 {name=OUTN dir=out}
 L 4 80 -70 100 -70 {}
 T {OUTN} 75 -76 0 1 0.2 0.2 {}
 T {@symname} -60 -170 0 0 0.3 0.3 {}
-T {@name} -60 145 0 0 0.2 0.2 {}
+T {@name} -60 185 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ Xstatic vdda 0 sw x0s x1s sw sw h0s h1s sw sw vdda 0 0 vdda 0 vdda 0 vdda vdda 0
 * common mode from the bias cell, enabled throughout
 Ven ens 0 {vdd}
 Ren ens en 50
-Xbias vdda 0 en vbp vbn vcm vcm vcmi vmon bias
+Xbias vdda 0 en vbp vbn vcm vcm vcmi vcmi vmon bias
 
 * phase inputs: ideal, 50 ohm, 1 ns edges; one PB, then PA in the chosen state, then PB
 Vrot0 rot0s 0 PWL(0 {vddd*(prev==0)} 125n {vddd*(prev==0)} 126n {vddd*(state==0)})

@@ -1,12 +1,12 @@
-* HAMROT transconductor headroom with the input common mode at VCMI -+30 mV
-.include ../../build/netlists/gm_cell.spice
-.include ../../build/netlists/cmfb.spice
-.include ../../build/netlists/bias.spice
+* HAMROT transconductor headroom: operating points with the input common mode at VCMI -+30 mV
+.include ../build/netlists/gm_cell.spice
+.include ../build/netlists/cmfb.spice
+.include ../build/netlists/bias.spice
 
 Vdd vdda 0 {vdd}
 Ven en0 0 {vdd}
 Ren en0 en 50
-Xbias vdda 0 en vbp vbn vcm vcm vcmi vmon bias
+Xbias vdda 0 en vbp vbn vcm vcm vcmi vcmi vmon bias
 Rl vcm vl 1k
 Cl vl 0 6p
 
@@ -16,9 +16,9 @@ Rip vinc inip 1k
 Rin vinc inin 1k
 Riq vinc inqp 1k
 Riqn vinc inqn 1k
-Xcmfb vdda 0 en vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
-Xgmi vdda 0 vbp vctrl inip inin oip oin gm_cell
-Xgmq vdda 0 vbp vctrl inqp inqn oqp oqn gm_cell
+Xcmfb vdda 0 en 0 vbp vbn inip inin inqp inqn vcm vctrl vctrl cmfb
+Xgmi vdda 0 en vbp vctrl inip inin oip oin gm_cell
+Xgmq vdda 0 en vbp vctrl inqp inqn oqp oqn gm_cell
 
 * outputs at full swing: the P outputs 100 mV above VCM, the N outputs 100 mV below
 Voip oip vcm 0.1
@@ -28,6 +28,8 @@ Voqn oqn vcm -0.1
 
 .control
 set num_threads=1
+let margin_p = 1
+let margin_n = 1
 
 * input common mode 30 mV below VCMI
 alter vshift dc=0.03
@@ -59,6 +61,8 @@ echo "ntail_margin_cm_lo = $&ntail_margin"
 echo "pin_sat_cm_lo = $&pin_sat"
 echo "nin_sat_cm_lo = $&nin_sat"
 echo "input_sat_cm_lo = $&input_sat"
+let margin_p = min(margin_p, ptail_margin)
+let margin_n = min(margin_n, ntail_margin)
 
 * input common mode 30 mV above VCMI
 alter vshift dc=-0.03
@@ -90,5 +94,14 @@ echo "ntail_margin_cm_hi = $&ntail_margin"
 echo "pin_sat_cm_hi = $&pin_sat"
 echo "nin_sat_cm_hi = $&nin_sat"
 echo "input_sat_cm_hi = $&input_sat"
+let margin_p = min(margin_p, ptail_margin)
+let margin_n = min(margin_n, ntail_margin)
+
+* worst of both input common modes, in mV
+let ptail_margin_mv = margin_p*1000
+let ntail_margin_mv = margin_n*1000
+echo "ptail_margin_mv = $&ptail_margin_mv"
+echo "ntail_margin_mv = $&ntail_margin_mv"
+echo "vcmi_v = $&v(vcmi)"
 .endc
 .end
