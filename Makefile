@@ -13,7 +13,7 @@ TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98
 export TMPDIR := /tmp
 
-.PHONY: all build netlists logic corners layout layout-png filter flow test unit logic-test signoff lock review datasheet-plots clean
+.PHONY: all build netlists logic corners layout layout-png filter flow flow-measure flow-drc test unit logic-test signoff lock review datasheet-plots clean
 all: build filter
 
 build: netlists logic corners layout
@@ -65,7 +65,7 @@ datasheet-plots:
 # Phase generator through the stock OpenROAD flow into build/flow, as the flow bench runs it
 flow:
 	bash flow/orfs/run.sh $(BUILD)/flow
-	python3 -m measure.flow $(BUILD)/flow
+	$(MAKE) -s flow-measure FLOW_OUT=$(BUILD)/flow
 
 corners: $(CORNERS:%=$(BUILD)/corners/%.spice)
 
@@ -106,6 +106,24 @@ logic-test: $(PHASEGEN)/phasegen.v
 	iverilog -g2012 $(GATE_DEFINES) -o $(LOGIC_OUT)/reset_gates $(GATE_SOURCES) $(RESET_TEST)
 	python3 -m measure.logic $(LOGIC_OUT) --run
 
+# The flow's routed netlist, in FLOW_OUT/routed: proved equal to the synthesised netlist, and run
+# through the same testbench and reset test. Then every figure of the flow. The routed netlist is
+# written without power pins or fill and tap cells, so it takes the cell models as the synthesised
+# netlist does. The flow bench runs this in its own folder.
+FLOW_OUT ?= $(BUILD)/flow
+ROUTED_NETLIST = $(FLOW_OUT)/results/sky130hd/phasegen/base/6_final.v
+ROUTED_OUT = $(FLOW_OUT)/routed
+ROUTED_SOURCES = $(ROUTED_NETLIST) $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+flow-measure: $(PHASEGEN)/phasegen.v
+	$(if $(FLOW_OUT),,$(error FLOW_OUT is empty))
+	@test -f $(ROUTED_NETLIST) || { echo "flow-measure: $(ROUTED_NETLIST) is missing, the flow has not run" >&2; exit 1; }
+	rm -rf $(ROUTED_OUT) && mkdir -p $(ROUTED_OUT)
+	EQUIV_GOLD=$(PHASEGEN)/phasegen.v EQUIV_GATE=$(ROUTED_NETLIST) TERM=xterm yosys -q -l $(ROUTED_OUT)/equiv.log -c flow/equiv.tcl
+	python3 flow/upset_nets.py $(ROUTED_NETLIST) --output $(ROUTED_OUT)/upset_nets.svh
+	iverilog -g2012 $(GATE_DEFINES) -o $(ROUTED_OUT)/bench_routed $(ROUTED_OUT)/upset_nets.svh $(ROUTED_SOURCES) $(MODEL) $(LOGIC_BENCH)
+	iverilog -g2012 $(GATE_DEFINES) -o $(ROUTED_OUT)/reset_routed $(ROUTED_SOURCES) $(RESET_TEST)
+	python3 -m measure.flow $(FLOW_OUT) --run
+
 # Each configuration's verdict, then every row's figure at each corner and every run's CPU time
 signoff: build
 	@cat signoff/pending
@@ -125,6 +143,16 @@ lock:
 
 clean:
 	rm -rf $(BUILD)
+
+# DRC of the flow's final GDS (make flow first), recorded in runs/ (failures too); not part of CI.
+# Every KLayout deck runs on one thread, the platform's from a copy because its text asks for four.
+FLOW_GDS = $(FLOW_OUT)/results/sky130hd/phasegen/base/6_final.gds
+flow-drc:
+	@test -f $(FLOW_GDS) || { echo "flow-drc: $(FLOW_GDS) is missing, run make flow first" >&2; exit 1; }
+	@mkdir -p runs
+	{ echo "# Written by make flow-drc at commit $$(git describe --always --dirty). DRC of $(FLOW_GDS), the phase generator as make flow routed it: flow/orfs/drc.sh runs the platform's KLayout deck, the kit's KLayout deck and pin check, and Magic's DRC, one thread each"; \
+	  bash flow/orfs/drc.sh $(FLOW_GDS) $(FLOW_OUT)/drc; } > runs/flow_drc.txt
+	@cat runs/flow_drc.txt
 
 # Runs for the review findings, recorded in runs/ (failures too); not part of CI
 REVIEW := $(BUILD)/review

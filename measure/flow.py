@@ -1,12 +1,15 @@
 """Figures of the phase generator's run through the stock OpenROAD flow, read from the flow's own
-reports and logs under the run folder (its WORK_HOME)."""
+reports and logs under the run folder (its WORK_HOME). The routed netlist's figures come from the
+logic bench and reset test in Icarus, which --run starts first, and from Yosys's proof against the
+synthesised netlist (make flow-measure)."""
 
 import argparse
 import json
 import re
+import resource
 from pathlib import Path
 
-from . import records
+from . import logic, records
 
 DESIGN = "phasegen"
 PLATFORM = "sky130hd"
@@ -19,6 +22,16 @@ STAGES = ("1_2_yosys", "1_synth", "2_1_floorplan", "3_3_place_gp", "3_5_place_dp
 
 # The corner report rounds to 1 ps, the flow's metrics do not
 AGREEMENT_NS = 0.002
+
+# Icarus runs and the equivalence proof of the routed netlist, in a folder of their own
+ROUTED = "routed"
+ROUTED_BENCH_LOG = "bench_routed.log"
+ROUTED_RESET_LOG = "reset_routed.log"
+EQUIV_LOG = "equiv.log"
+OUTPUTS = ("ROT", "PA", "PB", "PRE", "TBEN", "SEL")
+EQUIV_PAIR = re.compile(r"Presumably equivalent wires: (\S+)_gold \(")
+EQUIV_COUNT = re.compile(r"Found ([0-9]+) \$equiv cells in equiv:")
+EQUIV_STATUS = re.compile(r"Of those cells ([0-9]+) are proven and ([0-9]+) are unproven\.")
 
 TIME_LINE = re.compile(r"Elapsed time: ([0-9:.]+)\[h:\]min:sec\. CPU time: user ([0-9.]+) sys ([0-9.]+)")
 CORNER_HEADER = re.compile(r"corner (\S+) report_checks -path_delay (max|min)$")
@@ -164,6 +177,37 @@ def metrics(path):
     return values
 
 
+def routed(place):
+    """Counts of the logic bench and the reset test on the routed netlist, from their logs in place."""
+    bench = logic.read_log(place / ROUTED_BENCH_LOG, logic.BENCH_END, ["failures"], ["failures"])
+    reset = logic.read_log(place / ROUTED_RESET_LOG, logic.RESET_END, ["orders", "unknown_outputs", "failures"],
+                           ["unknown_outputs", "failures"])
+    if reset["orders"] == 0:
+        raise records.RecordError(f"{place / ROUTED_RESET_LOG} ran no power-up order")
+    return {"routed_failures": bench["failures"] + reset["failures"],
+            "routed_failures_bench": bench["failures"],
+            "routed_failures_reset": reset["failures"],
+            "routed_unknown_outputs": reset["unknown_outputs"],
+            "routed_power_up_orders": reset["orders"]}
+
+
+def equivalence(log):
+    """(proven, unproven) equivalence points of Yosys's log, which must pair every output."""
+    if "End of script." not in log:
+        raise records.RecordError("the equivalence log does not end its script: the proof was cut short")
+    paired = set(EQUIV_PAIR.findall(log))
+    missing = [name for name in OUTPUTS if name not in paired]
+    if missing:
+        raise records.RecordError(f"the equivalence log pairs no output {', '.join(missing)}")
+    counts, status = EQUIV_COUNT.findall(log), EQUIV_STATUS.findall(log)
+    if len(counts) != 1 or len(status) != 1:
+        raise records.RecordError("the equivalence log has no single status of its points")
+    proven, unproven = int(status[0][0]), int(status[0][1])
+    if proven + unproven != int(counts[0]):
+        raise records.RecordError(f"the equivalence log finds {counts[0]} points but {proven} proven and {unproven} unproven")
+    return proven, unproven
+
+
 def analyse(place):
     """Figures of the run under place (WORK_HOME)."""
     place = Path(place)
@@ -201,10 +245,13 @@ def analyse(place):
     figures["drc_violations"] = drc
     figures["antenna_violations"] = antenna_nets + antenna_pins
     figures["final_report_violations"] = sum(counts.values())
+    figures.update(routed(place / ROUTED))
+    figures["routed_equiv_proven"], figures["routed_equiv_unproven"] = equivalence(text(place / ROUTED / EQUIV_LOG))
     figures["cells"] = final["cells"]
     figures["die_area_um2"] = final["finish__design__die__area"]
     figures["utilization_pct"] = 100 * final["finish__design__instance__utilization"]
     figures["run_s"] = run_s
+    figures["flow_cpu_s"] = cpu_s
     figures["cpu_s"] = cpu_s
     return figures
 
@@ -212,8 +259,21 @@ def analyse(place):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="the flow's run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--run", action="store_true", help="run the compiled simulations of the routed netlist first")
     args = parser.parse_args()
-    records.main(lambda: records.report(analyse(records.folder(args.folder))))
+
+    def measure():
+        place = records.folder(args.folder)
+        if args.run:
+            logic.run(place / ROUTED, [[ROUTED_RESET_LOG, ROUTED_BENCH_LOG]])
+        figures = analyse(place)
+        if args.run:
+            children = resource.getrusage(resource.RUSAGE_CHILDREN)
+            figures["routed_cpu_s"] = children.ru_utime + children.ru_stime
+            figures["cpu_s"] = figures.pop("cpu_s") + figures["routed_cpu_s"]
+        records.report(figures)
+
+    records.main(measure)
 
 
 if __name__ == "__main__":

@@ -24,9 +24,10 @@ LINE = re.compile(r"^([a-z_]+) = (\S+)$")
 TIMEOUT_S = 600
 
 
-def run(place):
-    """Run the compiled reset test, then both testbenches side by side, each into its log."""
-    for group in ([RESET_LOG], list(BENCH_LOGS.values())):
+def run(place, groups=((RESET_LOG,), tuple(BENCH_LOGS.values()))):
+    """Run the compiled simulations, each into its log: the reset test, then both testbenches side
+    by side, unless groups (lists of logs run side by side) say otherwise."""
+    for group in groups:
         started = []
         for log in group:
             program = place / log.removesuffix(".log")

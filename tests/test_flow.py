@@ -16,12 +16,17 @@ RUN_S = 55.64
 CPU_S = 74.06
 
 
-def lay_out(folder, route="5_2_route.log", drc=None, finish="6_finish.rpt", slack="6_corner_slack.rpt"):
-    """A run folder in the flow's layout, from the case files."""
+def lay_out(folder, route="5_2_route.log", drc=None, finish="6_finish.rpt", slack="6_corner_slack.rpt",
+            bench="bench_routed.log", reset="reset_routed.log", equiv="equiv.log"):
+    """A run folder in the flow's layout, from the case files, with the routed netlist's logs."""
     tail = Path("sky130hd") / "phasegen" / "base"
     logs, reports, results = (folder / part / tail for part in ("logs", "reports", "results"))
     for place in (logs, reports, results):
         place.mkdir(parents=True)
+    routed = folder / flow.ROUTED
+    routed.mkdir()
+    for case, name in ((bench, flow.ROUTED_BENCH_LOG), (reset, flow.ROUTED_RESET_LOG), (equiv, flow.EQUIV_LOG)):
+        shutil.copy(CASES / "routed" / case, routed / name)
     # Each stage log closes with its time line, the route log after its excerpt
     for line in (CASES / "stage_times.txt").read_text().splitlines():
         stage, time_line = line.split(" ", 1)
@@ -58,6 +63,10 @@ class Flow(unittest.TestCase):
         self.assertEqual(figures["die_area_um2"], 2500)
         self.assertAlmostEqual(figures["run_s"], RUN_S, places=6)
         self.assertAlmostEqual(figures["cpu_s"], CPU_S, places=6)
+        self.assertEqual(figures["routed_failures"], 0)
+        self.assertEqual(figures["routed_unknown_outputs"], 0)
+        self.assertEqual(figures["routed_power_up_orders"], 42)
+        self.assertEqual((figures["routed_equiv_proven"], figures["routed_equiv_unproven"]), (18, 0))
 
     def test_violations_add_up(self):
         # 6 routing violations, 1 antenna net with 2 pins, 2 slew and 1 hold count in the final report
@@ -175,6 +184,67 @@ class Flow(unittest.TestCase):
         (reports / "6_finish.rpt").write_text(text.replace("max cap violation count 0", "max cap violation count"))
         with self.assertRaisesRegex(records.RecordError, "max cap"):
             flow.analyse(self.folder)
+
+    def test_routed_counts_add_up_and_stay_apart(self):
+        # 3 bench failures, and 1 reset failure beside 2 unknown outputs
+        lay_out(self.folder, bench="bench_routed_failures.log", reset="reset_routed_unknown.log")
+        figures = flow.analyse(self.folder)
+        self.assertEqual(figures["routed_failures"], 4)
+        self.assertEqual(figures["routed_failures_bench"], 3)
+        self.assertEqual(figures["routed_failures_reset"], 1)
+        self.assertEqual(figures["routed_unknown_outputs"], 2)
+
+    def test_unproven_points_are_counted(self):
+        # The rotation reversed in the synthesised netlist: the four ROT outputs stay unproven
+        lay_out(self.folder, equiv="equiv_unproven.log")
+        figures = flow.analyse(self.folder)
+        self.assertEqual((figures["routed_equiv_proven"], figures["routed_equiv_unproven"]), (14, 4))
+
+    def test_missing_routed_logs_fail(self):
+        for name in (flow.ROUTED_BENCH_LOG, flow.ROUTED_RESET_LOG, flow.EQUIV_LOG):
+            with self.subTest(name=name):
+                folder = self.folder / name
+                lay_out(folder)
+                (folder / flow.ROUTED / name).unlink()
+                with self.assertRaisesRegex(records.RecordError, name):
+                    flow.analyse(folder)
+
+    def test_garbled_routed_logs_fail(self):
+        edits = ((flow.ROUTED_BENCH_LOG, "failures = 0", "failures = none"),
+                 (flow.ROUTED_BENCH_LOG, "end of bench_phasegen\n", ""),
+                 (flow.ROUTED_RESET_LOG, "unknown_outputs = 0", "unknown_outputs = 0.5"),
+                 (flow.ROUTED_RESET_LOG, "orders = 42", "orders = 0"),
+                 (flow.ROUTED_RESET_LOG, "failures = 0\n", "failures = 0\nfailures = 0\n"),
+                 (flow.ROUTED_RESET_LOG, "orders = 42", "error: order 1 variant 0 did not finish\norders = 42"))
+        for number, (name, old, new) in enumerate(edits):
+            with self.subTest(name=name, new=new):
+                folder = self.folder / str(number)
+                lay_out(folder)
+                log = folder / flow.ROUTED / name
+                text = log.read_text()
+                self.assertIn(old, text)
+                log.write_text(text.replace(old, new, 1))
+                with self.assertRaises(records.RecordError):
+                    flow.analyse(folder)
+
+    def test_equivalence_log_must_be_whole(self):
+        text = (CASES / "routed" / "equiv.log").read_text()
+        self.assertEqual(flow.equivalence(text), (18, 0))
+        cut = text[:text.index("15. Executing EQUIV_STATUS pass.")]
+        unpaired = "\n".join(line for line in text.split("\n") if not line.startswith("Presumably equivalent wires: ROT_gold"))
+        miscounted = text.replace("Found 18 $equiv cells in equiv:", "Found 20 $equiv cells in equiv:")
+        garbled = text.replace("Of those cells 18 are proven and 0 are unproven.", "Of those cells 18 are proven and O are unproven.")
+        for name, case in (("cut", cut), ("unpaired", unpaired), ("miscounted", miscounted), ("garbled", garbled)):
+            with self.subTest(name=name):
+                with self.assertRaises(records.RecordError):
+                    flow.equivalence(case)
+
+    def test_run_without_compiled_simulations_fails(self):
+        lay_out(self.folder)
+        done = subprocess.run([sys.executable, "-m", "measure.flow", str(self.folder), "--run"], cwd=ROOT,
+                              capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("routed_failures", done.stdout)
 
     def test_command_line(self):
         lay_out(self.folder)

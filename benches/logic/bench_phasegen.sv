@@ -1,6 +1,14 @@
 // Self-checking testbench of the phase generator driving the filter's real-number model
 `timescale 1ns / 1ps
 
+// Upsets are forced on the nets that the registers drive. The routed netlist buffers every output
+// and a force on its ports would miss the registers, so flow/upset_nets.py names those nets for it.
+`ifndef UPSET_ROT
+`define UPSET_ROT dut.ROT
+`define UPSET_PA dut.PA
+`define UPSET_PB dut.PB
+`endif
+
 module bench_phasegen;
 
   localparam real HALF_PERIOD = 62.5;
@@ -169,16 +177,16 @@ module bench_phasegen;
     nyquist_im /= MEASURE_UPDATES;
   endtask
 
-  // Upset of the rotation state: the value is forced on ROT across a PA-to-PB edge, where the
-  // ring holds, so the registers take it whether they are RTL variables or the netlist's flops.
+  // Upset of the rotation state: the value is forced on the ROT registers' nets across a PA-to-PB
+  // edge, where the ring holds, so the registers take it whether they are RTL variables or flops.
   // It must be one-hot within three updates and step in order from the first one-hot update on.
   task automatic upset_rotation(input logic [3:0] value);
     logic [3:0] previous;
     upset_value = value;
     while (PA !== 1'b1) @(negedge CLK);
-    force dut.ROT = upset_value;
+    force `UPSET_ROT = upset_value;
     @(posedge CLK);
-    #1 release dut.ROT;
+    #1 release `UPSET_ROT;
     check(ROT === value, $sformatf("upset %b did not take", value));
     for (int update = 1; update <= 8; update++) begin
       previous = ROT;
@@ -196,11 +204,11 @@ module bench_phasegen;
     logic [3:0] earlier;
     upset_level = level;
     while (PA !== 1'b1) @(negedge CLK);
-    force dut.PA = upset_level;
-    force dut.PB = upset_level;
+    force `UPSET_PA = upset_level;
+    force `UPSET_PB = upset_level;
     @(posedge CLK);
-    #1 release dut.PA;
-    release dut.PB;
+    #1 release `UPSET_PA;
+    release `UPSET_PB;
     @(negedge CLK);
     for (int phase = 0; phase < 8; phase++) begin
       previous = PA;

@@ -204,9 +204,66 @@ The flow (`flow/orfs/`) takes rtl/phasegen.sv through the stock OpenROAD flow fo
 CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5% derate in the SDC, a 0.1 ns hold margin and
 a fixed seed, on a 50 x 50 um die (72 cells). `make flow` runs it by hand into build/flow. Setup
 slack is 70.14 ns (slow corner) and hold slack 0.112 ns (fast corner), with no route DRC, antenna or
-final-report violation. The flow's `make lvs` fails as installed and is left out, and its KLayout
-`make drc` is not run because its deck fixes KLayout at four threads. The flow synthesises the RTL
-itself, so its netlist is not the one that ngspice simulates (that one comes from `flow/synth.tcl`).
+final-report violation. The worst setup path runs from EN to SEL2 through the test-buffer select,
+from input to output with no register on the way, and the flow's reports give no slack for the
+paths between registers. The flow's `make lvs` fails as installed and is left out.
+
+### Routed netlist
+
+The flow synthesises the RTL itself, so the netlist it routes (`6_final.v`) is not the one that
+ngspice and the logic bench simulate, which comes from `flow/synth.tcl`. Once the flow has finished,
+the flow bench checks the routed netlist in its own folder (`make flow-measure FLOW_OUT=...`):
+
+| check | what runs | row | figure |
+|---|---|---|---|
+| equivalence | Yosys proves `6_final.v` equal to build/phasegen/phasegen.v at its outputs and registers (`flow/equiv.tcl`) | logic_routed_equivalent | routed_equiv_unproven |
+| logic bench | `bench_phasegen.sv` around the filter model, on `6_final.v` as zero-delay kit cell models | logic_routed | routed_failures |
+| reset test | `reset_phasegen.sv` on `6_final.v`, the same 42 power-up runs | logic_routed, logic_routed_reset | routed_failures, routed_unknown_outputs |
+
+The flow writes `6_final.v` without power pins and without its fill and tap cells, so the kit's
+models are compiled without USE_POWER_PINS, as they are for the synthesised netlist. The flow also
+puts a buffer between every register and its output port, and a force on the port would leave the
+register as it was. The bench therefore forces its upsets on the nets that the registers drive,
+which `flow/upset_nets.py` traces back through the buffers (ROT0 is net9 in the current run, behind
+the buffer output10). The proof pairs the two netlists' ports and the registers that keep their RTL
+names, and an undecided point counts as unproven, so it fails the row. Against the synthesised
+netlist of the planted rotation fault, 4 of the 18 points (ROT0 to ROT3) stay unproven.
+
+`signoff sim signoff/hamrot.toml flow --out build/sim-flow`, run on the tree of the commit that added
+these checks, met all six flow rows:
+
+| figure | value |
+|---|---|
+| setup slack, slow and fast, ns | 70.142 |
+| hold slack, slow and fast, ns | 0.112 |
+| routing and design-rule violations | 0 |
+| routed_failures (bench 0, reset test 0) | 0 |
+| routed_unknown_outputs, over 42 power-up runs | 0 |
+| routed_equiv_unproven (18 points proven) | 0 |
+
+The routed bench read the same model figures as the RTL and the synthesised netlist: 16.461 dB centre
+gain against 16.817 dB expected, and a 22.000 dB image ratio against 21.967 dB. The bench took
+178 s of CPU (132 s in the flow's stages on two cores, 46 s in the two Icarus runs) and 2 min 52 s
+of wall time, on a machine shared with other jobs.
+
+### DRC of the routed layout
+
+`make flow-drc` checks the GDS that `make flow` wrote and records the result in
+`runs/flow_drc.txt`. Every KLayout deck runs on one thread. The platform's deck, which the flow's
+own `make drc` runs, asks for four threads in its text, so it runs from a copy set to one.
+
+| deck | rules | markers |
+|---|---|---|
+| platform's KLayout deck (BEOL and off-grid rules, as the flow's `make drc`) | 145 | 0 |
+| kit's KLayout deck (`sky130A_mr.drc`, FEOL, BEOL and off-grid rules) | 236 | 0 |
+| kit's pin check (`pin_label_purposes_overlapping_drawing.rb.drc`) | | 18 |
+| Magic, drc(full) | | 0 |
+
+The 18 markers are the 18 signal pins. The flow draws each pin's stub to the die edge on the pin
+purpose alone (69/16 on met2 at the bottom edge, 70/16 on met3 at the sides), and the drawn metal
+under it stops 0.34 to 0.78 um short of the edge. The kit's deck reads only drawn metal and the
+platform's deck reads the pin purpose as metal, so neither flags it. Whatever connects to the phase
+generator must draw its metal over these stubs.
 
 ## Corners beyond CI
 
@@ -283,6 +340,8 @@ what it uses and calls `make test`. The datasheet's plots (`make datasheet-plots
 | testbenches (plain ngspice decks) | `benches/` |
 | logic bench and reset test (Icarus) | `benches/logic/` |
 | OpenROAD flow of the phase generator | `flow/orfs/`, `make flow` |
+| routed phase generator: proof, logic bench and reset test | `flow/equiv.tcl`, `flow/upset_nets.py`, `make flow-measure` |
+| DRC of the routed phase generator | `flow/orfs/drc.sh`, `make flow-drc` |
 | measurements of the benches, and their tests | `measure/`, `tests/` |
 | sign-off configurations, locked limits, open items | `signoff/` |
 | planted faults | `tests/faults/` |
@@ -309,6 +368,9 @@ tt, ss and ff where a bench runs at all three:
 | logic (Icarus, three runs) | | 39 |
 | flow (OpenROAD, two cores) | | 72 |
 
+The flow bench has since taken on the routed netlist's proof and Icarus runs, and took 178 s of CPU
+in the run quoted under "Routed netlist" (132 s of it in the flow's stages).
+
 The faults rerun their rows: the start-up and model faults at every corner, the logic fault once.
 The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `make test`) took
 16 min 52 s on 8 cores. `make review-r4` records the whole-circuit runs at ss alone
@@ -329,3 +391,8 @@ known and are not rows:
   ff not read).
 - Mismatch runs at tt only.
 - Only the rotor is drawn.
+- The routed netlist's rows (logic_routed, logic_routed_reset, logic_routed_equivalent) have been run
+  with `signoff sim` but not yet in a clean-clone CI run.
+- The routed phase generator's signal pins are on the pin purpose alone (18 markers of the kit's pin
+  check in `runs/flow_drc.txt`).
+- No slack is reported for the phase generator's paths between registers.
