@@ -6,12 +6,14 @@ if [ $# -ne 2 ]; then
   echo "usage: $0 GDS OUT_DIR" >&2
   exit 2
 fi
-gds=$(realpath "$1")
-out=$2
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 kit=$PDK_ROOT/sky130A/libs.tech
 platform_deck=$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc
-rm -rf "$out" && mkdir -p "$out"
+
+# KLayout writes a report named by a relative path beside the GDS, so both paths are made absolute
+gds=$(realpath "$1")
+rm -rf "$2" && mkdir -p "$2"
+out=$(cd "$2" && pwd)
 
 # The platform's deck fixes four threads in its text, so it runs from a copy set to one
 echo "## Platform deck ($platform_deck, BEOL and off-grid rules), from a copy set to one thread"
