@@ -100,5 +100,6 @@ runs named in each entry.
 
 - **Delay buffers with DRC markers.** Magic's DRC of the first routed phase generator gave 34 licon.8a markers. The resizer had used `clkdlybuf4s15_1` as port and hold buffers, and that cell's own GDS gives 2 markers. `DONT_USE_CELLS` leaves the clkdlybuf4s cells out, and Magic reports none.
 - **No slack for each corner.** The flow's final report and metrics give only the worst slack over both corners. A hook after the final report writes each corner's slack, which the measurement checks against the flow's own worst within 2 ps.
+- **DRC reports written nowhere.** The first `make flow-drc` gave no count from any KLayout deck, while KLayout itself ended with status 0. The decks were given a relative report path, which KLayout takes from the GDS's folder, and that folder had no such subfolder. `flow/orfs/drc.sh` passes absolute paths, and the record says "no count: the run failed" wherever a report is missing.
 - **Upsets that missed the routed registers.** The first run of the logic bench on the routed netlist counted 15 failures, each an upset of ROT that did not take. The flow puts a buffer between every register and its output port, so a force on ROT changed the port alone and the registers went on as before. The bench now forces the nets that the registers drive, which `flow/upset_nets.py` finds by tracing each output back through its buffers, and the routed netlist passes with no failure.
 - **A proof that paired unrelated nets.** The first equivalence run of the routed netlist against the synthesised one left PA, PB and PRE unproven, because only the ports were paired: after flattening, the register nets had taken names from cell pins. Keeping every name instead left 48 of 60 points unproven, since both netlists number their own cells and nets (`_35_`, `_00_`) and equiv_make paired nets that had only a name in common. `flow/equiv.tcl` splits the register vectors into bits and hides the numbered and pin-derived names, so only the ports and the registers with their RTL names are paired, and all 18 points are proven.
