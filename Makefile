@@ -233,6 +233,32 @@ review-a1: build
 	  done; } > runs/a1_filter_cells_old_tt.txt
 	@cat runs/a1_filter_cells_old_tt.txt
 
+# Today's wakeup and powerdown decks and their measurements on the analog cells of the last design
+# before the quiet power-down, and that design's own headroom run: the failing cases of the review of
+# the landed specification. signoff sim runs the decks in the old tree, on its extracted rotor.
+OLD_ANALOG := f2751c8
+QUIET := $(BUILD)/quiet-old
+.PHONY: review-quiet
+review-quiet: build
+	@mkdir -p runs
+	rm -rf $(QUIET) && mkdir -p $(QUIET)/tree
+	git archive $(OLD_ANALOG) | tar -x -C $(QUIET)/tree
+	$(MAKE) -C $(QUIET)/tree build > $(QUIET)/build.log
+	cp benches/wakeup.sp benches/powerdown.sp $(QUIET)/tree/benches/
+	{ echo "# Written by make review-quiet. benches/wakeup.sp and benches/powerdown.sp as they are now, measured by measure/wakeup.py and measure/excursion.py, run by signoff sim on the cells of $(OLD_ANALOG) (schematic, the rotor extracted); then that commit's own headroom deck"; \
+	  for corner in $(TYPICAL) $(SS); do echo "## wakeup at $$corner"; \
+	    (cd $(QUIET)/tree && signoff sim signoff/hamrot.toml wakeup --corner $$corner --samples 0 --out ../wakeup > /dev/null 2>&1) || echo "run failed"; \
+	    python3 -m measure.wakeup $(QUIET)/wakeup/spec/wakeup/$$corner 2>&1 || echo "measurement failed"; \
+	  done; \
+	  echo "## powerdown at $(TYPICAL)"; \
+	  (cd $(QUIET)/tree && signoff sim signoff/hamrot.toml powerdown --corner $(TYPICAL) --samples 0 --out ../powerdown > /dev/null 2>&1) || echo "run failed"; \
+	  python3 -m measure.excursion $(QUIET)/powerdown/spec/powerdown/$(TYPICAL) --file powerdown_nodes.txt --params powerdown_params.txt \
+	    --after toff --group pd_inputs=in_ --group pd_nodes=node_,in_ 2>&1 || echo "measurement failed"; \
+	  for corner in $(SS) $(FF); do echo "## headroom at $$corner (benches/review/r2_gm_headroom.sp of $(OLD_ANALOG))"; \
+	    python3 flow/simulate.py $(QUIET)/tree/benches/review/r2_gm_headroom.sp $$corner --out $(QUIET)/headroom-$$corner | grep -v '^log:' || echo "run failed"; \
+	  done; } > runs/quiet_old_design.txt
+	@cat runs/quiet_old_design.txt
+
 # Crossed corners and mismatch beyond CI, recorded in runs/ (failures too); not part of CI.
 # Each bench runs once at each crossing of the locked corners' process, supply, temperature and
 # passives (flow/crossed_corners.toml), one ngspice thread a run.

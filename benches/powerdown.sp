@@ -1,12 +1,18 @@
 HAMROT powerdown: the clock stops 10 ns before EN falls, EN stays low for 11 us, then the supply current is read
 .include ../spice/hamrot.spice
 .include mixer.spice
-.include clock_edges.spice
 .param vdd=1.8 vddd=1.8
 * the clock stops low at tstop and EN falls at toff
 .param ten=0.1u tstop=3.01u toff=3.02u ptest=0 ptbuf=0
 xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi
 + outip outqp outin outqn toutp toutn hamrot
+
+* breakpoints through each clock edge as in clock_edges.spice, only while the clock runs: after it
+* stops they would cost most of the record's time
+vstep0 step0 0 pulse(0 1 62.5n 0.25n 0.25n 0.25n 62.5n {ceil(tstop/62.5n)})
+rstep0 step0 0 1k
+vstep1 step1 0 pulse(0 1 63.5n 0.25n 0.25n 0.25n 62.5n {ceil(tstop/62.5n)})
+rstep1 step1 0 1k
 
 * supplies
 vdda vdda 0 {vdd}

@@ -31,7 +31,21 @@ for (number, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), node)
 
 view.max_hier()
-box = layout.top_cell().dbbox()
+cell = layout.top_cell().dbbox()
+
+# Caption under the cell, so that the picture names its sources
+caption = pya.Annotation()
+caption.p1 = pya.DPoint(cell.left, cell.bottom - 0.06 * cell.height())
+caption.p2 = pya.DPoint(cell.left, cell.bottom - 0.06 * cell.height())
+caption.fmt = "Drawn by layout/rotor.py, picture by layout/rotor_png.py (make layout-png)"
+caption.style = pya.Annotation.StyleLine
+caption.outline = pya.Annotation.OutlineDiag
+caption.main_xalign = pya.Annotation.AlignLeft
+caption.main_position = pya.Annotation.PositionP1
+view.set_config("ruler-color", "#000000")
+view.insert_annotation(caption)
+
+box = pya.DBox(cell.left, cell.bottom - 0.1 * cell.height(), cell.right, cell.top)
 view.zoom_box(box)
 width = 1600
 view.save_image_with_options(png, width, int(width * box.height() / box.width()), 1, 1, 0, box, False)

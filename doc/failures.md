@@ -103,3 +103,20 @@ runs named in each entry.
 - **DRC reports written nowhere.** The first `make flow-drc` gave no count from any KLayout deck, while KLayout itself ended with status 0. The decks were given a relative report path, which KLayout takes from the GDS's folder, and that folder had no such subfolder. `flow/orfs/drc.sh` passes absolute paths, and the record says "no count: the run failed" wherever a report is missing.
 - **Upsets that missed the routed registers.** The first run of the logic bench on the routed netlist counted 15 failures, each an upset of ROT that did not take. The flow puts a buffer between every register and its output port, so a force on ROT changed the port alone and the registers went on as before. The bench now forces the nets that the registers drive, which `flow/upset_nets.py` finds by tracing each output back through its buffers, and the routed netlist passes with no failure.
 - **A proof that paired unrelated nets.** The first equivalence run of the routed netlist against the synthesised one left PA, PB and PRE unproven, because only the ports were paired: after flattening, the register nets had taken names from cell pins. Keeping every name instead left 48 of 60 points unproven, since both netlists number their own cells and nets (`_35_`, `_00_`) and equiv_make paired nets that had only a name in common. `flow/equiv.tcl` splits the register vectors into bits and hides the numbered and pin-derived names, so only the ports and the registers with their RTL names are paired, and all 18 points are proven.
+
+## Quiet wake-up and power-down, tail headroom
+
+### Power-down states
+
+- **SP at VDDA with the inputs at VSSA draws current.** The first plan held SP at VDDA and VCMI at VSSA in power-down. The phase generator's reset state keeps rotation state 0 and precharge on, so X, H and VCM are joined, and VCM is pulled to VSSA: the input PMOS, fully on with their gates at VSSA, would have carried current from SP through the rotor to VSSA. VCMI is parked at VDDA instead (a weak pull-up, 0.42/4), so the input PMOS are off with SP at VDDA, and the NMOS inputs hold X at VSSA with SN.
+- **VCMR below VSSA.** With VCMI driven by a buffer, its reference node VCMR took the VBP step at enable through M7's gate-drain capacitance and reached -0.24 V at tt. A 1 pF MIM capacitor on VCMR keeps it above -1 mV.
+
+### Common-mode feedback at wake-up
+
+- **The CMFB held the tail off for 1.3 us.** In power-down the replica output RO sits at VSSA, so at enable the error amplifier gave all its current to the wrong side and VCTRL stayed near 0.35 V while RO charged from 1.5 uA into its 2.45 pF. The NMOS tails were off, the common-mode current pushed VCM 40 mV high through precharge, and the CMFB woke only at 1.75 us (tt) and 3 us (ss), around the release of PRE, where it kicked VCMI by 10 mV and SN to 1.37 V. Widening the NMOS inputs made it worse (VCTRL held until 2.5 us at tt, RSN at -132 mV). RO is now held at VCM while PRE is high, so the amplifier is balanced from the start.
+- **The CMFB sense lagged the inputs.** The four 520 kOhm resistors into the sense node and its 6 pF of gate gave a 0.77 us time constant, and CMS lagged VCMI by 0.2 to 0.5 us at enable. They are 130 kOhm now (0.2 us), which costs 0.07 dB of gain against the 1 kOhm mixer.
+- **VCTRL moved when precharge ended.** With RO held at VCM the error amplifier is balanced, and its diode then gave the replica's NMOS tail only 77% of the replica's PMOS current, because it was sized for 1.35 times the tail's current density. VCTRL rose 14 mV after PRE was released, and the output common mode took 3.69 us to settle at tt. The diodes are 40/4, which gives the replica tail the PMOS current at balance within 1 mV of VCTRL at every corner.
+
+### Benches
+
+- **A figure near zero taken for a missing unit prefix.** The power-down record's highest node is 1 mV above VDDA at ff, which the sign-off tool took for a figure printed without its prefix. The bench lists it, with the wake-up record's highest node, under as_printed.
