@@ -103,5 +103,20 @@ let ntail_margin_mv = margin_n*1000
 echo "ptail_margin_mv = $&ptail_margin_mv"
 echo "ntail_margin_mv = $&ntail_margin_mv"
 echo "vcmi_v = $&v(vcmi)"
+
+* input common-mode range over which both tails keep 50 mV: the shift at which each margin falls to
+* 50 mV, referred to VCMI (Vshift is VCMI minus the input common mode)
+save v(vdda) v(xgmi.sp) v(xgmq.sp) v(xgmi.sn) v(xgmq.sn)
++ @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat] @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat] @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
+dc vshift -0.9 0.3 0.002
+let psweep = min(v(vdda) - v(xgmi.sp) - @m.xgmi.xmpt.msky130_fd_pr__pfet_01v8[vdsat], v(vdda) - v(xgmq.sp) - @m.xgmq.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
+let nsweep = min(v(xgmi.sn) - @m.xgmi.xmnt.msky130_fd_pr__nfet_01v8[vdsat], v(xgmq.sn) - @m.xgmq.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
+meas dc shift_p when psweep=0.05 rise=1
+meas dc shift_n when nsweep=0.05 fall=1
+let cm_high_mv = -1000*shift_p
+let cm_low_mv = -1000*shift_n
+echo "cm_high_mv = $&cm_high_mv"
+echo "cm_low_mv = $&cm_low_mv"
 .endc
 .end

@@ -253,3 +253,97 @@ what the design does about it now.
      - low
      - The pin table states 100 fF of continuous load, and what a sampling load costs.
      - Documented only.
+
+Review of the landed specification
+----------------------------------
+
+With the whole specification built, the landed design was reviewed again: its netlists, layout
+script and extraction read as a designer would, its configurations, tests, model and documents
+audited, and decks of the reviewers' own run on the extracted rotor. Every row held. The findings are
+about the circuit's edges and the documents. ``make review-quiet`` (``runs/quiet_old_design.txt``)
+runs today's wakeup and powerdown decks and measurements on the analog cells of that design, and
+records its own headroom run, so each circuit finding below has a run that fails on the old design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - EN rising at tt: SP, SN, VCMI and the mixer inputs float in power-down. The bias start pulls
+       SP to -0.164 V through the PMOS tail's gate-drain capacitance (the pair's well is forward
+       biased), SN and the CMFB replica's source are thrown above VDDA, and VCMI goes from
+       -0.116 V to its 1.27 V clamp.
+     - high
+     - Every node has a power-down state. EN holds SP and the replica's PMOS source at VDDA, SN and
+       the replica's NMOS source at VSSA, and VCMI at VDDA through a weak pull-up, so the input
+       PMOS are off and the NMOS inputs hold X at VSSA with the precharge. VCMI is driven by a
+       unity-gain buffer (13 uA, lvt PMOS pair) from a reference node with 1 pF against the VBP
+       step. The CMFB's replica output is held at VCM through precharge, so the NMOS tails start
+       balanced. The clamp is gone.
+     - Rows wakeup_node_low (at least -50 mV), wakeup_node_high (at most 50 mV) and
+       wakeup_vcmi_ready (VCMI within 10 mV before PRE is released) at every corner. On the old
+       cells the node record reads -164 mV and +843 mV at tt, -92 mV and +625 mV at ss.
+   * - L2
+     - EN low for 20 us at tt after a normal run: VCMI and the four inputs drift to -0.29 V.
+     - high
+     - VCMI and, through the mixer, the inputs sit at VDDA while EN is low.
+     - Rows powerdown_inputs_low, powerdown_nodes_low and powerdown_nodes_high, the powerdown
+       record with EN low for 11 us at every corner. The old cells read -292 mV at tt.
+   * - L3
+     - At ss the output common mode settles in 5.19 us because VCMI is still high when the
+       rotation starts and the PMOS tail is in triode.
+     - medium
+     - L1's fixes. VCMI settles 0.6 us before PRE is released at ss, and the CMFB is balanced from
+       the start, so PRE keeps its 16 clocks.
+     - Rows wakeup_cm and wakeup_vcmi_ready. On the old cells at ss, VCMI settles 0.41 us after
+       PRE is released and the common mode takes 5.19 us.
+   * - L4
+     - The NMOS tail kept 32 to 46 mV of VDS - VDSAT with the inputs 30 mV below VCMI (32 mV at
+       ff), and the PMOS tail 5 mV at ss, -40 C, 1.62 V with low passives and the inputs 30 mV
+       above.
+     - medium
+     - The NMOS inputs are three times wider (12/4 under 48/1), with the VCMI replica and the
+       CMFB replica, which lowers V_GS by about 40 mV and VCMI with it, so the PMOS tail gains.
+       The NMOS tail is 40/4 in place of 20/8 (same area, four times W/L), so its VDSAT falls by
+       40 to 50 mV. g rises by about 17%.
+     - Rows tail_headroom_p and tail_headroom_n (headroom bench, at least 50 mV) at every corner;
+       ``make crossed-corners`` runs the same bench at the six crossings. The old cells' own run
+       reads 31.6 mV at ff and 41.2 mV at ss on the NMOS tail.
+   * - L5
+     - The drawn rotor's fixed rotation pattern is about 100 times the schematic's.
+     - medium
+     - Not in this change. The rotor's C_R wiring is redrawn with the second bandwidth.
+     - Not covered yet. The filter bench prints the pattern it fits away (nyquist_pattern_mv).
+   * - L6
+     - The model reads 0.20 to 0.23 dB above the transistors, and the documents put the cause in a
+       parameter that cannot move the gain.
+     - medium
+     - See the README's model section for the parameter found.
+     - Project row model_agreement_tight (within 0.1 dB) at every corner; the gain-error path's
+       test in ``tests/test_model.py``.
+   * - L7
+     - The routed phase generator is never simulated or compared with the netlist that ngspice and
+       Icarus simulate.
+     - medium
+     - The flow bench proves the routed netlist equal to the simulated one with Yosys and runs the
+       logic bench and the reset test on it. ``make flow-drc`` records the routed layout's DRC.
+     - Rows logic_routed, logic_routed_reset and logic_routed_equivalent; ``runs/flow_drc.txt``.
+   * - L8
+     - The documents quoted the CI run of an earlier commit.
+     - low
+     - README and datasheet quote the clean-clone CI run of the final commit.
+     - Documented only.
+   * - L9
+     - Stale review runs, a wrong sentence on the sign-off table, two untested paths, an unmarked
+       generated picture, python3 and pip not checked by CI.
+     - low
+     - R1 and R9 are rerun. The README says which rows the table labels "configured". The picture
+       of the rotor carries the names of the scripts that drew it, and ``.ci/run`` checks python3
+       and pip.
+     - ``tests/test_wakeup.py`` (end of PB against end of PA), ``tests/test_model.py`` (gain error
+       of a known ratio).
