@@ -29,10 +29,12 @@ Voutn outn vcm 0
 Hp idp 0 Voutp 1
 Hn idiff idp Voutn -1
 
-* Output admittance: a second transconductor at rest, one output driven
+* Output admittance of a second transconductor at rest, its outputs driven in opposite phase as the
+* filter's differential state drives them. One output alone mostly moves the shared tail nodes, and
+* reads tens of MOhm that swing with frequency, against about 10 MOhm in differential mode.
 Xgmo vdda 0 vbp vctrl vcmi vcmi drive rest gm_cell
 Vdrive drive vcm dc 0 ac 1
-Vrest rest vcm 0
+Vrest rest vcm dc 0 ac -1
 
 * Rotor capacitors with every switch open but the C_R connect gate of the first: X0 then sees C_R
 * beside its own node, and H0 sees C_H. 1 GOhm gives each node its DC level. The rotors sit on a
@@ -47,6 +49,11 @@ Rhh hh0 vcmr 1g
 Icon 0 xc0 dc 0 ac 1
 Iopen 0 xo0 dc 0 ac 1
 Iheld 0 hh0 dc 0 ac 1
+
+* Rotator on-resistance: the state-0 gates on, H0 held at VCM and X0 driven
+Xrot vdda 0 vcmr xr0 xr1 xr2 xr3 hr0 hr1 hr2 hr3 vdda 0 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rotor
+Vhr hr0 vcmr 0
+Irot 0 xr0 dc 0 ac 1
 
 .control
 set num_threads=1
@@ -64,7 +71,7 @@ setplot noise3
 wrdata noise_fold.txt inoise_spectrum
 
 setplot const
-save idiff ap an xc0 xo0 hh0 vdrive#branch
+save idiff ap an xc0 xo0 hh0 xr0 vdrive#branch vrest#branch
 ac lin 1 1meg 1meg
 let gm = v(idiff)/(v(ap)-v(an))
 wrdata noise_gm.txt gm
@@ -73,11 +80,14 @@ let c_x_open = imag(1/v(xo0))/(2*pi*1meg)
 let c_r = c_x_connected - c_x_open
 let c_h = imag(1/v(hh0))/(2*pi*1meg)
 print c_h c_r > noise_caps.txt
-* output resistance and X node of one transconductor output, for the filter model
-let y_out = -vdrive#branch
+* output resistance and X node of one transconductor output in differential mode, and the on-resistance
+* of the rotator and of the connect gate, for the filter model
+let y_out = (vrest#branch - vdrive#branch)/2
 let r_out = 1/real(y_out)
 let c_x = c_x_open + imag(y_out)/(2*pi*1meg)
-print r_out c_x > noise_blocks.txt
+let r_rot = 1/real(1/v(xr0))
+let r_con = real(1/(1/v(xc0) - 1/v(xo0)))
+print r_out c_x r_rot r_con > noise_blocks.txt
 rusage time
 .endc
 .end

@@ -40,6 +40,12 @@ SWEEP_STOP, SWEEP_SINCE = 60e-6, 10e-6
 # Free decay of the model, started after the precharge
 DECAY_AT, DECAY_STOP, DECAY_START = 4e-6, 9e-6, 0.1
 
+# The filter records and the rotor bench load each output pin with 100 fF, beside the H node
+PIN_LOAD = 100e-15
+
+# An on gate reads hundreds of Ohm to a few kOhm; anything near this means a gate that never turned on
+SWITCH_LIMIT = 100e3
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -85,27 +91,43 @@ def decay_pole(instants, y, since):
     return abs(np.vdot(y[:-1], y[1:]) / np.vdot(y[:-1], y[:-1]))
 
 
-def calibrate(pole_of, target, start, rounds=30, tolerance=1e-5):
-    """The history capacitance whose pole (pole_of(c_h)) is the target, by bisection in log c_h
-    between a quarter and four times the start."""
-    low, high = start / 4, start * 4
-    if not pole_of(low) < target < pole_of(high):
-        raise records.RecordError(f"no history capacitance between {low:g} and {high:g} F gives a pole of {target:.4g}")
-    for _ in range(rounds):
-        middle = math.sqrt(low * high)
-        found = pole_of(middle)
-        if abs(found - target) < tolerance:
-            return middle
-        low, high = (middle, high) if found < target else (low, middle)
-    raise records.RecordError(f"the history capacitance did not converge to a pole of {target:.4g}")
-
-
 def sweep_gains(instants, y, frequencies, amplitude, since=SWEEP_SINCE):
     """Gain of each tone of a multi-tone record, which lands at f - f_clk/8."""
     instants, y = np.asarray(instants, float), np.asarray(y, complex)
     inside = instants >= since
     found = spectral.fit_tones(instants[inside], y[inside], [f - plan.CENTRE for f in frequencies], plan.UPDATE)
     return np.abs(found) / amplitude
+
+
+def block_parameters(folder):
+    """The model's transconductor and rotor parameters from the noise deck's run folder."""
+    values = {"g": noise.transconductance(folder / "noise_gm.txt"),
+              **records.parameters(folder / "noise_blocks.txt", ["r_out", "c_x", "r_rot", "r_con"])}
+    caps = records.parameters(folder / "noise_caps.txt", ["c_h", "c_r"])
+    values.update(c_r=caps["c_r"], c_h=caps["c_h"] + PIN_LOAD)
+    if not (values["g"] > 0 and values["r_out"] > 0 and 0 < values["c_x"] < values["c_r"] < values["c_h"]):
+        raise records.RecordError(f"the block run gave no usable transconductor or capacitances: {values}")
+    for name in ("r_rot", "r_con"):
+        if not 0 < values[name] < SWITCH_LIMIT:
+            raise records.RecordError(f"{name} reads {values[name]:g} Ohm, which is no gate that is on")
+    return {name: values[name] for name in ("g", "r_out", "c_r", "c_h", "c_x", "r_rot", "r_con")}
+
+
+def check_reference(ran):
+    """The reference deck's printed plan must be one centre tone, never reversed within the record."""
+    silent = all(ran[f"a{index}"] == 0 for index in range(2, 9))
+    if not (math.isclose(ran["f1"], plan.CENTRE) and math.isclose(ran["a1"], REFERENCE_AMPLITUDE) and silent and ran["tflip"] > REFERENCE_STOP):
+        raise records.RecordError(f"the reference deck ran {ran}, not one centre tone of {REFERENCE_AMPLITUDE:g} V")
+
+
+def gain_error(reference, model_time, model_y):
+    """(model minus transistors in dB, model gain, transistor gain) at the centre tone: the reference
+    record's end-of-PB outputs and the model's samples, averaged over the same window."""
+    instants = sampling.pb_ends(reference["time"], sampling.column(reference, "pa"))
+    y, _ = sampling.outputs(reference, instants)
+    transistors = settled_gain(instants, y, REFERENCE_AMPLITUDE)
+    model = settled_gain(model_time, model_y, REFERENCE_AMPLITUDE)
+    return spectral.db(model / transistors), model, transistors
 
 
 def write_params(path, values):
@@ -168,47 +190,34 @@ class Runner:
         return table["time"], table["a"] + 1j * table["b"]
 
 
+def extract(runner, vdd, vddd):
+    """The model's parameters from the block runs, and the transistors' rotating pole beside them."""
+    values = block_parameters(runner.spice("blocks", BLOCKS))
+    rotation = runner.spice("rotation", ROTATION)
+    alpha1 = abs(alpha.pole(records.read(rotation / "decay.txt", ["time"])))
+    values.update(delays(records.read(rotation / "drive.txt", ["time"]), vdd, vddd))
+    return values, alpha1
+
+
 def run_bench(place, header, netlist, vdd, vddd):
     runner = Runner(place, header, netlist)
 
     # Block runs: transconductor and rotor nodes, the rotating decay and the switch delays
-    nodes = runner.spice("blocks", BLOCKS)
-    blocks = {"g": noise.transconductance(nodes / "noise_gm.txt", in_phase=True),
-              **records.parameters(nodes / "noise_blocks.txt", ["r_out", "c_x"])}
-    caps = records.parameters(nodes / "noise_caps.txt", ["c_h", "c_r"])
-    blocks.update(c_r=caps["c_r"], c_h_node=caps["c_h"])
-    rotation = runner.spice("rotation", ROTATION)
-    alpha1 = abs(alpha.pole(records.read(rotation / "decay.txt", ["time"])))
-    timing = delays(records.read(rotation / "drive.txt", ["time"]), vdd, vddd)
-    if not (blocks["g"] > 0 and blocks["r_out"] > 0 and 0 < blocks["c_x"] < blocks["c_r"] < blocks["c_h_node"]):
-        raise records.RecordError(f"the block run gave no usable transconductor or capacitances: {blocks}")
-
-    # History capacitance that gives the rotating run's pole in the model
+    values, alpha1 = extract(runner, vdd, vddd)
     runner.compile()
     params = runner.place / "model_params.txt"
-    values = {"g": blocks["g"], "r_out": blocks["r_out"], "c_r": blocks["c_r"], "c_x": blocks["c_x"],
-              "alpha1": alpha1, **timing}
-
-    def pole_of(c_h):
-        write_params(params, {**values, "c_h": c_h})
-        time, y = runner.model("decay", params, stop=DECAY_STOP, decay=DECAY_START)
-        return decay_pole(time, y, DECAY_AT + 2 / plan.UPDATE)
-
-    values["c_h"] = calibrate(pole_of, alpha1, blocks["c_r"] * alpha1 / (1 - alpha1))
     write_params(params, values)
+
+    # The model's own free decay, to set beside the rotating run's pole
+    time, y = runner.model("decay", params, stop=DECAY_STOP, decay=DECAY_START)
+    model_alpha1 = decay_pole(time, y, DECAY_AT + 2 / plan.UPDATE)
 
     # Transistor reference and the same centre tone on the model
     tone = [(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)]
     reference = runner.spice("reference", REFERENCE)
-    ran = records.parameters(reference / "reference_params.txt", ["f1", "tflip"] + [f"a{index}" for index in range(1, 9)])
-    silent = all(ran[f"a{index}"] == 0 for index in range(2, 9))
-    if not (math.isclose(ran["f1"], plan.CENTRE) and math.isclose(ran["a1"], REFERENCE_AMPLITUDE) and silent and ran["tflip"] > REFERENCE_STOP):
-        raise records.RecordError(f"the reference deck ran {ran}, not one centre tone of {REFERENCE_AMPLITUDE:g} V")
-    table = records.read(reference / "reference.txt", ["time"])
-    instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"))
-    y, _ = sampling.outputs(table, instants)
-    transistors = settled_gain(instants, y, REFERENCE_AMPLITUDE)
-    model = settled_gain(*runner.model("reference", params, tone, stop=REFERENCE_STOP), REFERENCE_AMPLITUDE)
+    check_reference(records.parameters(reference / "reference_params.txt", ["f1", "tflip"] + [f"a{index}" for index in range(1, 9)]))
+    error_db, model, transistors = gain_error(records.read(reference / "reference.txt", ["time"]),
+                                              *runner.model("reference", params, tone, stop=REFERENCE_STOP))
 
     # The filter bench's tone plan on the model
     plan_tones = [(f, a, p, name in plan.FLIPPED) for (name, f, a), p in zip(plan.TONES, PHASES)]
@@ -224,7 +233,7 @@ def run_bench(place, header, netlist, vdd, vddd):
         table_file.writelines(f"{f:.6g},{spectral.db(gain):.4f}\n" for f, gain in zip(SWEEP, gains))
 
     return {
-        "gain_error_db": spectral.db(model / transistors),
+        "gain_error_db": error_db,
         "atten_1p6_db": response["atten_high_db"],
         "model_gain_db": spectral.db(model),
         "transistor_gain_db": spectral.db(transistors),
@@ -233,13 +242,16 @@ def run_bench(place, header, netlist, vdd, vddd):
         "image_db": response["image_own_db"],
         "plan_gain_db": response["gain_db"],
         "alpha1": alpha1,
-        "g_us": blocks["g"] * 1e6,
-        "r_out_mohm": blocks["r_out"] / 1e6,
-        "c_r_pf": blocks["c_r"] * 1e12,
+        "model_alpha1": model_alpha1,
+        "g_us": values["g"] * 1e6,
+        "r_out_mohm": values["r_out"] / 1e6,
+        "c_r_pf": values["c_r"] * 1e12,
         "c_h_pf": values["c_h"] * 1e12,
-        "c_h_node_pf": blocks["c_h_node"] * 1e12,
-        "c_x_ff": blocks["c_x"] * 1e15,
-        **{f"{name}_ns": value for name, value in timing.items()},
+        "c_h_node_pf": (values["c_h"] - PIN_LOAD) * 1e12,
+        "c_x_ff": values["c_x"] * 1e15,
+        "r_rot_ohm": values["r_rot"],
+        "r_con_ohm": values["r_con"],
+        **{name + "_ns": values[name] for name in ("t_rot_on", "t_rot_off", "t_con_on", "t_con_off", "t_rst_on", "t_rst_off")},
         "spice_cpu_s": runner.cpu,
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
     }

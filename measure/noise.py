@@ -91,15 +91,13 @@ def analyse(channel, fold, transconductance, c_h, c_r, celsius, band=(0.9e6, 1.1
     }
 
 
-def transconductance(path, in_phase=False):
-    """g at 1 MHz from the deck's table of the complex gm (frequency, then gm): its magnitude, or
-    with in_phase its part in phase with the input, without the feedthrough of the gate-drain
-    capacitance."""
+def transconductance(path):
+    """g at 1 MHz from the deck's table of the complex gm (frequency, then gm): its magnitude, which
+    holds the gate-drain feedthrough in quadrature, since the history capacitors integrate that too."""
     table = records.read(path)
     if len(table) < 2:
         raise records.RecordError(f"{path} holds no gm column")
-    gm = complex(table[list(table)[1]][-1])
-    return abs(gm.real) if in_phase else abs(gm)
+    return abs(complex(table[list(table)[1]][-1]))
 
 
 def main():

@@ -2,9 +2,10 @@
 
 // Real-number model of the charge-rotation filter, driven by the phase generator's outputs. Each
 // transconductor output X_k is a current g v/2 with an output resistance, and in rotation state u
-// it feeds history capacitor H_((k-u) mod 4). Its C_R joins it in PA and is reset to VCM in PB, so
-// each history capacitor keeps alpha1 of its charge per update. The outputs are the differences
-// H0 - H2 and H1 - H3, which the receiver reads at the end of PB. Voltages are taken from VCM.
+// it feeds history capacitor H_((k-u) mod 4) through the rotator's on-resistance. Its C_R joins it
+// through the connect gate in PA and is reset to VCM in PB, so each history capacitor loses a share
+// of its charge per update. The outputs are the differences H0 - H2 and H1 - H3, which the receiver
+// reads at the end of PB. Voltages are taken from VCM.
 
 module hamrot_model (
     input  logic       EN,
@@ -19,12 +20,13 @@ module hamrot_model (
 );
 
   // Parameters from the model bench at tt_027C_1v80 (extracted rotor), overridden by +model_params=FILE
-  real g         = 43.34e-6;  // S, g_mn + g_mp of one transconductor inverter
-  real r_out     = 70.7e6;    // Ohm, at each transconductor output
+  real g         = 43.45e-6;  // S, g_mn + g_mp of one transconductor inverter, magnitude at 1 MHz
+  real r_out     = 9.68e6;    // Ohm, at each transconductor output in differential mode
   real c_r       = 1.530e-12; // F, C_R node with its switches and wiring
-  real c_h       = 9.160e-12; // F, H node with the output pin's load, set to give alpha1
-  real c_x       = 53.6e-15;  // F, X node: transconductor drains, rotator side and wiring
-  real alpha1    = 0.8523;    // pole magnitude of a rotating run of the transistors
+  real c_h       = 9.344e-12; // F, H node with the output pin's load
+  real c_x       = 57.8e-15;  // F, X node: transconductor drains, rotator side and wiring
+  real r_rot     = 1127.0;    // Ohm, rotator gate on, between X and H
+  real r_con     = 542.0;     // Ohm, connect gate on, between X and C_R
   real t_rot_on  = 2.92;      // ns, from a ROT edge to its rotator gates on or off
   real t_rot_off = 0.64;
   real t_con_on  = 10.33;     // ns, from a PA edge to the C_R connect gates on or off
@@ -32,6 +34,13 @@ module hamrot_model (
   real t_rst_on  = 10.31;     // ns, from a PB edge to the C_R reset gates on or off
   real t_rst_off = 0.65;
   real step      = 0.25;      // ns, integration step
+
+  localparam real UPDATE = 250.0e-9;  // s, two clocks of 8 MHz
+
+  // Pole magnitude that these parameters give: the C_R share, the charge each X carries on and the
+  // leak of the output resistance over one update. The logic bench takes its expected responses
+  // from it.
+  real alpha1;
 
   // Node voltages against VCM
   real h[4];
@@ -65,7 +74,8 @@ module hamrot_model (
         else if (name == "c_r")       c_r = value;
         else if (name == "c_h")       c_h = value;
         else if (name == "c_x")       c_x = value;
-        else if (name == "alpha1")    alpha1 = value;
+        else if (name == "r_rot")     r_rot = value;
+        else if (name == "r_con")     r_con = value;
         else if (name == "t_rot_on")  t_rot_on = value;
         else if (name == "t_rot_off") t_rot_off = value;
         else if (name == "t_con_on")  t_con_on = value;
@@ -77,6 +87,11 @@ module hamrot_model (
       end
       $fclose(file);
     end
+
+    if (!(g > 0 && r_out > 0 && c_r > 0 && c_h > 0 && c_x > 0 && r_rot > 0 && r_con > 0 && step > 0))
+      $fatal(1, "hamrot_model: every capacitance, resistance, g and the step must be positive");
+
+    alpha1 = pole_estimate();
   end
 
   for (genvar u = 0; u < 4; u++) begin : rotator_gates
@@ -104,36 +119,51 @@ module hamrot_model (
     endcase
   endfunction
 
-  // One integration step: every X with what is joined to it shares its charge, then takes its
-  // current less what its output resistance leaks
+  function automatic real pole_estimate();
+    real connected, share, carry;
+    connected = (UPDATE / 2 - (t_con_on - t_con_off) * 1.0e-9) / UPDATE;
+    share = (c_h + c_x) / (c_h + c_x + c_r);
+    carry = $sqrt((1.0 - c_x / (c_h + c_x)) ** 2 + (c_x / (c_h + c_x)) ** 2);
+    return share * carry * $exp(-UPDATE * (connected / (c_h + c_x + c_r) + (1.0 - connected) / (c_h + c_x)) / r_out);
+  endfunction
+
+  // One backward-Euler step for each X with what is joined to it: the history capacitor through the
+  // rotator and C_R through the connect gate. The on-resistances matter because the X side runs ahead
+  // of H by the drop of the current across the rotator, and C_R leaves with that excess.
   always begin : integrate
-    real charge, capacitance, v, decay;
+    real dt, c_node, g_leak, c_history, g_rotator, c_rotating, g_connect, diagonal, source, v;
     int  joined;
 
     #(step);
+    dt = step * 1.0e-9;
+    c_node     = c_x / dt;
+    g_leak     = 1.0 / r_out;
+    c_history  = c_h / dt;
+    g_rotator  = 1.0 / r_rot;
+    c_rotating = c_r / dt;
+    g_connect  = 1.0 / r_con;
+
     for (int k = 0; k < 4; k++) begin
       joined = -1;
       for (int u = 0; u < 4; u++)
         if (rotator[u]) joined = (k - u + 4) % 4;
 
-      charge      = c_x * x[k];
-      capacitance = c_x;
+      // Eliminate H and C_R, solve X, then give each its new voltage
+      diagonal = c_node + g_leak;
+      source   = c_node * x[k] + current(k);
       if (joined >= 0) begin
-        charge      += c_h * h[joined];
-        capacitance += c_h;
+        diagonal += g_rotator * c_history / (c_history + g_rotator);
+        source   += g_rotator * c_history * h[joined] / (c_history + g_rotator);
       end
       if (connect) begin
-        charge      += c_r * r[k];
-        capacitance += c_r;
+        diagonal += g_connect * c_rotating / (c_rotating + g_connect);
+        source   += g_connect * c_rotating * r[k] / (c_rotating + g_connect);
       end
-
-      // Exact for a current held over the step, so a floating X with little capacitance stays stable
-      decay = $exp(-step * 1.0e-9 / (r_out * capacitance));
-      v = charge / capacitance * decay + current(k) * r_out * (1.0 - decay);
+      v = source / diagonal;
 
       x[k] = v;
-      if (joined >= 0) h[joined] = v;
-      if (connect) r[k] = v;
+      if (joined >= 0) h[joined] = (c_history * h[joined] + g_rotator * v) / (c_history + g_rotator);
+      if (connect) r[k] = (c_rotating * r[k] + g_connect * v) / (c_rotating + g_connect);
     end
 
     if (reset && !connect)

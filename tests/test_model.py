@@ -1,11 +1,15 @@
 import math
+import os
+import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
 from measure import model, plan, records
+from tests import synthetic
 
 
 def square(time, edges, high=1.8):
@@ -92,14 +96,42 @@ class GainTest(unittest.TestCase):
         self.assertAlmostEqual(gains[1], 0.5, places=6)
 
 
-class CalibrationTest(unittest.TestCase):
-    def test_finds_the_capacitance(self):
-        found = model.calibrate(lambda c_h: c_h / (c_h + 1.5e-12), 0.85, 8e-12, tolerance=1e-7)
-        self.assertAlmostEqual(found / 1e-12, 8.5, places=3)
+def reference_record(output, stop=15e-6):
+    """A reference record whose outputs hold the complex value 'output' (V) at every end of PB."""
+    time = np.arange(0, stop, 1e-9)
+    pa = np.where((time % 250e-9) < 125e-9, 1.8, 0.0)
+    table = {"time": time, "pa": pa}
+    for index, part in enumerate((output.real, output.imag)):
+        table[f"h{index}"] = np.full_like(time, 0.6 + part / 2)
+        table[f"h{index + 2}"] = np.full_like(time, 0.6 - part / 2)
+    return table
 
-    def test_unreachable_pole_fails(self):
+
+class GainErrorTest(unittest.TestCase):
+    def test_known_ratio_both_ways(self):
+        transistors = 13e-3 * complex(0.6, -0.8)
+        reference = reference_record(transistors)
+        instants = np.arange(2.3e-6, 15e-6, 250e-9)
+        error, found_model, found_transistors = model.gain_error(reference, instants, np.full(len(instants), 1.1 * transistors * 1j))
+        self.assertAlmostEqual(error, 0.8279, places=3)
+        self.assertAlmostEqual(found_transistors, 6.5, places=6)
+        self.assertAlmostEqual(found_model, 7.15, places=6)
+        error, _, _ = model.gain_error(reference, instants, np.full(len(instants), transistors / 1.1))
+        self.assertAlmostEqual(error, -0.8279, places=3)
+
+    def test_reference_with_no_phases_fails(self):
+        reference = reference_record(13e-3 + 0j)
+        reference["pa"] = np.zeros_like(reference["time"])
+        instants = np.arange(2.3e-6, 15e-6, 250e-9)
         with self.assertRaises(records.RecordError):
-            model.calibrate(lambda c_h: c_h / (c_h + 1.5e-12), 0.999, 8e-12)
+            model.gain_error(reference, instants, np.full(len(instants), 13e-3))
+
+    def test_reference_plan(self):
+        ran = {"f1": 1e6, "a1": 2e-3, "tflip": 1.0, **{f"a{index}": 0.0 for index in range(2, 9)}}
+        model.check_reference(ran)
+        for change in ({"a1": 5e-3}, {"f1": 0.95e6}, {"a3": 2e-3}, {"tflip": 10e-6}):
+            with self.assertRaises(records.RecordError):
+                model.check_reference({**ran, **change})
 
 
 class FilesTest(unittest.TestCase):
@@ -126,9 +158,137 @@ class FilesTest(unittest.TestCase):
                 model.Runner(folder, Path(folder) / "header.spice", Path(folder) / "cells.spice")
 
 
+def block_outputs(folder, r_rot=1127.0, gm=(43.34e-6, -3.1e-6)):
+    """What the noise deck writes for the model."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "noise_gm.txt").write_text(f"frequency gm gm\n1e6 {gm[0]:e} {gm[1]:e}\n")
+    (folder / "noise_caps.txt").write_text("c_h = 9.244e-12\nc_r = 1.530e-12\n")
+    (folder / "noise_blocks.txt").write_text(f"r_out = 9.68e6\nc_x = 57.8e-15\nr_rot = {r_rot:e}\nr_con = 542\n")
+
+
+def rotation_outputs(folder, ratio=0.85):
+    """What the rotor deck writes: a rotating free decay and the driver's inputs and gates."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.linspace(0, 5.2e-6, 5201)
+    level = 0.05 * ratio ** np.floor(time / 250e-9)
+    synthetic.write(folder / "decay.txt", {"time": time, "h0": 0.6 + level, "h1": np.full_like(time, 0.6), "h2": 0.6 - level,
+                                           "h3": np.full_like(time, 0.6), "pa": np.where((time % 250e-9) < 125e-9, 1.8, 0.0)})
+    synthetic.write(folder / "drive.txt", drive_table({"rt1": (2.9, 0.64), "con": (10.3, 0.67), "rst": (10.3, 0.65)}))
+
+
+FAKE_NGSPICE = """#!{python}
+# Stands in for ngspice: copies the outputs prepared for the deck named in run.sp's title line
+import shutil, sys
+from pathlib import Path
+title = Path("run.sp").read_text().split("\\n", 1)[0]
+name = "blocks" if "noise" in title else "rotation" if "rotor" in title else "reference"
+prepared = Path({prepared!r}) / name
+if prepared.is_dir():
+    for path in prepared.iterdir():
+        shutil.copy(path, path.name)
+log = prepared.with_suffix(".log")
+print(log.read_text() if log.is_file() else "Total analysis time (seconds) = 1.5")
+code = prepared.with_suffix(".exit")
+sys.exit(int(code.read_text()) if code.is_file() else 0)
+"""
+
+
+class BenchPathTest(unittest.TestCase):
+    """The bench's own sequence around the decks, with a stand-in for ngspice on the PATH."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.place = Path(self.folder.name)
+        self.prepared = self.place / "prepared"
+        self.prepared.mkdir()
+        tools = self.place / "bin"
+        tools.mkdir()
+        fake = tools / "ngspice"
+        fake.write_text(FAKE_NGSPICE.format(python=sys.executable, prepared=str(self.prepared)))
+        fake.chmod(0o755)
+        self.path = mock.patch.dict(os.environ, {"PATH": f"{tools}{os.pathsep}{os.environ['PATH']}"})
+        self.path.start()
+        (self.place / "header.spice").write_text("* tt\n.lib models\n.temp 27\n.param vdd=1.8\n")
+        (self.place / "cells.spice").write_text("* cells\n")
+        self.run_folder = self.place / "run"
+
+    def tearDown(self):
+        self.path.stop()
+        self.folder.cleanup()
+
+    def runner(self):
+        return model.Runner(self.run_folder, self.place / "header.spice", self.place / "cells.spice")
+
+    def bench(self):
+        return model.run_bench(self.run_folder, self.place / "header.spice", self.place / "cells.spice", 1.8, 1.8)
+
+    def test_parameters_from_the_block_runs(self):
+        block_outputs(self.prepared / "blocks")
+        rotation_outputs(self.prepared / "rotation")
+        values, alpha1 = model.extract(self.runner(), 1.8, 1.8)
+        # g is the magnitude with the feedthrough, and C_H carries the output pin
+        self.assertAlmostEqual(values["g"] / 1e-6, math.hypot(43.34, 3.1), places=4)
+        self.assertAlmostEqual(values["c_h"] / 1e-12, 9.344, places=6)
+        self.assertAlmostEqual(values["r_rot"], 1127.0)
+        self.assertAlmostEqual(values["t_con_on"], 10.3, delta=0.05)
+        self.assertAlmostEqual(alpha1, 0.85, places=4)
+        self.assertNotIn("alpha1", values)
+
+    def test_failing_ngspice_fails(self):
+        (self.prepared / "blocks.exit").write_text("1")
+        with self.assertRaises(records.RecordError):
+            self.bench()
+
+    def test_error_in_the_log_fails(self):
+        block_outputs(self.prepared / "blocks")
+        (self.prepared / "blocks.log").write_text("Error: unknown subckt: gm_cell\nTotal analysis time (seconds) = 1.5")
+        with self.assertRaises(records.RecordError):
+            self.bench()
+
+    def test_run_that_wrote_nothing_fails(self):
+        with self.assertRaises(records.RecordError):
+            self.bench()
+
+    def test_missing_rotation_record_fails(self):
+        block_outputs(self.prepared / "blocks")
+        with self.assertRaises(records.RecordError):
+            self.bench()
+
+    def test_log_without_time_fails(self):
+        block_outputs(self.prepared / "blocks")
+        (self.prepared / "blocks.log").write_text("Note: no rusage\n")
+        with self.assertRaises(records.RecordError):
+            self.bench()
+
+    def test_rotator_that_never_turned_on_fails(self):
+        block_outputs(self.prepared / "blocks", r_rot=2e9)
+        rotation_outputs(self.prepared / "rotation")
+        with self.assertRaises(records.RecordError):
+            self.bench()
+
+    def test_failing_reference_run_fails(self):
+        block_outputs(self.prepared / "blocks")
+        rotation_outputs(self.prepared / "rotation")
+        (self.prepared / "reference.exit").write_text("1")
+        with self.assertRaises(records.RecordError):
+            self.bench()
+
+    def test_missing_deck_fails(self):
+        with mock.patch.object(model, "BLOCKS", self.place / "no_such_deck.sp"):
+            with self.assertRaises(records.RecordError):
+                self.bench()
+
+
+# Ideal switches and no leak, as the closed form has them
+IDEAL = {"g": 40e-6, "r_out": 1e12, "c_r": 1.5e-12, "c_h": 8.5e-12, "c_x": 1e-18, "r_rot": 1.0, "r_con": 1.0,
+         "t_rot_on": 0.5, "t_rot_off": 0.5, "t_con_on": 0.5, "t_con_off": 0.5, "t_rst_on": 0.5, "t_rst_off": 0.5}
+
+
 class ModelRunTest(unittest.TestCase):
-    """The model itself through Icarus: its centre gain against the closed form, and a garbled
-    parameter file."""
+    """The model itself through Icarus: its centre gain against the closed form and the loss from the
+    rotator's drop, and parameter files that it must refuse."""
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -143,14 +303,27 @@ class ModelRunTest(unittest.TestCase):
 
     def test_centre_gain_near_closed_form(self):
         params = Path(self.folder.name) / "params.txt"
-        values = {"g": 40e-6, "r_out": 1e12, "c_r": 1.5e-12, "c_h": 8.5e-12, "c_x": 1e-18,
-                  "t_rot_on": 0.5, "t_rot_off": 0.5, "t_con_on": 0.5, "t_con_off": 0.5, "t_rst_on": 0.5, "t_rst_off": 0.5}
-        model.write_params(params, values)
+        model.write_params(params, IDEAL)
         time, y = self.runner.model("centre", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=15e-6)
         gain = model.settled_gain(time, y, 2e-3)
         alpha1 = 8.5 / 10
         closed = 40e-6 / plan.UPDATE / 1.5e-12 * (1 + alpha1) / (2 * alpha1) * plan.window(alpha1)
         self.assertAlmostEqual(20 * math.log10(gain / closed), 0.0, delta=0.1)
+
+    def test_rotator_resistance_costs_what_c_r_carries_off(self):
+        # At the end of PA, C_R sits above H by the current's drop across the rotator less its own
+        # across the connect gate, and leaves with that excess less the share H keeps
+        gains = []
+        for r_rot, r_con in ((1.0, 1.0), (2000.0, 500.0)):
+            params = Path(self.folder.name) / f"params_{r_rot:g}.txt"
+            model.write_params(params, {**IDEAL, "r_rot": r_rot, "r_con": r_con})
+            time, y = self.runner.model(f"r{r_rot:g}", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=8e-6)
+            gains.append(model.settled_gain(time, y, 2e-3, window=(6e-6, 8e-6)))
+        c_r, c_h = IDEAL["c_r"], IDEAL["c_h"]
+        alpha1 = c_h / (c_h + c_r)
+        excess = (c_h * 2000.0 - c_r * 500.0) / (c_h + c_r) * c_r * alpha1
+        share = excess / (plan.UPDATE ** -1 * (1 + alpha1) / 2 * plan.window(alpha1))
+        self.assertAlmostEqual(1 - gains[1] / gains[0], share, delta=0.05 * share)
 
     def test_garbled_parameters_fail(self):
         params = Path(self.folder.name) / "params.txt"
@@ -163,6 +336,18 @@ class ModelRunTest(unittest.TestCase):
         params.write_text("gm = 40e-6\n")
         with self.assertRaises(records.RecordError):
             self.runner.model("unknown", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=2e-6)
+
+    def test_pole_is_no_longer_a_parameter(self):
+        params = Path(self.folder.name) / "params.txt"
+        params.write_text("alpha1 = 0.85\n")
+        with self.assertRaises(records.RecordError):
+            self.runner.model("pole", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=2e-6)
+
+    def test_zero_resistance_fails(self):
+        params = Path(self.folder.name) / "params.txt"
+        model.write_params(params, {**IDEAL, "r_rot": 0.0})
+        with self.assertRaises(records.RecordError):
+            self.runner.model("zero", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=2e-6)
 
 
 if __name__ == "__main__":

@@ -123,12 +123,11 @@ class Transconductance(unittest.TestCase):
         path.write_text(text)
         return path
 
-    def test_magnitude_and_in_phase_part(self):
+    def test_magnitude_with_the_feedthrough(self):
         with tempfile.TemporaryDirectory() as folder:
             # an inverting 40 uS with 3 uS of gate-drain feedthrough in quadrature
             path = self.write(folder, "frequency gm gm\n1e6 -4e-05 3e-06\n")
             self.assertAlmostEqual(noise.transconductance(path) / 1e-6, 40.1123, places=3)
-            self.assertAlmostEqual(noise.transconductance(path, in_phase=True) / 1e-6, 40.0, places=6)
 
     def test_no_gm_column_fails(self):
         with tempfile.TemporaryDirectory() as folder:

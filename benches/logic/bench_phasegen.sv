@@ -13,10 +13,11 @@ module bench_phasegen;
   localparam int MEASURE_UPDATES = 16;
 
   // The closed form puts every loss of the pole into the C_R share, while the model also has its
-  // output resistance, the charge that each X node carries to the next history capacitor and the
-  // break-before-make gaps. At the model's typical parameters the centre gain reads 0.36 dB below
-  // the closed form, the test-mode gain 0.05 dB below and the image ratio 0.03 dB above. 1 dB still
-  // fails a factor of 2 (6 dB) and a swapped channel, which turns the 22 dB image ratio into -22 dB.
+  // output resistance, the charge that each X node carries to the next history capacitor, the
+  // break-before-make gaps and the drop across the rotator that C_R carries off. At the model's
+  // typical parameters the centre gain reads 0.56 dB below the closed form, the test-mode gain
+  // 0.24 dB below and the image ratio 0.04 dB above. 1 dB still fails a factor of 2 (6 dB) and a
+  // swapped channel, which turns the 22 dB image ratio into -22 dB.
   localparam real GAIN_TOLERANCE_DB = 1.0;
   localparam real IMAGE_TOLERANCE_DB = 1.0;
 

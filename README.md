@@ -80,6 +80,10 @@ simulated there.
 | rotation not one-hot, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 | PA and PB not complementary, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 
+The model rows are from before the model took the differential output resistance and the switch
+resistances. It now reads +0.020, +0.024 and +0.021 dB (section Real-number model), and the project
+row model_agreement_tight holds it to 0.1 dB.
+
 The logic and flow rows run once, with no corner; the flow times its own slow and fast Liberty
 corners. The mismatch row runs ten fixed-seed samples at tt in CI. The rows under the line are the project's
 own, from the reviews (`doc/design_review.rst`). The test-mode prediction error grew from 0.09 dB on
@@ -129,25 +133,37 @@ C_R one each. Any systematic edge effect on those units is not in the mismatch m
 `model/hamrot_model.sv` is the filter in real numbers, driven by the phase generator's own outputs
 (`model/model_bench.sv` puts both in one Icarus run). Each transconductor output X_k takes a current
 of g v/2 less what its output resistance leaks, and in rotation state u it joins history capacitor
-H_((k-u) mod 4). Its C_R joins it in PA and is reset in PB. The switches follow ROT, PA and PB with
-the clock driver's delays, so X floats in the break-before-make gaps and carries its charge to the
-next history capacitor. At every 0.25 ns step the nodes that are joined share their charge and
-integrate their current. The outputs are H0 - H2 and H1 - H3 at the end of PB.
+H_((k-u) mod 4) through the rotator's on-resistance. Its C_R joins it through the connect gate's
+on-resistance in PA and is reset in PB. The switches follow ROT, PA and PB with the clock driver's
+delays, so X floats in the break-before-make gaps and carries its charge to the next history
+capacitor. At every 0.25 ns step each X is solved together with the nodes joined to it, by a
+backward-Euler step of that small RC network, which keeps their charge. The outputs are H0 - H2 and
+H1 - H3 at the end of PB.
 
 The model bench (`python3 -m measure.model`) runs at every corner on the same cells that the other
 benches use, the extracted rotor among them. Its transistor runs are the project's own decks:
 `benches/noise.sp` for the transconductor and rotor nodes, `benches/rotor.sp` for the rotating decay
-and the switch delays, and `benches/model_reference.sp` for the whole-circuit centre tone.
+and the switch delays, and `benches/model_reference.sp` for the whole-circuit centre tone. Every
+parameter comes from the first two. The reference tone is only compared with.
 
 | parameter | from | tt | ss | ff |
 |---|---|---|---|---|
-| g of one inverter, uS | AC at 1 MHz, outputs held at VCM, the part in phase with the input | 43.3 | 39.7 | 47.8 |
-| output resistance, MOhm | the same run | 70.7 | 77.7 | 41.5 |
-| X node, fF | transconductor drains and rotor X with its switches open | 53.6 | 55.8 | 54.1 |
+| g of one inverter, uS | AC at 1 MHz, outputs held at VCM, magnitude with the gate-drain feedthrough | 43.45 | 39.76 | 48.01 |
+| output resistance, MOhm | a second transconductor at rest, its outputs driven in opposite phase | 9.68 | 11.10 | 7.81 |
+| X node, fF | that transconductor's drains in the same mode, and rotor X with its switches open | 57.8 | 57.8 | 58.2 |
 | C_R node, pF | extracted rotor, connect gate on minus off | 1.530 | 1.723 | 1.350 |
-| pole alpha1 | free decay of the extracted rotor rotating with its clock driver and transconductors | 0.8523 | 0.8530 | 0.8511 |
-| C_H, pF | set so that the model's own rotating decay gives alpha1 (the node alone reads 9.24, 10.40, 8.16, and the output pin adds 0.1) | 9.16 | 10.33 | 8.06 |
-| switch delays on, ns (rotator, connect, reset) | the same rotating run, inputs at VDDD/2 to gates at VDDA/2 | 2.9, 10.3, 10.3 | 4.6, 16.4, 16.4 | 2.0, 7.5, 7.5 |
+| connect gate on, Ohm | the same two rotor copies, real part of the difference | 542 | 955 | 438 |
+| rotator gate on, Ohm | extracted rotor with the state-0 gates on, H0 held at VCM | 1127 | 2166 | 875 |
+| C_H, pF | extracted rotor's H node on a copy of its own, plus the 100 fF of the output pin | 9.344 | 10.499 | 8.259 |
+| switch delays on, ns (rotator, connect, reset) | free decay of the extracted rotor rotating with its clock driver and transconductors, inputs at VDDD/2 to gates at VDDA/2 | 2.9, 10.3, 10.3 | 4.6, 16.4, 16.4 | 2.0, 7.5, 7.5 |
+
+The pole of that rotating run (alpha1) is not a parameter. It checks the model, whose own free decay
+must land on it, since a loss that the model leaves out shows there first:
+
+| pole | tt | ss | ff |
+|---|---|---|---|
+| transistors, rotating run of the extracted rotor | 0.8523 | 0.8530 | 0.8511 |
+| model, its own free decay | 0.8526 | 0.8534 | 0.8514 |
 
 The reference is a whole-circuit centre tone at f_clk/8 (2 mV, 15 us) on the transistors, read as
 the mean of the end-of-PB outputs from 11 to 15 us. The model runs the same tone and window, then
@@ -156,24 +172,68 @@ the filter bench's tone plan (fitted by the filter bench's own code) and a sweep
 
 | figure | tt | ss | ff | view |
 |---|---|---|---|---|
-| centre gain, model, dB | 16.45 | 14.68 | 18.34 | model |
-| centre gain, reference tone, dB | 16.24 | 14.45 | 18.11 | extracted rotor |
-| model minus transistors, dB | +0.204 | +0.231 | +0.223 | |
-| centre, model, MHz | 0.9942 | 0.9945 | 0.9935 | model |
-| bandwidth, model, kHz | 203.7 | 202.7 | 205.5 | model |
-| image at -1.00 MHz, model, dB | 21.99 | 22.04 | 21.90 | model |
-| attenuation at +1.6 MHz, model, dB | 16.74 | 16.77 | 16.68 | model |
+| centre gain, model, dB | 16.264 | 14.476 | 18.135 | model |
+| centre gain, reference tone, dB | 16.244 | 14.452 | 18.114 | extracted rotor |
+| model minus transistors, dB | +0.020 | +0.024 | +0.021 | |
+| centre, model, MHz | 0.9939 | 0.9944 | 0.9933 | model |
+| bandwidth, model, kHz | 203.3 | 202.1 | 205.1 | model |
+| image at -1.00 MHz, model, dB | 22.01 | 22.07 | 21.91 | model |
+| attenuation at +1.6 MHz, model, dB | 16.77 | 16.82 | 16.70 | model |
 
-The gain errors are the CI run's. The other figures come from `signoff sim signoff/hamrot.toml model
---corner C` runs of the same circuit, made after the bench moved onto the project's own decks, whose
-gain errors equal the CI run's within 1e-5 dB. The
-filter bench gives 0.9943, 0.9948 and 0.9938 MHz, 203.9, 202.7 and 205.9 kHz and 22.10, 22.16 and
-22.01 dB for the same figures on the transistors. The model reads 0.20 to 0.23 dB high at every
-corner. Its own closed form, run with no output resistance, no X node and no gaps, agrees with it
-within 0.1 dB (`tests/test_model.py`). With the measured C_H node and pin load (9.34 pF at tt) in
-place of the set 9.16 pF, the model's pole rises to 0.8548 against the transistors' 0.8523 and its
-gain moves by only 0.02 dB, so the offset lies in the transconductor or window parameters. Which of
-them was not isolated.
+Both tables come from `signoff sim signoff/hamrot.toml model --corner C --out build/sim-model-C`,
+one run for each of tt_027C_1v80, ss_m40C_1v62 and ff_085C_1v98. The tool labels them schematic, and
+its note lists every analog cell but the rotor, which is extracted. Those runs took 342, 303 and 289
+CPU seconds (every child process, of which ngspice 250, 228 and 208). The filter bench gives 0.9943,
+0.9948 and 0.9938 MHz, 203.9, 202.7 and 205.9 kHz and 22.10, 22.16 and 22.01 dB for the same figures
+on the transistors (CI run of commit e454d88). The model's centre reads 0.4 to 0.5 kHz low and its
+bandwidth 0.6 to 0.9 kHz narrow, as its pole is 0.0003 to 0.0004 above the transistors', which also
+accounts for about 0.01 dB of its gain error. The project holds the gain error to 0.1 dB
+(model_agreement_tight), inside the specification's 0.5 dB.
+
+The model's own closed form, run with ideal switches, no output resistance, no X node and no gaps,
+agrees with it within 0.1 dB, and the loss from the rotator's drop agrees within 5% with C_R alpha1
+(C_H R_rot - C_R R_con) / (C_H + C_R) over the input charge of an update (`tests/test_model.py`).
+
+### Why the model read 0.2 dB high
+
+Before these parameters the model read 0.20 to 0.23 dB above the transistors at every corner. The
+bench then drove one transconductor output alone, took the in-phase part of g, had no switch
+resistance, and set C_H so that the model's decay gave the rotating run's pole. The offset came from
+two misread parameters and one missing one, each found and fixed from block runs. At tt, putting
+them right one after another moves the error from +0.204 dB by -0.158, -0.048 and +0.022 dB to
++0.020 dB:
+
+- Output resistance and X node, -0.158 dB. The filter's differential state drives the two outputs
+  of each transconductor in opposite phase, and in that mode the output resistance is 9.7 MOhm at
+  tt, flat from 10 kHz to 2.5 MHz. One output driven alone mostly moves the tail nodes that both
+  inverters share, and read 70.7 MOhm at 1 MHz, 27 MOhm at 0.6 MHz and a negative value at 1.4 MHz,
+  and 27.6 fF of the transconductor's drains against 31.8 fF. In a free decay of the rotating
+  extracted rotor the differential H voltage falls between switch events with 106 us in PA (C_H,
+  C_R and X) and 91 us in PB (C_H and X), which is the same 9.7 MOhm. The pole fit had put the
+  missing leak into C_H (9.16 pF against the 9.34 pF measured), and since the centre gain follows
+  the loss per update, the model read high.
+- Rotator on-resistance, -0.048 dB. While the input current flows into H, X and C_R sit above H by
+  its drop across the rotator, less C_R's own drop across the connect gate, and C_R leaves at the
+  end of PA with that excess. The extracted rotor and clock driver, fed by ideal transconductors
+  with the real ones' differential output resistance and capacitance, took 0.49% less input charge
+  per update at the same pole than an ideal switched-capacitor netlist with the same capacitances
+  and switch times. 1127 Ohm in the ideal netlist's rotator and 542 Ohm in its connect gate take
+  0.56%.
+- g, +0.022 dB. The in-phase part (43.34 uS at tt) leaves out the gate-drain feedthrough, -3.1 uS in
+  quadrature at 1 MHz, which the history capacitors integrate as well, so it had held the model
+  low. The real transconductors in the same rotor run took the same input per update as ideal ones
+  of the magnitude (43.45 uS) within 0.02%, once the 0.19% is allowed for that the ideal ones lost
+  by reading their input behind the mixer's 1 kOhm (the bench reads g on the mixer's side).
+
+C_R was suspected as well, but the rotating rotor sees what the AC run reads. 1 fC injected into X0
+of the bare extracted rotor during PB reads 9.370 pF on H0 and X0 (AC: 9.344 + 0.026), and its share
+at the next connect gives 1.529 pF for C_R (AC: 1.530).
+
+These diagnostic runs were ngspice runs (one thread) of copies of `benches/rotor.sp` and
+`benches/noise.sp` at tt, with the corner header and cell netlist of the tt model bench run (extracted
+rotor), the ideal switched-capacitor netlist on its own. They are not kept in the repository. The
+bench now makes the two measurements that matter on every run, and the pole check above shows a loss
+that is missing.
 
 ![frequency response](doc/frequency_response.png)
 
@@ -182,7 +242,8 @@ The transistor tones of the filter record at tt over the model's sweep (`make da
 
 A planted fault swaps the C_R connect and reset drives at the rotor in the top level
 (`tests/faults/rotor_drives_swapped.patch`). The block runs still see correct cells, and the model's
-gain error moves to +0.87 dB at tt, so model_agreement fails.
+gain error moves to +0.69 dB at tt, so model_agreement fails, and model_agreement_tight with it
+(`signoff sim` of the model bench at tt on a patched copy of the repository).
 
 ## Phase generator: bench and flow
 
@@ -324,7 +385,10 @@ replaced by the rotor configuration's own bench.
 Every row and part of the specification is built, and `signoff/pending` holds no row. These are
 known and are not rows:
 
-- The model reads 0.20 to 0.23 dB above the transistors, for a reason not yet isolated.
+- The model reads about 0.02 dB above the transistors. Its pole sits 0.0003 to 0.0004 above the
+  rotating run's, which accounts for about half of that, and the rest was not isolated.
+- The Results table, the run times and the datasheet give the model from the CI run of commit
+  e454d88, before the fix (section Real-number model). model_agreement_tight has had no CI run.
 - VCMI dips to -0.12 V for about 0.2 us after EN, before its 1.27 V kick (wakeup record at tt, ss and
   ff not read).
 - Mismatch runs at tt only.

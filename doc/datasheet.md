@@ -320,14 +320,15 @@ the differential inputs as reals.
 | vin_i, vin_q | input | real | INIP - ININ and INQP - INQN, V |
 | out_a, out_b | output | real | OUTIP - OUTIN and OUTQP - OUTQN, V, valid at the end of PB |
 
-Its parameters (transconductance, output resistance, the X, C_R and C_H nodes, the clock driver's
-switch delays) default to the typical corner and can be loaded from a file with
-`+model_params=FILE`, one `name = value` a line. The model bench writes that file at each corner
-from block runs of the transistors, and checks the model against a whole-circuit centre tone. The
-model reads 0.20 to 0.23 dB above the transistors at the three corners (CI), against the
-specification's 0.5 dB, and gives the same centre within 0.5 kHz, the same bandwidth within 0.5 kHz
-and an image about 0.1 dB lower (SIM at tt, model bench runs at ss and ff). It has no noise, no
-mismatch, no tanh of the input pair and no switch charge, and its outputs hold no common mode.
+Its parameters (transconductance, output resistance, the X, C_R and C_H nodes, the on-resistance of
+the rotator and the connect gate, the clock driver's switch delays) default to the typical corner
+and can be loaded from a file with `+model_params=FILE`, one `name = value` a line. The model bench
+writes that file at each corner from block runs of the transistors, and checks the model against a
+whole-circuit centre tone. The model reads 0.20 to 0.23 dB above the transistors at the three
+corners (CI), against the specification's 0.5 dB, and gives the same centre within 0.5 kHz, the same
+bandwidth within 0.5 kHz and an image about 0.1 dB lower (SIM at tt, model bench runs at ss and ff).
+It has no noise, no mismatch, no tanh of the input pair and no switch charge, and its outputs hold
+no common mode.
 
 ## What was not simulated
 

@@ -79,16 +79,18 @@ runs named in each entry.
 
 ### Model and its bench
 
-- **The rotor's test currents moved VCM.** The first block run read the transconductor's output resistance as -41 kOhm and its output capacitance as 25 pF. The 1 A AC test currents of the rotor copies drove their nets to kilovolts, and those copies shared VCM with the transconductors. The rotors now sit on a copy of VCM made by a unity controlled source, and the output resistance reads 71 MOhm at tt.
+- **The rotor's test currents moved VCM.** The first block run read the transconductor's output resistance as -41 kOhm and its output capacitance as 25 pF. The 1 A AC test currents of the rotor copies drove their nets to kilovolts, and those copies shared VCM with the transconductors. The rotors now sit on a copy of VCM made by a unity controlled source, and the output resistance then read 71 MOhm at tt.
 - **Measures that could not be read back.** ngspice printed the `.meas` results of the switch delays but the control section could not use them as vectors. The delays are now read from the driver's waveforms by `measure/model.py`, which has its own tests.
 - **A case statement on a string in Icarus.** The parameter reader's `case (name)` failed at run time with an operand width error and went on with the defaults. It is an if/else chain now, and an unknown name stops the run.
 - **No tones, no run.** A free decay wrote an empty tone file, which the bench refused as garbled. The tone file is given only when there are tones.
 - **A cell missing from the command bench.** Without testbuf in the bench's cell list the whole-circuit reference stopped at an unknown subcircuit. Every analog cell is listed.
-- **An unstable step for a floating X node.** The explicit step of the model's first version went unstable for an X capacitance below step/(2 r_out), about 0.06 fF at the first default parameters. The step is now the exact solution for a current held over the step.
+- **An unstable step for a floating X node.** The explicit step of the model's first version went unstable for an X capacitance below step/(2 r_out), about 0.06 fF at the first default parameters. The step became the exact solution for a current held over the step, and is now a backward-Euler step of each X with its joined nodes, which is stable at any capacitance as well.
 - **The history node read beside a driven X.** The first block deck read the H node (8.89 pF at tt) on the same rotor copy whose X0 took a 1 A test current, and the off switches coupled it in. The noise bench reads it on a copy of its own, 9.24 pF. That figure only checks the model's set C_H, so no row moved.
 - **Copies of the project's decks.** The model bench first carried its own copies of the rotor bench and of the noise bench's node measurements. It now runs `benches/rotor.sp` and `benches/noise.sp` themselves, with the sign-off netlist's cells in place of their includes, and the noise deck gained the output resistance and the X node.
-- **Magnitude in place of the in-phase transconductance.** Taking g as the magnitude of the complex gm at 1 MHz, as the noise estimate does, adds the gate-drain feedthrough and raised the model's gain error by 0.02 to 0.03 dB. The model takes the in-phase part.
-- **Default parameters that did not give their own pole.** The first defaults (8.8 pF, 2 MOhm, 60 fF) gave an effective pole of 0.839, not the 0.850 they were meant to. The defaults are now the model bench's figures at tt, with C_H set to give the rotating run's pole.
+- **Magnitude in place of the in-phase transconductance.** Taking g as the magnitude of the complex gm at 1 MHz, as the noise estimate does, adds the gate-drain feedthrough and raised the model's gain error by 0.02 to 0.03 dB. The model took the in-phase part until the two causes below were found.
+- **Default parameters that did not give their own pole.** The first defaults (8.8 pF, 2 MOhm, 60 fF) gave an effective pole of 0.839, not the 0.850 they were meant to. The defaults are now the model bench's figures at tt.
+- **Output resistance read with one output driven.** The model read 0.20 to 0.23 dB above the transistors at every corner. The noise deck drove one output of a transconductor at rest, which mostly moves the tail nodes that both inverters share, and read 70.7 MOhm at 1 MHz at tt (27 MOhm at 0.6 MHz, negative at 1.4 MHz). The filter's differential state drives both outputs in opposite phase, and there the transconductor leaks through 9.7 MOhm, which a free decay of the rotating extracted rotor shows as well (106 us in PA, 91 us in PB). The same drive read 27.6 fF of the transconductor's drains against 31.8 fF. Setting C_H to the rotating run's pole had hidden the leak in a C_H of 9.16 pF against the 9.34 pF measured, and together these left the gain 0.16 dB high. The deck now drives both outputs in opposite phase, and C_H is the measured node with its 100 fF pin. The model's own pole is printed beside the transistors' (0.8526 against 0.8523 at tt).
+- **C_R left with the rotator's drop.** While the input current flows into H, C_R sits above H by the drop across the rotator, and at the end of PA it carries that excess off: 0.57% of an update's input at tt, or 0.05 dB. The extracted rotor and clock driver with ideal transconductors took 0.49% less input per update than an ideal switched-capacitor netlist with the same capacitances and delays, and the rotator's 1127 Ohm with the connect gate's 542 Ohm in that netlist take 0.56%. The noise deck now reads both on-resistances on rotor copies, the model steps each X with its joined nodes through them by backward Euler, and it takes the magnitude of g again, since the history capacitors integrate the feedthrough too (0.02 dB the other way). The model then reads +0.020, +0.024 and +0.021 dB at tt, ss and ff.
 
 ### Logic bench
 
