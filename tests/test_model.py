@@ -272,8 +272,12 @@ class BenchPathTest(unittest.TestCase):
         block_outputs(self.prepared / "blocks")
         rotation_outputs(self.prepared / "rotation")
         (self.prepared / "reference.exit").write_text("1")
-        with self.assertRaises(records.RecordError):
-            self.bench()
+        # A deck of its own, since the real one includes the built phase generator
+        deck = self.place / "reference.sp"
+        deck.write_text("* whole circuit stand-in\n.end\n")
+        with mock.patch.object(model, "REFERENCE", deck):
+            with self.assertRaises(records.RecordError):
+                self.bench()
 
     def test_missing_deck_fails(self):
         with mock.patch.object(model, "BLOCKS", self.place / "no_such_deck.sp"):
