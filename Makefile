@@ -124,13 +124,21 @@ flow-measure: $(PHASEGEN)/phasegen.v
 	iverilog -g2012 $(GATE_DEFINES) -o $(ROUTED_OUT)/reset_routed $(ROUTED_SOURCES) $(RESET_TEST)
 	python3 -m measure.flow $(FLOW_OUT) --run
 
-# Each configuration's verdict, then every row's figure at each corner and every run's CPU time
+# Each configuration's verdict, then every row's figure at each corner and every run's CPU time. The
+# configurations run side by side, each into its own log, because the drawn rotor's checks fill the
+# cores that the whole circuit's faults leave idle; the logs are printed one after the other.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
 	@cat signoff/pending
-	status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	@mkdir -p $(BUILD)/signoff
+	status=0; pids=; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(BUILD)/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(BUILD)/signoff/$$name.log; \
 	  echo "== $$name: figures at each corner (build/signoff/$$name/spec/values.csv)"; \
 	  column -t -s, build/signoff/$$name/spec/values.csv || status=1; \
 	  echo "== $$name: CPU seconds of each run (one ngspice thread each; the flow on two cores)"; \

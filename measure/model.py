@@ -144,24 +144,53 @@ class Runner:
             if not path.is_file():
                 raise records.RecordError(f"{path} is missing")
 
-    def spice(self, name, deck):
-        """Run one of the project's decks at the corner, with the sign-off netlist's cells in place of
-        its own includes of them."""
+    def start(self, name, deck):
+        """Start one of the project's decks at the corner, with the sign-off netlist's cells in place of
+        its own includes of them, in a folder of its own."""
         folder = self.place / name
         folder.mkdir(parents=True, exist_ok=True)
         if not deck.is_file():
             raise records.RecordError(f"{deck} is missing")
         header = self.header.read_text() + f".include {self.netlist}\n"
-        (folder / "run.sp").write_text(simulate.prepare(deck, header, drop=[CELLS]))
+        try:
+            (folder / "run.sp").write_text(simulate.prepare(deck, header, drop=[CELLS]))
+        except OSError as error:
+            raise records.RecordError(f"{deck} cannot be read with its includes: {error}") from None
         (folder / ".spiceinit").write_text(SPICEINIT)
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        log = open(folder / "run.log", "w")
+        return folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+    def finish(self, started):
+        folder, log, process = started
+        code = process.wait()
+        log.close()
         text = (folder / "run.log").read_text(errors="replace")
         errors = [line for line in text.split("\n") if re.match(r"(?i)\s*error", line)]
-        if done.returncode or errors:
-            raise records.RecordError(f"ngspice failed in {folder}: {(errors or ['exit %d' % done.returncode])[0].strip()}")
+        if code or errors:
+            raise records.RecordError(f"ngspice failed in {folder}: {(errors or ['exit %d' % code])[0].strip()}")
         self.cpu += records.cpu_seconds(folder / "run.log")
         return folder
+
+    def spice_all(self, decks):
+        """{name: folder} of decks that run side by side, one ngspice thread each. Every run is waited
+        for before the first failure is raised."""
+        started, failures = {}, []
+        try:
+            for name, deck in decks:
+                started[name] = self.start(name, deck)
+        finally:
+            folders = {}
+            for name, run in started.items():
+                try:
+                    folders[name] = self.finish(run)
+                except records.RecordError as error:
+                    failures.append(error)
+        if failures:
+            raise failures[0]
+        return folders
+
+    def spice(self, name, deck):
+        return self.spice_all([(name, deck)])[name]
 
     def compile(self):
         self.binary = self.place / "model_bench.vvp"
@@ -172,28 +201,43 @@ class Runner:
 
     def model(self, name, params, tones=(), stop=15e-6, flip=None, decay=None):
         """End-of-PB samples (time, y) of one model run."""
+        return self.models({name: dict(tones=tones, stop=stop, flip=flip, decay=decay)}, params)[name]
+
+    def models(self, runs, params):
+        """{name: (time, y)} of model runs that go side by side; runs maps a name to the keywords of
+        model()."""
         folder = self.place / "model"
         folder.mkdir(exist_ok=True)
-        out = folder / f"{name}.txt"
-        arguments = ["vvp", "-n", str(self.binary), f"+model_params={params}", f"+stop={stop * 1e9:.6g}", f"+out={out}"]
-        if tones:
-            (folder / f"{name}.tones").write_text("".join(f"{f:.9g} {a:.9g} {p:.9g} {int(s)}\n" for f, a, p, s in tones))
-            arguments.append(f"+tones={folder / f'{name}.tones'}")
-        if flip is not None:
-            arguments.append(f"+flip_at={flip * 1e9:.6g}")
-        if decay is not None:
-            arguments += [f"+decay={decay:.6g}", f"+decay_at={DECAY_AT * 1e9:.6g}"]
-        done = subprocess.run(arguments, capture_output=True, text=True)
-        if done.returncode or "FATAL" in done.stdout.upper() or "ERROR" in done.stdout.upper():
-            raise records.RecordError(f"the model run {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
-        table = records.read(out, ["time", "a", "b"])
-        return table["time"], table["a"] + 1j * table["b"]
+        started = {}
+        for name, run in runs.items():
+            out = folder / f"{name}.txt"
+            arguments = ["vvp", "-n", str(self.binary), f"+model_params={params}", f"+stop={run.get('stop', 15e-6) * 1e9:.6g}", f"+out={out}"]
+            if run.get("tones"):
+                (folder / f"{name}.tones").write_text("".join(f"{f:.9g} {a:.9g} {p:.9g} {int(s)}\n" for f, a, p, s in run["tones"]))
+                arguments.append(f"+tones={folder / f'{name}.tones'}")
+            if run.get("flip") is not None:
+                arguments.append(f"+flip_at={run['flip'] * 1e9:.6g}")
+            if run.get("decay") is not None:
+                arguments += [f"+decay={run['decay']:.6g}", f"+decay_at={DECAY_AT * 1e9:.6g}"]
+            started[name] = (out, subprocess.Popen(arguments, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
+        results, failures = {}, []
+        for name, (out, process) in started.items():
+            stdout, stderr = process.communicate()
+            if process.returncode or "FATAL" in stdout.upper() or "ERROR" in stdout.upper():
+                failures.append(records.RecordError(f"the model run {name} failed: {(stdout + stderr).strip()[-300:]}"))
+                continue
+            table = records.read(out, ["time", "a", "b"])
+            results[name] = (table["time"], table["a"] + 1j * table["b"])
+        if failures:
+            raise failures[0]
+        return results
 
 
 def extract(runner, vdd, vddd):
     """The model's parameters from the block runs, and the transistors' rotating pole beside them."""
-    values = block_parameters(runner.spice("blocks", BLOCKS))
-    rotation = runner.spice("rotation", ROTATION)
+    folders = runner.spice_all([("blocks", BLOCKS), ("rotation", ROTATION)])
+    values = block_parameters(folders["blocks"])
+    rotation = folders["rotation"]
     alpha1 = abs(alpha.pole(records.read(rotation / "decay.txt", ["time"])))
     values.update(delays(records.read(rotation / "drive.txt", ["time"]), vdd, vddd))
     return values, alpha1
@@ -202,31 +246,38 @@ def extract(runner, vdd, vddd):
 def run_bench(place, header, netlist, vdd, vddd):
     runner = Runner(place, header, netlist)
 
-    # Block runs: transconductor and rotor nodes, the rotating decay and the switch delays
-    values, alpha1 = extract(runner, vdd, vddd)
+    # The transistor reference runs beside the block runs: it gives the model nothing, it is only
+    # compared with
+    reference_run = runner.start("reference", REFERENCE)
+    try:
+        values, alpha1 = extract(runner, vdd, vddd)
+    except records.RecordError:
+        reference_run[2].wait()
+        reference_run[1].close()
+        raise
+    reference = runner.finish(reference_run)
+    check_reference(records.parameters(reference / "reference_params.txt", ["f1", "tflip"] + [f"a{index}" for index in range(1, 9)]))
+
+    # Model runs: its own free decay, the reference tone, the filter bench's tone plan and the dense
+    # sweep for the datasheet's curve
     runner.compile()
     params = runner.place / "model_params.txt"
     write_params(params, values)
-
-    # The model's own free decay, to set beside the rotating run's pole
-    time, y = runner.model("decay", params, stop=DECAY_STOP, decay=DECAY_START)
-    model_alpha1 = decay_pole(time, y, DECAY_AT + 2 / plan.UPDATE)
-
-    # Transistor reference and the same centre tone on the model
-    tone = [(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)]
-    reference = runner.spice("reference", REFERENCE)
-    check_reference(records.parameters(reference / "reference_params.txt", ["f1", "tflip"] + [f"a{index}" for index in range(1, 9)]))
-    error_db, model, transistors = gain_error(records.read(reference / "reference.txt", ["time"]),
-                                              *runner.model("reference", params, tone, stop=REFERENCE_STOP))
-
-    # The filter bench's tone plan on the model
     plan_tones = [(f, a, p, name in plan.FLIPPED) for (name, f, a), p in zip(plan.TONES, PHASES)]
-    time, y = runner.model("plan", params, plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP)
+    runs = runner.models({
+        "decay": dict(stop=DECAY_STOP, decay=DECAY_START),
+        "reference": dict(tones=[(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)], stop=REFERENCE_STOP),
+        "plan": dict(tones=plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP),
+        "sweep": dict(tones=[(f, 1e-3, 0.0, False) for f in SWEEP], stop=SWEEP_STOP),
+    }, params)
+
+    time, y = runs["decay"]
+    model_alpha1 = decay_pole(time, y, DECAY_AT + 2 / plan.UPDATE)
+    error_db, model, transistors = gain_error(records.read(reference / "reference.txt", ["time"]), *runs["reference"])
+    time, y = runs["plan"]
     settled = time >= plan.SETTLE
     response = filter_bench.analyse_samples(time[settled], y[settled], PLAN_FLIP)
-
-    # Dense sweep for the datasheet's curve
-    time, y = runner.model("sweep", params, [(f, 1e-3, 0.0, False) for f in SWEEP], stop=SWEEP_STOP)
+    time, y = runs["sweep"]
     gains = sweep_gains(time, y, SWEEP, 1e-3)
     with open(runner.place / "model_sweep.csv", "w") as table_file:
         table_file.write("f_hz,gain_db\n")

@@ -122,3 +122,5 @@ runs named in each entry.
 ### Benches
 
 - **A figure near zero taken for a missing unit prefix.** The power-down record's highest node is 1 mV above VDDA at ff, which the sign-off tool took for a figure printed without its prefix. The bench lists it, with the wake-up record's highest node, under as_printed.
+- **A unit test that needed the build.** The model bench's test of a failing reference run read the real reference deck, which includes the built phase generator, so the first clean-clone CI run of this change stopped in the unit tests. The test gives the bench a deck of its own.
+- **CI over its time.** The first clean-clone CI run that passed took 28.9 minutes on 8 cores. signoff starts the runs in the order of the rows, so the three longest runs (filter_cells, 470 to 510 s each) started last, and the model bench ran its three ngspice and four Icarus runs one after another, twice over in the faults. The filter_cells rows now come first among the project's rows, the model bench runs its children side by side, and the two configurations run at the same time.
