@@ -281,7 +281,8 @@ records its own headroom run, so each circuit finding below has a run that fails
      - high
      - Every node has a power-down state. EN holds SP and the replica's PMOS source at VDDA, SN and
        the replica's NMOS source at VSSA, and VCMI at VDDA through a weak pull-up, so the input
-       PMOS are off and the NMOS inputs hold X at VSSA with the precharge. VCMI is driven by a
+       PMOS are off and the NMOS inputs hold X at VSSA with the precharge. The VCM follower's gate,
+       both references and the VCMI buffer's tail and mirror are held at VSSA. VCMI is driven by a
        unity-gain buffer (13 uA, lvt PMOS pair) from a reference node with 1 pF against the VBP
        step. The CMFB's replica output is held at VCM through precharge, so the NMOS tails start
        balanced. The clamp is gone.
@@ -292,8 +293,9 @@ records its own headroom run, so each circuit finding below has a run that fails
      - EN low for 20 us at tt after a normal run: VCMI and the four inputs drift to -0.29 V.
      - high
      - VCMI and, through the mixer, the inputs sit at VDDA while EN is low.
-     - Rows powerdown_inputs_low, powerdown_nodes_low and powerdown_nodes_high, the powerdown
-       record with EN low for 11 us at every corner. The old cells read -292 mV at tt.
+     - Rows powerdown_inputs_low, powerdown_nodes_low, powerdown_nodes_high and
+       powerdown_every_corner, the powerdown record with EN low for 11 us at every corner. The old
+       cells read -292 mV at tt.
    * - L3
      - At ss the output common mode settles in 5.19 us because VCMI is still high when the
        rotation starts and the PMOS tail is in triode.

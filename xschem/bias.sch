@@ -444,3 +444,54 @@ C {lab_pin.sym} 4740 1100 0 0 {name=l1024 sig_type=std_logic lab=ENA}
 C {lab_pin.sym} 4780 1130 0 1 {name=l1025 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 4780 1100 0 1 {name=l1026 sig_type=std_logic lab=VDDA}
 T {VCMI to VDDA in power-down, slowly, so the inputs do not kick SP above VDDA} 4810 1050 0 0 0.2 0.2 {}
+T {power-down states of the floating nodes} 5300 -120 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 0 0 0 {name=MGD L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 -30 0 1 {name=l1001 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 5340 0 0 0 {name=l1002 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 5380 30 0 1 {name=l1003 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 5380 0 0 1 {name=l1004 sig_type=std_logic lab=VSSA}
+T {VG to VSSA: left floating, it kept the VCM follower M20 on and drew 14 uA at ss} 5410 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 220 0 0 {name=MRD L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 190 0 1 {name=l1005 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 5340 220 0 0 {name=l1006 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 5380 250 0 1 {name=l1007 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 5380 220 0 1 {name=l1008 sig_type=std_logic lab=VSSA}
+T {VCM reference to VSSA} 5410 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 440 0 0 {name=MCD L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 410 0 1 {name=l1009 sig_type=std_logic lab=VCMR}
+C {lab_pin.sym} 5340 440 0 0 {name=l1010 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 5380 470 0 1 {name=l1011 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 5380 440 0 1 {name=l1012 sig_type=std_logic lab=VSSA}
+T {VCMI reference to VSSA} 5410 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 660 0 0 {name=MTD L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 630 0 1 {name=l1013 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 5340 660 0 0 {name=l1014 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 5380 690 0 1 {name=l1015 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 5380 660 0 1 {name=l1016 sig_type=std_logic lab=VSSA}
+T {buffer tail to VSSA; the pair is off with VCMI at VDDA} 5410 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 880 0 0 {name=MDD L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 850 0 1 {name=l1017 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 5340 880 0 0 {name=l1018 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 5380 910 0 1 {name=l1019 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 5380 880 0 1 {name=l1020 sig_type=std_logic lab=VSSA}
+T {mirror gate to VSSA, so MB4 cannot leak from VCMI} 5410 830 0 0 0.2 0.2 {}
