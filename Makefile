@@ -125,8 +125,9 @@ flow-measure: $(PHASEGEN)/phasegen.v
 	python3 -m measure.flow $(FLOW_OUT) --run
 
 # Each configuration's verdict, then every row's figure at each corner and every run's CPU time. The
-# configurations run side by side, each into its own log, because the drawn rotor's checks fill the
-# cores that the whole circuit's faults leave idle; the logs are printed one after the other.
+# configurations run side by side, each into its own log, so that the long records with the logic as
+# transistors and the drawn rotor's checks fill the cores that the whole circuit's tail leaves idle;
+# the logs are printed one after the other.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
 	@cat signoff/pending
@@ -215,7 +216,8 @@ review-r9: build
 review-r4: build
 	@mkdir -p runs
 	{ echo "# Written by make review-r4. R4: CPU seconds of the whole-circuit benches at $(SS), one ngspice thread each (signoff sim; the rotor extracted, the other blocks schematic)"; \
-	  signoff sim $(CONFIG) filter filter_cells wakeup testmode power powerdown --corner $(SS) --samples 0 -j 6 2>&1 \
+	  { signoff sim $(CONFIG) filter wakeup testmode power powerdown --corner $(SS) --samples 0 -j 5 --out $(REVIEW)/r4 2>&1 & \
+	    signoff sim signoff/hamrot_cells.toml filter_cells --corner $(SS) --samples 0 --out $(REVIEW)/r4-cells 2>&1; wait; } \
 	    | grep -E '^(filter|filter_cells|wakeup|testmode|power|powerdown) ' | sed -E 's/^([a-z_]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
 	@cat runs/r4_cpu_ss.txt
 
