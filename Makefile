@@ -125,19 +125,21 @@ flow-measure: $(PHASEGEN)/phasegen.v
 	python3 -m measure.flow $(FLOW_OUT) --run
 
 # Each configuration's verdict, then every row's figure at each corner and every run's CPU time. The
-# configurations run side by side, each into its own log, so that the long records with the logic as
-# transistors and the drawn rotor's checks fill the cores that the whole circuit's tail leaves idle;
-# the logs are printed one after the other.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# whole circuit runs on six cores, and beside it the other configurations run one after the other on
+# two: the filter record with the logic as transistors, whose three long runs would otherwise start
+# last, then the drawn rotor. Each writes its own log, and the logs are printed one after the other.
+MAIN_CONFIG := signoff/hamrot.toml
+SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
 signoff: build
 	@cat signoff/pending
 	@mkdir -p $(BUILD)/signoff
-	status=0; pids=; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > $(BUILD)/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
+	status=0; \
+	signoff run -j 6 $(MAIN_CONFIG) > $(BUILD)/signoff/$$(basename $(MAIN_CONFIG) .toml).log 2>&1 & main=$$!; \
+	{ side=0; for config in $(SIDE_CONFIGS); do \
+	    signoff run -j 2 $$config > $(BUILD)/signoff/$$(basename $$config .toml).log 2>&1 || side=1; \
+	  done; exit $$side; } & others=$$!; \
+	wait $$main || status=1; wait $$others || status=1; \
+	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat $(BUILD)/signoff/$$name.log; \
 	  echo "== $$name: figures at each corner (build/signoff/$$name/spec/values.csv)"; \

@@ -56,7 +56,9 @@ ch3 h3 0 100f
 .control
 set num_threads=1
 save v(h0) v(h1) v(h2) v(h3) v(pa) v(vcm) v(pb) v(rot1) v(rt1) v(con) v(rst)
-tran 0.2n 5.2u
+* steps of at most 5 ns, as in the whole-circuit decks: 0.2 ns ones gave the same pole within 1e-7
+* and the same switch delays within 0.1 ps, at 2.6 times the CPU time
+tran 0.2n 5.2u 0 5n
 let pa = v(pa)
 let vcm_v = v(vcm)[0]
 echo "vcm_v = $&vcm_v"
