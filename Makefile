@@ -56,10 +56,12 @@ layout-png: doc/rotor_layout.png
 doc/rotor_layout.png: $(LAYOUT) layout/rotor_png.py
 	klayout -zz -r layout/rotor_png.py -rd gds=$(LAYOUT) -rd png=$@
 
-# Datasheet plots from the folders of the last sign-off run; not part of CI
+# Datasheet plots from the folders of the last sign-off run, with the model's dense sweep run in the
+# model bench's folder at tt; not part of CI
 PLOT_DATA ?= $(BUILD)/signoff/hamrot/spec
 datasheet-plots:
 	@python3 -c 'import matplotlib' 2> /dev/null || { echo "datasheet-plots: matplotlib is missing, install it with 'python3 -m pip install matplotlib'" >&2; exit 1; }
+	python3 -m measure.model --sweep $(PLOT_DATA)/model/$(TYPICAL)
 	python3 doc/plots.py $(PLOT_DATA) --out doc
 
 # Phase generator through the stock OpenROAD flow into build/flow, as the flow bench runs it
@@ -126,7 +128,7 @@ flow-measure: $(PHASEGEN)/phasegen.v
 
 # Each configuration's verdict, then every row's figure at each corner and every run's CPU time. The
 # whole circuit runs on six cores, and beside it the other configurations run one after the other on
-# two: the filter record with the logic as transistors, whose three long runs would otherwise start
+# three: the filter record with the logic as transistors, whose three long runs would otherwise start
 # last, then the drawn rotor. Each writes its own log, and the logs are printed one after the other.
 MAIN_CONFIG := signoff/hamrot.toml
 SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
@@ -136,7 +138,7 @@ signoff: build
 	status=0; \
 	signoff run -j 6 $(MAIN_CONFIG) > $(BUILD)/signoff/$$(basename $(MAIN_CONFIG) .toml).log 2>&1 & main=$$!; \
 	{ side=0; for config in $(SIDE_CONFIGS); do \
-	    signoff run -j 2 $$config > $(BUILD)/signoff/$$(basename $$config .toml).log 2>&1 || side=1; \
+	    signoff run -j 3 $$config > $(BUILD)/signoff/$$(basename $$config .toml).log 2>&1 || side=1; \
 	  done; exit $$side; } & others=$$!; \
 	wait $$main || status=1; wait $$others || status=1; \
 	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \

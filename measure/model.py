@@ -1,6 +1,7 @@
 """Model bench: the real-number model's parameters from block runs at the corner, its response from
-the filter bench's tone plan and a dense sweep, and its centre gain against a whole-circuit centre
-tone on the transistors. Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+the filter bench's tone plan, and its centre gain against a whole-circuit centre tone on the
+transistors. Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. With --sweep it runs
+only the dense sweep for the datasheet's curve, in a folder where the bench has run."""
 
 import argparse
 import math
@@ -32,7 +33,8 @@ REFERENCE_AMPLITUDE = 2e-3
 REFERENCE_STOP = 15e-6
 AVERAGE = (11e-6, 15e-6)
 
-# Plan record as the filter bench runs it, and the dense sweep for the datasheet's curve
+# Plan record as the filter bench runs it, and the dense sweep for the datasheet's curve, which is
+# run outside the bench because it costs more than the rest of the model runs together
 PLAN_STOP, PLAN_FLIP = 30e-6, 18e-6
 SWEEP = [k * 50e3 for k in range(-39, 40)]
 SWEEP_STOP, SWEEP_SINCE = 60e-6, 10e-6
@@ -137,16 +139,20 @@ def write_params(path, values):
 class Runner:
     """ngspice decks and model runs in one run folder."""
 
-    def __init__(self, place, header, netlist):
-        self.place, self.header, self.netlist = Path(place), Path(header), Path(netlist)
+    def __init__(self, place, header=None, netlist=None):
+        """With no header and netlist, the runner makes model runs only."""
+        self.place = Path(place)
+        self.header, self.netlist = (Path(header), Path(netlist)) if header else (None, None)
         self.cpu = 0.0
-        for path in (self.header, self.netlist, *SOURCES):
+        for path in ((self.header, self.netlist) if header else ()) + tuple(SOURCES):
             if not path.is_file():
                 raise records.RecordError(f"{path} is missing")
 
     def start(self, name, deck):
         """Start one of the project's decks at the corner, with the sign-off netlist's cells in place of
         its own includes of them, in a folder of its own."""
+        if self.header is None:
+            raise records.RecordError("this runner has no corner header or netlist for ngspice")
         folder = self.place / name
         folder.mkdir(parents=True, exist_ok=True)
         if not deck.is_file():
@@ -258,8 +264,7 @@ def run_bench(place, header, netlist, vdd, vddd):
     reference = runner.finish(reference_run)
     check_reference(records.parameters(reference / "reference_params.txt", ["f1", "tflip"] + [f"a{index}" for index in range(1, 9)]))
 
-    # Model runs: its own free decay, the reference tone, the filter bench's tone plan and the dense
-    # sweep for the datasheet's curve
+    # Model runs: its own free decay, the reference tone and the filter bench's tone plan
     runner.compile()
     params = runner.place / "model_params.txt"
     write_params(params, values)
@@ -268,7 +273,6 @@ def run_bench(place, header, netlist, vdd, vddd):
         "decay": dict(stop=DECAY_STOP, decay=DECAY_START),
         "reference": dict(tones=[(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)], stop=REFERENCE_STOP),
         "plan": dict(tones=plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP),
-        "sweep": dict(tones=[(f, 1e-3, 0.0, False) for f in SWEEP], stop=SWEEP_STOP),
     }, params)
 
     time, y = runs["decay"]
@@ -277,11 +281,6 @@ def run_bench(place, header, netlist, vdd, vddd):
     time, y = runs["plan"]
     settled = time >= plan.SETTLE
     response = filter_bench.analyse_samples(time[settled], y[settled], PLAN_FLIP)
-    time, y = runs["sweep"]
-    gains = sweep_gains(time, y, SWEEP, 1e-3)
-    with open(runner.place / "model_sweep.csv", "w") as table_file:
-        table_file.write("f_hz,gain_db\n")
-        table_file.writelines(f"{f:.6g},{spectral.db(gain):.4f}\n" for f, gain in zip(SWEEP, gains))
 
     return {
         "gain_error_db": error_db,
@@ -312,13 +311,34 @@ def run_bench(place, header, netlist, vdd, vddd):
 PHASES = [0.0, 0.7, 1.4, 2.1, 2.8, 3.5, 4.2, 4.9]
 
 
+def write_sweep(place):
+    """model_sweep.csv: the model's gain at the SWEEP tones, with the parameters that the bench wrote
+    into its run folder."""
+    place = Path(place)
+    params = place / "model_params.txt"
+    if not params.is_file():
+        raise records.RecordError(f"{params} is missing: the model bench has not run in {place}")
+    runner = Runner(place)
+    runner.compile()
+    time, y = runner.model("sweep", params, [(f, 1e-3, 0.0, False) for f in SWEEP], stop=SWEEP_STOP)
+    gains = sweep_gains(time, y, SWEEP, 1e-3)
+    with open(place / "model_sweep.csv", "w") as table_file:
+        table_file.write("f_hz,gain_db\n")
+        table_file.writelines(f"{f:.6g},{spectral.db(gain):.4f}\n" for f, gain in zip(SWEEP, gains))
+    return place / "model_sweep.csv"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--sweep", action="store_true", help="only the dense sweep, in a folder where the bench has run")
     args = parser.parse_args()
 
     def run():
         place = records.folder(args.folder)
+        if args.sweep:
+            print(f"model sweep: {write_sweep(place)}")
+            return
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD"):
             if not os.environ.get(name):
                 raise records.RecordError(f"{name} is not set")

@@ -285,6 +285,25 @@ class BenchPathTest(unittest.TestCase):
                 self.bench()
 
 
+class SweepTest(unittest.TestCase):
+    """The datasheet's sweep, run apart from the bench in a folder where the bench has run."""
+
+    def test_sweep_of_two_tones_puts_the_centre_above_the_image(self):
+        with tempfile.TemporaryDirectory() as folder:
+            model.write_params(Path(folder) / "model_params.txt", IDEAL)
+            with mock.patch.object(model, "SWEEP", [-plan.CENTRE, plan.CENTRE]), mock.patch.object(model, "SWEEP_STOP", 30e-6):
+                table = (model.write_sweep(folder)).read_text().split("\n")
+        self.assertEqual(table[0], "f_hz,gain_db")
+        image, centre = (float(line.split(",")[1]) for line in table[1:3])
+        alpha = IDEAL["c_h"] / (IDEAL["c_h"] + IDEAL["c_r"])
+        self.assertAlmostEqual(centre - image, 20 * math.log10((1 + alpha) / (1 - alpha)), delta=0.5)
+
+    def test_folder_without_the_bench_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(records.RecordError):
+                model.write_sweep(folder)
+
+
 # Ideal switches and no leak, as the closed form has them
 IDEAL = {"g": 40e-6, "r_out": 1e12, "c_r": 1.5e-12, "c_h": 8.5e-12, "c_x": 1e-18, "r_rot": 1.0, "r_con": 1.0,
          "t_rot_on": 0.5, "t_rot_off": 0.5, "t_con_on": 0.5, "t_con_off": 0.5, "t_rst_on": 0.5, "t_rst_off": 0.5}
