@@ -127,16 +127,15 @@ flow-measure: $(PHASEGEN)/phasegen.v
 	python3 -m measure.flow $(FLOW_OUT) --run
 
 # Each configuration's verdict, then every row's figure at each corner and every run's CPU time. The
-# whole circuit runs on six cores, and beside it the other configurations run one after the other on
-# three: the filter record with the logic as transistors, whose three long runs would otherwise start
-# last, then the drawn rotor. Each writes its own log, and the logs are printed one after the other.
+# whole circuit runs on all cores, and beside it the other configurations (the drawn rotor) run one
+# after the other on three. Each writes its own log, and the logs are printed one after the other.
 MAIN_CONFIG := signoff/hamrot.toml
 SIDE_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
 signoff: build
 	@cat signoff/pending
 	@mkdir -p $(BUILD)/signoff
 	status=0; \
-	signoff run -j 6 $(MAIN_CONFIG) > $(BUILD)/signoff/$$(basename $(MAIN_CONFIG) .toml).log 2>&1 & main=$$!; \
+	signoff run $(MAIN_CONFIG) > $(BUILD)/signoff/$$(basename $(MAIN_CONFIG) .toml).log 2>&1 & main=$$!; \
 	{ side=0; for config in $(SIDE_CONFIGS); do \
 	    signoff run -j 3 $$config > $(BUILD)/signoff/$$(basename $$config .toml).log 2>&1 || side=1; \
 	  done; exit $$side; } & others=$$!; \
@@ -220,8 +219,7 @@ review-r9: build
 review-r4: build
 	@mkdir -p runs
 	{ echo "# Written by make review-r4. R4: CPU seconds of the whole-circuit benches at $(SS), one ngspice thread each (signoff sim; the rotor extracted, the other blocks schematic)"; \
-	  { signoff sim $(CONFIG) filter wakeup testmode power powerdown --corner $(SS) --samples 0 -j 5 --out $(REVIEW)/r4 2>&1 & \
-	    signoff sim signoff/hamrot_cells.toml filter_cells --corner $(SS) --samples 0 --out $(REVIEW)/r4-cells 2>&1; wait; } \
+	  signoff sim $(CONFIG) filter filter_cells wakeup testmode power powerdown --corner $(SS) --samples 0 -j 6 --out $(REVIEW)/r4 2>&1 \
 	    | grep -E '^(filter|filter_cells|wakeup|testmode|power|powerdown) ' | sed -E 's/^([a-z_]+) .*cpu_s=([0-9.]+).*/\1 cpu_s = \2/'; } > runs/r4_cpu_ss.txt
 	@cat runs/r4_cpu_ss.txt
 

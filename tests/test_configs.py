@@ -11,20 +11,16 @@ def load(name):
     return tomllib.loads((ROOT / "signoff" / name).read_text())
 
 
-class Corners(unittest.TestCase):
-    def test_logic_cells_configuration_runs_the_locked_corners(self):
-        locked = load("hamrot.limits.toml")["corner"]
-        copied = load("hamrot_cells.toml")["corner"]
-        self.assertEqual(copied, locked)
-
-    def test_its_cells_and_layout_are_those_of_the_whole_circuit(self):
-        whole, cells = load("hamrot.toml"), load("hamrot_cells.toml")
-        self.assertEqual(cells["library"], whole["library"])
-        self.assertEqual(cells["cell"], whole["cell"])
-
+class Rows(unittest.TestCase):
     def test_no_row_is_judged_twice(self):
-        rows = [row["name"] for name in ("hamrot.limits.toml", "hamrot.toml", "hamrot_cells.toml") for row in load(name).get("spec", [])]
+        rows = [row["name"] for name in ("hamrot.limits.toml", "hamrot.toml") for row in load(name).get("spec", [])]
         self.assertEqual(len(rows), len(set(rows)))
+
+    def test_every_figure_has_its_bench(self):
+        whole = load("hamrot.toml")
+        benches = {bench["name"] for bench in whole["bench"]}
+        for row in load("hamrot.limits.toml")["spec"] + whole["spec"]:
+            self.assertIn(row["figure"].split(".")[0], benches, row["name"])
 
 
 if __name__ == "__main__":

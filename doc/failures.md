@@ -123,5 +123,5 @@ runs named in each entry.
 
 - **A figure near zero taken for a missing unit prefix.** The power-down record's highest node is 1 mV above VDDA at ff, which the sign-off tool took for a figure printed without its prefix. The bench lists it, with the wake-up record's highest node, under as_printed.
 - **A unit test that needed the build.** The model bench's test of a failing reference run read the real reference deck, which includes the built phase generator, so the first clean-clone CI run of this change stopped in the unit tests. The test gives the bench a deck of its own.
-- **CI over its time.** The first clean-clone CI run that passed took 28.9 minutes on 8 cores. signoff starts the runs in the order of the rows, so the three longest runs (filter_cells, 470 to 510 s each) started last, and the model bench ran its three ngspice and four Icarus runs one after another, twice over in the faults. Running every configuration at once on top of that put 14 simulations on 8 cores, and the CPU time rose to 160 minutes. The filter_cells record now has a configuration of its own, which runs on three cores beside the whole circuit's six with the drawn rotor after it, the model bench runs its children side by side, and the rotor deck takes steps of up to 5 ns in place of 0.2 ns, which gives the same pole within 1e-7 at 2.6 times less CPU. The model bench's dense sweep for the datasheet (79 tones over 60 us in Icarus, 47 s of CPU, a third of the bench) now runs in `make datasheet-plots` alone.
+- **CI over its time.** The first clean-clone CI run that passed took 28.9 minutes on 8 cores. signoff starts the runs in the order of the rows, so the three longest runs (filter_cells, 470 to 510 s each) started last, the model bench ran its three ngspice and four Icarus runs one after another, twice over in the faults, and the rotor deck took steps of 0.2 ns. The filter_cells rows now come first among the project's rows, the model bench runs its children side by side, the model's dense sweep for the datasheet (79 tones over 60 us in Icarus, 47 s of CPU, a third of the bench) runs in `make datasheet-plots` alone, the rotor deck takes steps of up to 5 ns (the same pole within 1e-7 at 2.6 times less CPU), and the drawn rotor's configuration runs beside the whole circuit's. A configuration of its own for filter_cells, run beside the whole circuit, shortened the wall time to 22.3 minutes but put up to 14 simulations on 8 cores, where each run's CPU time grew by up to half, and CI took 146 to 161 minutes of CPU. That configuration was dropped again.
 - **A floating gate in the VCM buffer.** The first CI run with the power-down record at every corner read 14.3 uA of power-down current at ss (0.43 uA at tt, 0.091 uA at ff). The gate of the VCM source follower (VG) had no power-down state. At ss it kept 0.74 V for tens of microseconds after EN fell, so the follower went on driving VCM against its pull-down. VG, the VCM reference, the VCMI reference, the buffer's tail and its mirror gate are now pulled to VSSA while EN is low, and the row powerdown_every_corner holds the power-down current to 1 uA at every corner. The current at ss is then 0.016 uA after 11 us.
