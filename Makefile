@@ -81,9 +81,18 @@ filter: build
 	signoff sim $(CONFIG) filter --corner $(TYPICAL) --samples 0
 	@cat $(BUILD)/signoff/hamrot.sim.filter/spec/table.md
 
-# Checks: the measurements' own tests, then the sign-off of every configuration, whose logic bench
-# runs the phase generator's testbench and reset test
-test: unit signoff
+# Checks: the measurements' own tests and the sign-off of every configuration, whose logic bench
+# runs the phase generator's testbench and reset test. The tests need no build and keep one core
+# busy for about two minutes, so they run beside the build and the sign-off, and their log is
+# printed at the end.
+test:
+	@mkdir -p $(BUILD)
+	@status=0; \
+	$(MAKE) -s unit > $(BUILD)/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) signoff || status=1; \
+	wait $$unit || { echo "make test: the unit tests failed" >&2; status=1; }; \
+	echo "== unit tests ($(BUILD)/unit.log)"; cat $(BUILD)/unit.log; \
+	exit $$status
 
 unit:
 	python3 -m unittest discover -s tests -t . -p 'test_*.py'

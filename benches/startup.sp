@@ -31,24 +31,15 @@ Xunit ibout vbp vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 p
 .csparam enable_at=enable_at
 .csparam ramp_end=ramp_end
 .csparam slow_ramp_end=slow_ramp_end
+.csparam supply={vdd}
 
-* enable step: the DC value sets the operating point with EN high, the PWL the transient
-Vdd vdda 0 {vdd}
+* One loaded bias for all three records. The sources are altered between the transients, so each
+* record simulates one copy of the circuit rather than three.
+Vdd vdda 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Ven en0 0 dc {vdd} pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
 Ren en0 en 50
 Xa vdda en iba loaded
 Vib iba 0 0.6
-
-* supply ramps with EN tied to VDDA
-Vramp vramp 0 pwl(0 0 {ramp_end} {vdd})
-Rent vramp enr 50
-Xr vramp enr ibr loaded
-Vibr ibr 0 0.6
-
-Vslow vslow 0 pwl(0 0 {slow_ramp_end} {vdd})
-Rens vslow ens 50
-Xs vslow ens ibs loaded
-Vibs ibs 0 0.6
 
 .control
 set num_threads=1
@@ -57,27 +48,35 @@ set wr_vecnames
 echo "enable_at ramp_end slow_ramp_end" > startup_times.txt
 echo "$&enable_at $&ramp_end $&slow_ramp_end" >> startup_times.txt
 
-save i(vib) i(vibr) i(vibs)
+save i(vib)
 op
 let ibias = i(vib)
 wrdata startup_op.txt ibias
 print ibias
 
+* enable step: the DC value of EN sets the operating point with EN high, the PWL the transient
 let stop = enable_at + 19u
 tran 5n $&stop
 let ibias = i(vib)
 wrdata startup_en.txt ibias
 
+* supply ramp with EN tied to VDDA through its 50 Ohm
+alter @vdd[dc] = 0
+alter @ven[dc] = 0
+alter @vdd[pwl] = [ 0 0 $&ramp_end $&supply ]
+alter @ven[pwl] = [ 0 0 $&ramp_end $&supply ]
 let stop = ramp_end + 20u
 tran 20n $&stop
-let ibias = i(vibr)
+let ibias = i(vib)
 wrdata startup_ramp.txt ibias
 
 * Steps of at most 10 us on the slow ramp (0.2 mV of supply each). The simulator shortens
 * them wherever the bias moves, and again after the ramp's end.
+alter @vdd[pwl] = [ 0 0 $&slow_ramp_end $&supply ]
+alter @ven[pwl] = [ 0 0 $&slow_ramp_end $&supply ]
 let stop = slow_ramp_end + 100u
 tran 10u $&stop
-let ibias = i(vibs)
+let ibias = i(vib)
 wrdata startup_slow_ramp.txt ibias
 rusage time
 .endc

@@ -44,7 +44,7 @@ ctn toutn 0 10p
 .control
 save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi) v(xdut.pre)
 + v(xdut.xcore.xgmi.sp) v(xdut.xcore.xgmi.sn) v(xdut.xcore.xgmi.nna) v(xdut.xcore.xgmi.nnb) v(xdut.xcore.xgmq.sp) v(xdut.xcore.xgmq.sn) v(xdut.xcore.xgmq.nna) v(xdut.xcore.xgmq.nnb) v(xdut.xcore.x0) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3) v(xdut.xcore.xcmfb.rsp) v(xdut.xcore.xcmfb.rsn) v(xdut.xcore.xcmfb.nrn) v(xdut.xcore.xcmfb.ro) v(xdut.xcore.xcmfb.cms) v(inip) v(inin) v(inqp) v(inqn)
-tran 1n 30u 0 5n
+tran 1n 20u 0 5n
 * every node of the transconductors, their replica, VCMI and the inputs, on the simulator's own steps
 let in_vcmi = v(vcmi)
 let in_ip = v(inip)
