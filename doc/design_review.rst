@@ -325,7 +325,15 @@ records its own headroom run, so each circuit finding below has a run that fails
      - The model reads 0.20 to 0.23 dB above the transistors, and the documents put the cause in a
        parameter that cannot move the gain.
      - medium
-     - See the README's model section for the parameter found.
+     - Three parameters were misread or missing. The transconductor's output resistance is read
+       with both outputs driven in opposite phase, as the filter drives them (9.7 MOhm at tt, not
+       70.7 MOhm), and C_H is the measured node rather than a fit to the rotating pole, which had
+       hidden that leak (-0.158 dB). The rotator's and connect gate's on-resistances are read on
+       the extracted rotor and stepped in the model, since C_R leaves PA with the rotator's drop
+       (-0.048 dB). g is the magnitude with the gate-drain feedthrough, which the history
+       capacitors integrate too (+0.022 dB). The model then reads +0.023 to +0.025 dB. It no
+       longer loads alpha1 but computes its pole from its own parameters, and the bench prints the
+       transistors' rotating pole beside the model's own decay, as a check.
      - Project row model_agreement_tight (within 0.1 dB) at every corner; the gain-error path's
        test in ``tests/test_model.py``.
    * - L7

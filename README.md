@@ -37,66 +37,124 @@ a first-order complex IIR whose pole alpha1 exp(j pi/2) sits at +f_clk/8.
 
 ## Results
 
-Every row below is from the clean-clone CI run (`env HOME= bash .ci/run`, which runs
-`signoff run signoff/hamrot.toml`) of commit e454d88, at the three locked corners: tt (1.8 V, 27 C),
-ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives low). Both configurations ended
-SIGNOFF PASS. The view of each figure is given in the last column. "extracted rotor" means the rotor
-as drawn in Magic and extracted with its wiring capacitance, with every other analog block from its
+Every row below is from the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test`) of
+commit CI_COMMIT, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high)
+and ff (1.98 V, 85 C, passives low). Both configurations (`signoff/hamrot.toml` and
+`signoff/rotor.toml`) ended
+SIGNOFF PASS. The view of each figure is in the last column. "extracted rotor" means the rotor as
+drawn in Magic and extracted with its wiring capacitance, with every other analog block from its
 xschem schematic (junction areas on every device, estimated wire loads between blocks). The sign-off
-tool's table (`spec/values.csv`) labels every row "schematic", while its notes list the cells
+tool's table (`spec/values.csv`) labels the rows of the plain decks and of the model bench
+"schematic" and those of the logic and flow commands "configured". Its notes list the cells
 simulated from their SPICE netlists, and the rotor is not among them. The phase generator runs as
 its synthesised gate-level netlist in XSPICE gates in the filter, wakeup, testmode and model records,
 with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each corner's
-models in the filter_cells, power and powerdown records, so the cells' own timing at each corner is
-simulated there.
+models in the filter_cells, power and powerdown records.
 
 | row | limit | tt | ss | ff | bench | view |
 |---|---|---|---|---|---|---|
-| selectivity (main function) | at least 0 dB | 14.46 | 14.51 | 14.38 | filter | extracted rotor |
-| centre frequency, MHz | 0.95 to 1.05 | 0.9943 | 0.9948 | 0.9938 | filter | extracted rotor |
-| -3 dB bandwidth, kHz | 170 to 230 | 203.9 | 202.7 | 205.9 | filter | extracted rotor |
-| centre gain, dB | at least 12 | 16.25 | 14.46 | 18.13 | filter | extracted rotor |
-| image rejection at -1.00 MHz, dB | at least 18 | 22.10 | 22.16 | 22.01 | filter | extracted rotor |
-| image rejection, 10 mismatch samples, dB | at least 18 | 22.09 worst | | | filter | extracted rotor |
-| gain within 1 dB after EN, us | at most 10 | 5.69 | 5.94 | 5.69 | wakeup | extracted rotor |
-| common mode within 10 mV after EN, us | at most 10 | 1.12 | 5.19 | 1.50 | wakeup | extracted rotor |
-| active power, buffer off, mW | at most 0.8 (tt) | 0.160 |  |  | power | extracted rotor, logic as transistors |
-| power-down current, clock stopped, uA | at most 1 (ff, 85 C) |  |  | 0.084 | powerdown | extracted rotor, logic as transistors |
-| test-mode prediction error, dB | -1 to 1 | 0.203 | 0.211 | 0.228 | testmode | extracted rotor |
-| smallest loop phase margin, deg | at least 45 | 80.5 | 81.0 | 79.2 | loops | extracted rotor as the VCM loop's load |
-| bias start-up (EN step, 100 us and 100 ms ramps), us | at most 10 | 1.05 | 1.13 | 0.78 | startup | schematic (bias, cmfb, gm_cell) |
-| input noise, estimate (stretch), uV | at most 20 | 14.2 | 12.7 | 15.1 | noise | schematic, rotor extracted for C_H and C_R |
-| model centre gain minus transistors, dB | -0.5 to 0.5 | +0.204 | +0.231 | +0.223 | model | model against extracted rotor |
-| attenuation at +1.6 MHz (stretch), dB | at least 14 | 16.74 | 16.77 | 16.68 | model | model |
+| selectivity (main function) | at least 0 dB | 14.34 | 14.40 | 14.24 | filter | extracted rotor |
+| centre frequency, MHz | 0.95 to 1.05 | 0.9930 | 0.9936 | 0.9922 | filter | extracted rotor |
+| -3 dB bandwidth, kHz | 170 to 230 | 206.4 | 204.9 | 208.8 | filter | extracted rotor |
+| centre gain, dB | at least 12 | 17.51 | 15.48 | 19.57 | filter | extracted rotor |
+| image rejection at -1.00 MHz, dB | at least 18 | 21.99 | 22.06 | 21.88 | filter | extracted rotor |
+| image rejection, 10 mismatch samples, dB | at least 18 | 21.98 worst | | | filter | extracted rotor |
+| gain within 1 dB after EN, us | at most 10 | 5.69 | 5.69 | 5.69 | wakeup | extracted rotor |
+| common mode within 10 mV after EN, us | at most 10 | 1.50 | 1.13 | 1.13 | wakeup | extracted rotor |
+| active power, buffer off, mW | at most 0.8 (tt) | 0.184 |  |  | power | extracted rotor, logic as transistors |
+| power-down current, clock stopped, uA | at most 1 (ff, 85 C) |  |  | 0.049 | powerdown | extracted rotor, logic as transistors |
+| test-mode prediction error, dB | -1 to 1 | 0.311 | 0.310 | 0.353 | testmode | extracted rotor |
+| smallest loop phase margin, deg | at least 45 | 77.1 | 78.0 | 75.8 | loops | schematic, the extracted rotor as the VCM loop's load |
+| bias start-up (EN step, 100 us and 100 ms ramps), us | at most 10 | 1.12 | 1.42 | 0.85 | startup | schematic (bias, cmfb, gm_cell) |
+| input noise, estimate (stretch), uV | at most 20 | 13.0 | 11.6 | 13.9 | noise | schematic, rotor extracted for C_H and C_R |
+| model centre gain minus transistors, dB | -0.5 to 0.5 | +0.023 | +0.023 | +0.025 | model | model against extracted rotor |
+| attenuation at +1.6 MHz (stretch), dB | at least 14 | 16.68 | 16.74 | 16.60 | model | model |
 | phase generator bench failures | 0 | 0 | | | logic | RTL and gate-level netlist around the model |
 | outputs unknown after reset | 0 | 0 | | | logic | gate-level netlist, kit cell models |
 | setup slack, slow and fast, 5% derate, ns | at least 0 | 70.14 | | | flow | routed phase generator |
 | hold slack, slow and fast, 5% derate, ns | at least 0 | 0.112 | | | flow | routed phase generator |
 | routing and design-rule violations | 0 | 0 | | | flow | routed phase generator |
 | *project rows* | | | | | | |
-| image mirror at +1.1 MHz, dB | at least 18 | 64.8 | 63.5 | 65.1 | filter | extracted rotor |
-| wake-up record settled: drift of the final window, mV | at most 2 | 0.0005 | 0.0002 | 0.0001 | wakeup | extracted rotor |
-| centre gain with the logic as transistors, dB | at least 12 | 16.26 | 14.45 | 18.13 | filter_cells | extracted rotor, logic as transistors |
+| image mirror at +1.1 MHz, dB | at least 18 | 64.1 | 62.4 | 64.6 | filter | extracted rotor |
+| wake-up record settled: drift of the final window, mV | at most 2 | 0.0005 | 0.0002 | 0.00005 | wakeup | extracted rotor |
+| lowest node from EN rising, against VSSA, mV | at least -50 | -8.6 | -6.8 | -10.2 | wakeup | extracted rotor |
+| highest node from EN rising, against VDDA, mV | at most 50 | +6.3 | +7.8 | +5.6 | wakeup | extracted rotor |
+| VCMI within 10 mV before PRE is released, by, us | at least 0 | 1.06 | 0.59 | 1.33 | wakeup | extracted rotor |
+| power-down current at every corner, uA | at most 1 | 0.0035 | 0.021 | 0.049 | powerdown | extracted rotor, logic as transistors |
+| lowest of VCMI and the inputs after EN falls, mV | at least -50 | 685 | 653 | 694 | powerdown | extracted rotor, logic as transistors |
+| lowest node after EN falls, mV | at least -50 | 0.001 | 0.007 | 0.011 | powerdown | extracted rotor, logic as transistors |
+| highest node after EN falls, against VDDA, mV | at most 50 | +3.4 | +4.3 | +1.1 | powerdown | extracted rotor, logic as transistors |
+| PMOS tail VDS - VDSAT, inputs at VCMI +- 30 mV, mV | at least 50 | 441 | 106 | 737 | headroom | schematic |
+| NMOS tail VDS - VDSAT, inputs at VCMI +- 30 mV, mV | at least 50 | 87.6 | 66.8 | 106.5 | headroom | schematic |
+| model centre gain minus transistors, dB | -0.1 to 0.1 | +0.023 | +0.023 | +0.025 | model | model against extracted rotor |
+| routed phase generator: bench and reset-test failures | 0 | 0 | | | flow | routed netlist, kit cell models |
+| routed phase generator: outputs unknown after reset | 0 | 0 | | | flow | routed netlist, kit cell models |
+| routed phase generator: points not proven equal | 0 | 0 | | | flow | routed netlist against the synthesised one |
+| centre gain with the logic as transistors, dB | at least 12 | 17.49 | 15.45 | 19.57 | filter_cells | extracted rotor, logic as transistors |
 | rotation not one-hot, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 | PA and PB not complementary, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 
-The model rows are from before the model took the differential output resistance and the switch
-resistances. It now reads +0.020, +0.024 and +0.021 dB (section Real-number model), and the project
-row model_agreement_tight holds it to 0.1 dB.
-
 The logic and flow rows run once, with no corner; the flow times its own slow and fast Liberty
-corners. The mismatch row runs ten fixed-seed samples at tt in CI. The rows under the line are the project's
-own, from the reviews (`doc/design_review.rst`). The test-mode prediction error grew from 0.09 dB on
-the first circuit to about 0.2 dB: the drawn rotor's X wiring and the wider transconductor inputs
-carry more charge between history capacitors in normal mode, which test mode does not see.
+corners. The mismatch row runs ten fixed-seed samples at tt. The rows under the line are the
+project's own, from the reviews (`doc/design_review.rst`).
 
-The common mode at ss now takes 5.19 us to settle (1.63 us on the first circuit). The benches load
-VCMI as a mixer does, and the wider input pair couples more of the enable kick into it: VCMI rises to
-1.23 V at ss and takes about 1.8 us to come back to 0.74 V. The transconductors' common-mode current
-over that time is integrated once precharge ends, and the output common mode peaks 34 mV above its
-final value at 3.25 us (read from the ss wakeup record of the same CI run). The row is met with 4.8 us to spare. The transconductor's PMOS tail keeps
-51 mV of saturation margin (VDS - VDSAT) at ss with the inputs 30 mV above VCMI, and its NMOS tail
-32 mV at ff with them 30 mV below (`runs/r2_gm_headroom.txt`).
+The centre gain is about 1.2 dB higher than before the power-down work (16.25, 14.46 and 18.13 dB)
+because the NMOS inputs are three times wider (section Power-down, wake-up and headroom). Their
+drains add about 19 fF to each transconductor output node (77 fF against 58 fF), which carries
+charge from one history capacitor to the next. That lowers the effective pole from 0.852 to 0.851,
+widens the band by 2.2 to 2.9 kHz and raises the test-mode prediction error from about 0.2 dB to
+0.31 to 0.35 dB, because test mode does not see the carry.
+
+## Power-down, wake-up and headroom
+
+Every node of the transconductors, their CMFB replica, the bias and VCMI has a defined state while
+EN is low. EN holds SP (the input PMOS pair's source and well) and the replica's PMOS source at VDDA,
+SN and the replica's NMOS source at VSSA, VCTRL at VSSA, VBP at VDDA, and the VCM follower's gate,
+both references and the VCMI buffer's tail and mirror at VSSA. A weak pull-up (0.42/4 um) parks VCMI
+at VDDA. The mixer's outputs ride on VCMI, so the four inputs sit at VDDA too, every input PMOS has
+its gate at its source and is off, and the NMOS inputs hold X at VSSA through SN. The phase
+generator's reset state joins X, H and C_R to VCM, which is at VSSA. Nothing carries current: the
+power-down record reads 0.0035, 0.021 and 0.049 uA 10 us after EN falls at tt, ss and ff.
+
+VCMI parks at VDDA rather than VSSA. With VCMI at VSSA and SP at VDDA, the input PMOS would be fully
+on while rotation state 0 and precharge join X to VCM, so current would flow from SP to VSSA. With SP
+at VSSA instead, the 3 uA tail must lift SP by 1.2 V through about 10 pF of pair gate at enable,
+which takes 4 us. The pull-up is weak on purpose: a fast rise of VCMI would kick SP above VDDA
+through the same gate capacitance. At ss VCMI takes about 10 us to reach VDDA, and the supply
+current falls below 1 uA within 2 us of EN falling.
+
+VCMI is driven by a unity-gain buffer in the bias cell, a 13 uA lvt PMOS pair whose dominant pole is
+the 25 pF of mixer inputs behind their 1 kOhm (phase margin 89 degrees at every corner, loops bench).
+Its reference VCMR is the replica of the NMOS input stack that sets the NMOS tail's headroom, with
+1 pF against the VBP step at enable. While PRE is high the CMFB's replica output is held at VCM, so
+the error amplifier is balanced and the NMOS tails start at their final current. Its diodes are sized
+so that balance gives the replica's NMOS tail exactly the replica's PMOS current, and VCTRL does not
+move when PRE is released. From EN rising (wakeup bench, same CI run):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| VCMI within 10 mV of its final value, us | 1.13 | 1.60 | 0.86 |
+| PRE released, us | 2.19 | 2.19 | 2.19 |
+| VCMI final, V | 0.685 | 0.687 | 0.694 |
+| VCMI's lowest value, from VDDA on its way down, V | 0.646 | 0.672 | 0.648 |
+| output common mode within 10 mV, us | 1.50 | 1.13 | 1.13 |
+| gain within 1 dB, us (limit 10) | 5.69 | 5.69 | 5.69 |
+| bias current within 5%, us (startup bench) | 1.12 | 1.42 | 0.85 |
+
+VCMI starts at VDDA and falls to its final value. It undershoots by at most 46 mV (ff) and never
+leaves the rails. PRE keeps its 16 clocks after the two-flop synchroniser, and the gain is within
+1 dB 4.3 us before the specification's 10 us at every corner. The lowest and highest nodes come
+from every node of both transconductors (SP, SN, the NMOS stacks' middle nodes, X0 to X3), the
+CMFB replica's nodes, VCMI and the four inputs, on the simulator's own time steps.
+
+The NMOS inputs are 12/4 under 48/1 (three times the first circuit's width), with the VCMI replica
+and the CMFB replica scaled alike, and the NMOS tail is 40/4 (the same area as the first circuit's
+20/8, four times its W/L). That lowers the NMOS input's V_GS by about 40 mV, and VCMI with it, which
+the PMOS tail gains, and lowers the NMOS tail's VDSAT by 40 to 50 mV. The headroom bench (operating
+points of both transconductors with 1 kOhm inputs) gives both tails at least 66.8 mV beyond
+saturation with the inputs 30 mV either side of VCMI at every locked corner, and its sweep finds
+that both keep 50 mV from VCMI - 49.8 mV to VCMI + 87.0 mV at ss (VCMI - 74 mV to + 424 mV at tt,
+VCMI - 97 mV to + 721 mV at ff; `signoff sim signoff/hamrot.toml headroom` at each corner).
 
 ## Drawn rotor
 
@@ -123,10 +181,15 @@ bandwidth of its free decay while it rotates with its clock driver and transcond
 
 | rotor row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| bandwidth of the drawn rotor's free decay, kHz | 170 to 230 | 203.9 | 202.9 | 205.8 | extracted rotor |
+| bandwidth of the drawn rotor's free decay, kHz | 170 to 230 | 206.4 | 205.1 | 208.7 | extracted rotor |
 
 Not modelled: the hub has no dummy units around it, so CR1 has two units facing it and the other
 C_R one each. Any systematic edge effect on those units is not in the mismatch models.
+
+The review of the landed specification found that the drawn rotor carries a fixed rotation pattern
+about 100 times the schematic's (lines at +-f_clk/8 and f_clk/4 of 35 to 65 uV at the output). The
+filter bench prints what it fits away (nyquist_pattern_mv, 0.03 to 0.05 mV). The C_R wiring is to be
+redrawn with the second bandwidth, and no row holds the pattern yet.
 
 ## Real-number model
 
@@ -148,9 +211,9 @@ parameter comes from the first two. The reference tone is only compared with.
 
 | parameter | from | tt | ss | ff |
 |---|---|---|---|---|
-| g of one inverter, uS | AC at 1 MHz, outputs held at VCM, magnitude with the gate-drain feedthrough | 43.45 | 39.76 | 48.01 |
-| output resistance, MOhm | a second transconductor at rest, its outputs driven in opposite phase | 9.68 | 11.10 | 7.81 |
-| X node, fF | that transconductor's drains in the same mode, and rotor X with its switches open | 57.8 | 57.8 | 58.2 |
+| g of one inverter, uS | AC at 1 MHz, outputs held at VCM, magnitude with the gate-drain feedthrough | 50.89 | 45.28 | 57.63 |
+| output resistance, MOhm | a second transconductor at rest, its outputs driven in opposite phase | 9.10 | 10.41 | 7.25 |
+| X node, fF | that transconductor's drains in the same mode, and rotor X with its switches open | 76.8 | 77.0 | 77.2 |
 | C_R node, pF | extracted rotor, connect gate on minus off | 1.530 | 1.723 | 1.350 |
 | connect gate on, Ohm | the same two rotor copies, real part of the difference | 542 | 955 | 438 |
 | rotator gate on, Ohm | extracted rotor with the state-0 gates on, H0 held at VCM | 1127 | 2166 | 875 |
@@ -162,33 +225,33 @@ must land on it, since a loss that the model leaves out shows there first:
 
 | pole | tt | ss | ff |
 |---|---|---|---|
-| transistors, rotating run of the extracted rotor | 0.8523 | 0.8530 | 0.8511 |
-| model, its own free decay | 0.8526 | 0.8534 | 0.8514 |
+| transistors, rotating run of the extracted rotor | 0.8507 | 0.8515 | 0.8491 |
+| model, its own free decay | 0.8510 | 0.8520 | 0.8495 |
 
 The reference is a whole-circuit centre tone at f_clk/8 (2 mV, 15 us) on the transistors, read as
 the mean of the end-of-PB outputs from 11 to 15 us. The model runs the same tone and window, then
-the filter bench's tone plan (fitted by the filter bench's own code) and a sweep of 79 tones from
--1.95 to +1.95 MHz (`model_sweep.csv`, the datasheet's curve).
+the filter bench's tone plan (fitted by the filter bench's own code). The datasheet's curve, a sweep
+of 79 tones from -1.95 to +1.95 MHz on the model (`model_sweep.csv`), costs more CPU than the rest of
+the model runs together, so `make datasheet-plots` runs it in the model bench's folder at tt with the
+parameters that the bench wrote there (`python3 -m measure.model --sweep FOLDER`).
 
 | figure | tt | ss | ff | view |
 |---|---|---|---|---|
-| centre gain, model, dB | 16.264 | 14.476 | 18.135 | model |
-| centre gain, reference tone, dB | 16.244 | 14.452 | 18.114 | extracted rotor |
-| model minus transistors, dB | +0.020 | +0.024 | +0.021 | |
-| centre, model, MHz | 0.9939 | 0.9944 | 0.9933 | model |
-| bandwidth, model, kHz | 203.3 | 202.1 | 205.1 | model |
-| image at -1.00 MHz, model, dB | 22.01 | 22.07 | 21.91 | model |
-| attenuation at +1.6 MHz, model, dB | 16.77 | 16.82 | 16.70 | model |
+| centre gain, model, dB | 17.524 | 15.503 | 19.588 | model |
+| centre gain, reference tone, dB | 17.501 | 15.480 | 19.563 | extracted rotor |
+| model minus transistors, dB | +0.023 | +0.023 | +0.025 | |
+| centre, model, MHz | 0.9926 | 0.9931 | 0.9918 | model |
+| bandwidth, model, kHz | 205.6 | 204.2 | 207.9 | model |
+| image at -1.00 MHz, model, dB | 21.90 | 21.97 | 21.79 | model |
+| attenuation at +1.6 MHz, model, dB | 16.68 | 16.74 | 16.60 | model |
 
-Both tables come from `signoff sim signoff/hamrot.toml model --corner C --out build/sim-model-C`,
-one run for each of tt_027C_1v80, ss_m40C_1v62 and ff_085C_1v98. The tool labels them schematic, and
-its note lists every analog cell but the rotor, which is extracted. Those runs took 342, 303 and 289
-CPU seconds (every child process, of which ngspice 250, 228 and 208). The filter bench gives 0.9943,
-0.9948 and 0.9938 MHz, 203.9, 202.7 and 205.9 kHz and 22.10, 22.16 and 22.01 dB for the same figures
-on the transistors (CI run of commit e454d88). The model's centre reads 0.4 to 0.5 kHz low and its
-bandwidth 0.6 to 0.9 kHz narrow, as its pole is 0.0003 to 0.0004 above the transistors', which also
-accounts for about 0.01 dB of its gain error. The project holds the gain error to 0.1 dB
-(model_agreement_tight), inside the specification's 0.5 dB.
+The tables come from the model bench of the CI run quoted under Results, whose note lists every
+analog cell but the rotor, which is extracted. Its three runs took 359, 357 and 348 CPU seconds at tt,
+ss and ff (every child process). The filter bench gives 0.9930, 0.9936 and 0.9922 MHz, 206.4, 204.9
+and 208.8 kHz and 21.99, 22.06 and 21.88 dB for the same figures on the transistors, in the same run.
+The model's centre reads 0.4 to 0.5 kHz low and its bandwidth 0.7 to 0.9 kHz narrow, as its pole is
+0.0003 to 0.0005 above the transistors', which also accounts for about 0.01 dB of its gain error. The
+project holds the gain error to 0.1 dB (model_agreement_tight), inside the specification's 0.5 dB.
 
 The model's own closed form, run with ideal switches, no output resistance, no X node and no gaps,
 agrees with it within 0.1 dB, and the loss from the rotator's drop agrees within 5% with C_R alpha1
@@ -196,7 +259,8 @@ agrees with it within 0.1 dB, and the loss from the rotator's drop agrees within
 
 ### Why the model read 0.2 dB high
 
-Before these parameters the model read 0.20 to 0.23 dB above the transistors at every corner. The
+Before these parameters the model read 0.20 to 0.23 dB above the transistors at every corner, on the
+circuit before the power-down work (commit f2751c8), where the figures below were found. The
 bench then drove one transconductor output alone, took the in-phase part of g, had no switch
 resistance, and set C_H so that the model's decay gave the rotating run's pole. The offset came from
 two misread parameters and one missing one, each found and fixed from block runs. At tt, putting
@@ -238,7 +302,7 @@ that is missing.
 ![frequency response](doc/frequency_response.png)
 
 The transistor tones of the filter record at tt over the model's sweep (`make datasheet-plots`, from
-`signoff sim` runs of the filter and model benches at tt on commit e454d88).
+the filter and model benches at tt of the CI run quoted under Results).
 
 A planted fault swaps the C_R connect and reset drives at the rotor in the top level
 (`tests/faults/rotor_drives_swapped.patch`). The block runs still see correct cells, and the model's
@@ -328,22 +392,24 @@ generator must draw its metal over these stubs.
 
 ## Corners beyond CI
 
-`make crossed-corners` runs each block's bench, the filter and testmode records and the filter record
-with the logic as transistors once at six crossings of the locked corners, on the extracted rotor
-(ss at 85 C and 1.62 V;
-ff at -40 C and 1.98 V; ff at 85 C and 1.62 V with high passives; ss at -40 C and 1.62 V with low
-passives; tt at -40 C and at 85 C), and writes `runs/crossed_corners.txt`. Every row held at every
-crossing. The lowest centre gain is 14.08 dB (ff, 85 C, 1.62 V, high passives), the widest band
-205.25 kHz and the worst test-mode prediction error 0.26 dB (both ss, -40 C, low passives), and the
-smallest phase margin 77.7 degrees. The thinnest margin seen is the transconductor's PMOS tail at ss,
--40 C, 1.62 V with low passives and the inputs 30 mV above VCMI: 5 mV beyond saturation (51 mV at
-the locked ss corner). Low passives raise the bias current there. Nothing failed with it, and the
-filter's gain at that crossing is 18.4 dB.
+`make crossed-corners` runs each block's bench, the headroom bench, the filter and testmode records
+and the filter record with the logic as transistors once at six crossings of the locked corners, on
+the extracted rotor (ss at 85 C and 1.62 V; ff at -40 C and 1.98 V; ff at 85 C and 1.62 V with high
+passives; ss at -40 C and 1.62 V with low passives; tt at -40 C and at 85 C), and writes
+`runs/crossed_corners.txt`. It was last run on commit dbc9169, whose circuit differs from today's
+only by the five power-down pull-downs of the bias, which are off while EN is high. Every row held at
+every crossing. The thinnest case is ss, -40 C, 1.62 V with low passives: both tails keep 61.6 mV
+(PMOS) and 65.1 mV (NMOS) beyond saturation with the inputs 30 mV off VCMI (the first circuit kept
+5 mV there), the band is widest (208.2 kHz), the test-mode prediction error largest (0.38 dB) and the
+phase margin smallest (75.0 degrees). The lowest centre gain is 15.40 dB (ff, 85 C, 1.62 V, high
+passives) and the highest noise estimate 15.6 uV at the same crossing. The wakeup and powerdown
+records do not run at the crossings.
 
 `make mismatch` runs 30 fixed-seed samples of the filter and 10 of the testmode record at tt,
-untrimmed, and writes `runs/mismatch_tt.txt`. The worst image is 22.09 dB, the worst in-channel
-mirror 47.7 dB below the channel, the centre gain spreads over 0.22 dB (16.15 to 16.37 dB, sigma
-0.06 dB), and the worst test-mode prediction error is +0.23 dB.
+untrimmed, and writes `runs/mismatch_tt.txt` (run on commit 4e3d621, whose filter and testmode
+records are those of CI). The worst image is 21.98 dB, the worst in-channel mirror 46.1 dB below
+the channel, the centre gain spreads over 0.25 dB (17.40 to 17.65 dB, sigma 0.075 dB), and the
+worst test-mode prediction error is +0.33 dB.
 
 ## Pins
 
@@ -355,8 +421,8 @@ mirror 47.7 dB below the channel, the centre gain spreads over 0.22 dB (16.15 to
 | EN | input | enable; low powers every analog block down at once and clears the phase generator, with or without a clock |
 | TEST | input | test mode: rotation held in state 0, so the pass-band folds to DC |
 | TBUF, TSEL1:0 | input | test buffer on; selects the I pair (0), the Q pair (1), VCM (2) or the bias monitor (3) |
-| INIP, ININ, INQP, INQN | input | mixer I and Q, common mode at VCMI +- 30 mV, about 1 kOhm source resistance |
-| VCMI | output | the mixer's output common mode: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At enable it kicks up to 1.27 V (1.23 to 1.27 V over the corners) and settles with the filter's common mode |
+| INIP, ININ, INQP, INQN | input | mixer I and Q, about 1 kOhm source resistance. Specified common mode VCMI +- 30 mV; both transconductor tails keep 50 mV beyond saturation from VCMI - 49 mV to VCMI + 87 mV at every locked corner (headroom bench) |
+| VCMI | output | the mixer's common mode, 0.685 to 0.694 V, from a unity-gain buffer: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At VDDA while EN is low; at enable it falls to its final value within 0.86 to 1.60 us and undershoots by at most 46 mV |
 | OUTIP, OUTQP, OUTIN, OUTQN | output | history capacitors H0 to H3: zero-IF I = OUTIP - OUTIN and Q = OUTQP - OUTQN, valid at the end of PB. At most 100 fF of continuous load. A load that is reset between samples takes its share of the history at every sample (1.1% for 100 fF against 9 pF), which lowers alpha1 and widens the band |
 | TOUTP, TOUTN | output | test buffer, 10 pF load |
 
@@ -380,15 +446,15 @@ OpenROAD with its flow scripts under FLOW_HOME, Icarus and the SKY130 kit under 
 there):
 
     make            # build every netlist and the rotor's layout from source, then run the whole filter at tt and print its table
-    make test       # the measurements' own tests, then signoff run on each configuration (the logic bench and the flow among its benches)
+    make test       # the measurements' own tests beside signoff run on each configuration (the logic bench and the flow among its benches)
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge every row. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. Today both `signoff/hamrot.toml` and
-`signoff/rotor.toml` end SIGNOFF PASS, and `signoff/pending` holds no row. `signoff run --release`
-of both configurations, run once in the clean clone of commit e454d88 after its CI run, also ended
-SIGNOFF PASS. CI (`.ci/run`) installs
-what it uses and calls `make test`. The datasheet's plots (`make datasheet-plots`) need matplotlib
-(`python3 -m pip install matplotlib`) and are not part of CI.
+line is the verdict, and only SIGNOFF PASS is signed off. Today `signoff/hamrot.toml` and
+`signoff/rotor.toml` both end SIGNOFF PASS. `signoff/pending` holds
+one line, the second bandwidth, which the specification announces and which is not built yet. The
+release run (`signoff run --release`) was not made on this commit. CI (`.ci/run`) installs what it
+uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
+(`make datasheet-plots`) need matplotlib (`python3 -m pip install matplotlib`) and are not part of CI.
 
 | what | where |
 |---|---|
@@ -408,6 +474,7 @@ what it uses and calls `make test`. The datasheet's plots (`make datasheet-plots
 | planted faults | `tests/faults/` |
 | crossed corners and mismatch beyond CI | `flow/crossed_corners.toml`, `flow/mismatch.toml`, `make crossed-corners`, `make mismatch` |
 | design review, design failures | `doc/design_review.rst`, `doc/failures.md` |
+| review runs on the cells before the power-down work | `make review-quiet` (`runs/quiet_old_design.txt`) |
 | recorded runs | `runs/` |
 
 ## Run times
@@ -437,26 +504,28 @@ The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `ma
 16 min 52 s on 8 cores. `make review-r4` records the whole-circuit runs at ss alone
 (`runs/r4_cpu_ss.txt`); filter_cells is the longest, at 306 s.
 
-The records in `runs/` that come from make targets name their run. `r1` and `r9` (test buffer and
-rotor switches) were recorded on the first circuit and their blocks have not changed since. `r5`
+The records in `runs/` that come from make targets name their run. `r1` (test buffer) was recorded
+on the first circuit, and the test buffer's schematic has not changed since. `r9` (rotor switches)
+was rerun on the circuit of the quiet wake-up (commit e240807). `r5`
 (rotor free decay on the schematic with estimated wire loads) is from the first circuit and is
 replaced by the rotor configuration's own bench.
 
 ## Open items
 
-Every row and part of the specification is built, and `signoff/pending` holds no row. These are
-known and are not rows:
+`signoff/pending` holds one line, the second bandwidth, which the specification announces and which
+is not built yet. These are known and are not rows:
 
-- The model reads about 0.02 dB above the transistors. Its pole sits 0.0003 to 0.0004 above the
+- The drawn rotor's fixed rotation pattern (0.03 to 0.05 mV at the output as the filter bench prints
+  it) has no row. The C_R wiring is to be redrawn with the second bandwidth.
+- Only the rotor is drawn. Mismatch runs at tt only.
+- The model reads 0.023 to 0.025 dB above the transistors. Its pole sits 0.0003 to 0.0005 above the
   rotating run's, which accounts for about half of that, and the rest was not isolated.
-- The Results table, the run times and the datasheet give the model from the CI run of commit
-  e454d88, before the fix (section Real-number model). model_agreement_tight has had no CI run.
-- VCMI dips to -0.12 V for about 0.2 us after EN, before its 1.27 V kick (wakeup record at tt, ss and
-  ff not read).
-- Mismatch runs at tt only.
-- Only the rotor is drawn.
-- The routed netlist's rows (logic_routed, logic_routed_reset, logic_routed_equivalent) have been run
-  with `signoff sim` but not yet in a clean-clone CI run.
+- The filter figures that the filter_cells bench prints besides its gain come from 48 samples for
+  23 fitted tones, and move by up to 0.1 dB and 4 kHz when the fit drops one more microsecond of the
+  start. Its row holds the gain to 12 dB only, and the datasheet takes the filter figures from the
+  filter bench's 30 us record, whose figures move by less than 0.01 dB for the same change.
+- The wakeup and powerdown records do not run at the crossed corners, and the crossed corners were
+  last run on commit dbc9169 (section Corners beyond CI).
 - The routed phase generator's signal pins are on the pin purpose alone (18 markers of the kit's pin
-  check in `runs/flow_drc.txt`).
-- No slack is reported for the phase generator's paths between registers.
+  check in `runs/flow_drc.txt`). No slack is reported for its paths between registers.
+- CI_TIME_NOTE

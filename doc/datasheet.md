@@ -40,7 +40,7 @@ where g is the transconductance of one inverter and W is the response of the int
 C_H : C_R = 18 : 3 (9 pF and 1.5 pF of cap_mim_m3_1), which gives alpha1 = 0.857, W = 0.901
 (-0.91 dB), 197 kHz and 22.3 dB. In the circuit the transconductor output node carries a little
 charge from one history capacitor to the next at every update, so the effective pole of the rotating
-filter is about 0.852: 204 kHz, a 22 dB image and a time constant of 6.25 updates (1.56 us). The
+filter is about 0.851: 206 kHz, a 22 dB image and a time constant of 6.2 updates (1.55 us). The
 background for charge-sharing filters, including C_H, C_R, alpha1 and the complex band-pass, is in
 *Evaluation of Discrete-Time Wideband Receivers for NB-IoT*, sections 2.4 to 2.6.
 
@@ -73,9 +73,9 @@ Nyquist frequency. The rotor also chops the transconductors, so their offset and
 ```
 
 The bias block makes the transconductors' PMOS tail bias VBP, VCM (the common mode of the history
-capacitors and C_R, about 0.6 V) and VCMI (the mixer's common mode, about 0.75 V). The CMFB sets the
-NMOS tails (VCTRL) so that a replica of the transconductor output sits at VCM. EN turns all of them
-on and off directly. The clock driver gives break-before-make gate drive on VDDA. The phase
+capacitors and C_R, about 0.6 V) and VCMI (the mixer's common mode, about 0.69 V, from a unity-gain
+buffer). The CMFB sets the NMOS tails (VCTRL) so that a replica of the transconductor output sits at
+VCM. EN turns all of them on and off directly. The clock driver gives break-before-make gate drive on VDDA. The phase
 generator is synthesised to sky130_fd_sc_hd cells and runs on VDDD.
 
 ## Pins
@@ -89,8 +89,8 @@ generator is synthesised to sky130_fd_sc_hd cells and runs on VDDD.
 | TEST | input | VSSD to VDDD | test mode: the rotation is held in state 0, so the pass-band folds to DC. Synchronised by two flip-flops |
 | TBUF | input | VSSD to VDDD | test buffer on (only while EN is high) |
 | TSEL1, TSEL0 | input | VSSD to VDDD | buffer source: 0 selects OUTIP and OUTIN (the I pair), 1 OUTQP and OUTQN, 2 VCM, 3 the bias monitor |
-| INIP, ININ, INQP, INQN | input | VCMI +- 30 mV | mixer I and Q outputs, differential, about 1 kOhm source resistance each |
-| VCMI | output | about 0.75 V | common-mode reference for the mixer. It drives only the mixer's common-mode input, with no DC load. It sits at about 30 mV while EN is low |
+| INIP, ININ, INQP, INQN | input | VCMI +- 30 mV | mixer I and Q outputs, differential, about 1 kOhm source resistance each. Both transconductor tails keep 50 mV beyond saturation from VCMI - 49 mV to VCMI + 87 mV at every corner |
+| VCMI | output | about 0.69 V | common-mode reference for the mixer, from a unity-gain buffer. It drives only the mixer's common-mode input, with no DC load. It sits at VDDA while EN is low |
 | OUTIP, OUTQP, OUTIN, OUTQN | output | VCM, about 0.6 V | history capacitors H0 to H3, high impedance. At most 100 fF of continuous load |
 | TOUTP, TOUTN | output | | test buffer outputs, for 10 pF of tester load |
 
@@ -101,10 +101,12 @@ stage needs its own analysis.
 
 VCMI is meant to be wired straight to the mixer's common-mode input. In every whole-circuit bench
 each mixer output is VCMI plus half of its signal, through 1 kOhm, so the charge that the
-transconductor inputs draw returns through VCMI as it would from a real mixer. At enable the
-transconductor tails start up and kick VCMI. In the wake-up record at tt it first dips to -0.12 V
-for about 0.2 us, then rises to 1.27 V and is back near its final 0.75 V about 1.3 us after EN. The
-peak is 1.23 to 1.27 V over the three corners. The mixer must tolerate that excursion.
+transconductor inputs draw returns through VCMI as it would from a real mixer. While EN is low a weak
+pull-up holds VCMI, and through the mixer the four inputs, at VDDA. At enable VCMI falls to its final
+value and is within 10 mV of it after 1.13 us at tt (0.86 to 1.60 us over the corners), before the
+rotation starts. On the way it undershoots the final value by 39 mV at tt, 15 mV at ss and 46 mV at
+ff, and it never leaves the supply rails. After EN falls it takes up to 10 us (ss) to return to
+VDDA. The mixer must tolerate VDDA on its outputs while the filter is off.
 
 Every bench runs VDDA and VDDD at the same voltage. EN enters the analog blocks directly, which are
 on VDDA, so the two supplies are expected to be equal.
@@ -116,7 +118,7 @@ on VDDA, so the two supplies are expected to be equal.
 | VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
 | temperature | -40 | 27 | 85 | C |
 | clock frequency | | 8 | | MHz |
-| input common mode | VCMI - 30 mV | VCMI | VCMI + 30 mV | |
+| input common mode, specified (both tails keep 50 mV of saturation from VCMI - 49 mV to + 87 mV) | VCMI - 30 mV | VCMI | VCMI + 30 mV | |
 | input source resistance, each input | | 1 | | kOhm |
 | load on each of OUTIP, OUTQP, OUTIN, OUTQN, continuous | | | 100 | fF |
 | load on each of TOUTP, TOUTN | | | 10 | pF |
@@ -135,14 +137,12 @@ trimmed.
 
 The runs are:
 
-- **CI**: the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/hamrot.toml`) of
-  commit e454d88. It ended SIGNOFF PASS.
+- **CI**: the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test` and with it
+  `signoff run` on each configuration) of commit CI_COMMIT. Both configurations ended SIGNOFF PASS.
 - **MM**: `make mismatch` (`runs/mismatch_tt.txt`), 30 fixed-seed samples of the filter bench and 10
   of the testmode bench at tt, on the same circuit.
-- **SIM**: `signoff sim signoff/hamrot.toml BENCH --corner CORNER --samples 0`, one bench and
-  corner at a time: filter, wakeup and model at tt on commit e454d88, power and powerdown on commit
-  7f73b74, whose circuit is the same. Their figures for the rows above equal CI's.
-- **R1**: `make review-r1` (`runs/r1_testbuf_dc.txt`).
+- **R1**: `make review-r1` (`runs/r1_testbuf_dc.txt`), run on the first circuit. The test buffer's
+  schematic has not changed since.
 
 The views are:
 
@@ -157,84 +157,101 @@ The views are:
 
 | parameter | min | typ | max | limit | unit | bench, run | view |
 |---|---|---|---|---|---|---|---|
-| centre frequency | 0.9938 (ff) | 0.9943 | 0.9948 (ss) | 0.95 to 1.05 | MHz | filter, CI | extracted rotor |
-| -3 dB bandwidth | 202.7 (ss) | 203.9 | 205.9 (ff) | 170 to 230 | kHz | filter, CI | extracted rotor |
-| -3 dB bandwidth, 30 mismatch samples at tt | 203.8 | | 204.1 | 170 to 230 | kHz | filter, MM | extracted rotor |
-| centre gain | 14.46 (ss) | 16.25 | 18.13 (ff) | at least 12 | dB | filter, CI | extracted rotor |
-| centre gain, 30 mismatch samples at tt | 16.15 | | 16.37 | at least 12 | dB | filter, MM | extracted rotor |
-| image rejection at -1.00 MHz, worse of own response and I/Q mirror | 22.01 (ff) | 22.10 | 22.16 (ss) | at least 18 | dB | filter, CI | extracted rotor |
-| image rejection, 10 mismatch samples at tt | 22.09 | | | at least 18 | dB | filter, CI | extracted rotor |
-| image rejection, 30 mismatch samples at tt | 22.09 (sample 8) | | 22.10 | at least 18 | dB | filter, MM | extracted rotor |
-| image's I/Q mirror in the channel, against the gain where it lands | 47.7 (MM sample 28) | 64.8 | 65.1 (ff) | at least 18 | dB | filter, CI and MM | extracted rotor |
-| selectivity: centre gain over the largest out-of-channel tone | 14.38 (ff) | 14.46 | 14.51 (ss) | at least 0 | dB | filter, CI | extracted rotor |
-| attenuation at +1.6 MHz, transistors | | 16.70 | | | dB | filter, SIM (tt) | extracted rotor |
-| attenuation at +1.6 MHz, stretch | 16.68 (ff) | 16.74 | 16.77 (ss) | at least 14 | dB | model, CI | model |
-| model centre gain minus transistors | +0.204 (tt) | +0.204 | +0.231 (ss) | -0.5 to 0.5 | dB | model, CI | model against extracted rotor |
-| centre gain, logic as transistors | 14.45 (ss) | 16.26 | 18.13 (ff) | at least 12 | dB | filter_cells, CI | extracted rotor, logic as transistors |
+| centre frequency | 0.9922 (ff) | 0.9930 | 0.9936 (ss) | 0.95 to 1.05 | MHz | filter, CI | extracted rotor |
+| -3 dB bandwidth | 204.9 (ss) | 206.4 | 208.8 (ff) | 170 to 230 | kHz | filter, CI | extracted rotor |
+| -3 dB bandwidth, 30 mismatch samples at tt | 206.3 (sample 11) | | 206.6 (sample 30) | 170 to 230 | kHz | filter, MM | extracted rotor |
+| centre gain | 15.48 (ss) | 17.51 | 19.57 (ff) | at least 12 | dB | filter, CI | extracted rotor |
+| centre gain, 30 mismatch samples at tt | 17.40 (sample 7) | | 17.65 (sample 13) | at least 12 | dB | filter, MM | extracted rotor |
+| image rejection at -1.00 MHz, worse of own response and I/Q mirror | 21.88 (ff) | 21.99 | 22.06 (ss) | at least 18 | dB | filter, CI | extracted rotor |
+| image rejection, 10 mismatch samples at tt | 21.98 (sample 6) | | 21.99 | at least 18 | dB | filter, CI | extracted rotor |
+| image rejection, 30 mismatch samples at tt | 21.98 (sample 30) | | 21.99 | at least 18 | dB | filter, MM | extracted rotor |
+| image's I/Q mirror in the channel, against the gain where it lands | 46.1 (MM sample 22) | 64.1 | 64.6 (ff) | at least 18 | dB | filter, CI and MM | extracted rotor |
+| selectivity: centre gain over the largest out-of-channel tone | 14.24 (ff) | 14.34 | 14.40 (ss) | at least 0 | dB | filter, CI | extracted rotor |
+| attenuation at +1.6 MHz, transistors | | 16.61 | | | dB | filter, CI (tt) | extracted rotor |
+| attenuation at +1.6 MHz, stretch | 16.60 (ff) | 16.68 | 16.74 (ss) | at least 14 | dB | model, CI | model |
+| model centre gain minus transistors | +0.023 (tt) | +0.023 | +0.025 (ff) | -0.5 to 0.5 (project: -0.1 to 0.1) | dB | model, CI | model against extracted rotor |
+| centre gain, logic as transistors | 15.45 (ss) | 17.49 | 19.57 (ff) | at least 12 | dB | filter_cells, CI | extracted rotor, logic as transistors |
 | phase ends with the rotation not one-hot, or PA and PB not complementary | | 0 | 0 | 0 | | filter_cells, CI | extracted rotor, logic as transistors |
-| gain within 1 dB of final, from EN | 5.69 (tt, ff) | 5.69 | 5.94 (ss) | at most 10 | us | wakeup, CI | extracted rotor |
-| output common mode within 10 mV of final, from EN | 1.12 (tt) | 1.12 | 5.19 (ss) | at most 10 | us | wakeup, CI | extracted rotor |
-| output common mode (VCM), settled | | 0.595 | | | V | wakeup, SIM (tt) | extracted rotor |
-| VCMI, settled | | 0.752 | | | V | wakeup, SIM (tt) | extracted rotor |
-| active power, both supplies, test buffer off, tt | | 0.160 | | at most 0.8 | mW | power, CI | extracted rotor, logic as transistors |
-| active supply current, VDDA and VDDD, tt | | 86.3 and 2.53 | | | uA | power, SIM (tt) | extracted rotor, logic as transistors |
-| power-down current, VDDA, clock stopped, ff and 85 C | | | 0.084 | at most 1 | uA | powerdown, CI | extracted rotor, logic as transistors |
-| power-down current, VDDD, clock stopped, ff and 85 C | | | 0.0067 | | uA | powerdown, SIM (ff) | extracted rotor, logic as transistors |
-| test-mode prediction error | 0.203 (tt) | 0.203 | 0.228 (ff) | -1 to 1 | dB | testmode, CI | extracted rotor |
-| test-mode prediction error, 10 mismatch samples at tt | 0.178 (sample 2) | | 0.229 (sample 1) | -1 to 1 | dB | testmode, MM | extracted rotor |
+| gain within 1 dB of final, from EN | 5.69 | 5.69 | 5.69 | at most 10 | us | wakeup, CI | extracted rotor |
+| output common mode within 10 mV of final, from EN | 1.13 (ss, ff) | 1.50 | 1.50 (tt) | at most 10 | us | wakeup, CI | extracted rotor |
+| VCMI within 10 mV of final, from EN | 0.86 (ff) | 1.13 | 1.60 (ss) | before PRE is released (2.19) | us | wakeup, CI | extracted rotor |
+| lowest node from EN (transconductors, their replica, VCMI, inputs) | -10.2 (ff) | -8.6 | -6.8 (ss) | at least -50 | mV | wakeup, CI | extracted rotor |
+| output common mode (VCM), settled | 0.588 (ff) | 0.595 | 0.616 (ss) | | V | wakeup, CI | extracted rotor |
+| VCMI, settled | 0.685 (tt) | 0.685 | 0.694 (ff) | | V | wakeup, CI | extracted rotor |
+| active power, both supplies, test buffer off, tt | | 0.184 | | at most 0.8 | mW | power, CI | extracted rotor, logic as transistors |
+| active supply current, VDDA and VDDD, tt | | 99.5 and 2.53 | | | uA | power, CI | extracted rotor, logic as transistors |
+| power-down current, VDDA, clock stopped, 10 us after EN falls | 0.0035 (tt) | 0.0035 | 0.049 (ff) | at most 1 (ff, 85 C) | uA | powerdown, CI | extracted rotor, logic as transistors |
+| power-down current, VDDD, clock stopped, ff and 85 C | | | 0.0067 | | uA | powerdown, CI | extracted rotor, logic as transistors |
+| test-mode prediction error | 0.310 (ss) | 0.311 | 0.353 (ff) | -1 to 1 | dB | testmode, CI | extracted rotor |
+| test-mode prediction error, 10 mismatch samples at tt | 0.293 (sample 5) | | 0.334 (sample 9) | -1 to 1 | dB | testmode, MM | extracted rotor |
 | test buffer gain over VCM +- 100 mV, 10 pF load, ss and ff | 0.979 (ss) | | 0.982 (ff) | | V/V | r1_testbuf_dc, R1 | schematic |
-| smallest phase margin of the CMFB and VCM loops | 79.2 (ff) | 80.5 | 81.0 (ss) | at least 45 | deg | loops, CI | schematic, with the extracted rotor as the VCM loop's load |
-| bias start-up, worst of an EN step and 100 us and 100 ms supply ramps | 0.78 (ff) | 1.05 | 1.13 (ss) | at most 10 | us | startup, CI | schematic |
-| in-channel input-referred noise, estimate, stretch | 12.7 (ss) | 14.2 | 15.1 (ff) | at most 20 | uV rms | noise, CI | schematic, C_H and C_R from the extracted rotor |
+| transconductor tails beyond saturation, worse tail, inputs at VCMI +- 30 mV | 66.8 (ss) | 87.6 | 106.5 (ff) | at least 50 | mV | headroom, CI | schematic |
+| smallest phase margin of the CMFB, VCM and VCMI loops | 75.8 (ff) | 77.1 | 78.0 (ss) | at least 45 | deg | loops, CI | schematic, with the extracted rotor as the VCM loop's load |
+| bias start-up, worst of an EN step and 100 us and 100 ms supply ramps | 0.85 (ff) | 1.12 | 1.42 (ss) | at most 10 | us | startup, CI | schematic |
+| in-channel input-referred noise, estimate, stretch | 11.6 (ss) | 13.0 | 13.9 (ff) | at most 20 | uV rms | noise, CI | schematic, C_H and C_R from the extracted rotor |
 | phase generator bench failures | | 0 | | 0 | | logic, CI | RTL and gate-level netlist around the model |
 | outputs unknown after reset, 14 power-up orders | | 0 | | 0 | | logic, CI | gate-level netlist, kit cell models |
 | worst setup slack, slow and fast corners, 5% derate | 70.14 (slow) | | | at least 0 | ns | flow, CI | routed phase generator |
 | worst hold slack, slow and fast corners, 5% derate | 0.112 (fast) | | | at least 0 | ns | flow, CI | routed phase generator |
 | routing and design-rule violations | | 0 | | 0 | | flow, CI | routed phase generator |
+| routed netlist: bench and reset-test failures, unknown outputs, unproven points | | 0 | | 0 | | flow, CI | routed phase generator, kit cell models |
 
 The mismatch samples record centre gain, bandwidth and image, but not the centre frequency. The
 mismatch run covers tt only.
 
 ![frequency response](frequency_response.png)
 
-The frequency response above comes from the SIM runs at tt_027C_1v80 of commit e454d88, drawn by
+The frequency response above comes from the filter and model benches at tt_027C_1v80 of the CI run, drawn by
 `doc/plots.py` (`make datasheet-plots`). Each marker is one tone of the filter bench's record
 (extracted rotor), fitted as the filter bench's own measurement fits it: four tones in the band,
 tones at 0.4 and 1.6 MHz, and the image tones at -1.00 and -1.10 MHz. The line is the model's sweep
-of 79 tones from the model bench at the same corner (model).
+of 79 tones, run by `make datasheet-plots` with the parameters that the model bench of the same run
+wrote at the same corner (model).
 
 ## Power modes and wake-up
 
 | mode | EN | TBUF | what runs | supply current |
 |---|---|---|---|---|
-| active | high | low | everything but the test buffer | 86.3 uA VDDA, 2.53 uA VDDD at tt (0.160 mW) |
+| active | high | low | everything but the test buffer | 99.5 uA VDDA, 2.53 uA VDDD at tt (0.184 mW) |
 | buffer on | high | high | everything, with the buffer driving TOUTP and TOUTN | not measured |
-| power-down | low | any | nothing, and the phase generator is cleared | 0.084 uA VDDA, 0.0067 uA VDDD at ff and 85 C, clock stopped |
+| power-down | low | any | nothing, and the phase generator is cleared | VDDA 0.0035 uA at tt, 0.021 uA at ss, 0.049 uA at ff and 85 C, 10 us after EN falls, clock stopped |
 
 EN acts on the analog blocks directly. When EN falls, the bias, VCM, VCMI, the CMFB and the
 transconductors turn off and the phase generator is cleared asynchronously (PRE high, PA low, PB
 high, rotation state 0), so power-down needs no clock edge. The powerdown bench stops the clock 10 ns
 before EN falls. The filter state is lost in power-down, and every wake-up starts from precharge.
 
+Every node of the analog core has a defined level while EN is low. The transconductors' tails are
+off, with SP at VDDA and SN at VSSA, VCMI and through the mixer the four inputs sit at VDDA, and
+the history capacitors, C_R and VCM sit at VSSA. The supply current while VCMI returns to VDDA is
+below 1 uA within 2 us of EN falling at ss and sooner at the other corners. No node leaves the rails
+by more than 4.3 mV in the 11 us after EN falls (powerdown bench, every corner).
+
 Wake-up follows from EN rising:
 
 1. The bias, VCM, VCMI, the CMFB and the transconductors turn on at once, and PRE holds the history
-   capacitors and C_R at VCM. The bias current settles within 1.13 us at every corner.
+   capacitors and C_R at VCM. The CMFB is held balanced through precharge, so the transconductors'
+   tails start at their final currents. The bias current settles within 1.42 us and VCMI within
+   1.60 us at every corner.
 2. EN passes a two-flop synchroniser on CLK, and PRE is held for 16 more clocks. The rotation starts
-   about 18 clock periods (2.25 us) after EN.
-3. The filter then settles with its own time constant of about 1.56 us. The gain is within 1 dB of
-   final about 3.4 us later.
+   2.19 us after EN in the wakeup bench.
+3. The filter then settles with its own time constant of about 1.55 us. The gain is within 1 dB of
+   final 5.69 us after EN at every corner, 4.3 us before the specification's 10 us, and the output
+   common mode within 10 mV after at most 1.50 us.
+
+No node of the transconductors, their CMFB replica, VCMI or the inputs goes more than 10.2 mV below
+VSSA or 7.8 mV above VDDA during wake-up at any corner.
 
 The clock must run while EN is high. The benches start it before EN rises.
 
 ![wake-up](wakeup.png)
 
-The wake-up record above is the SIM run of the wakeup bench at tt_027C_1v80 (extracted rotor), drawn
+The wake-up record above is the wakeup bench at tt_027C_1v80 of the CI run (extracted rotor), drawn
 by `doc/plots.py`. EN rises at time 0 with a 5 mV centre tone on the input. The top trace is the
 tone's gain at each end of PB against its final value, the middle one the output common mode against
 its final value, and the bottom one VCMI. The grey bands are the 1 dB and 10 mV tolerances, and the
 dashed line is the specification's 10 us limit. The final values are the means over the last 4 us of
-the 30 us record.
+the 20 us record.
 
 ## Production test
 
@@ -274,9 +291,9 @@ prediction error.
 
 The prediction error is the predicted minus the measured centre gain. The bench reads both from one
 record: the two test-mode parts, then a normal-mode centre tone of 5 mV with the buffer off. It is
-0.20 to 0.23 dB over the corners and the mismatch samples (table above), against the
-specification's 1 dB. It comes mostly from the charge that the transconductor output node carries
-between history capacitors in normal mode. That lowers the centre gain but not the test-mode gain,
+0.31 to 0.35 dB over the corners (table above), against the specification's 1 dB. It comes mostly
+from the charge that the transconductor output node (about 77 fF) carries between history capacitors
+in normal mode. That lowers the centre gain but not the test-mode gain,
 and the buffer's gain of about 0.98 (-0.17 dB) offsets part of it. The testmode bench reads only the
 I pair (TSEL = 0).
 
@@ -294,7 +311,7 @@ circuit. The noise bench adds two terms in power:
   referred to the input through the centre gain formula, with the corner's g and with C_H and C_R
   measured on the extracted rotor.
 
-The estimate is 14.2 uV rms at tt (12.7 to 15.1 uV over the corners) against the specification's
+The estimate is 13.0 uV rms at tt (11.6 to 13.9 uV over the corners) against the specification's
 stretch goal of 20 uV. The gain formula has no carry and reads about 0.4 dB above the filter bench,
 which makes the sampling term a few percent low.
 
@@ -324,9 +341,10 @@ Its parameters (transconductance, output resistance, the X, C_R and C_H nodes, t
 the rotator and the connect gate, the clock driver's switch delays) default to the typical corner
 and can be loaded from a file with `+model_params=FILE`, one `name = value` a line. The model bench
 writes that file at each corner from block runs of the transistors, and checks the model against a
-whole-circuit centre tone. The model reads 0.20 to 0.23 dB above the transistors at the three
-corners (CI), against the specification's 0.5 dB, and gives the same centre within 0.5 kHz, the same
-bandwidth within 0.5 kHz and an image about 0.1 dB lower (SIM at tt, model bench runs at ss and ff).
+whole-circuit centre tone. The model reads 0.023 to 0.025 dB above the transistors at the three
+corners (CI), against the specification's 0.5 dB and the project's 0.1 dB, and gives a centre 0.4 to
+0.5 kHz lower, a bandwidth 0.7 to 0.9 kHz narrower and an image about 0.1 dB lower than the filter
+bench (CI).
 It has no noise, no mismatch, no tanh of the input pair and no switch charge, and its outputs hold
 no common mode.
 
@@ -339,17 +357,23 @@ no common mode.
 - The phase generator's own timing at the corners in the filter, wakeup and testmode records, where
   it runs as XSPICE gates with typical delays. The filter_cells, power and powerdown benches run it
   as the kit's cell transistors, whose netlists carry no parasitics or junction areas.
-- The routed phase generator in ngspice. The OpenROAD flow places and routes it (slack and
-  violations above), but its routed netlist is not simulated, the flow's own LVS fails as installed
-  and is not run, and its KLayout DRC is not run. The flow synthesises the RTL itself, so its netlist
-  differs from the one that the benches simulate (from `flow/synth.tcl`).
+- The routed phase generator in ngspice. The flow synthesises the RTL itself. Its routed netlist is
+  proved equal to the one that ngspice simulates (from `flow/synth.tcl`) and runs the logic bench and
+  the reset test in Icarus with the kit's zero-delay cell models, but it is not simulated as
+  transistors. The flow's own LVS fails as installed and is not run. Its layout passes the platform's
+  and the kit's KLayout DRC and Magic's DRC, and the kit's pin check flags its 18 signal pins, which
+  are drawn on the pin purpose alone (`make flow-drc`, `runs/flow_drc.txt`).
 - Clock frequencies other than 8 MHz, clock jitter and duty cycles other than 50%.
 - VDDA and VDDD at different voltages, supply noise and supply rejection.
-- Input common mode beyond VCMI +- 30 mV and large-signal linearity or blocking.
+- Input common mode beyond VCMI +- 30 mV in the filter records, and large-signal linearity or
+  blocking. The headroom bench sweeps the input common mode at the transconductors' operating point
+  only.
 - Mismatch at ss and ff. Mismatch runs at tt only.
 - Test mode through the Q pair (TSEL = 1), and power with the test buffer on.
 - Systematic edge effects on the C_R units beside the rotor's central switch hub, which has no
   dummies around it. The mismatch models do not contain them.
 - Crossings of the locked corners in CI. They were run once outside it (`make crossed-corners`,
-  `runs/crossed_corners.txt`), and every row held there. The lowest centre gain there is 14.08 dB
-  (ff, 85 C, 1.62 V, high passives).
+  `runs/crossed_corners.txt`, commit dbc9169, whose circuit differs from this one only by five
+  power-down pull-downs that are off while EN is high), and every row held there. The lowest centre
+  gain there is 15.40 dB (ff, 85 C, 1.62 V, high passives), and both tails keep at least 61.6 mV
+  beyond saturation. The wakeup and powerdown records were not run at the crossings.

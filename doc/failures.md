@@ -125,3 +125,10 @@ runs named in each entry.
 - **A unit test that needed the build.** The model bench's test of a failing reference run read the real reference deck, which includes the built phase generator, so the first clean-clone CI run of this change stopped in the unit tests. The test gives the bench a deck of its own.
 - **CI over its time.** The first clean-clone CI run that passed took 28.9 minutes on 8 cores. signoff starts the runs in the order of the rows, so the three longest runs (filter_cells, 470 to 510 s each) started last, the model bench ran its three ngspice and four Icarus runs one after another, twice over in the faults, and the rotor deck took steps of 0.2 ns. The filter_cells rows now come first among the project's rows, the model bench runs its children side by side, the model's dense sweep for the datasheet (79 tones over 60 us in Icarus, 47 s of CPU, a third of the bench) runs in `make datasheet-plots` alone, the rotor deck takes steps of up to 5 ns (the same pole within 1e-7 at 2.6 times less CPU), and the drawn rotor's configuration runs beside the whole circuit's. A configuration of its own for filter_cells, run beside the whole circuit, shortened the wall time to 22.3 minutes but put up to 14 simulations on 8 cores, where each run's CPU time grew by up to half, and CI took 146 to 161 minutes of CPU. That configuration was dropped again.
 - **A floating gate in the VCM buffer.** The first CI run with the power-down record at every corner read 14.3 uA of power-down current at ss (0.43 uA at tt, 0.091 uA at ff). The gate of the VCM source follower (VG) had no power-down state. At ss it kept 0.74 V for tens of microseconds after EN fell, so the follower went on driving VCM against its pull-down. VG, the VCM reference, the VCMI reference, the buffer's tail and its mirror gate are now pulled to VSSA while EN is low, and the row powerdown_every_corner holds the power-down current to 1 uA at every corner. The current at ss is then 0.016 uA after 11 us.
+
+### CI time
+
+- **CI over its time on a slower machine.** The clean-clone CI run of commit 64a14e4 took 39.7 minutes of wall time and 219 minutes of CPU on 8 cores here, where the runner that landed it had taken 25.6 minutes. Every run took about 1.5 times its CPU time alone (the filter at tt 408 s against 272 s), and a run of commit f2751c8's filter bench on the same machine took 242 s, so the machine, not the circuit, set most of it. The filter_cells runs start last, after every locked row's runs, and set the wall time.
+- **A start-up deck that simulated its bias three times.** The startup bench held three copies of the loaded bias, one for each record, and each of its three transients simulated all three. The deck now has one copy and alters its supply and EN sources between the transients. The records are the same sample for sample at tt, and the run takes 19.5 s of CPU in place of 87 s.
+- **A filter record too short for its fit.** To save CPU the filter record was cut from 30 us to 22 us (image reversed at 14 us, 7 us and 3 us dropped), as filter_cells runs it. At tt the gain read 17.40 dB against 17.51 dB and the band 209.9 kHz against 206.4 kHz, and dropping one more microsecond moved them by 0.09 dB and 3 kHz. The fit has 48 samples for 23 tones there. On a synthetic ideal rotor the short plan reads the image within 0.003 dB, as the long one does, so the difference most likely comes from the circuit's own start-up beyond the pole's decay, which the fit does not model and the short record does not leave behind. That was not isolated. The filter keeps its 30 us record. The filter_cells record has the same weakness, and only its gain is a row.
+- **The wake-up record ran longer than it needed.** Every figure of the 30 us wake-up records of the three corners is the same when they are cut at 20 us, and the final gain differs by less than 0.001 dB, so the record now ends at 20 us.
