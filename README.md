@@ -38,18 +38,18 @@ a first-order complex IIR whose pole alpha1 exp(j pi/2) sits at +f_clk/8.
 ## Results
 
 Every row below is from the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test`) of
-commit CI_COMMIT, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high)
-and ff (1.98 V, 85 C, passives low). Both configurations (`signoff/hamrot.toml` and
-`signoff/rotor.toml`) ended
-SIGNOFF PASS. The view of each figure is in the last column. "extracted rotor" means the rotor as
-drawn in Magic and extracted with its wiring capacitance, with every other analog block from its
-xschem schematic (junction areas on every device, estimated wire loads between blocks). The sign-off
-tool's table (`spec/values.csv`) labels the rows of the plain decks and of the model bench
-"schematic" and those of the logic and flow commands "configured". Its notes list the cells
-simulated from their SPICE netlists, and the rotor is not among them. The phase generator runs as
-its synthesised gate-level netlist in XSPICE gates in the filter, wakeup, testmode and model records,
-with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each corner's
-models in the filter_cells, power and powerdown records.
+commit 9842223, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and
+ff (1.98 V, 85 C, passives low). The commits after it change documents and the open items only. Both
+configurations (`signoff/hamrot.toml` and `signoff/rotor.toml`) ended SIGNOFF PASS. The view of each
+figure is in the last column. "extracted rotor" means the rotor as drawn in Magic and extracted with
+its wiring capacitance, with every other analog block from its xschem schematic (junction areas on
+every device, estimated wire loads between blocks). The sign-off tool's table (`spec/values.csv`)
+labels the rows of the plain decks and of the model bench "schematic" and those of the logic and
+flow commands "configured". Its notes list the cells simulated from their SPICE netlists, and the
+rotor is not among them. The phase generator runs as its synthesised gate-level netlist in XSPICE
+gates in the filter, wakeup, testmode and model records, with the same typical delays at every
+corner, and as sky130_fd_sc_hd transistors with each corner's models in the filter_cells, power and
+powerdown records.
 
 | row | limit | tt | ss | ff | bench | view |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ models in the filter_cells, power and powerdown records.
 | routing and design-rule violations | 0 | 0 | | | flow | routed phase generator |
 | *project rows* | | | | | | |
 | image mirror at +1.1 MHz, dB | at least 18 | 64.1 | 62.4 | 64.6 | filter | extracted rotor |
-| wake-up record settled: drift of the final window, mV | at most 2 | 0.0005 | 0.0002 | 0.00005 | wakeup | extracted rotor |
+| wake-up record settled: drift of the final window, mV | at most 2 | 0.0003 | 0.0001 | 0.0001 | wakeup | extracted rotor |
 | lowest node from EN rising, against VSSA, mV | at least -50 | -8.6 | -6.8 | -10.2 | wakeup | extracted rotor |
 | highest node from EN rising, against VDDA, mV | at most 50 | +6.3 | +7.8 | +5.6 | wakeup | extracted rotor |
 | VCMI within 10 mV before PRE is released, by, us | at least 0 | 1.06 | 0.59 | 1.33 | wakeup | extracted rotor |
@@ -246,7 +246,7 @@ parameters that the bench wrote there (`python3 -m measure.model --sweep FOLDER`
 | attenuation at +1.6 MHz, model, dB | 16.68 | 16.74 | 16.60 | model |
 
 The tables come from the model bench of the CI run quoted under Results, whose note lists every
-analog cell but the rotor, which is extracted. Its three runs took 359, 357 and 348 CPU seconds at tt,
+analog cell but the rotor, which is extracted. Its three runs took 348, 354 and 332 CPU seconds at tt,
 ss and ff (every child process). The filter bench gives 0.9930, 0.9936 and 0.9922 MHz, 206.4, 204.9
 and 208.8 kHz and 21.99, 22.06 and 21.88 dB for the same figures on the transistors, in the same run.
 The model's centre reads 0.4 to 0.5 kHz low and its bandwidth 0.7 to 0.9 kHz narrow, as its pole is
@@ -354,8 +354,9 @@ the buffer output10). The proof pairs the two netlists' ports and the registers 
 names, and an undecided point counts as unproven, so it fails the row. Against the synthesised
 netlist of the planted rotation fault, 4 of the 18 points (ROT0 to ROT3) stay unproven.
 
-`signoff sim signoff/hamrot.toml flow --out build/sim-flow`, run on the tree of the commit that added
-these checks, met all six flow rows:
+The CI run quoted under Results met all six flow rows, with the same figures as the `signoff sim`
+run of the flow bench on the commit that added these checks (`signoff sim signoff/hamrot.toml flow
+--out build/sim-flow`):
 
 | figure | value |
 |---|---|
@@ -366,10 +367,10 @@ these checks, met all six flow rows:
 | routed_unknown_outputs, over 42 power-up runs | 0 |
 | routed_equiv_unproven (18 points proven) | 0 |
 
-The routed bench read the same model figures as the RTL and the synthesised netlist: 16.461 dB centre
-gain against 16.817 dB expected, and a 22.000 dB image ratio against 21.967 dB. The bench took
-178 s of CPU (132 s in the flow's stages on two cores, 46 s in the two Icarus runs) and 2 min 52 s
-of wall time, on a machine shared with other jobs.
+In that `signoff sim` run the routed bench read the same model figures as the RTL and the
+synthesised netlist: 16.461 dB centre gain against 16.817 dB expected, and a 22.000 dB image ratio
+against 21.967 dB. In CI the flow bench took 234 s of CPU, 60 s of it in the routed netlist's
+proof and Icarus runs.
 
 ### DRC of the routed layout
 
@@ -450,9 +451,9 @@ there):
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge every row. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. Today `signoff/hamrot.toml` and
-`signoff/rotor.toml` both end SIGNOFF PASS. `signoff/pending` holds
-one line, the second bandwidth, which the specification announces and which is not built yet. The
-release run (`signoff run --release`) was not made on this commit. CI (`.ci/run`) installs what it
+`signoff/rotor.toml` both end SIGNOFF PASS. `signoff/pending`, which CI prints, holds two lines:
+the second bandwidth, which the specification announces and which is not built yet, and the CI
+time, which is over the project's budget on this machine (section Run times). The release run (`signoff run --release`) was not made on this commit. CI (`.ci/run`) installs what it
 uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
 (`make datasheet-plots`) need matplotlib (`python3 -m pip install matplotlib`) and are not part of CI.
 
@@ -479,30 +480,34 @@ uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
 
 ## Run times
 
-These are the CPU seconds of each run in the CI run of commit e454d88 (one ngspice thread a run), at
-tt, ss and ff where a bench runs at all three:
+These are the CPU seconds of each run in the CI run of commit 9842223, one ngspice thread a run, on
+8 cores:
 
-| bench | record | CPU, s |
+| bench | record | CPU, s (tt, ss, ff) |
 |---|---|---|
-| filter (XSPICE logic) | 30 us | 93 to 109, over the three corners and the ten mismatch samples |
-| filter_cells (logic as transistors) | 22 us | 249, 273, 244 |
-| wakeup | 30 us | 96, 100, 100 |
-| testmode | 36 us | 85, 85, 85 |
-| power (logic as transistors) | 7 us | 82 |
-| powerdown (logic as transistors) | 8 us | 55 |
-| model (block runs, a 15 us reference and the model runs in Icarus, every child process) | 15 us | 160, 165, 159 |
-| rotor (signoff/rotor.toml) | 5.2 us | 63, 66, 57 |
-| startup (bias only, three records) | up to 100 ms | 20 |
-| logic (Icarus, three runs) | | 39 |
-| flow (OpenROAD, two cores) | | 72 |
+| filter (XSPICE logic) | 30 us | 390, 384, 379; the ten mismatch samples 322 to 405 |
+| filter_cells (logic as transistors) | 22 us | 734, 745, 696 |
+| wakeup | 20 us | 212, 205, 205 |
+| testmode | 36 us | 477, 468, 464 |
+| power (logic as transistors, tt) | 7 us | 298 |
+| powerdown (logic as transistors) | 14 us | 167, 165, 188 |
+| model (block runs, a 15 us reference and the model runs in Icarus, every child process) | 15 us | 348, 354, 332 |
+| rotor (signoff/rotor.toml) | 5.2 us | 196, 206, 189 |
+| startup (one loaded bias, three records) | up to 100 ms | 24, 24, 24 |
+| loops, noise | | 7 to 9, 4 to 8 |
+| logic (Icarus, three runs) | | 119 |
+| flow (OpenROAD on two cores, the routed netlist's proof and Icarus runs) | | 234 |
 
-The flow bench has since taken on the routed netlist's proof and Icarus runs, and took 178 s of CPU
-in the run quoted under "Routed netlist" (132 s of it in the flow's stages).
-
-The faults rerun their rows: the start-up and model faults at every corner, the logic fault once.
 The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `make test`) took
-16 min 52 s on 8 cores. `make review-r4` records the whole-circuit runs at ss alone
-(`runs/r4_cpu_ss.txt`); filter_cells is the longest, at 306 s.
+2106 s (35.1 minutes) of wall time and 12,264 s (204 minutes) of CPU on this machine, over the
+project's budget of 25 minutes on 8 cores and 150 minutes of CPU. The same machine ran the CI of
+commit 64a14e4, before the start-up deck and the wake-up record were shortened, in 39.7 minutes
+and 221 minutes of CPU. Every run takes about 1.4 to 1.5 times its CPU time alone while all cores
+are busy: the filter at tt took 272 s here in a `signoff sim` run beside one other, and 390 s in CI. The filter_cells runs set the
+wall time, because signoff starts the runs in the order of the rows, the locked rows first, and
+they start about 18 minutes in. The faults take 306 s at the end, most of it the model fault, which
+reruns the model bench at the three corners. `make review-r4` records the whole-circuit runs at ss
+alone (`runs/r4_cpu_ss.txt`, recorded at commit e85baa6, before the power-down work).
 
 The records in `runs/` that come from make targets name their run. `r1` (test buffer) was recorded
 on the first circuit, and the test buffer's schematic has not changed since. `r9` (rotor switches)
@@ -512,20 +517,19 @@ replaced by the rotor configuration's own bench.
 
 ## Open items
 
-`signoff/pending` holds one line, the second bandwidth, which the specification announces and which
-is not built yet. These are known and are not rows:
+`signoff/pending` holds the second bandwidth, which the specification announces and which is not
+built yet, and the CI time. These are known and are not rows:
 
 - The drawn rotor's fixed rotation pattern (0.03 to 0.05 mV at the output as the filter bench prints
   it) has no row. The C_R wiring is to be redrawn with the second bandwidth.
 - Only the rotor is drawn. Mismatch runs at tt only.
 - The model reads 0.023 to 0.025 dB above the transistors. Its pole sits 0.0003 to 0.0005 above the
   rotating run's, which accounts for about half of that, and the rest was not isolated.
-- The filter figures that the filter_cells bench prints besides its gain come from 48 samples for
-  23 fitted tones, and move by up to 0.1 dB and 4 kHz when the fit drops one more microsecond of the
-  start. Its row holds the gain to 12 dB only, and the datasheet takes the filter figures from the
-  filter bench's 30 us record, whose figures move by less than 0.01 dB for the same change.
+- The filter_cells bench fits 23 tones to 48 samples, and its figures move by up to 0.1 dB and
+  4 kHz when the fit starts one microsecond earlier. Its row holds the gain to 12 dB, with 3.4 dB to
+  spare, and the datasheet takes every other filter figure from the filter bench's 30 us record,
+  whose figures move by less than 0.01 dB for the same change.
 - The wakeup and powerdown records do not run at the crossed corners, and the crossed corners were
   last run on commit dbc9169 (section Corners beyond CI).
 - The routed phase generator's signal pins are on the pin purpose alone (18 markers of the kit's pin
   check in `runs/flow_drc.txt`). No slack is reported for its paths between registers.
-- CI_TIME_NOTE
