@@ -154,7 +154,7 @@ the PMOS tail gains, and lowers the NMOS tail's VDSAT by 40 to 50 mV. The headro
 points of both transconductors with 1 kOhm inputs) gives both tails at least 66.8 mV beyond
 saturation with the inputs 30 mV either side of VCMI at every locked corner, and its sweep finds
 that both keep 50 mV from VCMI - 49.8 mV to VCMI + 87.0 mV at ss (VCMI - 74 mV to + 424 mV at tt,
-VCMI - 97 mV to + 721 mV at ff; `signoff sim signoff/hamrot.toml headroom` at each corner).
+VCMI - 97 mV to + 721 mV at ff; headroom bench of the CI run quoted under Results).
 
 ## Drawn rotor
 
@@ -398,8 +398,10 @@ and the filter record with the logic as transistors once at six crossings of the
 the extracted rotor (ss at 85 C and 1.62 V; ff at -40 C and 1.98 V; ff at 85 C and 1.62 V with high
 passives; ss at -40 C and 1.62 V with low passives; tt at -40 C and at 85 C), and writes
 `runs/crossed_corners.txt`. It was last run on commit dbc9169, whose circuit differs from today's
-only by the five power-down pull-downs of the bias, which are off while EN is high. Every row held at
-every crossing. The thinnest case is ss, -40 C, 1.62 V with low passives: both tails keep 61.6 mV
+only by the five power-down pull-downs of the bias, which are off while EN is high. Two of its decks
+have changed since. The rotor deck then took steps of at most 0.2 ns (now 5 ns, the same pole within
+1e-7), and the startup deck simulated three copies of the bias (now one, the same figures at every
+locked corner in CI). Every row held at every crossing. The thinnest case is ss, -40 C, 1.62 V with low passives: both tails keep 61.6 mV
 (PMOS) and 65.1 mV (NMOS) beyond saturation with the inputs 30 mV off VCMI (the first circuit kept
 5 mV there), the band is widest (208.2 kHz), the test-mode prediction error largest (0.38 dB) and the
 phase margin smallest (75.0 degrees). The lowest centre gain is 15.40 dB (ff, 85 C, 1.62 V, high

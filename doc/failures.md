@@ -129,6 +129,7 @@ runs named in each entry.
 ### CI time
 
 - **CI over its time on a slower machine.** The clean-clone CI run of commit 64a14e4 took 39.7 minutes of wall time and 221 minutes of CPU on 8 cores here, where the runner that landed it had taken 25.6 minutes. Every run took about 1.5 times its CPU time alone (the filter at tt 408 s against 272 s), and a run of commit f2751c8's filter bench on the same machine took 242 s, so the machine, not the circuit, set most of it. The filter_cells runs start last, after every locked row's runs, and set the wall time. With the two shorter decks below and the unit tests run beside the sign-off, the CI of commit 9842223 took 35.1 minutes and 204 minutes of CPU here, still over the budget of 25 minutes and 150 minutes. It is listed under the README's open items.
-- **A start-up deck that simulated its bias three times.** The startup bench held three copies of the loaded bias, one for each record, and each of its three transients simulated all three. The deck now has one copy and alters its supply and EN sources between the transients. The records are the same sample for sample at tt, and the run takes 19.5 s of CPU in place of 87 s.
+- **A start-up deck that simulated its bias three times.** The startup bench held three copies of the loaded bias, one for each record, and each of its three transients simulated all three. The deck now has one copy and alters its supply and EN sources between the transients. At tt the three records agree within 0.1 nA at nine points across each, the start-up figures of the CI run are the same at all three corners, and the run takes 19.5 s of CPU in place of 87 s alone.
 - **A filter record too short for its fit.** To save CPU the filter record was cut from 30 us to 22 us (image reversed at 14 us, 7 us and 3 us dropped), as filter_cells runs it. At tt the gain read 17.40 dB against 17.51 dB and the band 209.9 kHz against 206.4 kHz, and dropping one more microsecond moved them by 0.09 dB and 3 kHz. The fit has 48 samples for 23 tones there. On a synthetic ideal rotor the short plan reads the image within 0.003 dB, as the long one does, so the difference most likely comes from the circuit's own start-up beyond the pole's decay, which the fit does not model and the short record does not leave behind. That was not isolated. The filter keeps its 30 us record. The filter_cells record has the same weakness, and only its gain is a row.
+- **Rows that cannot be put first.** Listing the filter_cells rows in a file included before the locked limits, or its bench before the filter bench, did not change the order: signoff still started the filter runs first. The order follows the rows, the locked ones first.
 - **The wake-up record ran longer than it needed.** Every figure of the 30 us wake-up records of the three corners is the same when they are cut at 20 us, and the final gain differs by less than 0.001 dB, so the record now ends at 20 us.
