@@ -20,12 +20,13 @@ build: netlists logic corners layout
 
 netlists: $(NETLISTS)
 
-# xschem comments out the top cell's .subckt lines; restore them so that decks can include the file
+# xschem comments out the top cell's .subckt line, with its continuation, and .ends; restore them so
+# that decks can include the file
 $(BUILD)/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/netlists/raw $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(BUILD)/netlists/raw $<
 	@test -s $(BUILD)/netlists/raw/$*.spice
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(BUILD)/netlists/raw/$*.spice > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(BUILD)/netlists/raw/$*.spice > $@
 
 # Phase generator: RTL to sky130_fd_sc_hd, its transistor netlist, and its gates as XSPICE primitives
 logic: $(PHASEGEN)/phasegen.spice $(PHASEGEN)/phasegen_gates.spice

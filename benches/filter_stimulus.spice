@@ -7,9 +7,12 @@
 * charge lands too. Its sign is reversed at tflip, which the deck sets, so the measurement takes the
 * image from the difference of the two halves and the switch pattern from their sum. The -1.10 MHz
 * tone's I/Q mirror lands inside the channel at +0.1 MHz.
+* A deck that records both bandwidths sets tnarrow, when NARROW rises, and tflip2, when the image's
+* sign is restored for the narrow mode's own pair of halves. By default neither happens.
 .include mixer.spice
 .param vdd=1.8 vddd=1.8
 .param ten=0.1u
+.param tnarrow=1 tflip2=2
 .param a1=2m a2=2m a3=2m a4=2m a5=2m a6=2m a7=5m a8=5m
 .param f1=0.85meg f2=0.95meg f3=1.05meg f4=1.15meg f5=0.4meg f6=1.6meg f7=1meg f8=1.1meg
 .param p1=0 p2=0.7 p3=1.4 p4=2.1 p5=2.8 p6=3.5 p7=4.2 p8=4.9
@@ -26,6 +29,8 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
 ren en_s en 50
 vtest test_s 0 0
 rtest test_s test 50
+vnarrow narrow_s 0 pwl(0 0 {tnarrow} 0 {tnarrow+1n} {vddd})
+rnarrow narrow_s narrow 50
 vtbuf tbuf_s 0 0
 rtbuf tbuf_s tbuf 50
 vtsel0 tsel0_s 0 0
@@ -34,7 +39,7 @@ vtsel1 tsel1_s 0 0
 rtsel1 tsel1_s tsel1 50
 
 * mixer: I and Q signals about its common mode, VCMI
-vflip flip 0 pwl(0 1 {tflip} 1 {tflip+1n} -1)
+vflip flip 0 pwl(0 1 {tflip} 1 {tflip+1n} -1 {tflip2} -1 {tflip2+1n} 1)
 bi isig 0 v = a1*cos(2*pi*f1*time+p1) + a2*cos(2*pi*f2*time+p2) + a3*cos(2*pi*f3*time+p3) + a4*cos(2*pi*f4*time+p4)
 + + a5*cos(2*pi*f5*time+p5) + a6*cos(2*pi*f6*time+p6) + v(flip)*a7*cos(-2*pi*f7*time+p7) + a8*cos(-2*pi*f8*time+p8)
 bq qsig 0 v = a1*sin(2*pi*f1*time+p1) + a2*sin(2*pi*f2*time+p2) + a3*sin(2*pi*f3*time+p3) + a4*sin(2*pi*f4*time+p4)
@@ -52,5 +57,5 @@ ctn toutn 0 10p
 * the plan as run, for the measurement
 .csparam f1={f1} f2={f2} f3={f3} f4={f4} f5={f5} f6={f6} f7={f7} f8={f8}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} a5={a5} a6={a6} a7={a7} a8={a8}
-.csparam tflip={tflip}
+.csparam tflip={tflip} tnarrow={tnarrow} tflip2={tflip2}
 

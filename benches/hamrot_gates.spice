@@ -2,9 +2,10 @@
 .include ../spice/hamrot.spice
 .include ../build/phasegen/phasegen_gates.spice
 
-.subckt hamrot_gates VDDA VSSA VDDD VSSD CLK EN TEST TBUF TSEL0 TSEL1 INIP ININ INQP INQN VCMI
+.subckt hamrot_gates VDDA VSSA VDDD VSSD CLK EN TEST NARROW TBUF TSEL0 TSEL1 INIP ININ INQP INQN VCMI
 + OUTIP OUTQP OUTIN OUTQN TOUTP TOUTN
 xcore VDDA VSSA EN INIP ININ INQP INQN VCMI OUTIP OUTQP OUTIN OUTQN TOUTP TOUTN
-+ rot0 rot1 rot2 rot3 pa pb pre tben sel0 sel1 sel2 sel3 hamrot_core
-xlogic VDDD VSSD CLK EN TEST TBUF TSEL0 TSEL1 rot0 rot1 rot2 rot3 pa pb pre tben sel0 sel1 sel2 sel3 phasegen_gates
++ rot0 rot1 rot2 rot3 pa pb pre nar tben sel0 sel1 sel2 sel3 hamrot_core
+xlogic VDDD VSSD CLK EN TEST NARROW TBUF TSEL0 TSEL1 rot0 rot1 rot2 rot3 pa pb pre nar tben sel0 sel1 sel2 sel3
++ phasegen_gates
 .ends hamrot_gates

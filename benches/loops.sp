@@ -24,7 +24,7 @@ Vx3 x3 xcm 0
 Vxcm xcm 0 0.6
 Brstb rstb 0 v = v(vdda) - v(rst)
 Bpchb pchb 0 v = v(vdda) - v(pch)
-Xrotor vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rst rstb pch pchb rotor
+Xrotor vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda rst rstb pch pchb 0 vdda rotor
 .ends
 
 Vdd vdda 0 {vdd}

@@ -4,7 +4,7 @@ HAMROT power: steady rotation with the phase generator as transistors, test buff
 .include clock_edges.spice
 .param vdd=1.8 vddd=1.8
 .param ten=0.1u ptest=0 ptbuf=0
-xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi
+xdut vdda 0 vddd 0 clk en test narrow tbuf tsel0 tsel1 inip inin inqp inqn vcmi
 + outip outqp outin outqn toutp toutn hamrot
 
 * supplies
@@ -18,6 +18,8 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
 ren en_s en 50
 vtest test_s 0 {ptest}
 rtest test_s test 50
+vnarrow narrow_s 0 0
+rnarrow narrow_s narrow 50
 vtbuf tbuf_s 0 {ptbuf}
 rtbuf tbuf_s tbuf 50
 vtsel0 tsel0_s 0 0

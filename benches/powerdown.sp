@@ -4,7 +4,7 @@ HAMROT powerdown: the clock stops 10 ns before EN falls, EN stays low for 11 us,
 .param vdd=1.8 vddd=1.8
 * the clock stops low at tstop and EN falls at toff
 .param ten=0.1u tstop=3.01u toff=3.02u ptest=0 ptbuf=0
-xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi
+xdut vdda 0 vddd 0 clk en test narrow tbuf tsel0 tsel1 inip inin inqp inqn vcmi
 + outip outqp outin outqn toutp toutn hamrot
 
 * breakpoints through each clock edge as in clock_edges.spice, only while the clock runs: after it
@@ -27,6 +27,8 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
 ren en_s en 50
 vtest test_s 0 {ptest}
 rtest test_s test 50
+vnarrow narrow_s 0 0
+rnarrow narrow_s narrow 50
 vtbuf tbuf_s 0 {ptbuf}
 rtbuf tbuf_s tbuf 50
 vtsel0 tsel0_s 0 0

@@ -37,10 +37,14 @@ vpb pbs 0 pulse({vddd} 0 125n 1n 1n 124n 250n)
 rpb pbs pb 50
 rpre pre 0 50
 
+* bandwidth mode: NAR low (wide) for the first record, raised to VDDD for the narrow one
+vnar nars 0 0
+rnar nars nar 50
+
 * device under test
-xdrv vdda 0 rot0 rot1 rot2 rot3 pa pb pre rt0 rt0b rt1 rt1b rt2 rt2b rt3 rt3b con conb rst rstb pch pchb
+xdrv vdda 0 rot0 rot1 rot2 rot3 pa pb pre rt0 rt0b rt1 rt1b rt2 rt2b rt3 rt3b con conb rst rstb pch pchb nar hld hldb
 + clock_driver
-xrot vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 rt0 rt0b rt1 rt1b rt2 rt2b rt3 rt3b con conb rst rstb pch pchb
+xrot vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 rt0 rt0b rt1 rt1b rt2 rt2b rt3 rt3b con conb rst rstb pch pchb hld hldb
 + rotor
 
 * output pins at the largest load allowed
@@ -68,6 +72,13 @@ wrdata decay.txt v(h0) v(h1) v(h2) v(h3) pa
 * the driver's inputs and gates, for the switch delays that the filter model takes
 linearize v(pa) v(pb) v(rot1) v(rt1) v(con) v(rst)
 wrdata drive.txt v(pa) v(pb) v(rot1) v(rt1) v(con) v(rst)
+
+* narrow mode: the same start, a shorter record (ten updates, where the pole fit needs four)
+let level = vecmax(v(pa))
+alter vnar dc = $&level
+tran 0.2n 2.7u 0 5n
+let pa = v(pa)
+wrdata decay_narrow.txt v(h0) v(h1) v(h2) v(h3) pa
 rusage time
 .endc
 .end

@@ -1,10 +1,12 @@
-HAMROT wakeup: EN step with a centre tone, clock running
+HAMROT wakeup: EN step with a centre tone, clock running, in each bandwidth mode
 .include hamrot_gates.spice
 .include mixer.spice
 .param vdd=1.8 vddd=1.8
-* EN rises at ten; the record runs on long after settling, for the final values
-.param ten=0.5u ptest=0 ptbuf=0 amp=5m fc=1meg
-xdut vdda 0 vddd 0 clk en test tbuf tsel0 tsel1 inip inin inqp inqn vcmi
+* Two records. In the first EN rises at ten with NARROW low, and NARROW rises at tmode, so the wide
+* wake-up and the change to the narrow mode share one record. In the second EN rises with NARROW
+* high, and NARROW falls at tmode. Each mode runs on long after settling, for its final values.
+.param ten=0.5u tmode=20.5u tstop=32.5u tstop_wide=30.5u ptest=0 ptbuf=0 amp=5m fc=1meg
+xdut vdda 0 vddd 0 clk en test narrow tbuf tsel0 tsel1 inip inin inqp inqn vcmi
 + outip outqp outin outqn toutp toutn hamrot_gates
 
 * supplies
@@ -18,6 +20,8 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
 ren en_s en 50
 vtest test_s 0 {ptest}
 rtest test_s test 50
+vnarrow narrow_s 0 pwl(0 0 {tmode} 0 {tmode+1n} {vddd})
+rnarrow narrow_s narrow 50
 vtbuf tbuf_s 0 {ptbuf}
 rtbuf tbuf_s tbuf 50
 vtsel0 tsel0_s 0 0
@@ -37,14 +41,16 @@ coqn outqn 0 100f
 ctp toutp 0 10p
 ctn toutn 0 10p
 
-* the enable time and tone as run, for the measurement
-.csparam ten={ten} amp={amp} vdd={vdd}
+* the times and tone as run, for the measurement
+.csparam ten={ten} tmode={tmode} tstop={tstop} tstop_wide={tstop_wide} amp={amp} vdd={vdd} vddd={vddd}
 
-.options klu
+* reltol 3e-3 (default 1e-3): on the filter record at tt, centre, bandwidth and gain the same, image within
+* 0.001 dB, mirror within 0.05 dB, rotation pattern within 0.03 uV, for a third less CPU
+.options klu reltol=3e-3
 .control
 save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi) v(xdut.pre)
 + v(xdut.xcore.xgmi.sp) v(xdut.xcore.xgmi.sn) v(xdut.xcore.xgmi.nna) v(xdut.xcore.xgmi.nnb) v(xdut.xcore.xgmq.sp) v(xdut.xcore.xgmq.sn) v(xdut.xcore.xgmq.nna) v(xdut.xcore.xgmq.nnb) v(xdut.xcore.x0) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3) v(xdut.xcore.xcmfb.rsp) v(xdut.xcore.xcmfb.rsn) v(xdut.xcore.xcmfb.nrn) v(xdut.xcore.xcmfb.ro) v(xdut.xcore.xcmfb.cms) v(inip) v(inin) v(inqp) v(inqn)
-tran 1n 20u 0 5n
+tran 1n $&tstop 0 5n
 * every node of the transconductors, their replica, VCMI and the inputs, on the simulator's own steps
 let in_vcmi = v(vcmi)
 let in_ip = v(inip)
@@ -82,7 +88,21 @@ let vcmi = v(vcmi)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt h0 h1 h2 h3 pa vcmi
-print ten amp vdd > wakeup_params.txt
+
+* narrow wake-up, then the change back to the wide mode
+let switch = tmode + 1e-9
+alter @vnarrow[pwl] = [ 0 $&vddd $&tmode $&vddd $&switch 0 ]
+save v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi)
+tran 1n $&tstop_wide 0 5n
+linearize v(outip) v(outqp) v(outin) v(outqn) v(xdut.pa) v(vcmi)
+let h0 = v(outip)
+let h1 = v(outqp)
+let h2 = v(outin)
+let h3 = v(outqn)
+let pa = v(xdut.pa)
+let vcmi = v(vcmi)
+wrdata wakeup_narrow.txt h0 h1 h2 h3 pa vcmi
+print ten tmode amp vdd > wakeup_params.txt
 rusage time
 .endc
 .end

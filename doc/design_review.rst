@@ -317,10 +317,23 @@ records its own headroom run, so each circuit finding below has a run that fails
        ``make crossed-corners`` runs the same bench at the six crossings. The old cells' own run
        reads 31.6 mV at ff and 41.2 mV at ss on the NMOS tail.
    * - L5
-     - The drawn rotor's fixed rotation pattern is about 100 times the schematic's.
+     - The drawn rotor's fixed rotation pattern is about 100 times the schematic's: the filter
+       bench fitted away 32 to 51 uV at its output's Nyquist frequency at the crossed corners
+       (``runs/crossed_corners.txt`` as committed at cfacc26), against 1.6 uV on the schematic
+       rotor at tt.
      - medium
-     - Not in this change. The rotor's C_R wiring is redrawn with the second bandwidth.
-     - Not covered yet. The filter bench prints the pattern it fits away (nyquist_pattern_mv).
+     - The C_R units and their gates were redrawn with the second bandwidth: four gate columns in a
+       hub between the units, each C_R with one exit to each side, the control lines down the
+       middle, metal 4 VSSA walls beside the hub, and the narrow mode's units in point-mirror
+       pairs. That alone left the pattern at 40.4 uV at tt (``runs/l5_pattern_before_shields.txt``).
+       Its extraction showed the cause elsewhere: the lowest H bus (H3) took 1.2 fF from the
+       rotator's RT0B bus beside it, against about 0.1 fF for H0 to H2, so H3 moved by about
+       0.2 mV in one rotation state of four. VSSA shields in metal 2 and metal 3 between the H
+       buses and the RT*B buses bring H3 to 0.067 fF, within 0.016 fF of the others, and the
+       pattern to 5.0 uV (wide) and 3.5 uV (narrow) at tt.
+     - Project rows rotation_pattern and rotation_pattern_narrow (at most 10 uV, filter bench,
+       extracted rotor) at every locked corner; the crossed corners in ``runs/crossed_corners.txt``.
+       The rows fail on the rotor before the shields (40.4 and 41.2 uV at tt).
    * - L6
      - The model reads 0.20 to 0.23 dB above the transistors, and the documents put the cause in a
        parameter that cannot move the gain.

@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PHASEGEN_PORTS = ("VDDD VSSD CLK EN TEST TBUF TSEL0 TSEL1 ROT0 ROT1 ROT2 ROT3 "
-                  "PA PB PRE TBEN SEL0 SEL1 SEL2 SEL3")
+PHASEGEN_PORTS = ("VDDD VSSD CLK EN TEST NARROW TBUF TSEL0 TSEL1 ROT0 ROT1 ROT2 ROT3 "
+                  "PA PB PRE NAR TBEN SEL0 SEL1 SEL2 SEL3")
 SUPPLY_PINS = {"VPWR": 0, "VPB": 0, "VGND": 1, "VNB": 1}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = "VDDD VSSD CLK EN TEST TBUF TSEL0 TSEL1 ROT0 ROT1 ROT2 ROT3 PA PB PRE TBEN SEL0 SEL1 SEL2 SEL3"
+PORTS = "VDDD VSSD CLK EN TEST NARROW TBUF TSEL0 TSEL1 ROT0 ROT1 ROT2 ROT3 PA PB PRE NAR TBEN SEL0 SEL1 SEL2 SEL3"
 GATES = {"$_AND_": "gate_and", "$_OR_": "gate_or", "$_XOR_": "gate_xor", "$_NAND_": "gate_nand", "$_NOR_": "gate_nor",
          "$_XNOR_": "gate_xnor"}
 

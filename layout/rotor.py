@@ -10,21 +10,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 200  # Magic's internal units per um (magscale 1 2)
 
-# Unit plan, top row first: 0-3 C_H of H0-H3, A-D C_R of CR0-CR3, - dummy tied to VSSA,
-# O and T the switch hub (no capacitor), | dummies under the X lines.
-# Each C_R has its centroid on the centre (row 3, column 10), and the C_H units are point
-# mirrors about it, so every capacitor shares that centroid.
+# Unit plan, top row first: 0-3 C_H of H0-H3, A-D the fixed units of CR0-CR3, a-d the switched
+# units CRN0-CRN3, - dummy tied to VSSA, O the switch hub (no capacitor), | dummies under the X lines.
+# Every capacitor but the switched units is made of point mirror pairs about the centre (between
+# rows 3 and 4, column 9), so the C_H and the narrow C_R share that centroid. The switched units take
+# the corners of the C_R columns: in wide mode each C_R's centroid lies a third of the way from the
+# centre to its switched unit, 41.25 um up or down and 17.51 um aside, so 13.75 um and 5.84 um.
 PLAN = [
-    "---------------------",
-    "-0213230--A--0323120-",
-    "-13022311CCDB1322031-",
-    "-0213010DBOA-0103120-",
-    "-1302231-BTD11322031-",
-    "-0213230-A|C-0323120-",
-    "----------|----------",
+    "-------------------",
+    "-021302-a-b-312031-",
+    "-130213-COD-203120-",
+    "-021302-BOA-312031-",
+    "-130213-AOB-203120-",
+    "-021302-DOC-312031-",
+    "-130213-c|d-203120-",
+    "---------|---------",
 ]
 ROWS, COLUMNS = len(PLAN), len(PLAN[0])
-CENTRE = 10
+CENTRE = 9
 PITCH_X = 17.51     # bottom plates abut
 PITCH_Y = 16.5      # 0.45 um of metal 3 between rows keeps the plates 0.85 um apart (capm.2a)
 
@@ -42,6 +45,32 @@ STRAP = 0.22                     # source strap left, drain strap right
 N_TOP = {"nsw10": 0.655, "nsw12": 0.755, "nsw24": 1.355}    # top of the diffusion
 N_PAD = {"nsw10": -0.62, "nsw12": -0.72, "nsw24": -1.32}     # gate contact centre
 P_BOTTOM, P_PAD = -0.39, 0.35
+WELL = (1.055, 1.13)            # half sides of the pfet's nwell
+VSSA_X = 5.0                    # metal 3 line from the strip's VSSA rail up to the array's bottom plates
+SHIELD_GAP = 0.55               # VSSA shield above the RT0B bus, 0.25 um clear of it (m2.2 asks 0.14)
+SHIELD_M3 = 0.05                # metal 3 shield over RT0B, 0.45 um clear of the H3 bus (m3.2 asks 0.3)
+
+# Hub: inner strap of each gate column from the centre, left to right CR2, CR0, CR1, CR3. Each half
+# holds a diagonal pair (I+ and I-, Q+ and Q-), whose spines and risers couple most, so that coupling
+# turns with the rotation. The control lines that switch run in metal 1 down the middle, where every
+# C_R, with one exit to each side, crosses each of them once; the static ones run at the edges.
+HUB_X = (-4.78, -1.53, 1.53, 4.78)
+HUB_ORDER = ("C", "A", "B", "D")
+HUB_EDGE = 8.6
+CONTROL = {"CON": -3.4, "VCM": -8.1, "VDDA": -7.65, "CONB": -0.42, "RST": 0.0, "RSTB": 0.42,
+           "HLD": 8.1, "HLDB": 8.55}
+CON_SPAN = 5.3                     # the CON bus only reaches the connect gates, clear of the risers
+SPINE, RISER_GAP = 1.2, 2.3        # C_R spine and CRN riser, outward from each device
+SPINE_SPAN = (5.95, 53.0)
+RISER_SPAN = (2.0, 64.5)           # metal 3 keeps 1.34 um from the MIMs above and below (capm.11)
+PAD = 7.3                          # exits change to metal 5 this far from the centre, inside the walls
+# Gate tiers: n-gate bus of each, from the bottom of the hub
+TIERS = {"connect": 1.3, "reset": 23.5, "join": 30.0, "hold": 36.7}
+# Exits (C_R, side, height): each fixed unit is reached straight across from the hub, in two bands
+# between the tiers, with each exit inside its unit's row. Every C_R has one long exit, across the
+# hub, and the two long ones in a row keep 3.4 um apart.
+EXITS = [("D", -1, 12.0), ("C", 1, 15.4), ("A", -1, 18.7), ("B", 1, 18.7),
+         ("B", -1, 45.0), ("A", 1, 48.4), ("C", -1, 52.5), ("D", 1, 52.5)]
 
 GENERATORS = """
 proc draw_device {cell generator parameters} {
@@ -140,7 +169,8 @@ class Rotor:
         self.h_bus = {0: -2.1, 1: -3.3, 2: -4.5, 3: -5.7}
         self.hub_left = unit_x(CENTRE) - PITCH_X / 2
         self.hub_right = unit_x(CENTRE) + PITCH_X / 2
-        self.hub_base = unit_y(4) - PITCH_Y / 2        # bottom of the hub, two units tall
+        self.hub_base = unit_y(5) - PITCH_Y / 2        # bottom of the hub, four units tall
+        self.exit_at = {}
 
     # Capacitor array
     def array(self):
@@ -168,7 +198,7 @@ class Rotor:
         for column in range(COLUMNS):
             d.vline("m4", strip_x(column), -1.25, unit_y(ROWS - 1) - STRIP_REACH + 0.1, 0.33)
             d.via("m3", "m4", strip_x(column), -0.95)
-        d.vline("m4", strip_x(CENTRE), unit_y(6) + STRIP_REACH - 0.1, unit_y(5) - STRIP_REACH + 0.1, 0.33)
+        d.vline("m4", strip_x(CENTRE), unit_y(ROWS - 1) + STRIP_REACH - 0.1, unit_y(ROWS - 2) - STRIP_REACH + 0.1, 0.33)
 
         # C_R units of one capacitor stacked in a column share one strip
         for row in range(ROWS - 1):
@@ -227,11 +257,12 @@ class Rotor:
         level = {"h": -11.2, "a": -11.8, "b": -12.4, "vcm": -13.0}
         n_bus = {"RT0": -16.0, "RT1": -16.6, "RT2": -17.2, "RT3": -17.8, "PCH": -18.4}
         p_bus = {"RT0B": -6.6, "RT1B": -7.2, "RT2B": -7.8, "RT3B": -8.4, "PCHB": -9.0}
-        left = [173.9 - SHARED * index for index in range(8)][::-1]
+        middle = unit_x(CENTRE)
+        left = [middle - 9.955 - SHARED * index for index in range(8)][::-1]
         precharge = [left[0] - APART - SHARED * index for index in range(4)][::-1]
-        right = [193.8 + SHARED * index for index in range(8)]
+        right = [middle + 9.945 + SHARED * index for index in range(8)]
         groups = {2: left[0:4], 1: left[4:8], 3: right[0:4], 0: right[4:8]}
-        self.x_line = {1: 180.05, 2: 182.1, 0: 184.15, 3: 186.2}
+        self.x_line = {k: middle + offset for k, offset in zip((2, 0, 1, 3), HUB_X)}
         track = {1: "a", 2: "b", 3: "a", 0: "b"}
 
         for x in precharge:
@@ -241,8 +272,8 @@ class Rotor:
         self.rails(precharge + left + right, self.n_rail, self.p_rail)
         d.hline("m2", 5.0, right[-1] + 1.0, self.n_rail, 0.4)
         d.hline("m2", precharge[0] - 1.0, right[-1] + 1.0, self.p_rail, 0.4)
-        d.via("m2", "m3", 5.0, self.n_rail)
-        d.vline("m3", 5.0, self.n_rail, -0.5, 0.5)
+        d.via("m2", "m3", VSSA_X, self.n_rail)
+        d.vline("m3", VSSA_X, self.n_rail, -0.5, 0.5)
         d.label("VDDA", "m2", precharge[0] - 0.6, self.p_rail)
 
         start = precharge[0] - 4.0
@@ -251,6 +282,13 @@ class Rotor:
                 end = precharge[-1] if name.startswith("PCH") else right[-1]
                 d.hline("m2", start, end + 0.3, y)
                 d.label(name, "m2", start + 0.3, y)
+        # VSSA shields between the H buses and the rotator's p-gate buses, one in metal 2 beside RT0B and
+        # one in metal 3 over it: without them the nearest H bus (H3) took 1.2 fF from RT0B, against
+        # about 0.1 fF for the others, and shifted in state 0 only
+        shield = p_bus["RT0B"] + SHIELD_GAP
+        d.hline("m2", min(start, VSSA_X - 0.3), right[-1] + 0.3, shield)
+        d.via("m2", "m3", VSSA_X, shield)
+        d.hline("m3", min(start, VSSA_X - 0.3), right[-1] + 0.3, p_bus["RT0B"] + SHIELD_M3)
 
         n_pad = {kind: n_top - N_TOP[kind] + N_PAD[kind] for kind in N_TOP}
         p_pad = p_origin + P_PAD
@@ -262,7 +300,7 @@ class Rotor:
             self.riser(x - STRAP, level["h"], net)
             d.via("m1", "m2", x + STRAP, level["vcm"])
         self.vcm_track = level["vcm"]
-        d.hline("m2", precharge[0] + STRAP - 0.2, 177.45, level["vcm"])
+        d.hline("m2", precharge[0] + STRAP - 0.2, middle + CONTROL["VCM"] + 0.2, level["vcm"])
 
         # rotator: state u connects X_k to H_((k - u) mod 4)
         for k, devices in groups.items():
@@ -283,127 +321,125 @@ class Rotor:
         self.draw.via("m3", "m4", x, self.h_bus[net])
         self.landings[net].append(x)
 
-    # Switch hub in the array: C_R connect gates in one tier, reset gates in the tier above
+    # Switch hub: four gate columns, one per C_R, mirrored about the centre of the hub
     def hub(self):
         d = self.draw
-        base = self.hub_base
-        y = lambda offset: base + offset
-        order = ["B", "C", "A", "D"]                   # C_R of each gate column, left to right
-        devices = [self.x_line["ABCD".index(cr)] + STRAP for cr in order]
-        spine = {cr: x + 1.0 for cr, x in zip(order, devices)}
-        self.spine = spine
+        middle = unit_x(CENTRE)
+        y = lambda offset: self.hub_base + offset
+        left, right = middle - HUB_EDGE, middle + HUB_EDGE
+        kinds = {"connect": "nsw24", "reset": "nsw10", "join": "nsw12", "hold": "nsw10"}
+        n_bus = {"connect": "CON", "reset": "RST", "join": "HLDB", "hold": "HLD"}
+        p_bus = {"connect": "CONB", "reset": "RSTB", "join": "HLD", "hold": "HLDB"}
+        reach = {"nsw24": 3.7, "nsw12": 2.4, "nsw10": 2.2}        # n-gate bus to top of diffusion
+        buses, walls = [], []
+        self.spine, self.riser_x = {}, {}
 
-        tiers = {"connect": (y(5.0), y(6.8), "nsw24"), "reset": (y(11.5), y(13.3), "nsw10")}
-        bus = {"CON": y(1.3), "CONB": y(8.7), "RST": y(9.3), "RSTB": y(15.2)}
-        vssa = {"connect": y(5.0) - N_TOP["nsw24"], "reset": y(11.5) - N_TOP["nsw10"]}
-        vdda = {"connect": y(6.8) - P_BOTTOM, "reset": y(13.3) - P_BOTTOM}
-        gates = {"connect": ("CON", "CONB"), "reset": ("RST", "RSTB")}
-        for tier, (n_top, p_bottom, kind) in tiers.items():
-            for x in devices:
+        for tier, kind in kinds.items():
+            n_bus_y = y(TIERS[tier])
+            n_top = n_bus_y + reach[kind]
+            p_bottom = n_top + 1.8
+            p_bus_y = p_bottom + 1.9
+            lower, upper = n_top + 0.35, n_top + 1.2
+            centres = []
+            for offset, cr in zip(HUB_X, HUB_ORDER):
+                side = -1 if offset < 0 else 1
+                x = middle + offset + side * STRAP         # device centre; the inner strap is on HUB_X
+                centres.append(x)
+                inner, outer = x - side * STRAP, x + side * STRAP
+                spine, riser = x + side * SPINE, x + side * RISER_GAP
+                self.spine[cr], self.riser_x[cr] = spine, riser
                 self.gate(x, kind, n_top, p_bottom)
-                self.stub(x, n_top - N_TOP[kind] + N_PAD[kind], bus[gates[tier][0]])
-                self.stub(x, p_bottom - P_BOTTOM + P_PAD, bus[gates[tier][1]])
-            self.rails(devices, vssa[tier], vdda[tier])
+                self.stub(x, n_top - N_TOP[kind] + N_PAD[kind], n_bus_y)
+                self.stub(x, p_bottom - P_BOTTOM + P_PAD, p_bus_y)
+                if tier == "connect":
+                    d.via("m1", "m4", inner, lower)                   # X from below
+                if tier in ("connect", "reset", "join"):
+                    level = upper if tier == "connect" else lower
+                    d.via("m1", "m3", outer, level)                   # C_R
+                    d.hline("m3", outer, spine, level, 0.5)
+                if tier in ("reset", "hold"):
+                    d.via("m1", "m2", inner, upper)                   # VCM
+                if tier == "join":
+                    d.via("m1", "m2", inner, upper)                   # CRN
+                    d.hline("m2", inner, riser, upper)
+                    d.via("m2", "m3", riser, upper)
+                if tier == "hold":
+                    d.via("m1", "m2", outer, lower)
+                    d.hline("m2", outer, riser, lower)
+                    d.via("m2", "m3", riser, lower)
+            vssa, vdda = n_top - N_TOP[kind], p_bottom - P_BOTTOM
+            self.rails(centres, vssa, vdda)
+            # one well for the tier's pfets: the outer pairs stand closer than nwell.2a allows
+            d.rect("nwell", centres[0] - WELL[0], vdda - WELL[1], centres[-1] + WELL[0], vdda + WELL[1])
+            buses += [(n_bus[tier], n_bus_y), (p_bus[tier], p_bus_y)]
+            if tier in ("reset", "hold"):
+                buses.append(("VCM", upper))
+            buses.append(("VDDA", vdda))
+            # VSSA from the bottom plate of the unit on the left, through a metal 3 tab. On the right
+            # the unit's MIM comes within 0.2 um of the edge, so no metal 3 goes near it.
+            d.rect("m3", self.hub_left, vssa - 0.25, self.hub_left + 0.8, vssa + 0.25)
+            d.via("m2", "m3", self.hub_left + 0.45, vssa)
+            d.hline("m2", self.hub_left + 0.45, right, vssa, 0.4)
 
-        level_x, level_cr_c, level_cr_r, level_vcm = y(5.35), y(6.2), y(11.9), y(12.6)
-        for cr, x in zip(order, devices):
-            d.via("m1", "m4", x - STRAP, level_x)                     # X on the connect source
-            for strap, level in ((x + STRAP, level_cr_c), (x - STRAP, level_cr_r)):
-                d.via("m1", "m3", strap, level)                       # C_R on connect drain, reset source
-                d.hline("m3", strap, spine[cr], level, 0.5)
-                d.via("m3", "m4", spine[cr], level)
-            d.via("m1", "m2", x + STRAP, level_vcm)                   # VCM on the reset drain
-
-        # X lines from the pins, up the centre column to the connect gates
-        for k, x in self.x_line.items():
-            d.vline("m4", x, self.strip_bottom + 0.2, level_x)
-            d.label(f"X{k}", "m4", x, self.strip_bottom + 0.4)
+        # every bus spans the hub, so that each spine and riser crosses the same lines
+        for name, level in buses:
+            span = CON_SPAN if name == "CON" else HUB_EDGE
+            d.hline("m2", middle - span, middle + span, level, 0.4 if name == "VDDA" else 0.3)
+            d.via("m1", "m2", middle + CONTROL[name], level)
 
         # control and supply lines from the strip, in metal 1 under the dummies of the centre column
-        right = devices[-1] + 0.875
-        lines = {"CON": 175.45, "RST": 176.05, "CONB": 176.65, "VCM": 177.25, "VDDA": 188.3, "RSTB": 188.9}
-        ends = {"CON": bus["CON"], "RST": bus["RST"], "CONB": bus["CONB"], "VCM": level_vcm,
-                "VDDA": vdda["reset"], "RSTB": bus["RSTB"]}
-        for name, x in lines.items():
+        for name, offset in CONTROL.items():
+            top = max(level for bus, level in buses if bus == name)
             bottom = self.p_rail if name == "VDDA" else self.strip_bottom + 0.2
-            d.vline("m1", x, bottom, ends[name])
-            d.via("m1", "m2", x, ends[name])
+            d.vline("m1", middle + offset, bottom, top, 0.17 if abs(offset) < 4 else 0.26)
             if name == "VDDA":
-                d.via("m1", "m2", x, bottom)
-                d.via("m1", "m2", x, vdda["connect"])
+                d.via("m1", "m2", middle + offset, bottom)
             else:
-                d.label(name, "m1", x, self.strip_bottom + 0.4)
-        d.via("m1", "m2", lines["VCM"], self.vcm_track)
-        for name in ("CON", "RST", "CONB"):
-            d.hline("m2", lines[name] - 0.2, devices[-1] + 0.3, bus[name])
-        d.hline("m2", devices[0] - 0.3, lines["RSTB"] + 0.2, bus["RSTB"])
-        d.hline("m2", lines["VCM"] - 0.2, devices[-1] + STRAP + 0.2, level_vcm)
-        for tier in tiers:
-            d.hline("m2", devices[0] - 1.0, lines["VDDA"] + 0.2, vdda[tier], 0.4)
-            # VSSA from the bottom plate of the unit on the left, through a metal 3 tab
-            d.rect("m3", self.hub_left, vssa[tier] - 0.25, self.hub_left + 0.8, vssa[tier] + 0.25)
-            d.via("m2", "m3", self.hub_left + 0.45, vssa[tier])
-            d.hline("m2", self.hub_left + 0.45, right + 0.2, vssa[tier], 0.4)
+                d.label(name, "m1", middle + offset, self.strip_bottom + 0.4)
+        d.via("m1", "m2", middle + CONTROL["VCM"], self.vcm_track)
 
+        # VSSA walls in metal 4 between the hub and the C_R units beside it: the left one on the bottom
+        # plate contact of the units on the left, the right one joined to it across the top
+        top = y(PITCH_Y * 4 - 0.25)
+        d.rect("m4", self.hub_left - 0.1, y(0.5), self.hub_left + 0.25, top + 0.15)
+        d.rect("m4", self.hub_right - 0.45, y(0.5), self.hub_right - 0.15, top + 0.15)
+        d.hline("m4", self.hub_left - 0.1, self.hub_right - 0.15, top)
+
+        # X lines from the pins up the centre column to the connect gates
+        connect_level = y(TIERS["connect"] + reach["nsw24"] + 0.35)
+        for k, x in self.x_line.items():
+            d.vline("m4", x, self.strip_bottom + 0.2, connect_level)
+            d.label(f"X{k}", "m4", x, self.strip_bottom + 0.4)
+
+        # every C_R spine and every CRN riser spans all the exits
+        for cr in HUB_ORDER:
+            d.vline("m3", self.spine[cr], y(SPINE_SPAN[0]), y(SPINE_SPAN[1]))
+            d.vline("m3", self.riser_x[cr], y(RISER_SPAN[0]), y(RISER_SPAN[1]))
+
+        # exits: metal 4 from the spine, metal 5 from inside the wall straight to the unit
+        for cr, side, height in EXITS:
+            level = y(height)
+            pad = middle + side * PAD
+            d.via("m3", "m4", self.spine[cr], level)
+            d.hline("m4", self.spine[cr], pad, level, 0.5)
+            d.via("m4", "m5", pad, level)
+            column = CENTRE + side
+            d.hline("m5", pad, beside(column, -side), level, 1.6)
+            self.plate_via(column, -side, level)
         self.fan_out()
 
     def fan_out(self):
-        """C_R from the hub to each capacitor's three units."""
+        """Switched units: the inner risers leave the top of the hub, the outer ones its bottom."""
         d = self.draw
-        s = self.spine
-        y = lambda offset: self.hub_base + offset
-        low_a, low_c = y(1.5), y(2.3)
-
-        # CR0: units (1,10), (3,11), (5,9)
-        d.vline("m4", s["A"], low_a, y(30.5))
-        d.hline("m4", strip_x(11), 191.0, y(23.0))
-        d.via("m3", "m4", 191.0, y(23.0))
-        d.hline("m3", s["A"], 191.0, y(23.0))
-        d.via("m3", "m4", s["A"], y(23.0))
-        self.plate_via(9, 1, unit_y(5))
-        d.path("m5", [(beside(9, 1), unit_y(5)), (176.2, unit_y(5)), (176.2, low_a)], 1.6)
-        d.via("m3", "m5", 176.2, low_a)
-        d.hline("m3", 176.2, s["A"], low_a)
-        d.via("m3", "m4", s["A"], low_a)
-        top = unit_y(1) - STRIP_REACH
-        d.path("m4", [(s["A"], y(30.5)), (186.7, y(30.5)), (186.7, top + 0.05), (strip_x(10), top + 0.05)])
-
-        # CR1: units (2,12), (3,9), (4,9)
-        d.vline("m4", s["B"], y(6.2), y(26.5))
-        self.plate_via(9, 1, y(20.75))
-        d.hline("m5", beside(9, 1), 177.3, y(20.75), 1.6)
-        d.via("m4", "m5", 177.3, y(20.75))
-        d.hline("m4", 177.3, s["B"], y(20.75))
-        d.via("m3", "m4", s["B"], y(26.5))
-        d.hline("m3", s["B"], 191.0, y(26.5))
-        d.via("m3", "m5", 191.0, y(26.5))
-        d.path("m5", [(191.0, y(26.5)), (222.0, y(26.5)), (222.0, unit_y(2) - 4.2), (beside(12, 1), unit_y(2) - 4.2)], 1.6)
-        self.plate_via(12, 1, unit_y(2) - 4.2)
-
-        # CR2: units (2,9), (2,10), (5,11); its spine runs on into the strip of (2,10)
-        d.path("m4", [(s["C"], low_c), (s["C"], self.hub_base + 32.0), (strip_x(10), self.hub_base + 32.0)])
-        d.vline("m4", strip_x(10), self.hub_base + 32.0, unit_y(2) - STRIP_REACH + 0.1, 0.33)
-        self.plate_via(9, 1, unit_y(2) + 3.3)
-        d.hline("m5", beside(9, 1), beside(10, -1), unit_y(2) + 3.3, 1.6)
-        self.plate_via(10, -1, unit_y(2) + 3.3)
-        self.plate_via(11, -1, unit_y(5))
-        d.path("m5", [(beside(11, -1), unit_y(5)), (191.2, unit_y(5)), (191.2, low_c)], 1.6)
-        d.via("m3", "m5", 191.2, low_c)
-        d.hline("m3", s["C"], 191.2, low_c)
-        d.via("m3", "m4", s["C"], low_c)
-
-        # CR3: units (2,11), (3,8), (4,11)
-        d.vline("m4", s["D"], y(6.2), y(31.5))
-        d.hline("m4", s["D"], strip_x(11), y(15.75))
-        d.via("m3", "m4", s["D"], y(25.0))
-        d.hline("m3", 177.0, s["D"], y(25.0))
-        d.via("m3", "m5", 177.0, y(25.0))
-        d.hline("m5", beside(8, 1), 177.0, y(25.0), 1.6)
-        self.plate_via(8, 1, y(25.0))
-        d.path("m4", [(s["D"], y(31.5)), (190.3, y(31.5)), (190.3, unit_y(2) - 1.7)])
-        d.via("m4", "m5", 190.3, unit_y(2) - 1.7)
-        d.hline("m5", 190.3, beside(11, -1), unit_y(2) - 1.7, 1.6)
-        self.plate_via(11, -1, unit_y(2) - 1.7)
+        bottom, top = (self.hub_base + end for end in RISER_SPAN)
+        high, low = unit_y(1) - 7.0, unit_y(ROWS - 2) + 7.0
+        for cr, column, end, level in (("A", CENTRE - 1, top, high), ("B", CENTRE + 1, top, high),
+                                       ("C", CENTRE - 1, bottom, low), ("D", CENTRE + 1, bottom, low)):
+            x = self.riser_x[cr]
+            side = 1 if column < CENTRE else -1
+            d.via("m3", "m5", x, end)
+            d.path("m5", [(x, end), (x, level), (beside(column, side), level)], 1.6)
+            self.plate_via(column, side, level)
 
     def plate_via(self, column, side, y):
         """Up to metal 5 from a unit's top plate, beside its contact strip."""

@@ -1,9 +1,11 @@
 """Centre, bandwidth, gain, selectivity and image of the whole filter from one multi-tone record.
 
 The deck writes filter.txt: time, h0..h3 (OUTIP, OUTQP, OUTIN, OUTQN) and pa (the phase generator's PA),
-and filter_params.txt: the tone plan as run and tflip, when the image's sign reverses. The complex
-output y = (H0 - H2) + j (H1 - H3) is sampled at the end of every PB, so a tone at input frequency f
-appears at f - f_clk/8, and the I/Q mirror of a tone at f appears at -f - f_clk/8.
+and filter_params.txt: the tone plan as run, tflip, when the image's sign reverses, tnarrow, when
+NARROW rises, and tflip2, when the image's sign is restored. The complex output
+y = (H0 - H2) + j (H1 - H3) is sampled at the end of every PB, so a tone at input frequency f appears at
+f - f_clk/8, and the I/Q mirror of a tone at f appears at -f - f_clk/8. The wide mode's figures come
+from the samples before tnarrow, and the narrow mode's, named narrow_*, from those after it.
 """
 
 import argparse
@@ -17,7 +19,7 @@ from . import plan, records, sampling, spectral
 NUISANCE = [0.0, plan.CENTRE, -plan.CENTRE, 2 * plan.CENTRE]
 
 
-def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False):
+def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False, alpha=plan.ALPHA_NOMINAL):
     """Figures of one record whose FLIPPED tones reverse their sign at 'flip'. with_gains adds each
     tone's gain (output amplitude where the tone lands over its input amplitude), by tone name.
 
@@ -28,12 +30,30 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
     """
     instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
     y, _ = sampling.outputs(table, instants)
-    return analyse_samples(instants, y, flip, flip_settle, tones, with_gains)
+    return analyse_samples(instants, y, flip, flip_settle, tones, with_gains, alpha)
 
 
-def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False):
+def analyse_modes(table, timing, settle=plan.SETTLE, mode_settle=plan.MODE_SETTLE, flip_settle=plan.FLIP_SETTLE):
+    """Figures of both bandwidths from one record in which NARROW rises at timing["tnarrow"]: the
+    wide mode's with the image reversed at timing["tflip"], and the narrow mode's, under names that
+    start with narrow_, with the image restored at timing["tflip2"]. The samples from tnarrow to
+    tnarrow + mode_settle are dropped, and the narrow fit starts from the narrow pole."""
+    if not timing["tflip"] < timing["tnarrow"] < timing["tflip2"]:
+        raise records.RecordError(f"the record reverses the image at {timing['tflip']:g} s, raises NARROW at"
+                                  f" {timing['tnarrow']:g} s and restores the image at {timing['tflip2']:g} s, out of order")
+    instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
+    y, _ = sampling.outputs(table, instants)
+    wide = instants < timing["tnarrow"]
+    narrow = instants >= timing["tnarrow"] + mode_settle
+    figures = analyse_samples(instants[wide], y[wide], timing["tflip"], flip_settle)
+    narrowed = analyse_samples(instants[narrow], y[narrow], timing["tflip2"], flip_settle, alpha=plan.ALPHA_NARROW)
+    figures.update({f"narrow_{name}": value for name, value in narrowed.items()})
+    return figures
+
+
+def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False, alpha=plan.ALPHA_NOMINAL):
     """The same figures from end-of-PB samples y = (H0 - H2) + j (H1 - H3) at the given instants,
-    all taken after the start-up has settled."""
+    all taken after the start-up has settled. alpha is the pole that the first fit starts from."""
     tones = tones or plan.TONES
     instants, y = np.asarray(instants, float), np.asarray(y, complex)
     if instants.shape != y.shape:
@@ -58,7 +78,7 @@ def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None,
     columns += NUISANCE
     envelopes += [None] * len(NUISANCE)
 
-    alpha, offset = plan.ALPHA_NOMINAL, 0.0
+    offset = 0.0
     for _ in range(2):
         decay = np.where(instants >= flip, alpha ** ((instants - flip) * plan.UPDATE), 0.0)
         start = alpha ** ((instants - instants[0]) * plan.UPDATE)
@@ -72,7 +92,9 @@ def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None,
         if shape is None:
             break
         alpha, offset = shape.alpha, shape.shape.centre - plan.CENTRE
-    figures["nyquist_pattern_mv"] = abs(found[-3]) * 1e3
+    # The switch pattern at the output's Nyquist frequency, and the largest of every pattern line
+    figures["pattern_uv"] = abs(found[-3]) * 1e6
+    figures["pattern_lines_uv"] = max(abs(value) for value in found[-2 - len(NUISANCE):-2]) * 1e6
     figures["samples"] = float(len(instants))
     return (figures, gains) if with_gains else figures
 
@@ -111,17 +133,18 @@ def judge(gains, mirrors, where, wrong=None, with_shape=False):
     return (figures, shape) if with_shape else figures
 
 
-def deck_plan(path, tones=None):
+def deck_plan(path, tones=None, timing=("tflip",)):
     """The time at which the image reverses, from the plan that the deck wrote, after checking that
-    the deck ran the tones that the measurement fits."""
+    the deck ran the tones that the measurement fits. With more than one name in timing, a dict of
+    those times."""
     tones = tones or plan.TONES
-    names = [f"{kind}{index}" for kind in "fa" for index in range(1, len(tones) + 1)] + ["tflip"]
+    names = [f"{kind}{index}" for kind in "fa" for index in range(1, len(tones) + 1)] + list(timing)
     run = records.parameters(path, names)
     for index, (name, frequency, amplitude) in enumerate(tones, start=1):
         if not math.isclose(run[f"f{index}"], abs(frequency), rel_tol=1e-6) or not math.isclose(run[f"a{index}"], amplitude, rel_tol=1e-6):
             raise records.RecordError(f"the deck ran tone {index} at {run[f'f{index}']:g} Hz and {run[f'a{index}']:g} V,"
                                       f" where the plan has {name} at {abs(frequency):g} Hz and {amplitude:g} V")
-    return run["tflip"]
+    return run["tflip"] if tuple(timing) == ("tflip",) else {name: run[name] for name in timing}
 
 
 def main():
@@ -132,7 +155,7 @@ def main():
     def run():
         place = records.folder(args.folder)
         table = records.read(place / "filter.txt", ["time"])
-        figures = analyse(table, deck_plan(place / "filter_params.txt"))
+        figures = analyse_modes(table, deck_plan(place / "filter_params.txt", timing=("tflip", "tnarrow", "tflip2")))
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

@@ -18,7 +18,9 @@ RESET_LOG = "reset_gates.log"
 BENCH_END = "end of bench_phasegen"
 RESET_END = "end of reset_phasegen"
 # Figures of the model's responses, printed by the RTL run as they come
-MODEL_FIGURES = ["centre_gain_db", "expected_gain_db", "image_db", "expected_image_db", "test_gain_db", "expected_test_gain_db"]
+MODEL_FIGURES = ["centre_gain_db", "expected_gain_db", "image_db", "expected_image_db", "narrow_gain_db", "expected_narrow_gain_db",
+                 "narrow_image_db", "expected_narrow_image_db", "pole", "expected_pole", "narrow_pole", "expected_narrow_pole",
+                 "test_gain_db", "expected_test_gain_db"]
 
 LINE = re.compile(r"^([a-z_]+) = (\S+)$")
 TIMEOUT_S = 600

@@ -1,5 +1,6 @@
 """Worst case over the mismatch samples of a signoff sim run: image, mirror, gain spread and the
-test-mode prediction error, read from each sample's post.log (CORNER_sample_N folders)."""
+test-mode prediction error of each bandwidth mode, read from each sample's post.log (CORNER_sample_N
+folders). The narrow mode's figures are named narrow_*."""
 
 import argparse
 import re
@@ -22,42 +23,45 @@ def samples(bench_folder, corner):
     return dict(sorted(found.items()))
 
 
-def filter_summary(figures):
-    """Worst image and mirror (smallest) and the gain's spread over the samples."""
+def filter_summary(figures, mode=""):
+    """Worst image and mirror (smallest) and the gain's spread over the samples, of the mode whose
+    figures start with 'mode'."""
     for number, values in figures.items():
         for name in ("image_db", "image_mirror_db", "gain_db"):
-            if name not in values:
-                raise records.RecordError(f"sample {number} has no {name}")
-    image = min(figures.items(), key=lambda item: item[1]["image_db"])
-    mirror = min(figures.items(), key=lambda item: item[1]["image_mirror_db"])
-    gains = np.array([values["gain_db"] for values in figures.values()])
-    return {
-        "filter_samples": len(figures),
-        "image_worst_db": image[1]["image_db"],
+            if mode + name not in values:
+                raise records.RecordError(f"sample {number} has no {mode + name}")
+    image = min(figures.items(), key=lambda item: item[1][mode + "image_db"])
+    mirror = min(figures.items(), key=lambda item: item[1][mode + "image_mirror_db"])
+    gains = np.array([values[mode + "gain_db"] for values in figures.values()])
+    summary = {
+        "image_worst_db": image[1][mode + "image_db"],
         "image_worst_sample": image[0],
-        "mirror_worst_db": mirror[1]["image_mirror_db"],
+        "mirror_worst_db": mirror[1][mode + "image_mirror_db"],
         "mirror_worst_sample": mirror[0],
         "gain_min_db": gains.min(),
         "gain_max_db": gains.max(),
         "gain_spread_db": gains.max() - gains.min(),
         "gain_sigma_db": gains.std(ddof=1) if len(gains) > 1 else 0.0,
     }
+    return {"filter_samples": len(figures), **{mode + name: value for name, value in summary.items()}}
 
 
-def testmode_summary(figures):
-    """The prediction error farthest from zero, with its sign."""
+def testmode_summary(figures, mode=""):
+    """The prediction error farthest from zero, with its sign, of the mode whose figures start with
+    'mode'."""
+    name = mode + "predict_error_db"
     for number, values in figures.items():
-        if "predict_error_db" not in values:
-            raise records.RecordError(f"sample {number} has no predict_error_db")
-    worst = max(figures.items(), key=lambda item: abs(item[1]["predict_error_db"]))
-    errors = np.array([values["predict_error_db"] for values in figures.values()])
-    return {
-        "testmode_samples": len(figures),
-        "predict_error_worst_db": worst[1]["predict_error_db"],
+        if name not in values:
+            raise records.RecordError(f"sample {number} has no {name}")
+    worst = max(figures.items(), key=lambda item: abs(item[1][name]))
+    errors = np.array([values[name] for values in figures.values()])
+    summary = {
+        "predict_error_worst_db": worst[1][name],
         "predict_error_worst_sample": worst[0],
         "predict_error_mean_db": errors.mean(),
         "predict_error_sigma_db": errors.std(ddof=1) if len(errors) > 1 else 0.0,
     }
+    return {"testmode_samples": len(figures), **{mode + key: value for key, value in summary.items()}}
 
 
 def main():
@@ -77,8 +81,10 @@ def main():
                 continue
             figures = samples(folder, args.corner)
             for number, values in figures.items():
-                print(f"# {name} sample {number}: " + ", ".join(f"{key} {values[key]:.4g}" for key in shown if key in values))
-            summary.update(summarise(figures))
+                for mode in ("", "narrow_"):
+                    print(f"# {name} {mode or 'wide_'}sample {number}: " + ", ".join(f"{key} {values[mode + key]:.4g}" for key in shown if mode + key in values))
+            for mode in ("", "narrow_"):
+                summary.update(summarise(figures, mode))
         records.report(summary)
 
     records.main(run)

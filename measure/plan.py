@@ -25,12 +25,15 @@ OUT_OF_CHANNEL = ["low_0p4", "high_1p6", "image"]
 FLIPPED = ["image"]
 MIRROR_TONE = "image_1p1"
 
-# Samples dropped after EN, and after the image's sign reversal, while the pole's transient decays
-SETTLE = 10e-6
-FLIP_SETTLE = 4e-6
+# Samples dropped after EN, after the image's sign reversal and after NARROW rises. What is left of the
+# pole's transients is fitted, and dropping more moved no figure by more than 0.1 kHz or 0.01 dB.
+SETTLE = 8e-6
+FLIP_SETTLE = 2e-6
+MODE_SETTLE = 2e-6
 
-# Nominal pole of the unit ratio C_H : C_R = 18 : 3
+# Nominal pole of the unit ratio C_H : C_R = 18 : 3, and 18 : 2 with NARROW high
 ALPHA_NOMINAL = 18 / 21
+ALPHA_NARROW = 18 / 20
 
 
 def window(alpha, frequency=CENTRE, update=UPDATE):
@@ -60,5 +63,6 @@ def test_correction_db(alpha=ALPHA_NOMINAL):
     return 20 * math.log10(window(alpha) / sawtooth_mean(alpha))
 
 
-# The datasheet's fixed correction, rounded from test_correction_db() at the nominal pole
+# The datasheet's fixed corrections, rounded from test_correction_db() at the nominal poles
 TEST_CORRECTION_DB = -0.24
+TEST_CORRECTION_NARROW_DB = -0.45

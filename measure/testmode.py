@@ -1,10 +1,13 @@
 """Test-mode prediction: the DC gain read through the test buffer in test mode, with the datasheet's
 fixed correction, against the normal-mode centre gain.
 
-The deck writes testmode.txt (time, h0..h3, pa, toutp, toutn) from one record in three parts of
-tpart each: test mode with a DC input of +level on I and Q, test mode with -level, then normal mode
-with a centre tone of amplitude amp. It prints level, amp and tpart to testmode_params.txt. The tester's reading is the mean of TOUTP - TOUTN over whole updates, which sits below the
-end-of-PB value because the held history capacitor ramps within each update.
+The deck writes testmode.txt (time, h0..h3, pa, toutp, toutn) from one record in six parts that end
+at e1..e6: with NARROW high, test mode with a DC input of +level on I and Q, test mode with -level and
+normal mode with a centre tone of amplitude amp; then with NARROW low, normal mode with the tone, test
+mode with -level and test mode with +level. It prints level, amp and e1..e6 to testmode_params.txt.
+The tester's reading is the mean of TOUTP - TOUTN over whole updates, which sits below the end-of-PB
+value because the held history capacitor ramps within each update. The narrow mode's figures are
+named narrow_*, and each mode has its own correction.
 """
 
 import argparse
@@ -59,6 +62,14 @@ def analyse(table, ends, level, amplitude, updates=4, correction=plan.TEST_CORRE
     }
 
 
+def analyse_modes(table, ends, level, amplitude, updates=4):
+    """Both modes' figures from the six-part record that ends at ends[0..5]."""
+    figures = analyse(table, (ends[5], ends[4], ends[3]), level, amplitude, updates)
+    narrow = analyse(table, ends[:3], level, amplitude, updates, plan.TEST_CORRECTION_NARROW_DB)
+    figures.update({f"narrow_{name}": value for name, value in narrow.items()})
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
@@ -67,9 +78,12 @@ def main():
 
     def run():
         place = records.folder(args.folder)
-        run = records.parameters(place / "testmode_params.txt", ["level", "amp", "tpart"])
-        ends = [run["tpart"] * part for part in (1, 2, 3)]
-        figures = analyse(records.read(place / "testmode.txt", ["time"]), ends, run["level"], run["amp"], args.updates)
+        names = [f"e{part}" for part in range(1, 7)]
+        run = records.parameters(place / "testmode_params.txt", ["level", "amp", *names])
+        ends = [run[name] for name in names]
+        if any(later <= earlier for earlier, later in zip(ends, ends[1:])):
+            raise records.RecordError(f"the parts end at {ends}, out of order")
+        figures = analyse_modes(records.read(place / "testmode.txt", ["time"]), ends, run["level"], run["amp"], args.updates)
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")
         records.report(figures)
 

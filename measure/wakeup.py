@@ -1,11 +1,14 @@
 """Wake-up: from EN rising until the centre-tone gain stays within 1 dB, and the output common mode
-within 10 mV, of their final values.
+within 10 mV, of their final values, in each bandwidth mode, and the same for a change of mode.
 
-The deck writes wakeup.txt (time, h0..h3, pa and vcmi) from one record that starts with EN low, raises EN at
-ten and runs on long after the filter has settled, and prints ten, the tone's amplitude amp and the
-supply vdd to wakeup_params.txt. The final values are the means over the last
---final seconds. final_drift_mv, the common mode's drift across that window, shows whether the record
-was long enough to give a final value at all.
+The deck writes wakeup.txt (time, h0..h3, pa and vcmi) from a record that starts with EN low and
+NARROW low, raises EN at ten and NARROW at tmode, and wakeup_narrow.txt from one that raises EN with
+NARROW high and lowers NARROW at tmode. It prints ten, tmode, the tone's amplitude amp and the supply
+vdd to wakeup_params.txt. Each part runs on long after the filter has settled, and its final values
+are the means over its last --final seconds. final_drift_mv, the common mode's drift across that
+window, shows whether the part was long enough to give a final value at all. The narrow wake-up's
+figures are named narrow_*, and to_narrow_us and to_wide_us are the mode changes' settling times
+from tmode.
 
 wakeup_nodes.txt holds PRE, VCMI and the inputs (in_*) and every node of the transconductors and their
 replica (node_*) on the simulator's own steps. From them come the lowest and highest node after EN, and
@@ -88,6 +91,33 @@ def analyse(table, enable, amplitude, final=4e-6, grid=125e-9):
     return figures
 
 
+def until(table, stop):
+    """The part of a record up to 'stop'."""
+    inside = np.asarray(table["time"]) <= stop
+    if inside.sum() < 2 or inside.all():
+        raise records.RecordError(f"the record does not reach past {stop:g} s")
+    return {name: np.asarray(values)[inside] for name, values in table.items()}
+
+
+def modes(wide, narrow, enable, change, amplitude, final=4e-6):
+    """Figures of both records: each mode's wake-up up to the change, and each change of mode."""
+    figures = analyse(until(wide, change), enable, amplitude, final)
+    woken = analyse(until(narrow, change), enable, amplitude, final)
+    figures.update({f"narrow_{name}": woken[name] for name in ("gain_settle_us", "cm_settle_us", "final_gain_db", "final_cm_v", "final_drift_mv")})
+    to_narrow = analyse(wide, change, amplitude, final)
+    to_wide = analyse(narrow, change, amplitude, final)
+    figures.update({
+        "to_narrow_us": to_narrow["gain_settle_us"],
+        "to_wide_us": to_wide["gain_settle_us"],
+        "to_narrow_cm_us": to_narrow["cm_settle_us"],
+        "to_wide_cm_us": to_wide["cm_settle_us"],
+        "to_narrow_step_db": to_narrow["final_gain_db"] - figures["final_gain_db"],
+        "to_wide_step_db": to_wide["final_gain_db"] - woken["final_gain_db"],
+        "mode_drift_mv": max(woken["final_drift_mv"], to_narrow["final_drift_mv"], to_wide["final_drift_mv"]),
+    })
+    return figures
+
+
 def nodes(table, enable, vdd, final=4e-6):
     """Excursions of the watched nodes from EN on, and VCMI's settling against the release of PRE."""
     time = table["time"]
@@ -121,8 +151,9 @@ def main():
 
     def run():
         place = records.folder(args.folder)
-        run = records.parameters(place / "wakeup_params.txt", ["ten", "amp", "vdd"])
-        figures = analyse(records.read(place / "wakeup.txt", ["time"]), run["ten"], run["amp"], args.final)
+        run = records.parameters(place / "wakeup_params.txt", ["ten", "tmode", "amp", "vdd"])
+        figures = modes(records.read(place / "wakeup.txt", ["time"]), records.read(place / "wakeup_narrow.txt", ["time"]),
+                        run["ten"], run["tmode"], run["amp"], args.final)
         table = records.read(place / "wakeup_nodes.txt", ["time", "pre", "in_vcmi"])
         figures.update(nodes(table, run["ten"], run["vdd"], args.final))
         figures["cpu_s"] = records.cpu_seconds(place / "run.log")

@@ -4,8 +4,9 @@
 // transconductor output X_k is a current g v/2 with an output resistance, and in rotation state u
 // it feeds history capacitor H_((k-u) mod 4) through the rotator's on-resistance. Its C_R joins it
 // through the connect gate in PA and is reset to VCM in PB, so each history capacitor loses a share
-// of its charge per update. The outputs are the differences H0 - H2 and H1 - H3, which the receiver
-// reads at the end of PB. Voltages are taken from VCM.
+// of its charge per update. With NAR high one unit of each C_R is held at VCM, so C_R and its
+// connect path take their narrow values. The outputs are the differences H0 - H2 and H1 - H3, which
+// the receiver reads at the end of PB. Voltages are taken from VCM.
 
 module hamrot_model (
     input  logic       EN,
@@ -13,6 +14,7 @@ module hamrot_model (
     input  logic       PA,
     input  logic       PB,
     input  logic       PRE,
+    input  logic       NAR,
     input  real        vin_i,
     input  real        vin_q,
     output real        out_a,
@@ -27,6 +29,9 @@ module hamrot_model (
   real c_x       = 57.8e-15;  // F, X node: transconductor drains, rotator side and wiring
   real r_rot     = 1127.0;    // Ohm, rotator gate on, between X and H
   real r_con     = 542.0;     // Ohm, connect gate on, between X and C_R
+  // The narrow pair comes from the same bench with the rotor simulated from its schematic
+  real c_r_narrow   = 1.005e-12; // F, C_R node with one unit held at VCM (NAR high)
+  real r_con_narrow = 602.0;     // Ohm, connect gate on with one unit held
   real t_rot_on  = 2.92;      // ns, from a ROT edge to its rotator gates on or off
   real t_rot_off = 0.64;
   real t_con_on  = 10.33;     // ns, from a PA edge to the C_R connect gates on or off
@@ -37,10 +42,11 @@ module hamrot_model (
 
   localparam real UPDATE = 250.0e-9;  // s, two clocks of 8 MHz
 
-  // Pole magnitude that these parameters give: the C_R share, the charge each X carries on and the
-  // leak of the output resistance over one update. The logic bench takes its expected responses
-  // from it.
+  // Pole magnitude that these parameters give in each mode: the C_R share, the charge each X carries
+  // on and the leak of the output resistance over one update. The logic bench takes its expected
+  // responses from it.
   real alpha1;
+  real alpha1_narrow;
 
   // Node voltages against VCM
   real h[4];
@@ -51,6 +57,7 @@ module hamrot_model (
   logic [3:0] rotator = '0;
   logic       connect = 1'b0;
   logic       reset   = 1'b0;
+  logic       narrow  = 1'b0;
 
   initial begin : load_parameters
     string path, name;
@@ -76,6 +83,8 @@ module hamrot_model (
         else if (name == "c_x")       c_x = value;
         else if (name == "r_rot")     r_rot = value;
         else if (name == "r_con")     r_con = value;
+        else if (name == "c_r_narrow")   c_r_narrow = value;
+        else if (name == "r_con_narrow") r_con_narrow = value;
         else if (name == "t_rot_on")  t_rot_on = value;
         else if (name == "t_rot_off") t_rot_off = value;
         else if (name == "t_con_on")  t_con_on = value;
@@ -88,10 +97,12 @@ module hamrot_model (
       $fclose(file);
     end
 
-    if (!(g > 0 && r_out > 0 && c_r > 0 && c_h > 0 && c_x > 0 && r_rot > 0 && r_con > 0 && step > 0))
+    if (!(g > 0 && r_out > 0 && c_r > 0 && c_h > 0 && c_x > 0 && r_rot > 0 && r_con > 0 && step > 0
+          && c_r_narrow > 0 && r_con_narrow > 0))
       $fatal(1, "hamrot_model: every capacitance, resistance, g and the step must be positive");
 
-    alpha1 = pole_estimate();
+    alpha1 = pole_estimate(c_r);
+    alpha1_narrow = pole_estimate(c_r_narrow);
   end
 
   for (genvar u = 0; u < 4; u++) begin : rotator_gates
@@ -108,6 +119,14 @@ module hamrot_model (
     if (PB) reset <= #(t_rst_on) 1'b1;
     else    reset <= #(t_rst_off) 1'b0;
 
+  // Mode change. The phase generator moves NAR while C_R sits at VCM, where nothing changes, but a
+  // unit that joins at any other time shares the charge of C_R from VCM.
+  always @(NAR) begin
+    if (NAR !== 1'b1 && narrow)
+      for (int k = 0; k < 4; k++) r[k] = r[k] * c_r_narrow / c_r;
+    narrow = NAR === 1'b1;
+  end
+
   // Transconductor currents into X0..X3 (I+, Q+, I-, Q-); each inverter turns its input around
   function automatic real current(int k);
     if (!EN) return 0.0;
@@ -119,12 +138,12 @@ module hamrot_model (
     endcase
   endfunction
 
-  function automatic real pole_estimate();
+  function automatic real pole_estimate(input real c_rotating);
     real connected, share, carry;
     connected = (UPDATE / 2 - (t_con_on - t_con_off) * 1.0e-9) / UPDATE;
-    share = (c_h + c_x) / (c_h + c_x + c_r);
+    share = (c_h + c_x) / (c_h + c_x + c_rotating);
     carry = $sqrt((1.0 - c_x / (c_h + c_x)) ** 2 + (c_x / (c_h + c_x)) ** 2);
-    return share * carry * $exp(-UPDATE * (connected / (c_h + c_x + c_r) + (1.0 - connected) / (c_h + c_x)) / r_out);
+    return share * carry * $exp(-UPDATE * (connected / (c_h + c_x + c_rotating) + (1.0 - connected) / (c_h + c_x)) / r_out);
   endfunction
 
   // One backward-Euler step for each X with what is joined to it: the history capacitor through the
@@ -140,8 +159,8 @@ module hamrot_model (
     g_leak     = 1.0 / r_out;
     c_history  = c_h / dt;
     g_rotator  = 1.0 / r_rot;
-    c_rotating = c_r / dt;
-    g_connect  = 1.0 / r_con;
+    c_rotating = (narrow ? c_r_narrow : c_r) / dt;
+    g_connect  = 1.0 / (narrow ? r_con_narrow : r_con);
 
     for (int k = 0; k < 4; k++) begin
       joined = -1;

@@ -11,6 +11,7 @@ module model_bench;
   real  flip_at   = 1.0e9;   // ns, where the flipped tones reverse their sign
   real  decay     = 0.0;     // V on H0 - H2 at the start of a free decay
   real  decay_at  = 4000;    // ns
+  real  narrow_at = 1.0e9;   // ns, where NARROW rises (0 for narrow from the start)
   real  step      = 1.0;     // ns, mixer output update
 
   // Tones: frequency (Hz, negative for the lower side), differential amplitude (V), phase, flipped
@@ -25,19 +26,20 @@ module model_bench;
 
   logic       clk = 1'b0;
   logic       en  = 1'b0;
+  logic       narrow = 1'b0;
   logic [3:0] rot;
-  logic       pa, pb, pre, tben;
+  logic       pa, pb, pre, nar, tben;
   logic [3:0] sel;
   real        vin_i = 0.0, vin_q = 0.0;
   real        out_a, out_b;
 
   phasegen logic_block (
-      .CLK(clk), .EN(en), .TEST(1'b0), .TBUF(1'b0), .TSEL(2'b00),
-      .ROT(rot), .PA(pa), .PB(pb), .PRE(pre), .TBEN(tben), .SEL(sel)
+      .CLK(clk), .EN(en), .TEST(1'b0), .NARROW(narrow), .TBUF(1'b0), .TSEL(2'b00),
+      .ROT(rot), .PA(pa), .PB(pb), .PRE(pre), .NAR(nar), .TBEN(tben), .SEL(sel)
   );
 
   hamrot_model filter (
-      .EN(en), .ROT(rot), .PA(pa), .PB(pb), .PRE(pre),
+      .EN(en), .ROT(rot), .PA(pa), .PB(pb), .PRE(pre), .NAR(nar),
       .vin_i(vin_i), .vin_q(vin_q), .out_a(out_a), .out_b(out_b)
   );
 
@@ -56,6 +58,7 @@ module model_bench;
     void'($value$plusargs("flip_at=%g", flip_at));
     void'($value$plusargs("decay=%g", decay));
     void'($value$plusargs("decay_at=%g", decay_at));
+    void'($value$plusargs("narrow_at=%g", narrow_at));
     if ($value$plusargs("tones=%s", tone_path)) begin
       tone_file = $fopen(tone_path, "r");
       if (tone_file == 0) $fatal(1, "model_bench: cannot open %0s", tone_path);
@@ -70,7 +73,7 @@ module model_bench;
     if (!$value$plusargs("out=%s", path)) $fatal(1, "model_bench: no +out=FILE");
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "model_bench: cannot write %0s", path);
-    $fdisplay(file, "time a b pa");
+    $fdisplay(file, "time a b pa nar");
 
     #(enable_at) en = 1'b1;
     #(stop - enable_at);
@@ -103,8 +106,16 @@ module model_bench;
     filter.h[2] = -decay / 2;
   end
 
-  // End of PB: the value at each rising edge of PA, before the switches move
+  initial begin
+    #(narrow_at);
+    narrow = 1'b1;
+  end
+
+  // End of PB: the value at each rising edge of PA, before the switches move, with the mode of the
+  // update that ends there. NAR moves on that same edge, so the mode is taken at PB.
+  logic mode = 1'b0;
+  always @(posedge pb) mode = nar === 1'b1;
   always @(posedge pa)
-    $fdisplay(file, "%.6e %.9e %.9e 1", $realtime * 1.0e-9, out_a, out_b);
+    $fdisplay(file, "%.6e %.9e %.9e 1 %0d", $realtime * 1.0e-9, out_a, out_b, mode);
 
 endmodule

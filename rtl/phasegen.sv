@@ -2,6 +2,7 @@
 // switches drop to the precharge state without a clock. After EN rises and passes a two-flop
 // synchroniser, PRE is held for 16 more clocks, then each update runs PA and PB for one clock
 // period each and the one-hot rotation state steps at the end of PB (held at state 0 in test mode).
+// NARROW is synchronised like TEST and reaches NAR only at an update boundary, while C_R sits at VCM.
 // The rotation ring and the phase pair correct themselves, so a lost or extra bit is gone within
 // one rotation. ROT, PA, PB and PRE are flop outputs because they feed the break-before-make
 // driver directly.
@@ -10,12 +11,14 @@ module phasegen (
     input  logic       CLK,
     input  logic       EN,
     input  logic       TEST,
+    input  logic       NARROW,
     input  logic       TBUF,
     input  logic [1:0] TSEL,
     output logic [3:0] ROT,
     output logic       PA,
     output logic       PB,
     output logic       PRE,
+    output logic       NAR,
     output logic       TBEN,
     output logic [3:0] SEL
 );
@@ -24,6 +27,7 @@ module phasegen (
 
   logic [1:0] enable_sync;
   logic [1:0] test_sync;
+  logic [1:0] narrow_sync;
   logic [3:0] precharge_count;
   logic       enabled;
   logic       test_mode;
@@ -44,6 +48,18 @@ module phasegen (
   always_ff @(posedge CLK or negedge EN) begin
     if (!EN) test_sync <= 2'b00;
     else     test_sync <= {test_sync[0], TEST};
+  end
+
+  always_ff @(posedge CLK or negedge EN) begin
+    if (!EN) narrow_sync <= 2'b00;
+    else     narrow_sync <= {narrow_sync[0], NARROW};
+  end
+
+  // Bandwidth mode: free to follow during precharge, otherwise changed with the rotation state, so a
+  // unit leaves or joins C_R between a reset and the next connect
+  always_ff @(posedge CLK or negedge EN) begin
+    if (!EN)                 NAR <= 1'b0;
+    else if (PRE || rotate)  NAR <= narrow_sync[1];
   end
 
   // Precharge hold

@@ -11,14 +11,15 @@ VCM = 0.6
 HIGH = 1.8
 
 
-def rotor(inputs, length, g=(40e-6,) * 4, c_h=9e-12, c_r=1.5e-12, start=2e-6, test=False, steps=25, reverse=False):
+def rotor(inputs, length, g=(40e-6,) * 4, c_h=9e-12, c_r=1.5e-12, start=2e-6, test=False, steps=25, reverse=False,
+          narrow_at=None, c_r_narrow=1e-12):
     """Ideal history-capacitor voltages of the charge-rotation filter.
 
     inputs(t) gives the differential I and Q input voltages. g holds the transconductance of each
     output X0..X3 (I+, Q+, I-, Q-) for its inverter's half of the differential input. The phases
-    start at 'start'; before that every capacitor is held at VCM. Returns time, h (4 x N) and pa.
+    start at 'start'; before that every capacitor is held at VCM. From the first update that starts
+    at or after narrow_at, C_R is c_r_narrow. Returns time, h (4 x N) and pa.
     """
-    alpha = c_h / (c_h + c_r)
     times, values, phase_a = [0.0], [np.zeros(4)], [0.0]
     state = np.zeros(4)
     times.append(start)
@@ -33,6 +34,9 @@ def rotor(inputs, length, g=(40e-6,) * 4, c_h=9e-12, c_r=1.5e-12, start=2e-6, te
             update = (-update) % 4
         first = index % 2 == 0
         if first:
+            if narrow_at is not None and begin >= narrow_at:
+                c_r = c_r_narrow
+            alpha = c_h / (c_h + c_r)
             state = state * alpha
             times.append(begin + 1e-9)
             values.append(state.copy())
@@ -50,14 +54,14 @@ def rotor(inputs, length, g=(40e-6,) * 4, c_h=9e-12, c_r=1.5e-12, start=2e-6, te
     return np.array(times), VCM + np.array(values).T, np.array(phase_a)
 
 
-def tones(plan_tones, phases=None, flips=None):
+def tones(plan_tones, phases=None, flips=None, restore=math.inf):
     """inputs(t) for complex tones: a cos(2 pi f t + p) on I and a sin(2 pi f t + p) on Q. flips
-    gives, for a tone's name, the time from which its sign is reversed."""
+    gives, for a tone's name, the time from which its sign is reversed, until 'restore'."""
     phases = phases or [0.7 * index for index in range(len(plan_tones))]
     flips = flips or {}
 
     def inputs(t):
-        signs = [-1.0 if t >= flips.get(name, math.inf) else 1.0 for name, _, _ in plan_tones]
+        signs = [-1.0 if flips.get(name, math.inf) <= t < restore else 1.0 for name, _, _ in plan_tones]
         i = sum(s * a * math.cos(2 * math.pi * f * t + p) for (_, f, a), p, s in zip(plan_tones, phases, signs))
         q = sum(s * a * math.sin(2 * math.pi * f * t + p) for (_, f, a), p, s in zip(plan_tones, phases, signs))
         return i, q
@@ -75,21 +79,24 @@ def write(path, columns):
             stream.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
 
 
-def filter_record(path, plan_tones, flip=18e-6, flipped=("image",), pattern=0.0, **options):
-    """The filter bench's record. The flipped tones reverse their sign at 'flip'. pattern adds a
-    switch-charge pattern to H0 that alternates every update, which lands on the output's Nyquist
-    frequency."""
-    time, h, pa = rotor(tones(plan_tones, flips=dict.fromkeys(flipped, flip)), 30e-6, **options)
+def filter_record(path, plan_tones, flip=18e-6, flipped=("image",), pattern=0.0, length=30e-6, restore=math.inf, **options):
+    """The filter bench's record. The flipped tones reverse their sign at 'flip' until 'restore'.
+    pattern adds a switch-charge pattern to H0 that alternates every update, which lands on the
+    output's Nyquist frequency."""
+    time, h, pa = rotor(tones(plan_tones, flips=dict.fromkeys(flipped, flip), restore=restore), length, **options)
     h = h.copy()
     h[0] += pattern * np.where(np.floor((time - 2e-6 - 0.5e-9) / (2 * PHASE)) % 2 == 0, 1.0, -1.0)
     write(path, {"time": time, "h0": h[0], "h1": h[1], "h2": h[2], "h3": h[3], "pa": pa})
 
 
-def filter_params(path, plan_tones, flip=18e-6):
+def filter_params(path, plan_tones, flip=18e-6, narrow=None, restore=None):
     """filter_params.txt as the filter deck prints it."""
     lines = [f"f{index} = {abs(frequency):e}" for index, (_, frequency, _) in enumerate(plan_tones, start=1)]
     lines += [f"a{index} = {amplitude:e}" for index, (_, _, amplitude) in enumerate(plan_tones, start=1)]
-    Path(path).write_text("\n".join(lines + [f"tflip = {flip:e}"]) + "\n")
+    lines.append(f"tflip = {flip:e}")
+    if narrow is not None:
+        lines += [f"tnarrow = {narrow:e}", f"tflip2 = {restore:e}"]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def ideal_gain(g=40e-6, c_h=9e-12, c_r=1.5e-12, frequency=1e6):

@@ -68,7 +68,8 @@ class Filter(unittest.TestCase):
             path = self.folder / f"pattern{pattern:g}.txt"
             synthetic.filter_record(path, plan.TONES, pattern=pattern)
             figures = bench.analyse(records.read(path), FLIP)
-            self.assertAlmostEqual(figures["nyquist_pattern_mv"], abs(pattern) * 1e3, delta=0.02 * abs(pattern) * 1e3)
+            self.assertAlmostEqual(figures["pattern_uv"], abs(pattern) * 1e6, delta=0.02 * abs(pattern) * 1e6)
+            self.assertGreaterEqual(figures["pattern_lines_uv"], figures["pattern_uv"])
             self.assertAlmostEqual(figures["image_own_db"], self.plain["image_own_db"], delta=0.01)
 
     def test_wrong_reversal_time_reads_a_different_image(self):
@@ -115,6 +116,68 @@ class Filter(unittest.TestCase):
                         bench.judge(gains, dict.fromkeys(where, 0.5), where)["image_own_db"])
         self.assertGreater(bench.judge(gains, dict.fromkeys(where, 0.001), where)["image_mirror_db"],
                            bench.judge(gains, dict.fromkeys(where, 0.001), where)["image_own_db"])
+
+
+class BothModes(unittest.TestCase):
+    """One record in which C_R drops from 1.5 to 1.0 pF at 30 us, as NARROW does to the rotor."""
+
+    TIMING = {"tflip": 18e-6, "tnarrow": 30e-6, "tflip2": 45e-6}
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp())
+        cls.path = cls.folder / "modes.txt"
+        synthetic.filter_record(cls.path, plan.TONES, flip=18e-6, restore=45e-6, length=60e-6, narrow_at=30e-6, pattern=2e-5)
+        cls.figures = bench.analyse_modes(records.read(cls.path), cls.TIMING)
+        synthetic.filter_record(cls.folder / "wide.txt", plan.TONES, pattern=2e-5)
+        cls.wide = bench.analyse(records.read(cls.folder / "wide.txt"), FLIP)
+
+    def test_wide_figures_match_a_wide_record(self):
+        for name in ("centre_mhz", "bw_khz", "gain_db", "image_own_db"):
+            self.assertAlmostEqual(self.figures[name], self.wide[name], delta=0.002 * abs(self.wide[name]))
+
+    def test_narrow_bandwidth_and_gain_of_an_ideal_rotor(self):
+        alpha = 9 / 10
+        grid = np.linspace(0.8e6, 1.2e6, 40001)
+        response = np.array([true_response(f, alpha) for f in grid])
+        band = grid[response >= response.max() / math.sqrt(2)]
+        self.assertAlmostEqual(self.figures["narrow_bw_khz"] * 1e3, band[-1] - band[0], delta=1e3)
+        self.assertAlmostEqual(self.figures["narrow_centre_mhz"], 1.0, delta=0.002)
+        self.assertAlmostEqual(self.figures["narrow_gain_db"], spectral.db(synthetic.ideal_gain(c_r=1e-12)), delta=0.05)
+        # Two units in place of three: 3.5 dB more gain here, far from a factor of 2 either way
+        self.assertAlmostEqual(self.figures["narrow_gain_db"] - self.figures["gain_db"], 20 * math.log10(1.5 * 1.9 / 0.9 * 0.857 / 1.857), delta=0.3)
+
+    def test_narrow_image_of_an_ideal_rotor(self):
+        alpha = 9 / 10
+        expected = spectral.db(true_response(1e6, alpha) / true_response(-1e6, alpha))
+        self.assertAlmostEqual(self.figures["narrow_image_own_db"], expected, delta=0.1)
+        self.assertGreater(self.figures["narrow_image_own_db"], self.figures["image_own_db"] + 3)
+
+    def test_pattern_is_read_in_both_modes(self):
+        self.assertAlmostEqual(self.figures["pattern_uv"], 20.0, delta=0.5)
+        self.assertAlmostEqual(self.figures["narrow_pattern_uv"], 20.0, delta=0.5)
+
+    def test_mode_change_told_late_mixes_the_modes(self):
+        # Told that NARROW rose 4 us late, the wide fit takes 16 narrow samples
+        moved = bench.analyse_modes(records.read(self.path), dict(self.TIMING, tnarrow=34e-6))
+        self.assertGreater(abs(moved["bw_khz"] - self.figures["bw_khz"]), 2)
+
+    def test_times_out_of_order_fail(self):
+        for timing in (dict(self.TIMING, tnarrow=10e-6), dict(self.TIMING, tflip2=25e-6)):
+            with self.assertRaises(records.RecordError):
+                bench.analyse_modes(records.read(self.path), timing)
+
+    def test_record_that_ends_before_the_narrow_halves_fails(self):
+        with self.assertRaises(records.RecordError):
+            bench.analyse_modes(records.read(self.folder / "wide.txt"), self.TIMING)
+
+    def test_plan_without_the_mode_times_fails(self):
+        path = self.folder / "filter_params.txt"
+        synthetic.filter_params(path, plan.TONES)
+        with self.assertRaises(records.RecordError):
+            bench.deck_plan(path, timing=("tflip", "tnarrow", "tflip2"))
+        synthetic.filter_params(path, plan.TONES, narrow=30e-6, restore=45e-6)
+        self.assertEqual(bench.deck_plan(path, timing=("tflip", "tnarrow", "tflip2")), {"tflip": 18e-6, "tnarrow": 30e-6, "tflip2": 45e-6})
 
 
 class Inputs(unittest.TestCase):

@@ -126,24 +126,71 @@ class Inputs(unittest.TestCase):
         self.assertEqual(stop.exception.code, 1)
 
 
+def with_nar(table, update=None, delay=0.5e-9, extra=()):
+    """NAR rising 'delay' after the start of the given update (a PA phase index), and pulses of one
+    phase that start 'extra' seconds into the record."""
+    time = table["time"]
+    nar = np.zeros_like(time)
+    if update is not None:
+        nar[time >= START + update * PHASE + 0.5e-9 + delay] = HIGH
+    for moment in extra:
+        nar[(time >= moment) & (time < moment + PHASE)] = HIGH
+    return dict(table, nar=nar)
+
+
+class Mode(unittest.TestCase):
+    NARROW_AT = START + 20.1 * PHASE
+
+    def test_nar_at_the_update_boundary_has_no_fault(self):
+        figures = filter_cells.mode_faults(with_nar(logic(grid()), update=24), self.NARROW_AT)
+        self.assertEqual(figures["mode_faults"], 0)
+        self.assertAlmostEqual(figures["mode_delay_ns"], (3.9 * PHASE + 1e-9) * 1e9, delta=0.3)
+
+    def test_nar_that_never_rises_is_one_fault(self):
+        self.assertEqual(filter_cells.mode_faults(with_nar(logic(grid())), self.NARROW_AT)["mode_faults"], 1)
+
+    def test_nar_inside_an_update_counts(self):
+        # Rising with PB, the middle of an update
+        figures = filter_cells.mode_faults(with_nar(logic(grid()), update=23), self.NARROW_AT)
+        self.assertGreaterEqual(figures["mode_faults"], 1)
+
+    def test_late_nar_counts(self):
+        figures = filter_cells.mode_faults(with_nar(logic(grid()), update=28), self.NARROW_AT)
+        self.assertEqual(figures["mode_faults"], 1)
+
+    def test_early_pulse_counts(self):
+        figures = filter_cells.mode_faults(with_nar(logic(grid()), update=24, extra=[START + 4 * PHASE + 1e-9]), self.NARROW_AT)
+        self.assertGreaterEqual(figures["mode_faults"], 2)
+
+    def test_missing_nar_fails(self):
+        with self.assertRaises(records.RecordError):
+            filter_cells.mode_faults(logic(grid()), self.NARROW_AT)
+
+
 class Record(unittest.TestCase):
     def test_figures_of_an_ideal_rotor_with_one_upset(self):
         folder = Path(tempfile.mkdtemp())
-        time, h, _ = synthetic.rotor(synthetic.tones(plan.TONES, flips={"image": 14e-6}), 22e-6)
+        time, h, _ = synthetic.rotor(synthetic.tones(plan.TONES, flips={"image": 14e-6}), 24e-6)
         table = logic(time, start=2e-6, delay=0.0, upsets={30: 0b0101})
+        # NARROW at 22 us; NAR follows at the boundary of update 80 (22.0 us plus the synchroniser)
+        nar = np.where(time >= 2e-6 + 162 * PHASE, HIGH, 0.0)
         columns = {"time": time, **{f"h{index}": h[index] for index in range(4)}}
-        columns.update({name: table[name] for name in ("clk", "pa", "pb", *filter_cells.ROTATION)})
+        columns.update({name: table[name] for name in ("clk", "pa", "pb", *filter_cells.ROTATION)}, nar=nar)
         synthetic.write(folder / "filter_cells.txt", columns)
         (folder / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
         synthetic.filter_params(folder / "filter_cells_params.txt", plan.TONES, flip=14e-6)
+        with open(folder / "filter_cells_params.txt", "a") as params:
+            params.write("tnarrow = 2.2e-05\n")
         printed = io.StringIO()
         with mock.patch("sys.argv", ["filter_cells", str(folder)]), contextlib.redirect_stdout(printed):
             filter_cells.main()
         figures = dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in printed.getvalue().split("\n") if line))
         self.assertEqual(figures["rotation_faults"], 1)
         self.assertEqual(figures["phase_faults"], 0)
+        self.assertEqual(figures["mode_faults"], 0)
         self.assertEqual(figures["cpu_s"], 12.5)
-        reference = bench.analyse(records.read(folder / "filter_cells.txt"), 14e-6, settle=7e-6, flip_settle=3e-6)
+        whole = records.read(folder / "filter_cells.txt")
+        reference = bench.analyse({name: values[whole["time"] < 22e-6] for name, values in whole.items()}, 14e-6, settle=7e-6, flip_settle=3e-6)
         self.assertAlmostEqual(figures["gain_db"], reference["gain_db"], places=4)
         self.assertAlmostEqual(figures["gain_db"], spectral.db(synthetic.ideal_gain(frequency=plan.CENTRE)), delta=0.05)
 

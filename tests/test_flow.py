@@ -66,7 +66,7 @@ class Flow(unittest.TestCase):
         self.assertEqual(figures["routed_failures"], 0)
         self.assertEqual(figures["routed_unknown_outputs"], 0)
         self.assertEqual(figures["routed_power_up_orders"], 42)
-        self.assertEqual((figures["routed_equiv_proven"], figures["routed_equiv_unproven"]), (18, 0))
+        self.assertEqual((figures["routed_equiv_proven"], figures["routed_equiv_unproven"]), (21, 0))
 
     def test_violations_add_up(self):
         # 6 routing violations, 1 antenna net with 2 pins, 2 slew and 1 hold count in the final report
@@ -198,7 +198,7 @@ class Flow(unittest.TestCase):
         # The rotation reversed in the synthesised netlist: the four ROT outputs stay unproven
         lay_out(self.folder, equiv="equiv_unproven.log")
         figures = flow.analyse(self.folder)
-        self.assertEqual((figures["routed_equiv_proven"], figures["routed_equiv_unproven"]), (14, 4))
+        self.assertEqual((figures["routed_equiv_proven"], figures["routed_equiv_unproven"]), (17, 4))
 
     def test_missing_routed_logs_fail(self):
         for name in (flow.ROUTED_BENCH_LOG, flow.ROUTED_RESET_LOG, flow.EQUIV_LOG):
@@ -229,12 +229,13 @@ class Flow(unittest.TestCase):
 
     def test_equivalence_log_must_be_whole(self):
         text = (CASES / "routed" / "equiv.log").read_text()
-        self.assertEqual(flow.equivalence(text), (18, 0))
+        self.assertEqual(flow.equivalence(text), (21, 0))
         cut = text[:text.index("15. Executing EQUIV_STATUS pass.")]
         unpaired = "\n".join(line for line in text.split("\n") if not line.startswith("Presumably equivalent wires: ROT_gold"))
-        miscounted = text.replace("Found 18 $equiv cells in equiv:", "Found 20 $equiv cells in equiv:")
-        garbled = text.replace("Of those cells 18 are proven and 0 are unproven.", "Of those cells 18 are proven and O are unproven.")
-        for name, case in (("cut", cut), ("unpaired", unpaired), ("miscounted", miscounted), ("garbled", garbled)):
+        no_mode = "\n".join(line for line in text.split("\n") if not line.startswith("Presumably equivalent wires: NAR_gold"))
+        miscounted = text.replace("Found 21 $equiv cells in equiv:", "Found 23 $equiv cells in equiv:")
+        garbled = text.replace("Of those cells 21 are proven and 0 are unproven.", "Of those cells 21 are proven and O are unproven.")
+        for name, case in (("cut", cut), ("unpaired", unpaired), ("no_mode", no_mode), ("miscounted", miscounted), ("garbled", garbled)):
             with self.subTest(name=name):
                 with self.assertRaises(records.RecordError):
                     flow.equivalence(case)

@@ -11,8 +11,10 @@ def bench_log(failures, figures=True, closing=True, errors=None):
     lines = [f"error: ROT 1000 in phase {phase} at {3187.5 + 125 * phase:.1f} ns" for phase in range(errors if errors is not None else failures)]
     if figures:
         lines += ["centre_gain_db = 15.042", "expected_gain_db = 16.086", "image_db = 21.159",
-                  "expected_image_db = 21.822", "test_gain_db = 16.259", "expected_test_gain_db = 16.993",
-                  "simulated_us = 105.6"]
+                  "expected_image_db = 21.822", "narrow_gain_db = 19.347", "expected_narrow_gain_db = 20.136",
+                  "narrow_image_db = 25.077", "expected_narrow_image_db = 25.063", "pole = 0.8526",
+                  "expected_pole = 0.8526", "narrow_pole = 0.8943", "expected_narrow_pole = 0.8943",
+                  "test_gain_db = 16.259", "expected_test_gain_db = 16.993", "simulated_us = 158.9"]
     lines += [f"failures = {failures}", "PASS" if failures == 0 else "FAIL: ROT 1000 in phase 2 at 3187.5 ns"]
     if closing:
         lines.append("end of bench_phasegen")
@@ -49,6 +51,10 @@ class Counts(unittest.TestCase):
         self.assertEqual(figures["power_up_orders"], 42)
         self.assertAlmostEqual(figures["centre_gain_db"], 15.042)
         self.assertAlmostEqual(figures["image_db"], 21.159)
+        self.assertAlmostEqual(figures["narrow_gain_db"], 19.347)
+        self.assertAlmostEqual(figures["narrow_image_db"], 25.077)
+        self.assertAlmostEqual(figures["narrow_pole"], 0.8943)
+        self.assertAlmostEqual(figures["pole"], 0.8526)
 
     def test_clean_runs_read_zero(self):
         code, figures = synthetic.measure("logic", folder(bench_log(0), bench_log(0), reset_log(0)))
@@ -103,6 +109,7 @@ class BadLogs(unittest.TestCase):
 
     def test_figure_that_is_not_a_number_fails(self):
         self.assertFails(folder(bench_log(0).replace("image_db = 21.159", "image_db = nan"), bench_log(0), reset_log(0)))
+        self.assertFails(folder(bench_log(0).replace("narrow_pole = 0.8943", "narrow_pole = x"), bench_log(0), reset_log(0)))
 
 
 if __name__ == "__main__":

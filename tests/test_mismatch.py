@@ -21,8 +21,12 @@ def bench_folder(values):
     return place
 
 
-def filter_figures(gain, image, mirror):
-    return {"gain_db": gain, "image_db": image, "image_mirror_db": mirror, "bw_khz": 204.0}
+def filter_figures(gain, image, mirror, narrow=None):
+    """A sample's figures; narrow = (gain, image, mirror) adds the narrow mode's."""
+    figures = {"gain_db": gain, "image_db": image, "image_mirror_db": mirror, "bw_khz": 204.0}
+    if narrow:
+        figures.update({"narrow_gain_db": narrow[0], "narrow_image_db": narrow[1], "narrow_image_mirror_db": narrow[2]})
+    return figures
 
 
 class Mismatch(unittest.TestCase):
@@ -36,6 +40,24 @@ class Mismatch(unittest.TestCase):
             self.assertEqual(summary["image_worst_sample"], 1 if order[0] is first else 2)
             self.assertAlmostEqual(summary["gain_spread_db"], 0.2, places=9)
             self.assertAlmostEqual(summary["gain_min_db"], 15.7)
+
+    def test_each_mode_has_its_own_worst_sample(self):
+        first = filter_figures(15.9, 21.5, 40.0, narrow=(19.3, 26.1, 31.0))
+        second = filter_figures(15.7, 22.3, 33.0, narrow=(19.2, 25.2, 35.0))
+        for order in ((first, second), (second, first)):
+            figures = mismatch.samples(bench_folder(order), CORNER)
+            summary = dict(mismatch.filter_summary(figures), **mismatch.filter_summary(figures, "narrow_"))
+            self.assertAlmostEqual(summary["image_worst_db"], 21.5)
+            self.assertAlmostEqual(summary["narrow_image_worst_db"], 25.2)
+            self.assertAlmostEqual(summary["narrow_mirror_worst_db"], 31.0)
+            self.assertEqual(summary["narrow_image_worst_sample"], 2 if order[0] is first else 1)
+        with self.assertRaises(records.RecordError):
+            mismatch.filter_summary(mismatch.samples(bench_folder([filter_figures(15.9, 21.5, 40.0)]), CORNER), "narrow_")
+
+    def test_narrow_prediction_error_keeps_its_sign(self):
+        errors = [{"predict_error_db": 0.1, "narrow_predict_error_db": -0.4}, {"predict_error_db": -0.3, "narrow_predict_error_db": 0.2}]
+        summary = mismatch.testmode_summary(mismatch.samples(bench_folder(errors), CORNER), "narrow_")
+        self.assertAlmostEqual(summary["narrow_predict_error_worst_db"], -0.4)
 
     def test_prediction_error_farthest_from_zero_keeps_its_sign(self):
         for errors, worst in (((0.1, -0.3, 0.2), -0.3), ((-0.1, 0.3, -0.2), 0.3)):
@@ -56,10 +78,11 @@ class Mismatch(unittest.TestCase):
             mismatch.samples(place, CORNER)
 
     def test_command_line(self):
-        place = bench_folder([filter_figures(15.9, 21.5, 40.0), filter_figures(15.7, 22.3, 33.0)])
+        place = bench_folder([filter_figures(15.9, 21.5, 40.0, (19.3, 26.1, 31.0)), filter_figures(15.7, 22.3, 33.0, (19.2, 25.2, 35.0))])
         code, figures = synthetic.measure("mismatch", "--filter", place, "--corner", CORNER)
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["image_worst_db"], 21.5)
+        self.assertAlmostEqual(figures["narrow_image_worst_db"], 25.2)
         code, _ = synthetic.measure("mismatch", "--corner", CORNER)
         self.assertNotEqual(code, 0)
 

@@ -96,40 +96,114 @@ class GainTest(unittest.TestCase):
         self.assertAlmostEqual(gains[1], 0.5, places=6)
 
 
-def reference_record(output, stop=15e-6):
-    """A reference record whose outputs hold the complex value 'output' (V) at every end of PB."""
+UPDATE_S = 1 / plan.UPDATE
+
+
+def reference_record(wide, narrow=None, pole=0.89, first=62, stop=19e-6):
+    """A reference record whose outputs hold the complex value 'wide' (V) at every end of PB, then from
+    update 'first' on approach 'narrow' with the pole, NAR high from that update's start."""
     time = np.arange(0, stop, 1e-9)
-    pa = np.where((time % 250e-9) < 125e-9, 1.8, 0.0)
-    table = {"time": time, "pa": pa}
+    update = np.ceil(time / UPDATE_S)
+    output = np.full(len(time), complex(wide))
+    if narrow is not None:
+        after = update >= first
+        output[after] = narrow + (wide - narrow) * pole ** (update[after] - first + 1)
+    table = {"time": time, "pa": np.where((time % UPDATE_S) < UPDATE_S / 2, 1.8, 0.0),
+             "nar": np.where(update >= first if narrow is not None else False, 1.8, 0.0)}
     for index, part in enumerate((output.real, output.imag)):
-        table[f"h{index}"] = np.full_like(time, 0.6 + part / 2)
-        table[f"h{index + 2}"] = np.full_like(time, 0.6 - part / 2)
+        table[f"h{index}"] = 0.6 + part / 2
+        table[f"h{index + 2}"] = 0.6 - part / 2
     return table
 
 
+def model_samples(wide, narrow, pole=0.89, first=62, stop=19e-6):
+    """The model's end-of-PB samples of the same shape, with the mode of each update."""
+    update = np.arange(1, int(round(stop / UPDATE_S)))
+    y = np.where(update >= first, narrow + (wide - narrow) * pole ** (update - first + 1.0), wide)
+    return update * UPDATE_S, y.astype(complex), update >= first
+
+
+class SettlingFitTest(unittest.TestCase):
+    def samples(self, level, pole, count=24, pattern=40e-6):
+        n = np.arange(count)
+        instants = 15.5e-6 + n * UPDATE_S
+        return instants, level - 0.6 * level * pole ** n + pattern * (-1.0) ** n + pattern * np.exp(0.5j * np.pi * n)
+
+    def test_level_and_pole_beside_the_pattern(self):
+        pole = 0.894 * np.exp(-0.011j)
+        level, found = model.settling_fit(*self.samples(0.019 * np.exp(0.4j), pole))
+        self.assertAlmostEqual(abs(level), 0.019, places=9)
+        self.assertAlmostEqual(abs(found - pole), 0.0, places=7)
+
+    def test_level_scales_with_the_record(self):
+        one, _ = model.settling_fit(*self.samples(0.010, 0.85))
+        two, _ = model.settling_fit(*self.samples(0.020, 0.85))
+        self.assertAlmostEqual(abs(two) / abs(one), 2.0, places=6)
+
+    def test_known_pole_is_taken(self):
+        instants, y = self.samples(0.019, 0.89)
+        level, pole = model.settling_fit(instants, y, pole=0.89)
+        self.assertEqual(pole, 0.89)
+        self.assertAlmostEqual(abs(level), 0.019, places=9)
+
+    def test_too_few_or_uneven_samples_fail(self):
+        instants, y = self.samples(0.019, 0.89)
+        with self.assertRaises(records.RecordError):
+            model.settling_fit(instants[:8], y[:8])
+        with self.assertRaises(records.RecordError):
+            model.settling_fit(np.delete(instants, 5), np.delete(y, 5))
+
+    def test_growing_record_fails(self):
+        with self.assertRaises(records.RecordError):
+            model.settling_fit(*self.samples(0.019, 1.05, pattern=0.0))
+
+
 class GainErrorTest(unittest.TestCase):
-    def test_known_ratio_both_ways(self):
-        transistors = 13e-3 * complex(0.6, -0.8)
-        reference = reference_record(transistors)
-        instants = np.arange(2.3e-6, 15e-6, 250e-9)
-        error, found_model, found_transistors = model.gain_error(reference, instants, np.full(len(instants), 1.1 * transistors * 1j))
-        self.assertAlmostEqual(error, 0.8279, places=3)
-        self.assertAlmostEqual(found_transistors, 6.5, places=6)
-        self.assertAlmostEqual(found_model, 7.15, places=6)
-        error, _, _ = model.gain_error(reference, instants, np.full(len(instants), transistors / 1.1))
-        self.assertAlmostEqual(error, -0.8279, places=3)
+    def test_known_ratios_both_ways(self):
+        wide, narrow = 13e-3 * complex(0.6, -0.8), 19e-3 * complex(0.8, 0.6)
+        reference = reference_record(wide, narrow)
+        found = model.gain_errors(reference, *model_samples(1.1 * wide * 1j, narrow / 1.1))
+        self.assertAlmostEqual(found["error_db"], 0.8279, places=3)
+        self.assertAlmostEqual(found["error_narrow_db"], -0.8279, places=3)
+        self.assertAlmostEqual(found["transistors"], 6.5, places=6)
+        self.assertAlmostEqual(found["model"], 7.15, places=6)
+        self.assertAlmostEqual(found["transistors_narrow"], 9.5, places=4)
+        self.assertAlmostEqual(found["transistors_narrow_pole"], 0.89, places=4)
+        found = model.gain_errors(reference, *model_samples(wide / 1.1, narrow * 1.1))
+        self.assertAlmostEqual(found["error_db"], -0.8279, places=3)
+        self.assertAlmostEqual(found["error_narrow_db"], 0.8279, places=3)
+
+    def test_narrow_level_comes_from_the_fit_not_the_last_sample(self):
+        wide, narrow = 13e-3 + 0j, 19e-3 + 0j
+        found = model.gain_errors(reference_record(wide, narrow, pole=0.92), *model_samples(wide, narrow, pole=0.92))
+        self.assertAlmostEqual(found["transistors_narrow"], 9.5, places=4)
+        self.assertAlmostEqual(found["error_narrow_db"], 0.0, places=4)
 
     def test_reference_with_no_phases_fails(self):
-        reference = reference_record(13e-3 + 0j)
+        reference = reference_record(13e-3 + 0j, 19e-3 + 0j)
         reference["pa"] = np.zeros_like(reference["time"])
-        instants = np.arange(2.3e-6, 15e-6, 250e-9)
         with self.assertRaises(records.RecordError):
-            model.gain_error(reference, instants, np.full(len(instants), 13e-3))
+            model.gain_errors(reference, *model_samples(13e-3, 19e-3))
+
+    def test_record_that_never_goes_narrow_fails(self):
+        with self.assertRaises(records.RecordError):
+            model.gain_errors(reference_record(13e-3 + 0j), *model_samples(13e-3, 19e-3))
+        time, y, narrow = model_samples(13e-3, 19e-3)
+        with self.assertRaises(records.RecordError):
+            model.gain_errors(reference_record(13e-3 + 0j, 19e-3 + 0j), time, y, np.zeros(len(time), bool))
+
+    def test_modes_that_change_apart_fail(self):
+        with self.assertRaises(records.RecordError):
+            model.gain_errors(reference_record(13e-3 + 0j, 19e-3 + 0j), *model_samples(13e-3, 19e-3, first=63))
+
+    def test_narrow_inside_the_wide_window_fails(self):
+        with self.assertRaises(records.RecordError):
+            model.gain_errors(reference_record(13e-3 + 0j, 19e-3 + 0j, first=55), *model_samples(13e-3, 19e-3, first=55))
 
     def test_reference_plan(self):
-        ran = {"f1": 1e6, "a1": 2e-3, "tflip": 1.0, **{f"a{index}": 0.0 for index in range(2, 9)}}
+        ran = {"f1": 1e6, "a1": 2e-3, "tflip": 1.0, "tnarrow": 15e-6, "tstop": 19e-6, **{f"a{index}": 0.0 for index in range(2, 9)}}
         model.check_reference(ran)
-        for change in ({"a1": 5e-3}, {"f1": 0.95e6}, {"a3": 2e-3}, {"tflip": 10e-6}):
+        for change in ({"a1": 5e-3}, {"f1": 0.95e6}, {"a3": 2e-3}, {"tflip": 10e-6}, {"tnarrow": 10e-6}, {"tstop": 15e-6}):
             with self.assertRaises(records.RecordError):
                 model.check_reference({**ran, **change})
 
@@ -158,23 +232,30 @@ class FilesTest(unittest.TestCase):
                 model.Runner(folder, Path(folder) / "header.spice", Path(folder) / "cells.spice")
 
 
-def block_outputs(folder, r_rot=1127.0, gm=(43.34e-6, -3.1e-6)):
+def block_outputs(folder, r_rot=1127.0, gm=(43.34e-6, -3.1e-6), c_r_narrow=1.020e-12):
     """What the noise deck writes for the model."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "noise_gm.txt").write_text(f"frequency gm gm\n1e6 {gm[0]:e} {gm[1]:e}\n")
-    (folder / "noise_caps.txt").write_text("c_h = 9.244e-12\nc_r = 1.530e-12\n")
-    (folder / "noise_blocks.txt").write_text(f"r_out = 9.68e6\nc_x = 57.8e-15\nr_rot = {r_rot:e}\nr_con = 542\n")
+    (folder / "noise_caps.txt").write_text(f"c_h = 9.244e-12\nc_r = 1.530e-12\nc_r_narrow = {c_r_narrow:e}\n")
+    (folder / "noise_blocks.txt").write_text(f"r_out = 9.68e6\nc_x = 57.8e-15\nr_rot = {r_rot:e}\nr_con = 742\nr_con_narrow = 542\n")
 
 
-def rotation_outputs(folder, ratio=0.85):
-    """What the rotor deck writes: a rotating free decay and the driver's inputs and gates."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def decay_record(path, ratio):
     time = np.linspace(0, 5.2e-6, 5201)
     level = 0.05 * ratio ** np.floor(time / 250e-9)
-    synthetic.write(folder / "decay.txt", {"time": time, "h0": 0.6 + level, "h1": np.full_like(time, 0.6), "h2": 0.6 - level,
-                                           "h3": np.full_like(time, 0.6), "pa": np.where((time % 250e-9) < 125e-9, 1.8, 0.0)})
+    synthetic.write(path, {"time": time, "h0": 0.6 + level, "h1": np.full_like(time, 0.6), "h2": 0.6 - level,
+                           "h3": np.full_like(time, 0.6), "pa": np.where((time % 250e-9) < 125e-9, 1.8, 0.0)})
+
+
+def rotation_outputs(folder, ratio=0.85, narrow_ratio=None):
+    """What the rotor deck writes: a rotating free decay and the driver's inputs and gates, and the
+    narrow decay if it is given."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    decay_record(folder / "decay.txt", ratio)
+    if narrow_ratio is not None:
+        decay_record(folder / "decay_narrow.txt", narrow_ratio)
     synthetic.write(folder / "drive.txt", drive_table({"rt1": (2.9, 0.64), "con": (10.3, 0.67), "rst": (10.3, 0.65)}))
 
 
@@ -227,14 +308,41 @@ class BenchPathTest(unittest.TestCase):
     def test_parameters_from_the_block_runs(self):
         block_outputs(self.prepared / "blocks")
         rotation_outputs(self.prepared / "rotation")
-        values, alpha1 = model.extract(self.runner(), 1.8, 1.8)
+        values, poles = model.extract(self.runner(), 1.8, 1.8)
         # g is the magnitude with the feedthrough, and C_H carries the output pin
         self.assertAlmostEqual(values["g"] / 1e-6, math.hypot(43.34, 3.1), places=4)
         self.assertAlmostEqual(values["c_h"] / 1e-12, 9.344, places=6)
         self.assertAlmostEqual(values["r_rot"], 1127.0)
+        self.assertAlmostEqual(values["c_r_narrow"] / 1e-12, 1.020, places=6)
+        self.assertAlmostEqual(values["r_con"], 742.0)
+        self.assertAlmostEqual(values["r_con_narrow"], 542.0)
         self.assertAlmostEqual(values["t_con_on"], 10.3, delta=0.05)
-        self.assertAlmostEqual(alpha1, 0.85, places=4)
+        self.assertAlmostEqual(poles["alpha1"], 0.85, places=4)
+        self.assertTrue(math.isnan(poles["alpha1_narrow"]))
         self.assertNotIn("alpha1", values)
+
+    def test_narrow_decay_of_the_rotor_bench_when_it_is_there(self):
+        block_outputs(self.prepared / "blocks")
+        rotation_outputs(self.prepared / "rotation", narrow_ratio=0.89)
+        _, poles = model.extract(self.runner(), 1.8, 1.8)
+        self.assertAlmostEqual(poles["alpha1"], 0.85, places=4)
+        self.assertAlmostEqual(poles["alpha1_narrow"], 0.89, places=4)
+
+    def test_narrow_c_r_that_is_not_two_units_of_three_fails(self):
+        for c_r_narrow in (1.530e-12, 0.5e-12):
+            with self.subTest(c_r_narrow=c_r_narrow):
+                block_outputs(self.prepared / "blocks", c_r_narrow=c_r_narrow)
+                rotation_outputs(self.prepared / "rotation")
+                with self.assertRaises(records.RecordError):
+                    model.extract(self.runner(), 1.8, 1.8)
+
+    def test_block_run_without_the_narrow_figures_fails(self):
+        block_outputs(self.prepared / "blocks")
+        rotation_outputs(self.prepared / "rotation")
+        caps = self.prepared / "blocks" / "noise_caps.txt"
+        caps.write_text(caps.read_text().replace("c_r_narrow", "c_q"))
+        with self.assertRaises(records.RecordError):
+            model.extract(self.runner(), 1.8, 1.8)
 
     def test_failing_ngspice_fails(self):
         (self.prepared / "blocks.exit").write_text("1")
@@ -306,7 +414,13 @@ class SweepTest(unittest.TestCase):
 
 # Ideal switches and no leak, as the closed form has them
 IDEAL = {"g": 40e-6, "r_out": 1e12, "c_r": 1.5e-12, "c_h": 8.5e-12, "c_x": 1e-18, "r_rot": 1.0, "r_con": 1.0,
+         "c_r_narrow": 1.0e-12, "r_con_narrow": 1.0,
          "t_rot_on": 0.5, "t_rot_off": 0.5, "t_con_on": 0.5, "t_con_off": 0.5, "t_rst_on": 0.5, "t_rst_off": 0.5}
+
+
+def closed_form(c_r, c_h=8.5e-12, g=40e-6):
+    alpha1 = c_h / (c_h + c_r)
+    return g / plan.UPDATE / c_r * (1 + alpha1) / (2 * alpha1) * plan.window(alpha1)
 
 
 class ModelRunTest(unittest.TestCase):
@@ -329,9 +443,31 @@ class ModelRunTest(unittest.TestCase):
         model.write_params(params, IDEAL)
         time, y = self.runner.model("centre", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=15e-6)
         gain = model.settled_gain(time, y, 2e-3)
-        alpha1 = 8.5 / 10
-        closed = 40e-6 / plan.UPDATE / 1.5e-12 * (1 + alpha1) / (2 * alpha1) * plan.window(alpha1)
-        self.assertAlmostEqual(20 * math.log10(gain / closed), 0.0, delta=0.1)
+        self.assertAlmostEqual(20 * math.log10(gain / closed_form(1.5e-12)), 0.0, delta=0.1)
+        self.assertFalse(self.runner.narrow["centre"].any())
+
+    def test_narrow_mode_takes_its_own_c_r_from_the_update_after_narrow_rises(self):
+        params = Path(self.folder.name) / "params.txt"
+        model.write_params(params, IDEAL)
+        time, y = self.runner.model("switch", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=32e-6, narrow=14e-6)
+        narrow = self.runner.narrow["switch"]
+        wide = model.settled_gain(time, y, 2e-3, window=(11e-6, 14e-6))
+        settled = model.settled_gain(time, y, 2e-3, window=(28e-6, 32e-6))
+        self.assertAlmostEqual(20 * math.log10(wide / closed_form(1.5e-12)), 0.0, delta=0.1)
+        self.assertAlmostEqual(20 * math.log10(settled / closed_form(1.0e-12)), 0.0, delta=0.1)
+        # Two synchroniser clocks, then the next end of PB
+        first = time[np.argmax(narrow)]
+        self.assertTrue(14.25e-6 < first <= 14.75e-6 and narrow[time > first].all() and not narrow[time < first].any())
+
+    def test_narrow_decay_gives_the_narrow_pole(self):
+        params = Path(self.folder.name) / "params.txt"
+        model.write_params(params, IDEAL)
+        found = {}
+        for name, narrow in (("wide", None), ("narrow", 0.0)):
+            time, y = self.runner.model(name, params, stop=model.DECAY_STOP, decay=model.DECAY_START, narrow=narrow)
+            found[name] = model.decay_pole(time, y, model.DECAY_AT + 2 / plan.UPDATE)
+        self.assertAlmostEqual(found["wide"], 8.5 / 10, delta=0.002)
+        self.assertAlmostEqual(found["narrow"], 8.5 / 9.5, delta=0.002)
 
     def test_rotator_resistance_costs_what_c_r_carries_off(self):
         # At the end of PA, C_R sits above H by the current's drop across the rotator less its own

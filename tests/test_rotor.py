@@ -26,6 +26,11 @@ C10 H0 VSSA 0.2p
 C11 H1 VSSA 210f
 C12 H2 VSSA 190f
 C13 H3 H0 5f
+C14 cr0 crn0 4f
+C15 crn0 VSSA 6f
+C16 crn1 VSSA 8f
+C17 crn2 cr1 1f
+C18 crn3 VSSA 3f
 .ends rotor
 """
 
@@ -69,7 +74,7 @@ class Rotor(unittest.TestCase):
     def test_wiring_sums_ground_and_coupling_in_every_unit(self):
         figures = rotor.wiring(self.netlist, "rotor")
         self.assertAlmostEqual(figures["X0"], 14.0, delta=1e-9)
-        self.assertAlmostEqual(figures["CR0"], 32.0, delta=1e-9)
+        self.assertAlmostEqual(figures["CR0"], 36.0, delta=1e-9)
         self.assertAlmostEqual(figures["X1"], 11.0, delta=1e-9)
         self.assertAlmostEqual(figures["X2"], 1.5, delta=1e-9)
         self.assertAlmostEqual(figures["H0"], 205.0, delta=1e-9)
@@ -82,8 +87,51 @@ class Rotor(unittest.TestCase):
     def test_figures_carry_each_net_by_name(self):
         figures = rotor.analyse(decay(0.85), self.netlist)
         self.assertAlmostEqual(figures["x3_ff"], 40.0, delta=1e-9)
-        self.assertAlmostEqual(figures["cr1_ff"], 25.0, delta=1e-9)
-        self.assertAlmostEqual(figures["cr2_ff"], 7.0, delta=1e-9)
+        self.assertAlmostEqual(figures["cr1_narrow_ff"], 26.0, delta=1e-9)
+        self.assertAlmostEqual(figures["cr2_narrow_ff"], 7.0, delta=1e-9)
+
+    def test_wide_mode_counts_each_pair_as_one_node(self):
+        # the coupling between CR0 and its own switched unit drops out, CRN's own load comes in
+        wide = rotor.wiring(self.netlist, "rotor", groups=rotor.WIDE)
+        self.assertAlmostEqual(wide["CR0"], 38.0, delta=1e-9)
+        self.assertAlmostEqual(wide["CR1"], 34.0, delta=1e-9)
+        self.assertAlmostEqual(wide["CR2"], 8.0, delta=1e-9)
+        self.assertAlmostEqual(wide["CR3"], 36.0, delta=1e-9)
+        figures = rotor.analyse(decay(0.85), self.netlist)
+        self.assertAlmostEqual(figures["cr0_wide_ff"], 38.0, delta=1e-9)
+        self.assertAlmostEqual(figures["cr0_narrow_ff"], 36.0, delta=1e-9)
+        self.assertAlmostEqual(figures["cr_narrow_spread_ff"], 29.0, delta=1e-9)
+        self.assertAlmostEqual(figures["cr_wide_spread_ff"], 30.0, delta=1e-9)
+
+    def test_spread_takes_largest_less_smallest_in_any_order(self):
+        self.assertAlmostEqual(rotor.spread([20.0, 23.5, 21.0]), 3.5, delta=1e-12)
+        self.assertAlmostEqual(rotor.spread([23.5, 20.0, 21.0]), 3.5, delta=1e-12)
+        for bad in ([], [21.0], [20.0, float("nan")]):
+            with self.assertRaises(records.RecordError):
+                rotor.spread(bad)
+
+    def test_narrow_decay_gives_its_own_pole(self):
+        # alpha1 = 0.9 is the narrow mode's ideal pole, 134 kHz
+        figures = rotor.analyse(decay(0.857), self.netlist, narrow=decay(0.9, 2.7e-6))
+        self.assertAlmostEqual(figures["alpha1_narrow"], 0.9, delta=1e-4)
+        self.assertAlmostEqual(figures["bw_narrow_khz"], 134.4, delta=0.5)
+        self.assertAlmostEqual(figures["alpha1"], 0.857, delta=1e-4)
+        self.assertGreater(figures["bw_khz"], figures["bw_narrow_khz"] * 1.4)
+        self.assertNotIn("bw_narrow_khz", rotor.analyse(decay(0.857), self.netlist))
+
+    def test_narrow_decay_that_never_rotated_fails(self):
+        still = decay(0.9, 2.7e-6)
+        still["pa"] = np.zeros_like(still["pa"])
+        with self.assertRaises(records.RecordError):
+            rotor.analyse(decay(0.857), self.netlist, narrow=still)
+        with self.assertRaises(records.RecordError):
+            rotor.analyse(decay(0.857), self.netlist, narrow=decay(1.0, 2.7e-6))
+
+    def test_missing_switched_unit_net_fails(self):
+        plain = Path(self.folder.name) / "no_crn.spice"
+        plain.write_text(NETLIST.replace("C18 crn3 VSSA 3f\n", ""))
+        with self.assertRaises(records.RecordError):
+            rotor.wiring(plain, "rotor")
 
     def test_schematic_netlist_fails(self):
         # a netlist with no extracted capacitance on a net is not an extraction

@@ -90,6 +90,52 @@ class Wakeup(unittest.TestCase):
         self.assertAlmostEqual(marked["final_gain_db"], clean["final_gain_db"], delta=1e-6)
 
 
+def mode_record(c_r_first, c_r_then, change=20.5e-6, length=32.5e-6):
+    time, h, pa = synthetic.rotor(synthetic.tones([("centre", 1e6, AMPLITUDE)]), length, start=RELEASE, c_h=9e-12, c_r=c_r_first,
+                                  narrow_at=change, c_r_narrow=c_r_then)
+    return {"time": time, "h0": h[0], "h1": h[1], "h2": h[2], "h3": h[3], "pa": pa}
+
+
+def updates_to_settle(ratio, alpha):
+    """Updates until |1 + (ratio - 1) alpha^n| stays within 1 dB of 1, for a gain that starts at 'ratio'
+    of its final value."""
+    count = 0
+    while not 10 ** (-1 / 20) <= abs(1 + (ratio - 1) * alpha ** count) <= 10 ** (1 / 20):
+        count += 1
+    return count
+
+
+class Modes(unittest.TestCase):
+    CHANGE = 20.5e-6
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = wakeup.modes(mode_record(1.5e-12, 1e-12), mode_record(1e-12, 1.5e-12, length=30.5e-6), ENABLE, cls.CHANGE, AMPLITUDE)
+        cls.step = 20 * math.log10(synthetic.ideal_gain(c_r=1e-12) / synthetic.ideal_gain(c_r=1.5e-12))
+
+    def test_gain_steps_by_the_ratio_of_the_modes_both_ways(self):
+        self.assertAlmostEqual(self.figures["to_narrow_step_db"], self.step, delta=0.1)
+        self.assertAlmostEqual(self.figures["to_wide_step_db"], -self.step, delta=0.1)
+
+    def test_each_change_settles_as_its_new_pole_says(self):
+        ratio = 10 ** (-self.step / 20)
+        narrow_updates = updates_to_settle(ratio, 0.9)
+        wide_updates = updates_to_settle(1 / ratio, 9 / 10.5)
+        # from tmode to the update boundary, then one update per sample
+        self.assertAlmostEqual(self.figures["to_narrow_us"], narrow_updates * 0.25, delta=0.3)
+        self.assertAlmostEqual(self.figures["to_wide_us"], wide_updates * 0.25, delta=0.3)
+        self.assertGreater(self.figures["to_narrow_us"], self.figures["to_wide_us"])
+
+    def test_narrow_wake_up_is_slower_with_its_slower_pole(self):
+        self.assertGreater(self.figures["narrow_gain_settle_us"], self.figures["gain_settle_us"] + 0.5)
+        self.assertAlmostEqual(self.figures["narrow_final_gain_db"] - self.figures["final_gain_db"], self.step, delta=0.05)
+        self.assertLess(self.figures["mode_drift_mv"], 0.1)
+
+    def test_change_after_the_record_ends_fails(self):
+        with self.assertRaises(records.RecordError):
+            wakeup.modes(mode_record(1.5e-12, 1e-12), mode_record(1e-12, 1.5e-12), ENABLE, 40e-6, AMPLITUDE)
+
+
 def node_table(vcmi_from=1.8, settle=0.2e-6, release=2.19e-6, length=12e-6, dip=0.0):
     """PRE released 'release' after EN, VCMI settling exponentially from vcmi_from to 0.7 V after EN,
     and one transconductor node that dips by 'dip' at 1 us after EN."""

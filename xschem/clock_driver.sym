@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -150 80 -150 {}
-L 4 80 -150 80 150 {}
-L 4 80 150 -80 150 {}
-L 4 -80 150 -80 -150 {}
+L 4 80 -150 80 190 {}
+L 4 80 190 -80 190 {}
+L 4 -80 190 -80 -150 {}
 B 5 -102.5 -132.5 -97.5 -127.5 {name=VDDA dir=inout}
 L 4 -100 -130 -80 -130 {}
 T {VDDA} -75 -136 0 0 0.2 0.2 {}
@@ -80,5 +80,14 @@ T {PCH} 75 104 0 1 0.2 0.2 {}
 B 5 97.5 127.5 102.5 132.5 {name=PCHB dir=out}
 L 4 80 130 100 130 {}
 T {PCHB} 75 124 0 1 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=NAR dir=in}
+L 4 -100 50 -80 50 {}
+T {NAR} -75 44 0 0 0.2 0.2 {}
+B 5 97.5 147.5 102.5 152.5 {name=HLD dir=out}
+L 4 80 150 100 150 {}
+T {HLD} 75 144 0 1 0.2 0.2 {}
+B 5 97.5 167.5 102.5 172.5 {name=HLDB dir=out}
+L 4 80 170 100 170 {}
+T {HLDB} 75 164 0 1 0.2 0.2 {}
 T {@symname} -80 -180 0 0 0.3 0.3 {}
-T {@name} -80 155 0 0 0.2 0.2 {}
+T {@name} -80 195 0 0 0.2 0.2 {}

@@ -29,6 +29,8 @@ C {ipin.sym} -700 -670 0 0 {name=p22 lab=RST}
 C {ipin.sym} -700 -640 0 0 {name=p23 lab=RSTB}
 C {ipin.sym} -700 -610 0 0 {name=p24 lab=PCH}
 C {ipin.sym} -700 -580 0 0 {name=p25 lab=PCHB}
+C {ipin.sym} -700 -550 0 0 {name=p26 lab=HLD}
+C {ipin.sym} -700 -520 0 0 {name=p27 lab=HLDB}
 T {Rotator (state u connects X_k to H_((k - u) mod 4))} -200 -1420 0 0 0.4 0.4 {}
 T {nfet_01v8_lvt 1.2/0.15: in series with the connect gate 7.2 kOhm at ss, -40 C and VCM + 100 mV (0.72 V), so the C_R share settles with an 11 ns time constant in a 110 ns window} -200 -1380 0 0 0.25 0.25 {}
 T {The X node carries 12 fF of this cell (gates and wire) to the next history capacitor at every update, so these gates stay small} -200 -1355 0 0 0.25 0.25 {}
@@ -492,25 +494,25 @@ T {C_H = 18 units and C_R = 3 units, alpha1 = 0.857 before leaks. Every unit is 
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 1000 0 0 {name=CH0[17:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 970 0 1 {name=l250 lab=H0}
 C {lab_pin.sym} -200 1030 0 1 {name=l251 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=CR0[2:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=CR0[1:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 1 {name=l252 lab=CR0}
 C {lab_pin.sym} 1000 1030 0 1 {name=l253 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1000 0 0 {name=CH1[17:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 970 0 1 {name=l254 lab=H1}
 C {lab_pin.sym} 80 1030 0 1 {name=l255 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1000 0 0 {name=CR1[2:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1000 0 0 {name=CR1[1:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 970 0 1 {name=l256 lab=CR1}
 C {lab_pin.sym} 1280 1030 0 1 {name=l257 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1000 0 0 {name=CH2[17:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 970 0 1 {name=l258 lab=H2}
 C {lab_pin.sym} 360 1030 0 1 {name=l259 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1000 0 0 {name=CR2[2:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1000 0 0 {name=CR2[1:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 970 0 1 {name=l260 lab=CR2}
 C {lab_pin.sym} 1560 1030 0 1 {name=l261 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1000 0 0 {name=CH3[17:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 970 0 1 {name=l262 lab=H3}
 C {lab_pin.sym} 640 1030 0 1 {name=l263 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1000 0 0 {name=CR3[2:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1000 0 0 {name=CR3[1:0] model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1840 970 0 1 {name=l264 lab=CR3}
 C {lab_pin.sym} 1840 1030 0 1 {name=l265 lab=VSSA}
 T {Unit plan of the capacitor array as drawn (21 x 7 units, top view)
@@ -529,3 +531,146 @@ Each C_R has its centroid on the centre (O), and the C_H units are
 point mirrors about it, so all eight capacitors share that centroid.
 The C_R units sit around the hub, which keeps each C_R top plate
 route short; the X lines come up the centre column to the hub.} 2100 -1420 0 0 0.3 0.3 {font=monospace}
+T {Narrow mode: the third unit of every C_R (CRN) leaves C_R and is held at VCM} -200 1200 0 0 0.4 0.4 {}
+T {Join gate nfet_01v8_lvt 1.2/0.15: in series with the connect gate it carries one unit's share, and its resistance adds 2 ns to that unit's settling at ss in a 110 ns window} -200 1240 0 0 0.25 0.25 {}
+T {Hold gate 1.0/0.15 as the reset gates. Both gates are static and change only at an update boundary, with C_R at VCM.} -200 1265 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 1400 0 0 {name=MJN0 L=0.15 W=1.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 1370 0 1 {name=l266 lab=CR0}
+C {lab_pin.sym} -180 1430 0 1 {name=l267 lab=CRN0}
+C {lab_pin.sym} -220 1400 0 0 {name=l268 lab=HLDB}
+C {lab_pin.sym} -180 1400 0 1 {name=l269 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 20 1400 0 0 {name=MJP0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 1370 0 1 {name=l270 lab=CR0}
+C {lab_pin.sym} 40 1430 0 1 {name=l271 lab=CRN0}
+C {lab_pin.sym} 0 1400 0 0 {name=l272 lab=HLD}
+C {lab_pin.sym} 40 1400 0 1 {name=l273 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 1600 0 0 {name=MHN0 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 1570 0 1 {name=l274 lab=CRN0}
+C {lab_pin.sym} -180 1630 0 1 {name=l275 lab=VCM}
+C {lab_pin.sym} -220 1600 0 0 {name=l276 lab=HLD}
+C {lab_pin.sym} -180 1600 0 1 {name=l277 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 20 1600 0 0 {name=MHP0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 1570 0 1 {name=l278 lab=CRN0}
+C {lab_pin.sym} 40 1630 0 1 {name=l279 lab=VCM}
+C {lab_pin.sym} 0 1600 0 0 {name=l280 lab=HLDB}
+C {lab_pin.sym} 40 1600 0 1 {name=l281 lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1800 0 0 {name=CRN0 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 1770 0 1 {name=l282 lab=CRN0}
+C {lab_pin.sym} -100 1830 0 1 {name=l283 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1400 0 0 {name=MJN1 L=0.15 W=1.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1370 0 1 {name=l284 lab=CR1}
+C {lab_pin.sym} 380 1430 0 1 {name=l285 lab=CRN1}
+C {lab_pin.sym} 340 1400 0 0 {name=l286 lab=HLDB}
+C {lab_pin.sym} 380 1400 0 1 {name=l287 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 580 1400 0 0 {name=MJP1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 1 {name=l288 lab=CR1}
+C {lab_pin.sym} 600 1430 0 1 {name=l289 lab=CRN1}
+C {lab_pin.sym} 560 1400 0 0 {name=l290 lab=HLD}
+C {lab_pin.sym} 600 1400 0 1 {name=l291 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1600 0 0 {name=MHN1 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1570 0 1 {name=l292 lab=CRN1}
+C {lab_pin.sym} 380 1630 0 1 {name=l293 lab=VCM}
+C {lab_pin.sym} 340 1600 0 0 {name=l294 lab=HLD}
+C {lab_pin.sym} 380 1600 0 1 {name=l295 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 580 1600 0 0 {name=MHP1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 1570 0 1 {name=l296 lab=CRN1}
+C {lab_pin.sym} 600 1630 0 1 {name=l297 lab=VCM}
+C {lab_pin.sym} 560 1600 0 0 {name=l298 lab=HLDB}
+C {lab_pin.sym} 600 1600 0 1 {name=l299 lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1800 0 0 {name=CRN1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 460 1770 0 1 {name=l300 lab=CRN1}
+C {lab_pin.sym} 460 1830 0 1 {name=l301 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1400 0 0 {name=MJN2 L=0.15 W=1.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 1370 0 1 {name=l302 lab=CR2}
+C {lab_pin.sym} 940 1430 0 1 {name=l303 lab=CRN2}
+C {lab_pin.sym} 900 1400 0 0 {name=l304 lab=HLDB}
+C {lab_pin.sym} 940 1400 0 1 {name=l305 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1400 0 0 {name=MJP2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1370 0 1 {name=l306 lab=CR2}
+C {lab_pin.sym} 1160 1430 0 1 {name=l307 lab=CRN2}
+C {lab_pin.sym} 1120 1400 0 0 {name=l308 lab=HLD}
+C {lab_pin.sym} 1160 1400 0 1 {name=l309 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1600 0 0 {name=MHN2 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 1570 0 1 {name=l310 lab=CRN2}
+C {lab_pin.sym} 940 1630 0 1 {name=l311 lab=VCM}
+C {lab_pin.sym} 900 1600 0 0 {name=l312 lab=HLD}
+C {lab_pin.sym} 940 1600 0 1 {name=l313 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1600 0 0 {name=MHP2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1570 0 1 {name=l314 lab=CRN2}
+C {lab_pin.sym} 1160 1630 0 1 {name=l315 lab=VCM}
+C {lab_pin.sym} 1120 1600 0 0 {name=l316 lab=HLDB}
+C {lab_pin.sym} 1160 1600 0 1 {name=l317 lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1800 0 0 {name=CRN2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 1 {name=l318 lab=CRN2}
+C {lab_pin.sym} 1020 1830 0 1 {name=l319 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 1400 0 0 {name=MJN3 L=0.15 W=1.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1500 1370 0 1 {name=l320 lab=CR3}
+C {lab_pin.sym} 1500 1430 0 1 {name=l321 lab=CRN3}
+C {lab_pin.sym} 1460 1400 0 0 {name=l322 lab=HLDB}
+C {lab_pin.sym} 1500 1400 0 1 {name=l323 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1400 0 0 {name=MJP3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 1 {name=l324 lab=CR3}
+C {lab_pin.sym} 1720 1430 0 1 {name=l325 lab=CRN3}
+C {lab_pin.sym} 1680 1400 0 0 {name=l326 lab=HLD}
+C {lab_pin.sym} 1720 1400 0 1 {name=l327 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 1600 0 0 {name=MHN3 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 1 {name=l328 lab=CRN3}
+C {lab_pin.sym} 1500 1630 0 1 {name=l329 lab=VCM}
+C {lab_pin.sym} 1460 1600 0 0 {name=l330 lab=HLD}
+C {lab_pin.sym} 1500 1600 0 1 {name=l331 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1600 0 0 {name=MHP3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1570 0 1 {name=l332 lab=CRN3}
+C {lab_pin.sym} 1720 1630 0 1 {name=l333 lab=VCM}
+C {lab_pin.sym} 1680 1600 0 0 {name=l334 lab=HLDB}
+C {lab_pin.sym} 1720 1600 0 1 {name=l335 lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1800 0 0 {name=CRN3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 1770 0 1 {name=l336 lab=CRN3}
+C {lab_pin.sym} 1580 1830 0 1 {name=l337 lab=VSSA}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -180 80 -180 {}
-L 4 80 -180 80 180 {}
-L 4 80 180 -80 180 {}
-L 4 -80 180 -80 -180 {}
+L 4 80 -180 80 220 {}
+L 4 80 220 -80 220 {}
+L 4 -80 220 -80 -180 {}
 B 5 -102.5 -162.5 -97.5 -157.5 {name=VDDA dir=inout}
 L 4 -100 -160 -80 -160 {}
 T {VDDA} -75 -166 0 0 0.2 0.2 {}
@@ -86,5 +86,11 @@ T {PCH} -75 134 0 0 0.2 0.2 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=PCHB dir=in}
 L 4 -100 160 -80 160 {}
 T {PCHB} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=HLD dir=in}
+L 4 -100 180 -80 180 {}
+T {HLD} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=HLDB dir=in}
+L 4 -100 200 -80 200 {}
+T {HLDB} -75 194 0 0 0.2 0.2 {}
 T {@symname} -80 -210 0 0 0.3 0.3 {}
-T {@name} -80 185 0 0 0.2 0.2 {}
+T {@name} -80 225 0 0 0.2 0.2 {}

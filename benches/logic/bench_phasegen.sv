@@ -29,13 +29,26 @@ module bench_phasegen;
   localparam real GAIN_TOLERANCE_DB = 1.0;
   localparam real IMAGE_TOLERANCE_DB = 1.0;
 
+  // NARROW takes one of the three units out of each C_R, and the closed form raises the centre gain
+  // by 3.4 dB. The output resistance and the X carry weigh more against the smaller C_R share, so at
+  // the model's typical parameters the narrow gain reads 0.80 dB below the closed form and the step
+  // 0.24 dB short of it. The narrow gain is therefore held through the step, against the wide gain
+  // that was measured, and a model that ignores NAR misses the step by 3.4 dB. The pole of a free
+  // decay over 10 updates agrees with the model's own estimate to 0.0001 in both modes, and the two
+  // modes' poles are 0.04 apart.
+  localparam real STEP_TOLERANCE_DB = 0.5;
+  localparam real SMALLEST_STEP_DB = 2.0;
+  localparam real POLE_TOLERANCE = 0.005;
+  localparam int DECAY_UPDATES = 10;
+
   logic       CLK = 1'b0;
   logic       EN = 1'b1;
   logic       TEST = 1'b0;
+  logic       NARROW = 1'b0;
   logic       TBUF = 1'b0;
   logic [1:0] TSEL = 2'd0;
   logic [3:0] ROT;
-  logic       PA, PB, PRE, TBEN;
+  logic       PA, PB, PRE, NAR, TBEN;
   logic [3:0] SEL;
 
   real vin_i = 0.0, vin_q = 0.0;
@@ -51,7 +64,7 @@ module bench_phasegen;
   phasegen dut (.*);
 
   hamrot_model model (
-      .EN(EN), .ROT(ROT), .PA(PA), .PB(PB), .PRE(PRE),
+      .EN(EN), .ROT(ROT), .PA(PA), .PB(PB), .PRE(PRE), .NAR(NAR),
       .vin_i(vin_i), .vin_q(vin_q), .out_a(out_a), .out_b(out_b)
   );
 
@@ -88,7 +101,7 @@ module bench_phasegen;
   endtask
 
   task automatic check_cleared(input string when);
-    check({PRE, PB, PA} === 3'b110, {"PRE, PB, PA not cleared ", when});
+    check({PRE, PB, PA, NAR} === 4'b1100, {"PRE, PB, PA or NAR not cleared ", when});
     check(ROT === 4'b0001, {"ROT not 0001 ", when});
     check(TBEN === 1'b0 && SEL === 4'b0000, {"TBEN or SEL on ", when});
   endtask
@@ -103,9 +116,42 @@ module bench_phasegen;
 
   // Every output known once EN has first fallen. The reduction XOR stands in for $isunknown,
   // which Icarus 13 gets wrong inside a logical AND.
-  always @(ROT, PA, PB, PRE, TBEN, SEL, watch_unknown) begin
-    if (watch_unknown && ^{ROT, PA, PB, PRE, TBEN, SEL} === 1'bx)
-      check(1'b0, $sformatf("unknown output (ROT %b PA %b PB %b PRE %b TBEN %b SEL %b)", ROT, PA, PB, PRE, TBEN, SEL));
+  always @(ROT, PA, PB, PRE, NAR, TBEN, SEL, watch_unknown) begin
+    if (watch_unknown && ^{ROT, PA, PB, PRE, NAR, TBEN, SEL} === 1'bx)
+      check(1'b0, $sformatf("unknown output (ROT %b PA %b PB %b PRE %b NAR %b TBEN %b SEL %b)", ROT, PA, PB, PRE, NAR, TBEN, SEL));
+  end
+
+  // NAR takes NARROW through two flops. It follows at every edge of precharge and at the edge that
+  // ends each PB while running, and holds at every other edge. The bench never moves NARROW on a
+  // rising edge, so the flops' samples are known here.
+  logic [1:0] narrow_sampled = 2'b00;
+  logic       pre_before, pb_before, nar_before, narrow_before;
+  logic       enabled_before = 1'b0;
+  realtime    last_edge = 0.0, last_check = 0.0, nar_moved = 0.0;
+  int         nar_moves_running = 0;
+
+  always @(posedge CLK or negedge EN)
+    if (EN !== 1'b1) narrow_sampled <= 2'b00;
+    else             narrow_sampled <= {narrow_sampled[0], NARROW};
+
+  always @(posedge CLK) last_edge = $realtime;
+  always @(NAR) nar_moved = $realtime;
+  always @(negedge EN) enabled_before = 1'b0;
+
+  always @(negedge CLK) begin
+    if (watch_unknown && enabled_before && EN === 1'b1) begin
+      check(NAR === ((pre_before || pb_before) ? narrow_before : nar_before),
+            $sformatf("NAR %b after an edge with PRE %b, PB %b, NAR %b and NARROW synchronised %b",
+                      NAR, pre_before, pb_before, nar_before, narrow_before));
+      check(nar_moved <= last_check || nar_moved == last_edge, $sformatf("NAR moved at %0.1f ns, between clock edges", nar_moved));
+      if (NAR !== nar_before && !pre_before && !PRE) nar_moves_running++;
+    end
+    pre_before = PRE;
+    pb_before = PB;
+    nar_before = NAR;
+    narrow_before = narrow_sampled[1];
+    enabled_before = EN === 1'b1;
+    last_check = $realtime;
   end
 
   // TBEN is TBUF and EN, and SEL is one-hot on TSEL while TBEN is high: A, B, VCM, bias monitor
@@ -225,11 +271,69 @@ module bench_phasegen;
     end
   endtask
 
+  // Pole of a free decay: the tone stops at the end of a PB, and the ratio of successive end-of-PB
+  // outputs is fitted from the third update on
+  task automatic decay_pole(output real pole);
+    real a[DECAY_UPDATES + 1], b[DECAY_UPDATES + 1];
+    real cross_re, cross_im, power, level;
+    level = tone_v;
+    @(end_of_pb);
+    tone_v = 0.0;
+    repeat (2) @(end_of_pb);
+    for (int update = 0; update <= DECAY_UPDATES; update++) begin
+      @(end_of_pb);
+      a[update] = sample_a;
+      b[update] = sample_b;
+    end
+    cross_re = 0.0;
+    cross_im = 0.0;
+    power = 0.0;
+    for (int update = 0; update < DECAY_UPDATES; update++) begin
+      cross_re += a[update] * a[update + 1] + b[update] * b[update + 1];
+      cross_im += a[update] * b[update + 1] - b[update] * a[update + 1];
+      power += a[update] ** 2 + b[update] ** 2;
+    end
+    pole = power > 0.0 ? $sqrt(cross_re ** 2 + cross_im ** 2) / power : 0.0;
+    tone_v = level;
+  endtask
+
+  // Rotation and phases across a change of NARROW, made 'offset' ns after the middle of a PA: each
+  // update is PA then PB and steps ROT one place, whatever NAR does
+  task automatic keep_order(input real offset, input int updates);
+    logic [3:0] previous;
+    while (PA !== 1'b1) @(negedge CLK);
+    fork
+      #(offset) NARROW = ~NARROW;
+    join_none
+    for (int update = 0; update < updates; update++) begin
+      previous = ROT;
+      check(PA === 1'b1 && PB === 1'b0 && one_hot(ROT),
+            $sformatf("PA %b PB %b ROT %b, update %0d after NARROW moved %0.1f ns past mid-PA", PA, PB, ROT, update, offset));
+      @(negedge CLK);
+      check(PA === 1'b0 && PB === 1'b1 && ROT === previous,
+            $sformatf("PA %b PB %b ROT %b in PB, update %0d after NARROW moved %0.1f ns past mid-PA", PA, PB, ROT, update, offset));
+      @(negedge CLK);
+      check(ROT === {previous[2:0], previous[3]},
+            $sformatf("ROT %b after %b, update %0d after NARROW moved %0.1f ns past mid-PA", ROT, previous, update, offset));
+    end
+  endtask
+
   // Expected responses from the model's own parameters
   real g, c_r, alpha1, theta, window;
   real expected_dc_gain, expected_gain, expected_image_db;
+  real c_r_narrow, alpha1_narrow, expected_narrow_gain, expected_narrow_image_db;
   real re, im, nyquist_re, nyquist_im;
   real centre_gain, image_gain, test_gain, test_q_ratio;
+  real narrow_gain, narrow_image_gain, pole, narrow_pole;
+
+  function automatic real window_gain(input real pole);
+    return 2.0 * $sin(theta / 2.0) / theta * $sqrt((pole + $cos(theta)) ** 2 + $sin(theta) ** 2) / (1.0 + pole);
+  endfunction
+
+  function automatic real dc_gain(input real c_rotating, input real pole);
+    return g * UPDATE_NS * 1.0e-9 / c_rotating * (1.0 + pole) / (2.0 * pole);
+  endfunction
+
 
   initial begin
     #1;
@@ -237,12 +341,17 @@ module bench_phasegen;
     c_r = model.c_r;
     alpha1 = model.alpha1;
 
+    c_r_narrow = model.c_r_narrow;
+    alpha1_narrow = model.alpha1_narrow;
+
     // Window weighted alpha1 in PA and 1 in PB, against DC, for a tone at the centre
     theta = PI * CENTRE_HZ * UPDATE_NS * 1.0e-9;
-    window = 2.0 * $sin(theta / 2.0) / theta * $sqrt((alpha1 + $cos(theta)) ** 2 + $sin(theta) ** 2) / (1.0 + alpha1);
-    expected_dc_gain = g * UPDATE_NS * 1.0e-9 / c_r * (1.0 + alpha1) / (2.0 * alpha1);
+    window = window_gain(alpha1);
+    expected_dc_gain = dc_gain(c_r, alpha1);
     expected_gain = expected_dc_gain * window;
     expected_image_db = db((1.0 + alpha1) / (1.0 - alpha1));
+    expected_narrow_gain = dc_gain(c_r_narrow, alpha1_narrow) * window_gain(alpha1_narrow);
+    expected_narrow_image_db = db((1.0 + alpha1_narrow) / (1.0 - alpha1_narrow));
 
     // Power-down with no clock at all
     #19 EN = 1'b0;
@@ -261,6 +370,7 @@ module bench_phasegen;
     follow(24, 1'b0);
     measure(re, im, nyquist_re, nyquist_im);
     centre_gain = $sqrt(re ** 2 + im ** 2) / tone_v;
+    decay_pole(pole);
 
     // EN falls between edges with the clock running
     @(posedge CLK);
@@ -283,6 +393,47 @@ module bench_phasegen;
       check($abs(db(centre_gain / image_gain) - expected_image_db) <= IMAGE_TOLERANCE_DB,
             $sformatf("image rejection %0.2f dB, expected %0.2f dB", db(centre_gain / image_gain), expected_image_db));
     end
+
+    // Narrow mode from the middle of a PA, on the image and then the centre tone, then its decay
+    tone_v = 1.0e-3;
+    while (PA !== 1'b1) @(negedge CLK);
+    #20 NARROW = 1'b1;
+    measure(re, im, nyquist_re, nyquist_im);
+    narrow_image_gain = $sqrt(nyquist_re ** 2 + nyquist_im ** 2) / tone_v;
+    tone_hz = CENTRE_HZ;
+    measure(re, im, nyquist_re, nyquist_im);
+    narrow_gain = $sqrt(re ** 2 + im ** 2) / tone_v;
+    decay_pole(narrow_pole);
+
+    check(narrow_gain > 0.0 && narrow_image_gain > 0.0, "no output from the model in narrow mode");
+    if (narrow_gain > 0.0 && narrow_image_gain > 0.0 && centre_gain > 0.0) begin
+      check($abs(db(narrow_gain / narrow_image_gain) - expected_narrow_image_db) <= IMAGE_TOLERANCE_DB,
+            $sformatf("narrow image rejection %0.2f dB, expected %0.2f dB", db(narrow_gain / narrow_image_gain), expected_narrow_image_db));
+      check($abs(db(narrow_gain / centre_gain) - db(expected_narrow_gain / expected_gain)) <= STEP_TOLERANCE_DB,
+            $sformatf("narrow gain %0.2f dB above wide, expected %0.2f dB", db(narrow_gain / centre_gain), db(expected_narrow_gain / expected_gain)));
+    end
+    check(db(expected_narrow_gain / expected_gain) >= SMALLEST_STEP_DB,
+          $sformatf("the model's narrow parameters give %0.2f dB more gain, not a narrower band", db(expected_narrow_gain / expected_gain)));
+    check($abs(pole - alpha1) <= POLE_TOLERANCE, $sformatf("wide decay pole %0.4f, expected %0.4f", pole, alpha1));
+    check($abs(narrow_pole - alpha1_narrow) <= POLE_TOLERANCE, $sformatf("narrow decay pole %0.4f, expected %0.4f", narrow_pole, alpha1_narrow));
+
+    // NARROW moved at every point of an update while running, and held for a single clock
+    tone_v = 0.0;
+    keep_order(20.0, 6);
+    keep_order(100.0, 6);
+    keep_order(185.0, 6);
+    keep_order(60.0, 6);
+    keep_order(140.0, 6);
+    keep_order(185.0, 6);
+    for (int offset = 0; offset < 4; offset++) begin
+      while (PA !== 1'b1) @(negedge CLK);
+      #(30.0 + 62.5 * offset) NARROW = ~NARROW;
+      #(2 * HALF_PERIOD) NARROW = ~NARROW;
+      repeat (6) @(negedge CLK);
+    end
+    check(nar_moves_running >= 8, $sformatf("NAR moved only %0d times while running", nar_moves_running));
+    NARROW = 1'b0;
+    repeat (8) @(negedge CLK);
 
     // Test mode holds state 0 from the next update boundary, so DC folds onto the pass-band
     TEST = 1'b1;
@@ -331,21 +482,45 @@ module bench_phasegen;
     #1000 check_cleared("1 us after EN fell, no clock");
     TBUF = 1'b0;
 
-    // Wake-up in test mode, EN 0.5 ns before an edge
+    // Wake-up in test mode, EN 0.5 ns before an edge, NARROW high and moving during precharge
     clock_on = 1'b1;
     TEST = 1'b1;
+    NARROW = 1'b1;
     repeat (3) @(negedge CLK);
-    check_cleared("after the clock restarted with EN low");
-    wake(HALF_PERIOD * 2 - 0.5);
+    check_cleared("after the clock restarted with EN low and NARROW high");
+    fork
+      wake(HALF_PERIOD * 2 - 0.5);
+      begin
+        repeat (6) @(negedge CLK);
+        check(NAR === 1'b1, "NAR did not follow NARROW during precharge");
+        #10 NARROW = 1'b0;
+        repeat (4) @(negedge CLK);
+        #30 NARROW = 1'b1;
+        @(negedge CLK);
+        #30 NARROW = 1'b0;
+        repeat (2) @(negedge CLK);
+        #30 NARROW = 1'b1;
+      end
+    join
     follow(16, 1'b1);
+    check(NAR === 1'b1, "NAR low in test mode with NARROW high");
     EN = 1'b0;
-    #0.1 check_cleared("within 0.1 ns of EN falling in test mode");
+    #0.1 check_cleared("within 0.1 ns of EN falling in test mode with NARROW high");
     TEST = 1'b0;
+    NARROW = 1'b0;
 
     $display("centre_gain_db = %0.3f", db(centre_gain));
     $display("expected_gain_db = %0.3f", db(expected_gain));
     $display("image_db = %0.3f", db(centre_gain / image_gain));
     $display("expected_image_db = %0.3f", expected_image_db);
+    $display("narrow_gain_db = %0.3f", db(narrow_gain));
+    $display("expected_narrow_gain_db = %0.3f", db(expected_narrow_gain));
+    $display("narrow_image_db = %0.3f", db(narrow_gain / narrow_image_gain));
+    $display("expected_narrow_image_db = %0.3f", expected_narrow_image_db);
+    $display("pole = %0.4f", pole);
+    $display("expected_pole = %0.4f", alpha1);
+    $display("narrow_pole = %0.4f", narrow_pole);
+    $display("expected_narrow_pole = %0.4f", alpha1_narrow);
     $display("test_gain_db = %0.3f", db(test_gain));
     $display("expected_test_gain_db = %0.3f", db(expected_dc_gain));
     $display("simulated_us = %0.1f", $realtime / 1000.0);

@@ -11,22 +11,22 @@ module power_up #(
 );
 
   localparam real HALF_PERIOD = 62.5;
-  localparam int OUTPUTS = 13;
+  localparam int OUTPUTS = 14;
 
   // EN starts low by its declaration in order 0 alone, so that no event marks its first value
   logic       EN = ORDER == 0 ? 1'b0 : 1'bx;
   logic       CLK = 1'b0;
-  logic       TEST, TBUF;
+  logic       TEST, NARROW, TBUF;
   logic [1:0] TSEL;
   logic [3:0] ROT;
-  logic       PA, PB, PRE, TBEN;
+  logic       PA, PB, PRE, NAR, TBEN;
   logic [3:0] SEL;
 
   logic clock_on = 1'b0;
   logic reset_seen = 1'b0;
   logic released = 1'b0;
   logic [OUTPUTS-1:0] seen = '0;
-  wire  [OUTPUTS-1:0] outputs = {ROT, PA, PB, PRE, TBEN, SEL};
+  wire  [OUTPUTS-1:0] outputs = {ROT, PA, PB, PRE, NAR, TBEN, SEL};
 
   phasegen dut (.*);
 
@@ -42,6 +42,7 @@ module power_up #(
     failures = 0;
     done = 1'b0;
     TEST = VARIANT == 1;
+    NARROW = VARIANT == 1;
     TBUF = VARIANT == 1;
     TSEL = 2'((ORDER + VARIANT) % 4);
   end
@@ -49,6 +50,7 @@ module power_up #(
   always @(EN)
     if (VARIANT == 2) begin
       TEST = EN === 1'b1;
+      NARROW = EN !== 1'b1;
       TBUF = EN !== 1'b1;
       TSEL = TSEL + 2'd1;
     end
@@ -69,8 +71,8 @@ module power_up #(
     if (!reset_seen) return;
     fresh = unknown_bits(outputs) & ~seen;
     if (fresh != '0) begin
-      $display("error: order %0d variant %0d: unknown output at %0.1f ns (ROT %b PA %b PB %b PRE %b TBEN %b SEL %b)",
-               ORDER, VARIANT, $realtime, ROT, PA, PB, PRE, TBEN, SEL);
+      $display("error: order %0d variant %0d: unknown output at %0.1f ns (ROT %b PA %b PB %b PRE %b NAR %b TBEN %b SEL %b)",
+               ORDER, VARIANT, $realtime, ROT, PA, PB, PRE, NAR, TBEN, SEL);
       seen |= fresh;
     end
   endtask

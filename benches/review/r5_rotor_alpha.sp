@@ -31,9 +31,9 @@ Vpre pres 0 {vddd*pre}
 Rpre pres pre 50
 
 * device under test
-Xdrv vdda 0 rot0 rot1 rot2 rot3 pa pb pre rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb
+Xdrv vdda 0 rot0 rot1 rot2 rot3 pa pb pre rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb 0 hld hldb
 + clock_driver
-Xrot vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb
+Xrot vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb hld hldb
 + rotor
 
 * transconductor outputs: 10 Mohm and 25 fF each, no signal current

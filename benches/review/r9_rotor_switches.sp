@@ -21,7 +21,7 @@ Vdx0 x0s sw 1m
 Vdx1 x1s sw 1m
 Vdh1 h1s sw 1m
 Vh0 h0s sw 0
-Xstatic vdda 0 sw x0s x1s sw sw h0s h1s sw sw vdda 0 0 vdda 0 vdda 0 vdda vdda 0 vdda 0 vdda 0
+Xstatic vdda 0 sw x0s x1s sw sw h0s h1s sw sw vdda 0 0 vdda 0 vdda 0 vdda vdda 0 vdda 0 vdda 0 0 vdda
 + rotor
 
 * common mode from the bias cell, enabled throughout
@@ -45,9 +45,9 @@ Rpa pas pa 50
 Rpb pbs pb 50
 Rpre pres pre 50
 
-Xdrv vdda 0 rot0 rot1 rot2 rot3 pa pb pre rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb
+Xdrv vdda 0 rot0 rot1 rot2 rot3 pa pb pre rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb 0 hld hldb
 + clock_driver
-Xrot vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb
+Xrot vdda 0 vcm x0 x1 x2 x3 h0 h1 h2 h3 rt0 rtb0 rt1 rtb1 rt2 rtb2 rt3 rtb3 con conb rst rstb pch pchb hld hldb
 + rotor
 
 * transconductor outputs and output pins

@@ -13,12 +13,12 @@ set_input_transition 1.0 [get_ports CLK]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set inputs [get_ports {EN TEST TBUF TSEL[*]}]
-set outputs [get_ports {ROT[*] PA PB PRE TBEN SEL[*]}]
+set inputs [get_ports {EN TEST NARROW TBUF TSEL[*]}]
+set outputs [get_ports {ROT[*] PA PB PRE NAR TBEN SEL[*]}]
 
 # Inputs come from the receiver's control registers on this clock, through a
-# small buffer, and may arrive up to a fifth of the period late. EN and TEST
-# are synchronised inside, so the bound on them is only conservative.
+# small buffer, and may arrive up to a fifth of the period late. EN, TEST and
+# NARROW are synchronised inside, so the bound on them is only conservative.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -clock CLK -max 25.0 $inputs
 set_input_delay -clock CLK -min 0.0 $inputs
