@@ -6,13 +6,22 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import datasheet, plan, records, wakeup  # noqa: E402
 
 LIMITS = ROOT / "signoff/hamrot.limits.toml"
+CONFIG = ROOT / "signoff/hamrot.toml"
 TYPICAL = "tt_027C_1v80"
+
+# Colour and legend name of each bandwidth mode
+MODES = {
+    "wide": ("tab:blue", "wide, C_R = 3 units"),
+    "narrow": ("tab:orange", "narrow, C_R = 2 units"),
+}
 
 
 def pyplot():
@@ -26,10 +35,12 @@ def pyplot():
 
 
 def limit(name, bound):
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    if name not in rows or bound not in rows[name]:
-        raise records.RecordError(f"{LIMITS.name} has no {bound} for the row {name}")
-    return rows[name][bound]
+    """A row's bound from the specification's limits, or else from the project's own rows."""
+    for source in (LIMITS, CONFIG):
+        rows = {row["name"]: row for row in tomllib.loads(source.read_text()).get("spec", [])}
+        if name in rows and bound in rows[name]:
+            return rows[name][bound]
+    raise records.RecordError(f"neither {LIMITS.name} nor {CONFIG.name} has a {bound} for the row {name}")
 
 
 def save(figure, path, source):
@@ -41,88 +52,131 @@ def save(figure, path, source):
 
 def response(data, corner, out, with_model):
     plt = pyplot()
+    from matplotlib.lines import Line2D
+    from matplotlib.patches import Patch
+
     run = data / "filter" / corner
     tones = datasheet.tone_response(run)
-    sweep = data / "model" / corner / "model_sweep.csv"
-    if with_model and not sweep.is_file():
-        raise records.RecordError(f"the model's curve {sweep} is missing: run the model bench first,"
-                                  " or give --no-model for the transistor tones alone")
-    curve = datasheet.model_sweep(sweep) if with_model else None
+    sweeps = data / "model" / corner
+    names = [sweeps / datasheet.SWEEP_FILES[mode] for mode in MODES]
+    missing = [str(path) for path in names if not path.is_file()]
+    if with_model and missing:
+        raise records.RecordError(f"the model's curves {', '.join(missing)} are missing: run the model sweep first"
+                                  " (python3 -m measure.model FOLDER --sweep), or give --no-model for the transistor tones alone")
+    curves = datasheet.model_sweeps(sweeps) if with_model else {}
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.axvspan(0.9, 1.1, color="0.92", label="channel, 0.9 to 1.1 MHz")
-    if curve is not None:
-        axes.plot(curve[0] / 1e6, curve[1], color="tab:blue", linewidth=1.2, label="model")
+    rows = 2 if curves else 1
+    figure, axes = plt.subplots(rows, 1, sharex=True, squeeze=False, figsize=(6.4, 3.6 + 1.3 * (rows - 1)),
+                                gridspec_kw={"height_ratios": [3, 1][:rows]})
+    whole = axes[0][0]
+    groups = [("in-band tones", "o", plan.INBAND),
+              ("out-of-band tones", "s", ["low_0p4", "high_1p6"]),
+              ("image tones", "v", ["image", plan.MIRROR_TONE])]
+    # Wide tones as open markers and narrow ones filled, so that tones where the modes agree stay apart
+    styles = {"wide": dict(markerfacecolor="none", markersize=7, markeredgewidth=1.2), "narrow": dict(markersize=4)}
 
-    groups = [
-        ("transistors, in-band tones", "o", plan.INBAND),
-        ("transistors, out-of-band tones", "s", ["low_0p4", "high_1p6"]),
-        ("transistors, image tones", "v", ["image", plan.MIRROR_TONE]),
-    ]
-    gains = {name: (frequency, gain) for name, frequency, gain in tones}
-    for label, marker, names in groups:
-        axes.plot([gains[name][0] / 1e6 for name in names], [gains[name][1] for name in names], marker,
-                  color="tab:red", markersize=6, linestyle="none", label=label)
+    for mode, (colour, _) in MODES.items():
+        if mode in curves:
+            whole.plot(curves[mode][0] / 1e6, curves[mode][1], color=colour, linewidth=1.1)
+        gains = {name: (frequency, gain) for name, frequency, gain in tones[mode]}
+        for _, marker, members in groups:
+            whole.plot([gains[name][0] / 1e6 for name in members], [gains[name][1] for name in members], marker,
+                       color=colour, linestyle="none", **styles[mode])
+    whole.axvspan(0.9, 1.1, color="0.92", zorder=0)
 
-    axes.set_xlim(-2, 2)
-    lowest = min(gain for _, _, gain in tones)
-    axes.set_ylim(min(lowest - 4, -10), max(gain for _, _, gain in tones) + 4)
-    axes.set_xlabel("input frequency, MHz")
-    axes.set_ylabel("gain, dB")
-    axes.set_title(f"Frequency response at {corner}", fontsize=10)
-    axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=7, loc="upper left")
+    # Legends on the left, where the response stays low
+    gains = [gain for mode in MODES for _, _, gain in tones[mode]]
+    whole.set_xlim(-2, 2)
+    whole.set_ylim(min(min(gains) - 4, -10), max(gains) + 6)
+    whole.set_ylabel("gain, dB")
+    modes = [Patch(color="0.92", label="channel, 0.9 to 1.1 MHz")]
+    modes += [Line2D([], [], color=colour, linewidth=1.1 if curves else 0, marker="o", markersize=4, label=label)
+              for colour, label in MODES.values()]
+    kinds = [Line2D([], [], color="0.3", linewidth=1.1, label="model sweep")] if curves else []
+    kinds += [Line2D([], [], color="0.3", marker=marker, linestyle="none", markerfacecolor="none", label=f"transistors, {label}")
+              for label, marker, _ in groups]
+    whole.add_artist(whole.legend(handles=modes, fontsize=7, loc="upper left"))
+    whole.legend(handles=kinds, fontsize=7, loc="upper left", bbox_to_anchor=(0, 0.72))
+
+    # Each tone against the model's curve of its own mode; every tone lies on the sweep's grid
+    if curves:
+        error = axes[1][0]
+        error.axvspan(0.9, 1.1, color="0.92", zorder=0)
+        error.axhline(0, color="0.3", linewidth=0.8)
+        for mode, (colour, _) in MODES.items():
+            frequency, gain = curves[mode]
+            for _, marker, members in groups:
+                points = [(tone, value - np.interp(tone, frequency, gain)) for name, tone, value in tones[mode] if name in members]
+                error.plot([tone / 1e6 for tone, _ in points], [value for _, value in points], marker, color=colour,
+                           linestyle="none", **styles[mode])
+        error.set_ylim(-0.5, 0.5)
+        error.set_ylabel("tone minus model, dB", fontsize=8)
+
+    for row in axes:
+        row[0].grid(True, linewidth=0.4)
+        row[0].tick_params(labelsize=8)
+    axes[-1][0].set_xlabel("input frequency, MHz")
+    whole.set_title(f"Frequency response in both modes at {corner}", fontsize=10)
     figure.tight_layout()
     path = out / "frequency_response.png"
-    save(figure, path, f"{run}" + (f" and {sweep}" if with_model else ", without the model"))
+    save(figure, path, f"{run}" + (f" and {' and '.join(map(str, names))}" if with_model else ", without the model"))
     plt.close(figure)
 
 
 def wake(data, corner, out):
     plt = pyplot()
     run = data / "wakeup" / corner
-    trace, figures = datasheet.wakeup_record(run)
-    gain_limit = limit("wakeup_gain", "max")
-    cm_limit = limit("wakeup_cm", "max")
-    panels = 3 if "vcmi" in trace else 2
+    found = datasheet.wakeup_record(run)
+    gain_limits = {"wide": limit("wakeup_gain", "max"), "narrow": limit("narrow_wakeup_gain", "max")}
+    cm_limits = {"wide": limit("wakeup_cm", "max"), "narrow": limit("narrow_wakeup_cm", "max")}
+    panels = 3 if any("vcmi" in trace for trace, _ in found.values()) else 2
 
-    figure, axes = plt.subplots(panels, 1, sharex=True, figsize=(6.4, 1.9 * panels + 0.6))
-
-    # Gain of the centre tone against its final value
-    top = axes[0]
+    figure, axes = plt.subplots(panels, 1, sharex=True, figsize=(6.4, 1.9 * panels + 0.7))
+    top, middle = axes[0], axes[1]
     top.axhspan(-wakeup.GAIN_TOLERANCE_DB, wakeup.GAIN_TOLERANCE_DB, color="0.9")
-    top.plot(trace["gain_times"] * 1e6, trace["gain_db"], ".-", color="tab:blue", markersize=2, linewidth=0.8)
-    top.axvline(figures["gain_settle_us"], color="tab:blue", linestyle=":", linewidth=1)
-    top.axvline(gain_limit, color="tab:red", linestyle="--", linewidth=1)
-    top.text(figures["gain_settle_us"] + 0.3, -9, f"within 1 dB at {figures['gain_settle_us']:.2f} us", fontsize=7)
-    top.text(gain_limit + 0.3, 1.6, f"limit {gain_limit:g} us", fontsize=7, color="tab:red")
+    middle.axhspan(-wakeup.CM_TOLERANCE * 1e3, wakeup.CM_TOLERANCE * 1e3, color="0.9")
+
+    for row, (mode, (trace, figures)) in enumerate(found.items()):
+        colour, label = MODES[mode]
+
+        # Gain of the centre tone against its final value
+        settle = figures["gain_settle_us"]
+        top.plot(trace["gain_times"] * 1e6, trace["gain_db"], ".-", color=colour, markersize=2, linewidth=0.8, label=label)
+        top.axvline(settle, color=colour, linestyle=":", linewidth=1)
+        top.text(settle + 0.3, -7.5 - 2.5 * row, f"{mode}: within 1 dB at {settle:.2f} us", fontsize=7, color=colour)
+
+        # Output common mode against its final value
+        settle = figures["cm_settle_us"]
+        middle.plot(trace["cm_times"] * 1e6, (trace["cm"] - trace["final_cm"]) * 1e3, color=colour, linewidth=0.8)
+        middle.axvline(settle, color=colour, linestyle=":", linewidth=1)
+        middle.text(settle + 0.3, -24 - 9 * row, f"{mode}: within 10 mV at {settle:.2f} us (final {trace['final_cm']:.3f} V)",
+                    fontsize=7, color=colour)
+
+        if "vcmi" in trace:
+            axes[2].plot(trace["vcmi_times"] * 1e6, trace["vcmi"], color=colour, linewidth=0.8,
+                         linestyle="-" if mode == "wide" else "--")
+
+    # The modes share a limit unless the rows differ
+    for axis, limits, height in ((top, gain_limits, 1.6), (middle, cm_limits, 30)):
+        for value in sorted(set(limits.values())):
+            axis.axvline(value, color="tab:red", linestyle="--", linewidth=1)
+            shared = [mode for mode in MODES if limits[mode] == value]
+            axis.text(value + 0.3, height, f"limit {value:g} us" + ("" if len(shared) == len(MODES) else f" ({shared[0]})"),
+                      fontsize=7, color="tab:red")
+
     top.set_ylim(-12, 3)
     top.set_ylabel("gain vs final, dB", fontsize=8)
-
-    # Output common mode against its final value
-    middle = axes[1]
-    deviation = (trace["cm"] - trace["final_cm"]) * 1e3
-    band = wakeup.CM_TOLERANCE * 1e3
-    middle.axhspan(-band, band, color="0.9")
-    middle.plot(trace["cm_times"] * 1e6, deviation, color="tab:green", linewidth=0.8)
-    middle.axvline(figures["cm_settle_us"], color="tab:green", linestyle=":", linewidth=1)
-    middle.axvline(cm_limit, color="tab:red", linestyle="--", linewidth=1)
-    middle.text(figures["cm_settle_us"] + 0.3, -32, f"within 10 mV at {figures['cm_settle_us']:.2f} us"
-                f" (final {trace['final_cm']:.3f} V)", fontsize=7)
+    top.legend(fontsize=7, loc="lower right")
     middle.set_ylim(-40, 40)
     middle.set_ylabel("output CM vs final, mV", fontsize=8)
-
     if panels == 3:
-        bottom = axes[2]
-        bottom.plot(trace["vcmi_times"] * 1e6, trace["vcmi"], color="tab:purple", linewidth=0.8)
-        bottom.set_ylabel("VCMI, V", fontsize=8)
-
+        axes[2].set_ylabel("VCMI, V", fontsize=8)
     for axis in axes:
         axis.grid(True, linewidth=0.4)
         axis.tick_params(labelsize=8)
-    axes[-1].set_xlim(0, figures["record_us"])
+    axes[-1].set_xlim(0, max(figures["record_us"] for _, figures in found.values()))
     axes[-1].set_xlabel("time from EN rising, us")
-    axes[0].set_title(f"Wake-up at {corner}", fontsize=10)
+    axes[0].set_title(f"Wake-up in both modes at {corner}", fontsize=10)
     figure.tight_layout()
     path = out / "wakeup.png"
     save(figure, path, f"{run}")
@@ -135,7 +189,7 @@ def main():
     parser.add_argument("--corner", default=TYPICAL)
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs")
     parser.add_argument("--only", choices=["response", "wakeup"], help="make one plot")
-    parser.add_argument("--no-model", action="store_true", help="leave the model's curve out of the response")
+    parser.add_argument("--no-model", action="store_true", help="leave the model's curves out of the response")
     args = parser.parse_args()
 
     if not args.data.is_dir():

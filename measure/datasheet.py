@@ -7,23 +7,45 @@ from pathlib import Path
 import numpy as np
 
 from . import filter as bench
-from . import plan, records, wakeup
+from . import plan, records, sampling, wakeup
+from .model import SWEEP_FILES
 
 SWEEP_HEADER = ["f_hz", "gain_db"]
+MODES = ["wide", "narrow"]
+TIMING = ("tflip", "tnarrow", "tflip2")
+
+
+def mode_gains(table, timing, settle=plan.SETTLE, mode_settle=plan.MODE_SETTLE, flip_settle=plan.FLIP_SETTLE):
+    """(figures, {mode: gains by tone name}) of a two-mode filter record. The samples are split and
+    fitted as filter.analyse_modes splits and fits them, so the figures are exactly its own."""
+    if not timing["tflip"] < timing["tnarrow"] < timing["tflip2"]:
+        raise records.RecordError(f"the record reverses the image at {timing['tflip']:g} s, raises NARROW at"
+                                  f" {timing['tnarrow']:g} s and restores the image at {timing['tflip2']:g} s, out of order")
+    instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
+    y, _ = sampling.outputs(table, instants)
+    wide = instants < timing["tnarrow"]
+    narrow = instants >= timing["tnarrow"] + mode_settle
+
+    figures, wide_gains = bench.analyse_samples(instants[wide], y[wide], timing["tflip"], flip_settle, with_gains=True)
+    narrowed, narrow_gains = bench.analyse_samples(instants[narrow], y[narrow], timing["tflip2"], flip_settle,
+                                                   with_gains=True, alpha=plan.ALPHA_NARROW)
+    figures.update({f"narrow_{name}": value for name, value in narrowed.items()})
+    return figures, {"wide": wide_gains, "narrow": narrow_gains}
 
 
 def tone_response(place):
-    """(name, input frequency in Hz, gain in dB) of every tone of the filter record in 'place',
-    fitted as the filter bench's own measurement fits them."""
+    """{mode: [(name, input frequency in Hz, gain in dB)]} of every tone of the two-mode filter record
+    in 'place', wide before NARROW rises and narrow after it."""
     place = Path(place)
     table = records.read(place / "filter.txt", ["time"])
-    _, gains = bench.analyse(table, bench.deck_plan(place / "filter_params.txt"), with_gains=True)
-    return [(name, frequency, 20 * math.log10(gains[name])) for name, frequency, _ in plan.TONES]
+    _, gains = mode_gains(table, bench.deck_plan(place / "filter_params.txt", timing=TIMING))
+    return {mode: [(name, frequency, 20 * math.log10(gains[mode][name])) for name, frequency, _ in plan.TONES]
+            for mode in MODES}
 
 
 def model_sweep(path):
-    """(f_hz, gain_db) arrays of the model's sweep. It must cover every tone of the filter bench,
-    so that each transistor tone has the model's curve to sit on."""
+    """(f_hz, gain_db) arrays of one of the model's sweeps. It must cover every tone of the filter
+    bench, so that each transistor tone has the model's curve to sit on."""
     path = Path(path)
     if not path.is_file():
         raise records.RecordError(f"{path} is missing")
@@ -49,16 +71,25 @@ def model_sweep(path):
     return frequency, gain
 
 
+def model_sweeps(place):
+    """{mode: (f_hz, gain_db)} of the model's sweeps in the model bench's run folder."""
+    return {mode: model_sweep(Path(place) / SWEEP_FILES[mode]) for mode in MODES}
+
+
 def wakeup_record(place, final=4e-6):
-    """The wake-up record in 'place': its settling traces and figures, times taken from EN."""
+    """{mode: (traces, figures)} of both wake-ups in 'place', each up to the change of mode: the wide
+    one from wakeup.txt and the narrow one from wakeup_narrow.txt. Times are taken from EN."""
     place = Path(place)
-    run = records.parameters(place / "wakeup_params.txt", ["ten", "amp"])
-    table = records.read(place / "wakeup.txt", ["time"])
-    trace = wakeup.traces(table, run["ten"], run["amp"], final)
-    figures = wakeup.analyse(table, run["ten"], run["amp"], final)
-    trace["gain_times"] = trace["gain_times"] - run["ten"]
-    trace["cm_times"] = trace["cm_times"] - run["ten"]
-    if "vcmi" in table:
-        trace["vcmi_times"] = table["time"] - run["ten"]
-        trace["vcmi"] = np.asarray(table["vcmi"], float)
-    return trace, figures
+    run = records.parameters(place / "wakeup_params.txt", ["ten", "tmode", "amp"])
+    found = {}
+    for mode, name in (("wide", "wakeup.txt"), ("narrow", "wakeup_narrow.txt")):
+        table = wakeup.until(records.read(place / name, ["time"]), run["tmode"])
+        trace = wakeup.traces(table, run["ten"], run["amp"], final)
+        figures = wakeup.analyse(table, run["ten"], run["amp"], final)
+        trace["gain_times"] = trace["gain_times"] - run["ten"]
+        trace["cm_times"] = trace["cm_times"] - run["ten"]
+        if "vcmi" in table:
+            trace["vcmi_times"] = table["time"] - run["ten"]
+            trace["vcmi"] = np.asarray(table["vcmi"], float)
+        found[mode] = (trace, figures)
+    return found

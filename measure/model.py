@@ -1,7 +1,8 @@
 """Model bench: the real-number model's parameters from block runs at the corner, its response from
-the filter bench's tone plan, and its centre gain against a whole-circuit centre tone on the
-transistors. Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. With --sweep it runs
-only the dense sweep for the datasheet's curve, in a folder where the bench has run."""
+the filter bench's tone plan in both bandwidth modes, and its centre gain against a whole-circuit
+centre tone on the transistors, wide and then narrow. Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. With --sweep it runs only the dense sweep for the datasheet's curve, in a folder
+where the bench has run."""
 
 import argparse
 import math
@@ -28,10 +29,17 @@ ROTATION = ROOT / "benches" / "rotor.sp"
 REFERENCE = ROOT / "benches" / "model_reference.sp"
 CELLS = ROOT / "build" / "netlists"
 
-# Reference: a centre tone on both views, averaged over the same end-of-PB samples
+# Reference: a centre tone on both views. The wide gain is the mean of the same end-of-PB samples,
+# and NARROW rises as the wide window closes. The narrow gain is fitted with the pole's transient
+# from the second narrow update to the end, about one and a half time constants, so the record
+# need not wait for the narrow mode to settle.
 REFERENCE_AMPLITUDE = 2e-3
-REFERENCE_STOP = 15e-6
+REFERENCE_STOP = 19e-6
 AVERAGE = (11e-6, 15e-6)
+NARROW_AT = 15e-6
+NARROW_SKIP = 1
+# The mode of an update is read this long before its end of PB, inside PB
+MODE_LEAD = 60e-9
 
 # Plan record as the filter bench runs it, and the dense sweep for the datasheet's curve, which is
 # run outside the bench because it costs more than the rest of the model runs together
@@ -41,6 +49,9 @@ SWEEP_STOP, SWEEP_SINCE = 60e-6, 10e-6
 
 # Free decay of the model, started after the precharge
 DECAY_AT, DECAY_STOP, DECAY_START = 4e-6, 9e-6, 0.1
+
+# The rotor bench's free decay with one unit of each C_R held
+NARROW_DECAY = "decay_narrow.txt"
 
 # The filter records and the rotor bench load each output pin with 100 fF, beside the H node
 PIN_LOAD = 100e-15
@@ -93,6 +104,47 @@ def decay_pole(instants, y, since):
     return abs(np.vdot(y[:-1], y[1:]) / np.vdot(y[:-1], y[:-1]))
 
 
+def settling_fit(instants, y, pole=None):
+    """(settled level, pole) of end-of-PB samples, one an update, that approach their level with one
+    first-order transient, y_n = level + c pole^n, beside the rotation pattern's lines. Without a
+    pole, the pole is fitted as well: a first guess from y_n+1 = pole y_n + q, then Gauss-Newton on
+    the pole with the linear terms solved at every step."""
+    instants, y = np.asarray(instants, float), np.asarray(y, complex)
+    if instants.shape != y.shape or len(y) < 12:
+        raise records.RecordError(f"a settling fit needs 12 samples or more, one an update, and has {len(y)}")
+    steps = (instants - instants[0]) * plan.UPDATE
+    n = np.round(steps)
+    if np.max(np.abs(steps - n)) > 0.05 or np.any(np.diff(n) != 1):
+        raise records.RecordError("the samples of a settling fit are not one an update")
+    lines = [np.exp(2j * np.pi * f * (instants - instants[0])) for f in filter_bench.NUISANCE if f != 0.0]
+
+    def solve(p):
+        basis = np.column_stack([np.ones(len(y)), p ** n, *lines])
+        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        return coefficients, y - basis @ coefficients
+
+    if pole is None:
+        guess, *_ = np.linalg.lstsq(np.column_stack([y[:-1], np.ones(len(y) - 1)]), y[1:], rcond=None)
+        pole = complex(guess[0])
+        step = 1e-7
+        for _ in range(50):
+            if not 0.3 < abs(pole) < 1.0:
+                raise records.RecordError(f"the settling fit finds a pole of {abs(pole):.4g}, which is no first-order transient")
+            _, residual = solve(pole)
+            columns = [(solve(pole + change)[1] - residual) / step for change in (step, 1j * step)]
+            jacobian = np.column_stack([np.concatenate([c.real, c.imag]) for c in columns])
+            delta, *_ = np.linalg.lstsq(jacobian, -np.concatenate([residual.real, residual.imag]), rcond=None)
+            pole += complex(delta[0], delta[1])
+            if abs(complex(delta[0], delta[1])) < 1e-10:
+                break
+        else:
+            raise records.RecordError("the settling fit does not converge on a pole")
+    coefficients, residual = solve(pole)
+    if not 0.3 < abs(pole) < 1.0:
+        raise records.RecordError(f"the settling fit finds a pole of {abs(pole):.4g}, which is no first-order transient")
+    return complex(coefficients[0]), complex(pole)
+
+
 def sweep_gains(instants, y, frequencies, amplitude, since=SWEEP_SINCE):
     """Gain of each tone of a multi-tone record, which lands at f - f_clk/8."""
     instants, y = np.asarray(instants, float), np.asarray(y, complex)
@@ -102,34 +154,78 @@ def sweep_gains(instants, y, frequencies, amplitude, since=SWEEP_SINCE):
 
 
 def block_parameters(folder):
-    """The model's transconductor and rotor parameters from the noise deck's run folder."""
+    """The model's transconductor and rotor parameters from the noise deck's run folder, C_R and its
+    connect path in both modes."""
     values = {"g": noise.transconductance(folder / "noise_gm.txt"),
-              **records.parameters(folder / "noise_blocks.txt", ["r_out", "c_x", "r_rot", "r_con"])}
-    caps = records.parameters(folder / "noise_caps.txt", ["c_h", "c_r"])
-    values.update(c_r=caps["c_r"], c_h=caps["c_h"] + PIN_LOAD)
+              **records.parameters(folder / "noise_blocks.txt", ["r_out", "c_x", "r_rot", "r_con", "r_con_narrow"])}
+    caps = records.parameters(folder / "noise_caps.txt", ["c_h", "c_r", "c_r_narrow"])
+    values.update(c_r=caps["c_r"], c_r_narrow=caps["c_r_narrow"], c_h=caps["c_h"] + PIN_LOAD)
     if not (values["g"] > 0 and values["r_out"] > 0 and 0 < values["c_x"] < values["c_r"] < values["c_h"]):
         raise records.RecordError(f"the block run gave no usable transconductor or capacitances: {values}")
-    for name in ("r_rot", "r_con"):
+    # Two units of three, give or take the switches and wiring that stay with C_R
+    if not 0.55 < values["c_r_narrow"] / values["c_r"] < 0.8:
+        raise records.RecordError(f"C_R reads {values['c_r_narrow']:g} F with one unit held against {values['c_r']:g} F, "
+                                  "which is not two units of three")
+    for name in ("r_rot", "r_con", "r_con_narrow"):
         if not 0 < values[name] < SWITCH_LIMIT:
             raise records.RecordError(f"{name} reads {values[name]:g} Ohm, which is no gate that is on")
-    return {name: values[name] for name in ("g", "r_out", "c_r", "c_h", "c_x", "r_rot", "r_con")}
+    return {name: values[name] for name in ("g", "r_out", "c_r", "c_h", "c_x", "r_rot", "r_con", "c_r_narrow", "r_con_narrow")}
 
 
 def check_reference(ran):
-    """The reference deck's printed plan must be one centre tone, never reversed within the record."""
+    """The reference deck's printed plan must be one centre tone, never reversed within the record,
+    with NARROW rising where the bench expects it."""
     silent = all(ran[f"a{index}"] == 0 for index in range(2, 9))
     if not (math.isclose(ran["f1"], plan.CENTRE) and math.isclose(ran["a1"], REFERENCE_AMPLITUDE) and silent and ran["tflip"] > REFERENCE_STOP):
         raise records.RecordError(f"the reference deck ran {ran}, not one centre tone of {REFERENCE_AMPLITUDE:g} V")
+    if not (math.isclose(ran["tnarrow"], NARROW_AT) and math.isclose(ran["tstop"], REFERENCE_STOP)):
+        raise records.RecordError(f"the reference deck raises NARROW at {ran['tnarrow']:g} s and stops at {ran['tstop']:g} s, "
+                                  f"not at {NARROW_AT:g} s and {REFERENCE_STOP:g} s")
 
 
-def gain_error(reference, model_time, model_y):
-    """(model minus transistors in dB, model gain, transistor gain) at the centre tone: the reference
-    record's end-of-PB outputs and the model's samples, averaged over the same window."""
+def first_narrow(instants, narrow, name):
+    """Index of the first narrow update of a record that starts wide and stays narrow once NARROW is in."""
+    narrow = np.asarray(narrow, bool)
+    if not narrow.any() or narrow[0]:
+        raise records.RecordError(f"the {name} record never goes from wide to narrow")
+    first = int(np.argmax(narrow))
+    if not narrow[first:].all():
+        raise records.RecordError(f"the {name} record leaves narrow mode again")
+    if instants[first] < AVERAGE[1]:
+        raise records.RecordError(f"the {name} record is narrow at {instants[first]:g} s, inside the wide window")
+    return first
+
+
+def gain_errors(reference, model_time, model_y, model_narrow):
+    """Centre gains of both views in both modes, and the model's minus the transistors' in dB. The
+    wide gains are the mean of the same window. The narrow gains are each record's settled level,
+    fitted from the same update on, where both must have gone narrow."""
     instants = sampling.pb_ends(reference["time"], sampling.column(reference, "pa"))
     y, _ = sampling.outputs(reference, instants)
-    transistors = settled_gain(instants, y, REFERENCE_AMPLITUDE)
-    model = settled_gain(model_time, model_y, REFERENCE_AMPLITUDE)
-    return spectral.db(model / transistors), model, transistors
+    swing = sampling.column(reference, "nar")
+    level = (swing.max() + swing.min()) / 2
+    if swing.max() - swing.min() < 0.5:
+        raise records.RecordError("NAR never moves in the reference record")
+    narrow = sampling.sample(reference["time"], swing, instants - MODE_LEAD) > level
+
+    model_time, model_y = np.asarray(model_time, float), np.asarray(model_y, complex)
+    transistor_first = first_narrow(instants, narrow, "reference")
+    model_first = first_narrow(model_time, model_narrow, "model")
+    if abs(instants[transistor_first] - model_time[model_first]) > 0.5 / plan.UPDATE:
+        raise records.RecordError(f"the transistors go narrow at {instants[transistor_first]:g} s and the model at "
+                                  f"{model_time[model_first]:g} s")
+
+    figures = {"transistors": settled_gain(instants, y, REFERENCE_AMPLITUDE),
+               "model": settled_gain(model_time, model_y, REFERENCE_AMPLITUDE)}
+    for name, (times, samples, first) in {"transistors": (instants, y, transistor_first),
+                                          "model": (model_time, model_y, model_first)}.items():
+        since = first + NARROW_SKIP
+        narrow_level, pole = settling_fit(times[since:], samples[since:])
+        figures[f"{name}_narrow"] = abs(narrow_level) / REFERENCE_AMPLITUDE
+        figures[f"{name}_narrow_pole"] = abs(pole)
+    figures["error_db"] = spectral.db(figures["model"] / figures["transistors"])
+    figures["error_narrow_db"] = spectral.db(figures["model_narrow"] / figures["transistors_narrow"])
+    return figures
 
 
 def write_params(path, values):
@@ -144,6 +240,7 @@ class Runner:
         self.place = Path(place)
         self.header, self.netlist = (Path(header), Path(netlist)) if header else (None, None)
         self.cpu = 0.0
+        self.narrow = {}
         for path in ((self.header, self.netlist) if header else ()) + tuple(SOURCES):
             if not path.is_file():
                 raise records.RecordError(f"{path} is missing")
@@ -205,9 +302,10 @@ class Runner:
         if done.returncode:
             raise records.RecordError(f"iverilog failed: {done.stderr.strip()}")
 
-    def model(self, name, params, tones=(), stop=15e-6, flip=None, decay=None):
-        """End-of-PB samples (time, y) of one model run."""
-        return self.models({name: dict(tones=tones, stop=stop, flip=flip, decay=decay)}, params)[name]
+    def model(self, name, params, tones=(), stop=15e-6, flip=None, decay=None, narrow=None):
+        """End-of-PB samples (time, y) of one model run. NARROW rises at 'narrow' seconds (0 for the
+        whole run), and self.narrow[name] tells which updates ran narrow."""
+        return self.models({name: dict(tones=tones, stop=stop, flip=flip, decay=decay, narrow=narrow)}, params)[name]
 
     def models(self, runs, params):
         """{name: (time, y)} of model runs that go side by side; runs maps a name to the keywords of
@@ -225,6 +323,8 @@ class Runner:
                 arguments.append(f"+flip_at={run['flip'] * 1e9:.6g}")
             if run.get("decay") is not None:
                 arguments += [f"+decay={run['decay']:.6g}", f"+decay_at={DECAY_AT * 1e9:.6g}"]
+            if run.get("narrow") is not None:
+                arguments.append(f"+narrow_at={run['narrow'] * 1e9:.6g}")
             started[name] = (out, subprocess.Popen(arguments, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
         results, failures = {}, []
         for name, (out, process) in started.items():
@@ -232,21 +332,29 @@ class Runner:
             if process.returncode or "FATAL" in stdout.upper() or "ERROR" in stdout.upper():
                 failures.append(records.RecordError(f"the model run {name} failed: {(stdout + stderr).strip()[-300:]}"))
                 continue
-            table = records.read(out, ["time", "a", "b"])
+            table = records.read(out, ["time", "a", "b", "nar"])
             results[name] = (table["time"], table["a"] + 1j * table["b"])
+            self.narrow[name] = table["nar"] > 0.5
         if failures:
             raise failures[0]
         return results
 
 
 def extract(runner, vdd, vddd):
-    """The model's parameters from the block runs, and the transistors' rotating pole beside them."""
-    folders = runner.spice_all([("blocks", BLOCKS), ("rotation", ROTATION)])
-    values = block_parameters(folders["blocks"])
-    rotation = folders["rotation"]
-    alpha1 = abs(alpha.pole(records.read(rotation / "decay.txt", ["time"])))
+    """The model's parameters from the block runs, and the transistors' rotating pole beside them in
+    each mode."""
+    values = block_parameters(runner.spice("blocks", BLOCKS))
+    rotation = runner.spice("rotation", ROTATION)
+    poles = {"alpha1": abs(alpha.pole(records.read(rotation / "decay.txt", ["time"]))),
+             "alpha1_narrow": abs(alpha.pole(records.read(rotation / NARROW_DECAY, ["time"])))}
     values.update(delays(records.read(rotation / "drive.txt", ["time"]), vdd, vddd))
-    return values, alpha1
+    return values, poles
+
+
+def plan_response(time, y, alpha):
+    """The filter bench's figures from a model plan record, from the end of the start-up on."""
+    settled = time >= plan.SETTLE
+    return filter_bench.analyse_samples(time[settled], y[settled], PLAN_FLIP, alpha=alpha)
 
 
 def run_bench(place, header, netlist, vdd, vddd):
@@ -256,51 +364,70 @@ def run_bench(place, header, netlist, vdd, vddd):
     # compared with
     reference_run = runner.start("reference", REFERENCE)
     try:
-        values, alpha1 = extract(runner, vdd, vddd)
+        values, poles = extract(runner, vdd, vddd)
     except records.RecordError:
         reference_run[2].wait()
         reference_run[1].close()
         raise
     reference = runner.finish(reference_run)
-    check_reference(records.parameters(reference / "reference_params.txt", ["f1", "tflip"] + [f"a{index}" for index in range(1, 9)]))
+    check_reference(records.parameters(reference / "reference_params.txt",
+                                       ["f1", "tflip", "tnarrow", "tstop"] + [f"a{index}" for index in range(1, 9)]))
 
-    # Model runs: its own free decay, the reference tone and the filter bench's tone plan
+    # Model runs, at most three at a time: its own free decay in each mode, the reference tone, and the
+    # filter bench's tone plan in each mode
     runner.compile()
     params = runner.place / "model_params.txt"
     write_params(params, values)
     plan_tones = [(f, a, p, name in plan.FLIPPED) for (name, f, a), p in zip(plan.TONES, PHASES)]
     runs = runner.models({
         "decay": dict(stop=DECAY_STOP, decay=DECAY_START),
-        "reference": dict(tones=[(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)], stop=REFERENCE_STOP),
-        "plan": dict(tones=plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP),
+        "decay_narrow": dict(stop=DECAY_STOP, decay=DECAY_START, narrow=0.0),
+        "reference": dict(tones=[(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)], stop=REFERENCE_STOP, narrow=NARROW_AT),
     }, params)
+    runs.update(runner.models({
+        "plan": dict(tones=plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP),
+        "plan_narrow": dict(tones=plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP, narrow=0.0),
+    }, params))
 
-    time, y = runs["decay"]
-    model_alpha1 = decay_pole(time, y, DECAY_AT + 2 / plan.UPDATE)
-    error_db, model, transistors = gain_error(records.read(reference / "reference.txt", ["time"]), *runs["reference"])
-    time, y = runs["plan"]
-    settled = time >= plan.SETTLE
-    response = filter_bench.analyse_samples(time[settled], y[settled], PLAN_FLIP)
+    model_poles = {name: decay_pole(*runs[run], DECAY_AT + 2 / plan.UPDATE) for name, run in
+                   (("model_alpha1", "decay"), ("model_alpha1_narrow", "decay_narrow"))}
+    if not runner.narrow["decay_narrow"][-1] or runner.narrow["decay"].any():
+        raise records.RecordError("the model's free decays did not run in their modes")
+    gains = gain_errors(records.read(reference / "reference.txt", ["time"]), *runs["reference"], runner.narrow["reference"])
+    wide = plan_response(*runs["plan"], plan.ALPHA_NOMINAL)
+    narrow = plan_response(*runs["plan_narrow"], plan.ALPHA_NARROW)
 
     return {
-        "gain_error_db": error_db,
-        "atten_1p6_db": response["atten_high_db"],
-        "model_gain_db": spectral.db(model),
-        "transistor_gain_db": spectral.db(transistors),
-        "centre_mhz": response["centre_mhz"],
-        "bw_khz": response["bw_khz"],
-        "image_db": response["image_own_db"],
-        "plan_gain_db": response["gain_db"],
-        "alpha1": alpha1,
-        "model_alpha1": model_alpha1,
+        "gain_error_db": gains["error_db"],
+        "gain_error_narrow_db": gains["error_narrow_db"],
+        "atten_1p6_db": wide["atten_high_db"],
+        "model_gain_db": spectral.db(gains["model"]),
+        "transistor_gain_db": spectral.db(gains["transistors"]),
+        "model_gain_narrow_db": spectral.db(gains["model_narrow"]),
+        "transistor_gain_narrow_db": spectral.db(gains["transistors_narrow"]),
+        "centre_mhz": wide["centre_mhz"],
+        "bw_khz": wide["bw_khz"],
+        "image_db": wide["image_own_db"],
+        "plan_gain_db": wide["gain_db"],
+        "centre_narrow_mhz": narrow["centre_mhz"],
+        "bw_narrow_khz": narrow["bw_khz"],
+        "image_narrow_db": narrow["image_own_db"],
+        "plan_gain_narrow_db": narrow["gain_db"],
+        "atten_1p6_narrow_db": narrow["atten_high_db"],
+        **poles,
+        **model_poles,
+        "reference_pole_narrow": gains["transistors_narrow_pole"],
+        "model_reference_pole_narrow": gains["model_narrow_pole"],
         "g_us": values["g"] * 1e6,
         "r_out_mohm": values["r_out"] / 1e6,
         "c_r_pf": values["c_r"] * 1e12,
+        "c_r_narrow_pf": values["c_r_narrow"] * 1e12,
         "c_h_pf": values["c_h"] * 1e12,
         "c_h_node_pf": (values["c_h"] - PIN_LOAD) * 1e12,
         "c_x_ff": values["c_x"] * 1e15,
         "r_rot_ohm": values["r_rot"],
         "r_con_ohm": values["r_con"],
+        "r_con_narrow_ohm": values["r_con_narrow"],
         **{name + "_ns": values[name] for name in ("t_rot_on", "t_rot_off", "t_con_on", "t_con_off", "t_rst_on", "t_rst_off")},
         "spice_cpu_s": runner.cpu,
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime,
@@ -311,21 +438,36 @@ def run_bench(place, header, netlist, vdd, vddd):
 PHASES = [0.0, 0.7, 1.4, 2.1, 2.8, 3.5, 4.2, 4.9]
 
 
+# The datasheet's curves, one a bandwidth mode
+SWEEP_FILES = {"wide": "model_sweep.csv", "narrow": "model_sweep_narrow.csv"}
+
+
 def write_sweep(place):
-    """model_sweep.csv: the model's gain at the SWEEP tones, with the parameters that the bench wrote
-    into its run folder."""
+    """model_sweep.csv and model_sweep_narrow.csv: the model's gain at the SWEEP tones, wide and with
+    NARROW high from the start, with the parameters that the bench wrote into its run folder. Returns
+    the wide one's path."""
     place = Path(place)
     params = place / "model_params.txt"
     if not params.is_file():
         raise records.RecordError(f"{params} is missing: the model bench has not run in {place}")
     runner = Runner(place)
     runner.compile()
-    time, y = runner.model("sweep", params, [(f, 1e-3, 0.0, False) for f in SWEEP], stop=SWEEP_STOP)
-    gains = sweep_gains(time, y, SWEEP, 1e-3)
-    with open(place / "model_sweep.csv", "w") as table_file:
-        table_file.write("f_hz,gain_db\n")
-        table_file.writelines(f"{f:.6g},{spectral.db(gain):.4f}\n" for f, gain in zip(SWEEP, gains))
-    return place / "model_sweep.csv"
+    tones = [(f, 1e-3, 0.0, False) for f in SWEEP]
+    runs = runner.models({
+        "sweep": dict(tones=tones, stop=SWEEP_STOP),
+        "sweep_narrow": dict(tones=tones, stop=SWEEP_STOP, narrow=0.0),
+    }, params)
+    # Only the fitted samples are checked, because the first one, taken before any update, reads wide in both runs
+    fitted = {run: runs[run][0] >= SWEEP_SINCE for run in runs}
+    if runner.narrow["sweep"][fitted["sweep"]].any() or not runner.narrow["sweep_narrow"][fitted["sweep_narrow"]].all():
+        raise records.RecordError("the model's sweeps did not run in their modes")
+
+    for mode, run in (("wide", "sweep"), ("narrow", "sweep_narrow")):
+        gains = sweep_gains(*runs[run], SWEEP, 1e-3)
+        with open(place / SWEEP_FILES[mode], "w") as table_file:
+            table_file.write("f_hz,gain_db\n")
+            table_file.writelines(f"{f:.6g},{spectral.db(gain):.4f}\n" for f, gain in zip(SWEEP, gains))
+    return place / SWEEP_FILES["wide"]
 
 
 def main():
@@ -337,7 +479,9 @@ def main():
     def run():
         place = records.folder(args.folder)
         if args.sweep:
-            print(f"model sweep: {write_sweep(place)}")
+            write_sweep(place)
+            for name in SWEEP_FILES.values():
+                print(f"model sweep: {place / name}")
             return
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD"):
             if not os.environ.get(name):

@@ -2,35 +2,62 @@ import math
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
-from measure import datasheet, plan, records, spectral
+from measure import datasheet, model, plan, records, sampling, spectral, wakeup
 from measure import filter as bench
 from tests import synthetic
-from tests.test_filter import lone_tone_gain, true_response
+from tests.test_filter import true_response
+from tests.test_model import IDEAL, closed_form
+from tests.test_wakeup import AMPLITUDE, ENABLE, RELEASE, mode_record
 
 ALPHA = 9 / 10.5
-ENABLE = 0.1e-6
-RELEASE = 2.35e-6
-AMPLITUDE = 5e-3
+ALPHA_NARROW = 9 / 10
+C_R_NARROW = 1e-12
+TIMING = {"tflip": 18e-6, "tnarrow": 30e-6, "tflip2": 45e-6}
+CHANGE = 20.5e-6
+MODES = {"wide": (ALPHA, 1.5e-12), "narrow": (ALPHA_NARROW, C_R_NARROW)}
+
+
+def expected_db(mode, frequency):
+    """Gain of the ideal rotor in one mode: the centre gain formula and the exact pass-band around it."""
+    alpha, c_r = MODES[mode]
+    return spectral.db(synthetic.ideal_gain(c_r=c_r, frequency=plan.CENTRE) * true_response(frequency, alpha) / true_response(plan.CENTRE, alpha))
 
 
 def filter_folder(**options):
+    """The filter bench's two-mode record: C_R drops from 1.5 to 1.0 pF at tnarrow."""
     place = Path(tempfile.mkdtemp())
-    synthetic.filter_record(place / "filter.txt", plan.TONES, **options)
-    synthetic.filter_params(place / "filter_params.txt", plan.TONES)
+    synthetic.filter_record(place / "filter.txt", plan.TONES, flip=TIMING["tflip"], restore=TIMING["tflip2"], length=60e-6,
+                            narrow_at=TIMING["tnarrow"], c_r_narrow=C_R_NARROW, **options)
+    synthetic.filter_params(place / "filter_params.txt", plan.TONES, flip=TIMING["tflip"], narrow=TIMING["tnarrow"],
+                            restore=TIMING["tflip2"])
     return place
 
 
-def wakeup_folder(vcmi=None):
+def lone_gain(folder, frequency, c_r):
+    """Gain of the synthetic rotor with the given C_R to one tone alone, fitted where it lands."""
+    path = folder / f"lone{frequency:g}_{c_r:g}.txt"
+    synthetic.filter_record(path, [("tone", frequency, 2e-3)], flipped=(), c_r=c_r)
+    table = records.read(path)
+    instants = sampling.pb_ends(table["time"], table["pa"], after=10e-6)
+    y, _ = sampling.outputs(table, instants)
+    landing = frequency - plan.CENTRE
+    found = spectral.fit_tones(instants, y, [landing, 1e6 if landing == 0 else 0.0], plan.UPDATE)
+    return abs(found[0]) / 2e-3
+
+
+def wakeup_folder(vcmi=None, tmode=CHANGE):
+    """Both wake-up records: A wakes wide and goes narrow at tmode, B wakes narrow and goes wide."""
     place = Path(tempfile.mkdtemp())
-    time, h, pa = synthetic.rotor(synthetic.tones([("centre", 1e6, AMPLITUDE)]), 30e-6, start=RELEASE)
-    columns = {"time": time, "h0": h[0], "h1": h[1], "h2": h[2], "h3": h[3], "pa": pa}
-    if vcmi is not None:
-        columns["vcmi"] = vcmi(time)
-    synthetic.write(place / "wakeup.txt", columns)
-    (place / "wakeup_params.txt").write_text(f"ten = {ENABLE:e}\namp = {AMPLITUDE:e}\n")
+    for name, first, then, length in (("wakeup.txt", 1.5e-12, C_R_NARROW, 32.5e-6), ("wakeup_narrow.txt", C_R_NARROW, 1.5e-12, 30.5e-6)):
+        table = mode_record(first, then, change=CHANGE, length=length)
+        if vcmi is not None:
+            table["vcmi"] = vcmi(table["time"])
+        synthetic.write(place / name, table)
+    (place / "wakeup_params.txt").write_text(f"ten = {ENABLE:e}\ntmode = {tmode:e}\namp = {AMPLITUDE:e}\nvdd = 1.8\n")
     return place
 
 
@@ -45,44 +72,80 @@ class ToneResponse(unittest.TestCase):
     def setUpClass(cls):
         cls.place = filter_folder()
         cls.tones = datasheet.tone_response(cls.place)
+        cls.gains = {mode: {name: gain_db for name, _, gain_db in tones} for mode, tones in cls.tones.items()}
 
-    def test_every_tone_sits_on_the_ideal_response(self):
-        centre = spectral.db(synthetic.ideal_gain(frequency=plan.CENTRE))
-        for name, frequency, gain_db in self.tones:
-            if frequency < 0:
-                continue
-            expected = centre + spectral.db(true_response(frequency, ALPHA) / true_response(plan.CENTRE, ALPHA))
-            self.assertAlmostEqual(gain_db, expected, delta=0.05, msg=name)
+    def test_both_modes_keep_the_plan_tones(self):
+        self.assertEqual(sorted(self.tones), ["narrow", "wide"])
+        for mode, tones in self.tones.items():
+            self.assertEqual([(name, frequency) for name, frequency, _ in tones], [(name, frequency) for name, frequency, _ in plan.TONES], msg=mode)
+
+    def test_upper_tones_sit_on_the_ideal_response_of_their_mode(self):
+        for mode in MODES:
+            for name, frequency, gain_db in self.tones[mode]:
+                if frequency > 0:
+                    self.assertAlmostEqual(gain_db, expected_db(mode, frequency), delta=0.05, msg=f"{mode} {name}")
+
+    def test_narrow_tones_rise_by_the_step_of_the_modes(self):
+        # A swapped mode reads each step with the other sign
+        for name, frequency in (("inband_0p95", 0.95e6), ("inband_1p15", 1.15e6)):
+            step = expected_db("narrow", frequency) - expected_db("wide", frequency)
+            self.assertGreater(step, 0.5, msg=name)
+            self.assertAlmostEqual(self.gains["narrow"][name] - self.gains["wide"][name], step, delta=0.08, msg=name)
 
     def test_image_tones_read_their_lone_tone_gains(self):
         # On the lower side the synthetic rotor sits 0.09 dB off the continuous formula, so each image
         # tone is held to the same rotor's response to that tone alone
-        for name, frequency, gain_db in self.tones:
-            if frequency < 0:
-                self.assertAlmostEqual(gain_db, spectral.db(lone_tone_gain(self.place, frequency)), delta=0.03, msg=name)
-
-    def test_tones_keep_their_own_frequencies(self):
-        self.assertEqual([(name, frequency) for name, frequency, _ in self.tones], [(name, frequency) for name, frequency, _ in plan.TONES])
-        gains = {name: gain_db for name, _, gain_db in self.tones}
+        for mode, (_, c_r) in MODES.items():
+            for name, frequency, gain_db in self.tones[mode]:
+                if frequency < 0:
+                    self.assertAlmostEqual(gain_db, spectral.db(lone_gain(self.place, frequency, c_r)), delta=0.03, msg=f"{mode} {name}")
         # The image lies about 22 dB under the channel, not above it
-        self.assertGreater(gains["inband_0p95"] - gains["image"], 20)
+        self.assertGreater(self.gains["wide"]["inband_0p95"] - self.gains["wide"]["image"], 20)
 
-    def test_figures_are_the_same_with_the_gains(self):
+    def test_figures_are_exactly_those_of_the_filter_bench(self):
         table = records.read(self.place / "filter.txt")
-        figures, _ = bench.analyse(table, 18e-6, with_gains=True)
-        self.assertEqual(figures, bench.analyse(table, 18e-6))
+        figures, _ = datasheet.mode_gains(table, TIMING)
+        self.assertEqual(figures, bench.analyse_modes(table, TIMING))
 
     def test_half_the_transconductance_lowers_every_tone_6_db(self):
         half = datasheet.tone_response(filter_folder(g=(20e-6,) * 4))
-        for (name, _, full_db), (_, _, half_db) in zip(self.tones, half):
-            self.assertAlmostEqual(full_db - half_db, 6.02, delta=0.05, msg=name)
+        for mode in self.tones:
+            for (name, _, full_db), (_, _, half_db) in zip(self.tones[mode], half[mode]):
+                self.assertAlmostEqual(full_db - half_db, 6.02, delta=0.05, msg=f"{mode} {name}")
 
     def test_missing_record_or_plan_fails(self):
         for missing in ("filter.txt", "filter_params.txt"):
             place = filter_folder()
             (place / missing).unlink()
-            with self.assertRaises(records.RecordError):
+            with self.assertRaises(records.RecordError, msg=missing):
                 datasheet.tone_response(place)
+
+    def test_plan_without_the_mode_times_fails(self):
+        place = filter_folder()
+        synthetic.filter_params(place / "filter_params.txt", plan.TONES)
+        with self.assertRaises(records.RecordError):
+            datasheet.tone_response(place)
+
+    def test_garbled_record_fails(self):
+        place = filter_folder()
+        lines = (place / "filter.txt").read_text().split("\n")
+        lines[500] = lines[500].replace("e-", "x-", 1)
+        (place / "filter.txt").write_text("\n".join(lines))
+        with self.assertRaises(records.RecordError):
+            datasheet.tone_response(place)
+
+    def test_times_out_of_order_fail(self):
+        table = records.read(self.place / "filter.txt")
+        for timing in (dict(TIMING, tnarrow=10e-6), dict(TIMING, tflip2=25e-6)):
+            with self.assertRaises(records.RecordError):
+                datasheet.mode_gains(table, timing)
+
+    def test_record_of_one_mode_fails(self):
+        place = Path(tempfile.mkdtemp())
+        synthetic.filter_record(place / "filter.txt", plan.TONES)
+        synthetic.filter_params(place / "filter_params.txt", plan.TONES, narrow=TIMING["tnarrow"], restore=TIMING["tflip2"])
+        with self.assertRaises(records.RecordError):
+            datasheet.tone_response(place)
 
 
 class ModelSweep(unittest.TestCase):
@@ -98,9 +161,23 @@ class ModelSweep(unittest.TestCase):
         self.assertAlmostEqual(gain[np.argmin(abs(frequency - 1e6))], 0.0, places=9)
         self.assertAlmostEqual(gain[0], -30.0, places=6)
 
+    def test_each_mode_reads_its_own_sweep(self):
+        grid = np.linspace(-2e6, 2e6, 81)
+        for mode, peak in (("wide", 17.0), ("narrow", 20.0)):
+            rows = "".join(f"{f:.6g},{peak - abs(f - 1e6) * 1e-5:.6g}\n" for f in grid)
+            sweep(self.folder / datasheet.SWEEP_FILES[mode], "f_hz,gain_db\n" + rows)
+        curves = datasheet.model_sweeps(self.folder)
+        self.assertAlmostEqual(curves["wide"][1].max(), 17.0, places=6)
+        self.assertAlmostEqual(curves["narrow"][1].max(), 20.0, places=6)
+        self.assertEqual(datasheet.SWEEP_FILES, {"wide": "model_sweep.csv", "narrow": "model_sweep_narrow.csv"})
+
     def test_missing_sweep_fails(self):
         with self.assertRaises(records.RecordError):
             datasheet.model_sweep(self.folder / "model_sweep.csv")
+        # The wide sweep alone is not enough
+        sweep(self.folder / "model_sweep.csv", "f_hz,gain_db\n" + self.rows)
+        with self.assertRaises(records.RecordError):
+            datasheet.model_sweeps(self.folder)
 
     def test_wrong_header_fails(self):
         for header in ("gain_db,f_hz\n", "f,gain\n", ""):
@@ -126,35 +203,109 @@ class ModelSweep(unittest.TestCase):
             datasheet.model_sweep(sweep(self.folder / "model_sweep.csv", "f_hz,gain_db\n" + upper))
 
 
+class ModelSweepRun(unittest.TestCase):
+    """Both of the model's sweeps through Icarus, with two tones and the ideal parameters."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        model.write_params(Path(cls.folder.name) / "model_params.txt", IDEAL)
+        with mock.patch.object(model, "SWEEP", [-plan.CENTRE, plan.CENTRE]), mock.patch.object(model, "SWEEP_STOP", 30e-6):
+            cls.written = model.write_sweep(cls.folder.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_each_mode_has_its_own_centre_gain_and_image(self):
+        self.assertEqual(self.written, Path(self.folder.name) / "model_sweep.csv")
+        for mode, c_r in (("wide", IDEAL["c_r"]), ("narrow", IDEAL["c_r_narrow"])):
+            lines = (Path(self.folder.name) / model.SWEEP_FILES[mode]).read_text().split("\n")
+            self.assertEqual(lines[0], "f_hz,gain_db")
+            image, centre = (float(line.split(",")[1]) for line in lines[1:3])
+            alpha = IDEAL["c_h"] / (IDEAL["c_h"] + c_r)
+            # 3.3 dB of gain and 3.3 dB of image apart, so a swapped sweep fails both
+            self.assertAlmostEqual(centre, spectral.db(closed_form(c_r)), delta=0.1, msg=mode)
+            self.assertAlmostEqual(centre - image, 20 * math.log10((1 + alpha) / (1 - alpha)), delta=0.2, msg=mode)
+
+    def test_folder_without_the_bench_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(records.RecordError):
+                model.write_sweep(folder)
+
+
 class WakeupRecord(unittest.TestCase):
-    def test_gain_trace_follows_the_pole_from_the_release(self):
-        trace, figures = datasheet.wakeup_record(wakeup_folder())
+    @classmethod
+    def setUpClass(cls):
+        cls.place = wakeup_folder()
+        cls.found = datasheet.wakeup_record(cls.place)
+
+    def test_each_gain_trace_follows_its_own_pole_from_the_release(self):
         # The first end of PB comes before any charge, and n updates later the gain is 1 - alpha^n of final
-        self.assertAlmostEqual(trace["gain_times"][0], RELEASE - 2e-9 - ENABLE, delta=1e-9)
-        for n in range(1, 6):
-            self.assertAlmostEqual(trace["gain_db"][n], 20 * math.log10(1 - ALPHA ** n), delta=0.1)
-        self.assertAlmostEqual(np.mean(trace["gain_db"][-16:]), 0.0, delta=0.05)
-        self.assertGreater(figures["gain_settle_us"], trace["gain_times"][5] * 1e6)
+        for mode, (alpha, _) in MODES.items():
+            trace, _ = self.found[mode]
+            self.assertAlmostEqual(trace["gain_times"][0], RELEASE - 2e-9 - ENABLE, delta=1e-9, msg=mode)
+            for n in range(1, 6):
+                self.assertAlmostEqual(trace["gain_db"][n], 20 * math.log10(1 - alpha ** n), delta=0.1, msg=f"{mode} {n}")
+            self.assertAlmostEqual(np.mean(trace["gain_db"][-16:]), 0.0, delta=0.05, msg=mode)
+        # Three updates in, the poles are 1.3 dB apart
+        self.assertLess(self.found["narrow"][0]["gain_db"][3], self.found["wide"][0]["gain_db"][3] - 1.0)
+
+    def test_records_stop_at_the_change_of_mode(self):
+        for mode, (trace, figures) in self.found.items():
+            self.assertAlmostEqual(figures["record_us"], (CHANGE - ENABLE) * 1e6, delta=1e-6, msg=mode)
+            self.assertLessEqual(trace["gain_times"][-1], CHANGE - ENABLE, msg=mode)
+        # Each final gain is its own mode's, with no part of the other mode in the final window
+        step = 20 * math.log10(synthetic.ideal_gain(c_r=C_R_NARROW) / synthetic.ideal_gain(c_r=1.5e-12))
+        self.assertAlmostEqual(self.found["narrow"][1]["final_gain_db"] - self.found["wide"][1]["final_gain_db"], step, delta=0.05)
+
+    def test_figures_are_those_of_the_wakeup_bench(self):
+        place = self.place
+        figures = wakeup.modes(records.read(place / "wakeup.txt"), records.read(place / "wakeup_narrow.txt"), ENABLE, CHANGE, AMPLITUDE)
+        for name in ("gain_settle_us", "cm_settle_us", "final_gain_db"):
+            self.assertEqual(self.found["wide"][1][name], figures[name], msg=name)
+            self.assertEqual(self.found["narrow"][1][name], figures[f"narrow_{name}"], msg=name)
+        self.assertGreater(self.found["narrow"][1]["gain_settle_us"], self.found["wide"][1]["gain_settle_us"] + 0.5)
 
     def test_common_mode_trace_starts_at_en(self):
-        trace, _ = datasheet.wakeup_record(wakeup_folder())
-        self.assertAlmostEqual(trace["cm_times"][0], 0.0, delta=1e-12)
-        self.assertAlmostEqual(trace["final_cm"], synthetic.VCM, delta=1e-6)
+        for mode, (trace, _) in self.found.items():
+            self.assertAlmostEqual(trace["cm_times"][0], 0.0, delta=1e-12, msg=mode)
+            self.assertAlmostEqual(trace["final_cm"], synthetic.VCM, delta=1e-6, msg=mode)
 
     def test_vcmi_is_carried_when_recorded(self):
-        trace, figures = datasheet.wakeup_record(wakeup_folder(vcmi=lambda t: 0.7 + 0.5 * (t > 1e-6)))
-        self.assertAlmostEqual(trace["vcmi"].max(), figures["vcmi_peak_v"], delta=1e-9)
-        self.assertAlmostEqual(trace["vcmi_times"][0], -ENABLE, delta=1e-12)
-        self.assertNotIn("vcmi", datasheet.wakeup_record(wakeup_folder())[0])
+        found = datasheet.wakeup_record(wakeup_folder(vcmi=lambda t: 0.7 + 0.5 * (t > 1e-6)))
+        for mode, (trace, figures) in found.items():
+            self.assertAlmostEqual(trace["vcmi"].max(), figures["vcmi_peak_v"], delta=1e-9, msg=mode)
+            self.assertAlmostEqual(trace["vcmi_times"][0], -ENABLE, delta=1e-12, msg=mode)
+            self.assertLessEqual(trace["vcmi_times"][-1], CHANGE - ENABLE, msg=mode)
+            self.assertNotIn("vcmi", self.found[mode][0])
 
     def test_missing_or_garbled_parameters_fail(self):
         place = wakeup_folder()
-        (place / "wakeup_params.txt").write_text("ten = 1e-7\n")
+        (place / "wakeup_params.txt").write_text(f"ten = {ENABLE:e}\namp = {AMPLITUDE:e}\n")
+        with self.assertRaises(records.RecordError):
+            datasheet.wakeup_record(place)
+        (place / "wakeup_params.txt").write_text(f"ten = {ENABLE:e}\ntmode = soon\namp = {AMPLITUDE:e}\n")
         with self.assertRaises(records.RecordError):
             datasheet.wakeup_record(place)
         (place / "wakeup_params.txt").unlink()
         with self.assertRaises(records.RecordError):
             datasheet.wakeup_record(place)
+
+    def test_missing_or_garbled_record_fails(self):
+        for name in ("wakeup.txt", "wakeup_narrow.txt"):
+            place = wakeup_folder()
+            (place / name).unlink()
+            with self.assertRaises(records.RecordError, msg=name):
+                datasheet.wakeup_record(place)
+            place = wakeup_folder()
+            (place / name).write_text((place / name).read_text()[:-40] + "garbage\n")
+            with self.assertRaises(records.RecordError, msg=name):
+                datasheet.wakeup_record(place)
+
+    def test_change_after_the_records_end_fails(self):
+        with self.assertRaises(records.RecordError):
+            datasheet.wakeup_record(wakeup_folder(tmode=40e-6))
 
 
 if __name__ == "__main__":

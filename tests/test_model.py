@@ -248,9 +248,9 @@ def decay_record(path, ratio):
                            "h3": np.full_like(time, 0.6), "pa": np.where((time % 250e-9) < 125e-9, 1.8, 0.0)})
 
 
-def rotation_outputs(folder, ratio=0.85, narrow_ratio=None):
-    """What the rotor deck writes: a rotating free decay and the driver's inputs and gates, and the
-    narrow decay if it is given."""
+def rotation_outputs(folder, ratio=0.85, narrow_ratio=0.89):
+    """What the rotor deck writes: a rotating free decay in each mode and the driver's inputs and
+    gates; no narrow decay if narrow_ratio is None."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     decay_record(folder / "decay.txt", ratio)
@@ -318,15 +318,23 @@ class BenchPathTest(unittest.TestCase):
         self.assertAlmostEqual(values["r_con_narrow"], 542.0)
         self.assertAlmostEqual(values["t_con_on"], 10.3, delta=0.05)
         self.assertAlmostEqual(poles["alpha1"], 0.85, places=4)
-        self.assertTrue(math.isnan(poles["alpha1_narrow"]))
+        self.assertAlmostEqual(poles["alpha1_narrow"], 0.89, places=4)
         self.assertNotIn("alpha1", values)
 
-    def test_narrow_decay_of_the_rotor_bench_when_it_is_there(self):
+    def test_poles_of_both_decays_in_either_order(self):
+        for wide, narrow in ((0.85, 0.89), (0.89, 0.85)):
+            with self.subTest(wide=wide):
+                block_outputs(self.prepared / "blocks")
+                rotation_outputs(self.prepared / "rotation", ratio=wide, narrow_ratio=narrow)
+                _, poles = model.extract(self.runner(), 1.8, 1.8)
+                self.assertAlmostEqual(poles["alpha1"], wide, places=4)
+                self.assertAlmostEqual(poles["alpha1_narrow"], narrow, places=4)
+
+    def test_missing_narrow_decay_fails(self):
         block_outputs(self.prepared / "blocks")
-        rotation_outputs(self.prepared / "rotation", narrow_ratio=0.89)
-        _, poles = model.extract(self.runner(), 1.8, 1.8)
-        self.assertAlmostEqual(poles["alpha1"], 0.85, places=4)
-        self.assertAlmostEqual(poles["alpha1_narrow"], 0.89, places=4)
+        rotation_outputs(self.prepared / "rotation", narrow_ratio=None)
+        with self.assertRaises(records.RecordError):
+            model.extract(self.runner(), 1.8, 1.8)
 
     def test_narrow_c_r_that_is_not_two_units_of_three_fails(self):
         for c_r_narrow in (1.530e-12, 0.5e-12):

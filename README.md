@@ -2,9 +2,9 @@
 
 HAMROT is a charge-domain complex band-pass channel filter for the low-IF receiver of a sub-GHz
 wireless microcontroller, on SKY130. It takes the mixer's differential I and Q outputs at a 1 MHz IF,
-passes the +1 MHz channel 200 kHz wide and rejects the image at -1 MHz. Its centre is set by the
-clock (f_clk/8) and its bandwidth by a capacitor ratio, so nothing is trimmed, and it is awake in
-under 10 us.
+passes the +1 MHz channel 200 kHz wide, or 134 kHz wide with NARROW high, and rejects the image at
+-1 MHz. Its centre is set by the clock (f_clk/8) and its bandwidth by a capacitor ratio, so nothing
+is trimmed, and it is awake in under 10 us in either bandwidth.
 
 It works by charge rotation. Two inverter transconductors give four quadrature currents. A rotor of
 transmission gates steers each current into one of four history capacitors C_H and steps one place
@@ -12,6 +12,11 @@ every update (250 ns at an 8 MHz clock), so the +1 MHz channel lands at DC. A ro
 C_R travels with each current, shares the history charge in phase PA and is reset to VCM in phase
 PB, so every history capacitor keeps alpha1 = C_H/(C_H+C_R) of its charge per update. The result is
 a first-order complex IIR whose pole alpha1 exp(j pi/2) sits at +f_clk/8.
+
+Each C_R is three MIM units, and NARROW holds one of them at VCM, out of the rotation. C_R is then
+two units against the 18 of C_H, alpha1 = 0.9, and the ideal bandwidth 134 kHz, with an image of
+25.6 dB and 3.3 dB more gain. The phase generator changes the mode only at the end of an update,
+when every C_R has just been reset to VCM, so the held unit joins and leaves without a step.
 
 ## Block diagram
 
@@ -23,15 +28,16 @@ a first-order complex IIR whose pole alpha1 exp(j pi/2) sits at +f_clk/8.
               |  | gm_cell I|--------------------->|  16 rotator gates      |---> OUTQP  (H1)
  INQP,INQN ---+  +----------+   X1 Q+, X3 Q-       |  4 C_R (3 units)       |---> OUTIN  (H2)
               |  +----------+--------------------->|  4 C_H (18 units)      |---> OUTQN  (H3)
-              +->| gm_cell Q|                      |  reset, precharge      |      |
+              +->| gm_cell Q|                      |  reset, join, hold,    |      |
+                 |          |                      |  precharge             |      |
                  +----------+                      +------------------------+      v
-                    ^ VBP  ^ VCTRL                       ^ RT0..3, CON, RST, PCH  +---------+
+                    ^ VBP  ^ VCTRL                  ^ RT0..3, CON, RST, HLD, PCH  +---------+
               +------+  +------+                   +--------------+              | testbuf |--> TOUTP, TOUTN
   EN -------->| bias |  | cmfb |                   | clock_driver |              +---------+
               +------+  +------+                   +--------------+                   ^ TBEN, SEL0..3
-                 | VCM, VMON                             ^ ROT0..3, PA, PB, PRE       |
+                 | VCM, VMON                        ^ ROT0..3, PA, PB, PRE, NAR       |
                                                    +-----------------------------------+
-  CLK, EN, TEST, TBUF, TSEL1:0 ------------------->| phasegen (sky130_fd_sc_hd logic)  |
+  CLK, EN, TEST, NARROW, TBUF, TSEL1:0 ----------->| phasegen (sky130_fd_sc_hd logic)  |
                                                    +-----------------------------------+
 ```
 
@@ -162,34 +168,31 @@ VCMI - 97 mV to + 721 mV at ff; headroom bench of the CI run quoted under Result
 
 The rotor is drawn by `layout/rotor.py`, which places and wires the kit's own Magic device
 generators (`make layout` writes `build/layout/rotor.gds`; `make layout-png` redraws the picture).
-It is 367.7 x 134.5 um (49,439 um2). The 84 MIM units sit in a 21 x 7 array inside a ring of
-dummies. Each C_R's three units are placed about the array's centre, and the C_H units are point
-mirrors about the same point, so all eight capacitors share one centroid. The 16 rotator and 4
-precharge gates sit in a strip under the array beside the X pins. The 4 C_R connect and 4 reset gates
-sit in a two-unit hub at the centre, among the C_R units, because beside the X pins each C_R would
-have needed 34 to 38 fF of wire. The X lines run up the centre column, over dummies, to reach them.
-Only the nfet guard rings tap the substrate (VSSA), and every port is labelled on metal.
+It is 332.7 x 151.0 um. The 84 MIM units sit in a 19 x 8 array inside a ring of dummies. The C_H
+units and the eight fixed C_R units (two for each C_R) are point-mirror pairs about the array's
+centre, so in narrow mode all eight capacitors share one centroid. The four switched units, one for
+each C_R, take the corners of the C_R block. In wide mode each C_R's centroid therefore lies a third
+of the way towards its switched unit, 13.75 um up or down and 5.84 um aside, and the mismatch runs
+of both modes cover that residual. The 16 rotator and 4 precharge gates sit in a strip under the
+array beside the X pins. The connect, reset, join and hold gates of the four C_R sit in a hub in the
+middle of the array, in four columns mirrored about its centre, with the I pair on one side and the
+Q pair on the other. Every fixed C_R unit borders the hub, each C_R leaves it once to each side, and
+the control lines that switch run down its middle, so each C_R crosses each of them once. Metal 4
+walls on VSSA stand between the hub and the units beside it. The X lines run up the centre column,
+over dummies, to reach the hub.
 
-`signoff run signoff/rotor.toml` checks it alone: Magic's and KLayout's DRC, netgen LVS, and the
-bandwidth of its free decay while it rotates with its clock driver and transconductors.
+`signoff run signoff/rotor.toml` checks it alone: Magic's and KLayout's DRC, netgen LVS, the
+wiring of every X and C_R net in both modes, and the bandwidth of its free decay in both modes while
+it rotates with its clock driver and transconductors. In wide mode a C_R is its CR net and its CRN
+net joined by the join gate, and the wiring of both counts.
 
-| net | extracted wiring, fF | budget, fF |
-|---|---|---|
-| X0, X1, X2, X3 | 20.6, 18.4, 21.2, 18.4 | 40 |
-| CR0, CR1, CR2, CR3 (top plates, besides the MIM) | 28.8, 26.9, 25.1, 28.1 | 40 |
-| H0, H1, H2, H3 | 252, 264, 218, 210 | none; it only narrows the band |
-
-| rotor row | limit | tt | ss | ff | view |
-|---|---|---|---|---|---|
-| bandwidth of the drawn rotor's free decay, kHz | 170 to 230 | 206.4 | 205.1 | 208.7 | extracted rotor |
-
-Not modelled: the hub has no dummy units around it, so CR1 has two units facing it and the other
-C_R one each. Any systematic edge effect on those units is not in the mismatch models.
-
-The review of the landed specification found that the drawn rotor carries a fixed rotation pattern
-about 100 times the schematic's (lines at +-f_clk/8 and f_clk/4 of 35 to 65 uV at the output). The
-filter bench prints what it fits away (nyquist_pattern_mv, 0.03 to 0.05 mV). The C_R wiring is to be
-redrawn with the second bandwidth, and no row holds the pattern yet.
+The first redraw, with the C_R routed alike, still left the fixed rotation pattern at 40.4 uV at tt
+(`runs/l5_pattern_before_shields.txt`). Its extraction put the cause in the strip under the array:
+the lowest H bus (H3) ran beside the rotator's RT0B bus and took 1.2 fF from it, against about
+0.1 fF for H0 to H2, so H3 moved by about 0.2 mV in one rotation state of four. VSSA shields in
+metal 2 and metal 3 between the H buses and the p-gate buses bring H3's coupling to 0.067 fF, within
+0.016 fF of the others, and the pattern to 5.0 uV (wide) and 3.5 uV (narrow) at tt. Only the nfet
+guard rings tap the substrate (VSSA), and every port is labelled on metal.
 
 ## Real-number model
 
@@ -423,6 +426,7 @@ worst test-mode prediction error is +0.33 dB.
 | CLK | input | 8 MHz clock; the centre is f_clk/8 |
 | EN | input | enable; low powers every analog block down at once and clears the phase generator, with or without a clock |
 | TEST | input | test mode: rotation held in state 0, so the pass-band folds to DC |
+| NARROW | input | bandwidth: low for 200 kHz (C_R = 3 units), high for 134 kHz (C_R = 2 units); synchronised like TEST and applied at the end of an update, so it may change while the filter runs |
 | TBUF, TSEL1:0 | input | test buffer on; selects the I pair (0), the Q pair (1), VCM (2) or the bias monitor (3) |
 | INIP, ININ, INQP, INQN | input | mixer I and Q, about 1 kOhm source resistance. Specified common mode VCMI +- 30 mV; both transconductor tails keep 50 mV beyond saturation from VCMI - 49 mV to VCMI + 87 mV at every locked corner (headroom bench) |
 | VCMI | output | the mixer's common mode, 0.685 to 0.694 V, from a unity-gain buffer: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At VDDA while EN is low; at enable it falls to its final value within 0.86 to 1.60 us and undershoots by at most 46 mV |
@@ -439,8 +443,10 @@ In test mode the tester applies +5 mV and -5 mV differential on I and Q, reads T
 the buffer as its mean over whole updates, and takes the difference of the two readings over 10 mV as
 the DC gain. The centre gain in normal mode is predicted as that DC gain plus a fixed correction of
 -0.24 dB: the integration window at 1 MHz (-0.91 dB) less the ramp of a held history capacitor within
-each update (+0.67 dB), both at alpha1 = 18/21. Larger test levels read the secant gain of the
-weakly inverted pair (`make review-r8`).
+each update (+0.67 dB), both at alpha1 = 18/21. With NARROW high the correction is -0.45 dB: the
+same window (-0.91 dB) less a smaller ramp (+0.46 dB) at alpha1 = 18/20. The testmode record runs
+both modes, narrow first with 14 us parts for its slower pole, then wide with 10 us parts. Larger
+test levels read the secant gain of the weakly inverted pair (`make review-r8`).
 
 ## Using the repository
 

@@ -2,9 +2,9 @@
 
 HAMROT is a complex channel filter for the low-IF receiver of a sub-GHz wireless microcontroller, on
 SKY130. It takes the mixer's differential I and Q outputs, passes the channel at +1 MHz with a
-bandwidth of about 200 kHz and rejects the image at -1 MHz. The filter works in the charge domain.
-An 8 MHz clock sets the centre at f_clk/8 and a capacitor ratio sets the bandwidth, so the part is
-not trimmed. It is awake and settled within 10 us of enable, which suits duty-cycled listen windows.
+bandwidth of about 200 kHz, or 134 kHz with NARROW high, and rejects the image at -1 MHz. The filter
+works in the charge domain. An 8 MHz clock sets the centre at f_clk/8 and a capacitor ratio sets the
+bandwidth, so the part is not trimmed. It is awake and settled within 10 us of enable, which suits duty-cycled listen windows.
 
 ## How it works
 
@@ -44,6 +44,19 @@ filter is about 0.851: 206 kHz, a 22 dB image and a time constant of 6.2 updates
 background for charge-sharing filters, including C_H, C_R, alpha1 and the complex band-pass, is in
 *Evaluation of Discrete-Time Wideband Receivers for NB-IoT*, sections 2.4 to 2.6.
 
+### Second bandwidth
+
+NARROW takes one of the three units of every C_R out of the rotation, so C_R is 2 units against the
+18 of C_H and alpha1 = 18/20 = 0.9. The same formulas then give a bandwidth of 134 kHz, an image of
+25.6 dB, a centre gain 3.3 dB higher and a time constant of 9.5 updates (2.4 us). In the circuit
+the pole is about 0.892, which gives about 146 kHz, 25 dB and 2.2 us. The unit that is taken out
+sits on its own node (CRN) behind a transmission gate that joins it to C_R in wide mode. In narrow
+mode that gate is open and a second one holds the unit at VCM, so it returns without a step. The
+phase generator synchronises NARROW with two flip-flops, as it does TEST, and changes its output
+NAR only at the end of an update, when every C_R has just been reset to VCM. A mode change while the
+filter runs therefore needs no power-down and settles like a wake-up (section Power modes and
+wake-up).
+
 The output is taken at zero IF. OUTIP - OUTIN (H0 - H2) is the in-phase and OUTQP - OUTQN (H1 - H3)
 the quadrature component, valid at the end of every PB (4 MS/s). The image lands at the output's
 Nyquist frequency. The rotor also chops the transconductors, so their offset and 1/f noise appear at
@@ -65,11 +78,11 @@ Nyquist frequency. The rotor also chops the transconductors, so their offset and
                  |   |                          +--------------+ |           ^
    VCMI <--------+   +---- VCM ------------------------|---------+           |
                                                        | ROT0..3, PA, PB,    | TBEN, SEL0..3
-                                                       | PRE                 |
+                                                       | PRE, NAR            |
                +-------------------------------------------------------------+--+
  CLK, EN, ---->| phasegen (sky130_fd_sc_hd, on VDDD)                            |
- TEST, TBUF,   +----------------------------------------------------------------+
- TSEL1:0
+ TEST, NARROW, +----------------------------------------------------------------+
+ TBUF, TSEL1:0
 ```
 
 The bias block makes the transconductors' PMOS tail bias VBP, VCM (the common mode of the history
@@ -87,6 +100,7 @@ generator is synthesised to sky130_fd_sc_hd cells and runs on VDDD.
 | CLK | input | VSSD to VDDD | 8 MHz clock, which puts the centre at f_clk/8 |
 | EN | input | VSSD to VDDD | enable. Low turns every analog block off and clears the phase generator at once, with or without a clock |
 | TEST | input | VSSD to VDDD | test mode: the rotation is held in state 0, so the pass-band folds to DC. Synchronised by two flip-flops |
+| NARROW | input | VSSD to VDDD | bandwidth: low for 200 kHz (C_R = 3 units), high for 134 kHz (C_R = 2 units). Synchronised by two flip-flops and applied at the next update boundary; it may change while EN is high |
 | TBUF | input | VSSD to VDDD | test buffer on (only while EN is high) |
 | TSEL1, TSEL0 | input | VSSD to VDDD | buffer source: 0 selects OUTIP and OUTIN (the I pair), 1 OUTQP and OUTQN, 2 VCM, 3 the bias monitor |
 | INIP, ININ, INQP, INQN | input | VCMI +- 30 mV | mixer I and Q outputs, differential, about 1 kOhm source resistance each. Both transconductor tails keep 50 mV beyond saturation from VCMI - 49 mV to VCMI + 87 mV at every corner |
@@ -267,7 +281,12 @@ input settles to the pass-band gain. The procedure, as the testmode bench runs i
    rising edge to another).
 3. Apply -5 mV for another 12 us and read again in the same way.
 4. The test-mode DC gain is the difference of the two readings over 10 mV. The predicted centre gain
-   is that DC gain plus the fixed correction of **-0.24 dB**.
+   is that DC gain plus the fixed correction of its mode: **-0.24 dB** with NARROW low and
+   **-0.45 dB** with NARROW high.
+
+Test mode works in both bandwidths, and NARROW may stay as it is for the whole test. With NARROW
+high each part must last at least 14 us, because the narrow pole settles more slowly (the testmode
+bench runs 14 us parts in narrow mode and 10 us parts in wide mode).
 
 Larger test levels read the secant gain of the weakly inverted input pair, so the levels must stay at
 +-5 mV. A mean over whole updates is needed because the held history capacitor ramps within each
@@ -285,8 +304,10 @@ started, so s = (1 - alpha1)/(1 + alpha1). The mean of the two linear ramps is
     M = [ (alpha1 + alpha1 (1 + s)) / 2 + (alpha1 (1 + s) + 1) / 2 ] / 2
 
 which is 0.926 (-0.67 dB) at alpha1 = 18/21. The centre gain is therefore the mean reading times W/M,
-and the correction is 20 log10(W/M) = -0.91 + 0.67 = -0.24 dB. It is fixed at the drawn unit ratio
-and is the same for every part and corner. The poles of the built circuit sit slightly below the
+and the correction is 20 log10(W/M) = -0.91 + 0.67 = -0.24 dB. In narrow mode, at alpha1 = 18/20,
+W is 0.901 (-0.91 dB) again, but the sawtooth is smaller: s = 0.053 and M = 0.949 (-0.46 dB), so the
+correction is -0.91 + 0.46 = -0.45 dB. Each correction is fixed at its drawn unit ratio and is the
+same for every part and corner. The poles of the built circuit sit slightly below the
 drawn ratio's, which moves the exact correction by a few hundredths of a dB. That is part of the
 prediction error.
 
@@ -320,10 +341,29 @@ which makes the sampling term a few percent low.
 
 ![rotor layout](rotor_layout.png)
 
-The rotor (rotator, connect, reset and precharge gates, with C_H and C_R) is the one block drawn in
-Magic. It is 367.7 x 134.5 um. Its 84 MIM units sit in a 21 x 7 array in a ring of dummies, and all
-eight capacitors share one centroid. The picture is drawn from the layout with `make layout-png`.
-The rotor passes Magic's and KLayout's DRC and netgen LVS in `signoff run signoff/rotor.toml`.
+The rotor (rotator, connect, reset, join, hold and precharge gates, with C_H and C_R) is the one
+block drawn in Magic, by `layout/rotor.py`. It is 332.7 x 151.0 um. Its 84 MIM units sit in a 19 x 8
+array in a ring of dummies. The 72 C_H units and the eight fixed C_R units (two for each C_R) are
+point-mirror pairs about the centre of the array, so in narrow mode every capacitor shares one
+centroid. The four switched units sit at the corners of the C_R block, one for each C_R, so in wide
+mode each C_R's centroid lies a third of the way towards its switched unit (13.75 um up or down and
+5.84 um aside). The mismatch rows of both modes cover that residual.
+
+The C_R gates sit in a hub in the middle of the array, in four columns mirrored about its centre.
+Every fixed C_R unit borders the hub, each C_R leaves it once to each side, and the control lines
+that switch run down the middle, so every C_R crosses each of them once. Metal 4 walls on VSSA stand
+between the hub and the units beside it. Under the array, VSSA shields in metal 2 and metal 3
+separate the H buses from the rotator's p-gate buses. Without them the lowest H bus took 1.2 fF
+from RT0B, against about 0.1 fF for the others, and left a fixed line of 40 uV at the output (see
+the rotation pattern rows).
+
+| extracted wiring, besides the MIM units | CR0 | CR1 | CR2 | CR3 | spread | budget |
+|---|---|---|---|---|---|---|
+| C_R top plate, wide mode (CR and CRN joined), fF | 34.4 | 34.4 | 35.8 | 35.4 | 1.5 | 40 |
+| C_R top plate, narrow mode (CR alone), fF | 23.5 | 23.7 | 24.2 | 24.1 | 0.7 | 40 |
+
+The X nets carry 17.7 to 20.2 fF. The picture is drawn from the layout with `make layout-png`. The
+rotor passes Magic's and KLayout's DRC and netgen LVS in `signoff run signoff/rotor.toml`.
 
 ## Real-number model
 
@@ -334,12 +374,13 @@ the differential inputs as reals.
 | port | direction | type | description |
 |---|---|---|---|
 | EN | input | logic | enable, as the pin |
-| ROT[3:0], PA, PB, PRE | input | logic | phase generator outputs |
+| ROT[3:0], PA, PB, PRE, NAR | input | logic | phase generator outputs |
 | vin_i, vin_q | input | real | INIP - ININ and INQP - INQN, V |
 | out_a, out_b | output | real | OUTIP - OUTIN and OUTQP - OUTQN, V, valid at the end of PB |
 
 Its parameters (transconductance, output resistance, the X, C_R and C_H nodes, the on-resistance of
-the rotator and the connect gate, the clock driver's switch delays) default to the typical corner
+the rotator and the connect gate, the clock driver's switch delays, and C_R and the connect path
+with one unit held for narrow mode) default to the typical corner
 and can be loaded from a file with `+model_params=FILE`, one `name = value` a line. The model bench
 writes that file at each corner from block runs of the transistors, and checks the model against a
 whole-circuit centre tone. The model reads 0.023 to 0.025 dB above the transistors at the three
@@ -371,8 +412,8 @@ no common mode.
   only.
 - Mismatch at ss and ff. Mismatch runs at tt only.
 - Test mode through the Q pair (TSEL = 1), and power with the test buffer on.
-- Systematic edge effects on the C_R units beside the rotor's central switch hub, which has no
-  dummies around it. The mismatch models do not contain them.
+- Systematic edge effects on the C_R units beside the rotor's central switch hub. Every fixed C_R
+  unit borders the hub alike, but the mismatch models do not contain such effects.
 - Crossings of the locked corners in CI. They were run once outside it (`make crossed-corners`,
   `runs/crossed_corners.txt`, commit dbc9169, whose circuit differs from this one only by five
   power-down pull-downs that are off while EN is high), and every row held there. The lowest centre

@@ -133,3 +133,16 @@ runs named in each entry.
 - **A filter record too short for its fit.** To save CPU the filter record was cut from 30 us to 22 us (image reversed at 14 us, 7 us and 3 us dropped), as filter_cells runs it. At tt the gain read 17.40 dB against 17.51 dB and the band 209.9 kHz against 206.4 kHz, and dropping one more microsecond moved them by 0.09 dB and 3 kHz. The fit has 48 samples for 23 tones there. On a synthetic ideal rotor the short plan reads the image within 0.003 dB, as the long one does, so the difference most likely comes from the circuit's own start-up beyond the pole's decay, which the fit does not model and the short record does not leave behind. That was not isolated. The filter keeps its 30 us record. The filter_cells record has the same weakness, and only its gain is a row.
 - **Rows that cannot be put first.** Listing the filter_cells rows in a file included before the locked limits, or its bench before the filter bench, did not change the order: signoff still started the filter runs first. The order follows the rows, the locked ones first.
 - **The wake-up record ran longer than it needed.** Every figure of the 30 us wake-up records of the three corners is the same when they are cut at 20 us, and the final gain differs by less than 0.001 dB, so the record now ends at 20 us.
+
+## Second bandwidth
+
+- **Subcircuits that lost their last pins.** With the join and hold gates the rotor's and the clock driver's pin lists grew past one line, and xschem continues a long `**.subckt` line with a `*+` line. The Makefile's sed uncommented the first line only, so the subcircuits ended before HLD and HLDB. The sed now restores the continuation as well.
+- **Narrow test-mode parts too short.** With 12 us parts in narrow mode, the testmode measurement read -0.09 dB on a synthetic ideal rotor, because the narrow pole (2.2 us) had not settled from the previous part. The narrow parts are 14 us, which reads -0.03 dB there (16 us would read -0.01 dB for 6 us more of record).
+- **A final window too close to the mode change.** The narrow-to-wide record's final window first began 4 us after the change, while the gain still moved, and the step read 0.14 dB short on the synthetic record. The record now runs 10 us past the change, so its 4 us window begins 6 us after it.
+- **A redrawn rotor that kept its pattern.** The C_R wiring was redrawn with every C_R routed alike and the connect and reset lines crossing each C_R once, and the filter bench still printed a 40.4 uV rotation pattern at tt in both modes (`runs/l5_pattern_before_shields.txt`). The coupling of each net to every switching line in the extraction showed the cause in the strip under the array: the lowest H bus ran 0.65 um from the RT0B bus and took 1.2 fF from it, against about 0.1 fF for the other three, so H3 moved by about 0.2 mV in state 0 alone. A VSSA line in metal 2 beside RT0B did not help much (0.70 fF), because the fringe to RT0B came from above. A second one in metal 3 over RT0B brings H3 to 0.067 fF, and the pattern to 5.0 uV (wide) and 3.5 uV (narrow) at tt.
+- **A figure that read as a missing prefix.** The mode changes' drift of the final window is about 0.01 mV, which the sign-off tool took for a figure printed without its prefix, as it had the wake-up record's drift. The wakeup bench lists mode_drift_mv under as_printed.
+- **Tests of the old record formats.** The command-line tests still wrote one-mode filter, wake-up and test-mode records, so the first unit-test run after the two-mode records failed in four of them. They now write the two-mode records as the decks do and check the narrow figures too.
+
+### CI time
+
+- **The narrow mode doubles the long records.** The filter record grew from 30 to 46 us, the wake-up records from 20 us to 32.5 and 30.5 us, and the test-mode record from 36 to 72 us, and the model bench runs a longer reference and two more model runs. Three steps were tried against the CPU this costs. A longer maximum time step (10 and 20 ns against 5 ns) left the filter's CPU time where it was. Running both modes in one record, rather than a record of its own for the narrow mode, shares each record's wake-up and settling. A relative tolerance of 3e-3 in place of 1e-3 gave the same centre, bandwidth and gain on the filter record at tt, the image within 0.001 dB, the mirror within 0.05 dB and the rotation pattern within 0.03 uV, for 35% less CPU, and the whole-circuit decks use it. CI still takes more than the project's budget (README, Run times).
