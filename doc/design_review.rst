@@ -330,10 +330,13 @@ records its own headroom run, so each circuit finding below has a run that fails
        rotator's RT0B bus beside it, against about 0.1 fF for H0 to H2, so H3 moved by about
        0.2 mV in one rotation state of four. VSSA shields in metal 2 and metal 3 between the H
        buses and the RT*B buses bring H3 to 0.067 fF, within 0.016 fF of the others, and the
-       pattern to 5.0 uV (wide) and 3.5 uV (narrow) at tt.
+       pattern to 5.0 uV (wide) and 3.5 uV (narrow) at tt. A copy of the filter record at tt with
+       every tone silent (not kept) shows 0.33 uV at that frequency, so most of what the bench
+       still prints comes with the tones.
      - Project rows rotation_pattern and rotation_pattern_narrow (at most 10 uV, filter bench,
        extracted rotor) at every locked corner; the crossed corners in ``runs/crossed_corners.txt``.
-       The rows fail on the rotor before the shields (40.4 and 41.2 uV at tt).
+       The rows fail on the rotor before the shields (40.4 and 41.2 uV at tt). In CI the rows read
+       4.4 to 6.6 uV (wide) and 3.4 to 4.4 uV (narrow).
    * - L6
      - The model reads 0.20 to 0.23 dB above the transistors, and the documents put the cause in a
        parameter that cannot move the gain.

@@ -44,72 +44,88 @@ when every C_R has just been reset to VCM, so the held unit joins and leaves wit
 ## Results
 
 Every row below is from the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test`) of
-commit 9842223, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and
-ff (1.98 V, 85 C, passives low). The commits after it change documents and the open items only. Both
-configurations (`signoff/hamrot.toml` and `signoff/rotor.toml`) ended SIGNOFF PASS. The view of each
-figure is in the last column. "extracted rotor" means the rotor as drawn in Magic and extracted with
-its wiring capacitance, with every other analog block from its xschem schematic (junction areas on
-every device, estimated wire loads between blocks). The sign-off tool's table (`spec/values.csv`)
-labels the rows of the plain decks and of the model bench "schematic" and those of the logic and
-flow commands "configured". Its notes list the cells simulated from their SPICE netlists, and the
-rotor is not among them. The phase generator runs as its synthesised gate-level netlist in XSPICE
-gates in the filter, wakeup, testmode and model records, with the same typical delays at every
-corner, and as sky130_fd_sc_hd transistors with each corner's models in the filter_cells, power and
-powerdown records.
+commit bb70632, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high)
+and ff (1.98 V, 85 C, passives low). Both configurations (`signoff/hamrot.toml` and
+`signoff/rotor.toml`) ended SIGNOFF PASS. The view of each figure is in the last column. "extracted
+rotor" means the rotor as drawn in Magic and extracted with its wiring capacitance, with every other
+analog block from its xschem schematic (junction areas on every device, estimated wire loads between
+blocks). The sign-off tool's table (`spec/values.csv`) labels the rows of the plain decks and of the
+model bench "schematic" and those of the logic and flow commands "configured". Its notes list the
+cells simulated from their SPICE netlists, and the rotor is not among them. The phase generator runs
+as its synthesised gate-level netlist in XSPICE gates in the filter, wakeup, testmode and model
+records, with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each
+corner's models in the filter_cells, power and powerdown records. The filter, wakeup and testmode
+records run both bandwidths, and the rows that start with "narrow" are those of NARROW high.
 
 | row | limit | tt | ss | ff | bench | view |
 |---|---|---|---|---|---|---|
-| selectivity (main function) | at least 0 dB | 14.34 | 14.40 | 14.24 | filter | extracted rotor |
-| centre frequency, MHz | 0.95 to 1.05 | 0.9930 | 0.9936 | 0.9922 | filter | extracted rotor |
-| -3 dB bandwidth, kHz | 170 to 230 | 206.4 | 204.9 | 208.8 | filter | extracted rotor |
-| centre gain, dB | at least 12 | 17.51 | 15.48 | 19.57 | filter | extracted rotor |
-| image rejection at -1.00 MHz, dB | at least 18 | 21.99 | 22.06 | 21.88 | filter | extracted rotor |
-| image rejection, 10 mismatch samples, dB | at least 18 | 21.98 worst | | | filter | extracted rotor |
+| selectivity (main function) | at least 0 dB | 14.27 | 14.32 | 14.17 | filter | extracted rotor |
+| centre frequency, MHz | 0.95 to 1.05 | 0.9928 | 0.9932 | 0.9920 | filter | extracted rotor |
+| -3 dB bandwidth, kHz | 170 to 230 | 208.2 | 207.1 | 210.6 | filter | extracted rotor |
+| centre gain, dB | at least 12 | 17.44 | 15.40 | 19.51 | filter | extracted rotor |
+| image rejection at -1.00 MHz, dB | at least 18 | 21.96 | 22.01 | 21.86 | filter | extracted rotor |
+| image rejection, 10 mismatch samples, dB | at least 18 | 21.95 worst |  |  | filter | extracted rotor |
 | gain within 1 dB after EN, us | at most 10 | 5.69 | 5.69 | 5.69 | wakeup | extracted rotor |
-| common mode within 10 mV after EN, us | at most 10 | 1.50 | 1.13 | 1.13 | wakeup | extracted rotor |
-| active power, buffer off, mW | at most 0.8 (tt) | 0.184 |  |  | power | extracted rotor, logic as transistors |
+| common mode within 10 mV after EN, us | at most 10 | 1.50 | 1.12 | 1.12 | wakeup | extracted rotor |
+| active power, buffer off, mW | at most 0.8 (tt) | 0.185 |  |  | power | extracted rotor, logic as transistors |
 | power-down current, clock stopped, uA | at most 1 (ff, 85 C) |  |  | 0.049 | powerdown | extracted rotor, logic as transistors |
-| test-mode prediction error, dB | -1 to 1 | 0.311 | 0.310 | 0.353 | testmode | extracted rotor |
+| test-mode prediction error, dB | -1 to 1 | 0.267 | 0.266 | 0.308 | testmode | extracted rotor |
 | smallest loop phase margin, deg | at least 45 | 77.1 | 78.0 | 75.8 | loops | schematic, the extracted rotor as the VCM loop's load |
 | bias start-up (EN step, 100 us and 100 ms ramps), us | at most 10 | 1.12 | 1.42 | 0.85 | startup | schematic (bias, cmfb, gm_cell) |
 | input noise, estimate (stretch), uV | at most 20 | 13.0 | 11.6 | 13.9 | noise | schematic, rotor extracted for C_H and C_R |
-| model centre gain minus transistors, dB | -0.5 to 0.5 | +0.023 | +0.023 | +0.025 | model | model against extracted rotor |
-| attenuation at +1.6 MHz (stretch), dB | at least 14 | 16.68 | 16.74 | 16.60 | model | model |
-| phase generator bench failures | 0 | 0 | | | logic | RTL and gate-level netlist around the model |
-| outputs unknown after reset | 0 | 0 | | | logic | gate-level netlist, kit cell models |
-| setup slack, slow and fast, 5% derate, ns | at least 0 | 70.14 | | | flow | routed phase generator |
-| hold slack, slow and fast, 5% derate, ns | at least 0 | 0.112 | | | flow | routed phase generator |
-| routing and design-rule violations | 0 | 0 | | | flow | routed phase generator |
+| model centre gain minus transistors, dB | -0.5 to 0.5 | +0.036 | +0.036 | +0.039 | model | model against extracted rotor |
+| attenuation at +1.6 MHz (stretch), dB | at least 14 | 16.62 | 16.69 | 16.54 | model | model |
+| phase generator bench failures | 0 | 0 |  |  | logic | RTL and gate-level netlist around the model |
+| outputs unknown after reset | 0 | 0 |  |  | logic | gate-level netlist, kit cell models |
+| setup slack, slow and fast, 5% derate, ns | at least 0 | 71.83 |  |  | flow | routed phase generator |
+| hold slack, slow and fast, 5% derate, ns | at least 0 | 0.110 |  |  | flow | routed phase generator |
+| routing and design-rule violations | 0 | 0 |  |  | flow | routed phase generator |
 | *project rows* | | | | | | |
-| image mirror at +1.1 MHz, dB | at least 18 | 64.1 | 62.4 | 64.6 | filter | extracted rotor |
-| wake-up record settled: drift of the final window, mV | at most 2 | 0.0003 | 0.0001 | 0.0001 | wakeup | extracted rotor |
-| lowest node from EN rising, against VSSA, mV | at least -50 | -8.6 | -6.8 | -10.2 | wakeup | extracted rotor |
-| highest node from EN rising, against VDDA, mV | at most 50 | +6.3 | +7.8 | +5.6 | wakeup | extracted rotor |
-| VCMI within 10 mV before PRE is released, by, us | at least 0 | 1.06 | 0.59 | 1.33 | wakeup | extracted rotor |
-| power-down current at every corner, uA | at most 1 | 0.0035 | 0.021 | 0.049 | powerdown | extracted rotor, logic as transistors |
+| narrow: selectivity | at least 0 dB | 17.26 | 17.36 | 17.09 | filter | extracted rotor |
+| narrow: centre frequency, MHz | 0.95 to 1.05 | 0.9939 | 0.9944 | 0.9931 | filter | extracted rotor |
+| narrow: -3 dB bandwidth, kHz | 114 to 154 | 146.2 | 144.4 | 149.0 | filter | extracted rotor |
+| narrow: centre gain, dB | at least 12 | 20.49 | 18.52 | 22.49 | filter | extracted rotor |
+| narrow: image rejection at -1.00 MHz, dB | at least 18 | 24.92 | 25.04 | 24.75 | filter | extracted rotor |
+| narrow: image rejection, 10 mismatch samples, dB | at least 18 | 24.91 worst |  |  | filter | extracted rotor |
+| narrow: gain within 1 dB after EN, us | at most 10 | 7.19 | 7.19 | 6.94 | wakeup | extracted rotor |
+| narrow: common mode within 10 mV after EN, us | at most 10 | 1.50 | 1.12 | 1.12 | wakeup | extracted rotor |
+| narrow: test-mode prediction error, dB | -1 to 1 | 0.474 | 0.437 | 0.542 | testmode | extracted rotor |
+| narrow: model centre gain minus transistors, dB | -0.5 to 0.5 | +0.024 | +0.025 | +0.027 | model | model against extracted rotor |
+| gain within 1 dB of the narrow mode after NARROW rises, us | at most 10 | 2.69 | 2.69 | 2.69 | wakeup | extracted rotor |
+| gain within 1 dB of the wide mode after NARROW falls, us | at most 10 | 2.44 | 2.44 | 2.44 | wakeup | extracted rotor |
+| mode changes and narrow wake-up settled: drift of the final window, mV | at most 2 | 0.0105 | 0.0035 | 0.0181 | wakeup | extracted rotor |
+| rotation pattern at the output's Nyquist frequency, uV | at most 10 | 5.0 | 4.4 | 6.6 | filter | extracted rotor |
+| the same, narrow, uV | at most 10 | 3.5 | 3.4 | 4.4 | filter | extracted rotor |
+| image mirror at +1.1 MHz, dB | at least 18 | 68.2 | 63.4 | 69.2 | filter | extracted rotor |
+| wake-up record settled: drift of the final window, mV | at most 2 | 0.0012 | 0.00003 | 0.0011 | wakeup | extracted rotor |
+| lowest node from EN rising, against VSSA, mV | at least -50 | -9.0 | -6.9 | -10.0 | wakeup | extracted rotor |
+| highest node from EN rising, against VDDA, mV | at most 50 | +6.2 | +7.8 | +5.6 | wakeup | extracted rotor |
+| VCMI within 10 mV before PRE is released, by, us | at least 0 | 1.06 | 0.60 | 1.33 | wakeup | extracted rotor |
+| power-down current at every corner, uA | at most 1 | 0.0036 | 0.0206 | 0.0488 | powerdown | extracted rotor, logic as transistors |
 | lowest of VCMI and the inputs after EN falls, mV | at least -50 | 685 | 653 | 694 | powerdown | extracted rotor, logic as transistors |
 | lowest node after EN falls, mV | at least -50 | 0.001 | 0.007 | 0.011 | powerdown | extracted rotor, logic as transistors |
 | highest node after EN falls, against VDDA, mV | at most 50 | +3.4 | +4.3 | +1.1 | powerdown | extracted rotor, logic as transistors |
 | PMOS tail VDS - VDSAT, inputs at VCMI +- 30 mV, mV | at least 50 | 441 | 106 | 737 | headroom | schematic |
 | NMOS tail VDS - VDSAT, inputs at VCMI +- 30 mV, mV | at least 50 | 87.6 | 66.8 | 106.5 | headroom | schematic |
-| model centre gain minus transistors, dB | -0.1 to 0.1 | +0.023 | +0.023 | +0.025 | model | model against extracted rotor |
-| routed phase generator: bench and reset-test failures | 0 | 0 | | | flow | routed netlist, kit cell models |
-| routed phase generator: outputs unknown after reset | 0 | 0 | | | flow | routed netlist, kit cell models |
-| routed phase generator: points not proven equal | 0 | 0 | | | flow | routed netlist against the synthesised one |
-| centre gain with the logic as transistors, dB | at least 12 | 17.49 | 15.45 | 19.57 | filter_cells | extracted rotor, logic as transistors |
+| model centre gain minus transistors, dB | -0.1 to 0.1 | +0.036 | +0.036 | +0.039 | model | model against extracted rotor |
+| routed phase generator: bench and reset-test failures | 0 | 0 |  |  | flow | routed netlist, kit cell models |
+| routed phase generator: outputs unknown after reset | 0 | 0 |  |  | flow | routed netlist, kit cell models |
+| routed phase generator: points not proven equal | 0 | 0 |  |  | flow | routed netlist against the synthesised one |
+| centre gain with the logic as transistors, dB | at least 12 | 17.42 | 15.40 | 19.50 | filter_cells | extracted rotor, logic as transistors |
 | rotation not one-hot, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 | PA and PB not complementary, phase ends | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
+| NAR wrong before or after NARROW rises, or off an update boundary | at most 0 | 0 | 0 | 0 | filter_cells | extracted rotor, logic as transistors |
 
 The logic and flow rows run once, with no corner; the flow times its own slow and fast Liberty
-corners. The mismatch row runs ten fixed-seed samples at tt. The rows under the line are the
-project's own, from the reviews (`doc/design_review.rst`).
+corners. The mismatch rows run ten fixed-seed samples at tt. The rows under the line are the
+project's own, from the reviews (`doc/design_review.rst`) and the second bandwidth. The narrow rows
+hold the same limits as the wide ones where the specification gives one, and the bandwidth is held
+to 134 kHz within 15%.
 
-The centre gain is about 1.2 dB higher than before the power-down work (16.25, 14.46 and 18.13 dB)
-because the NMOS inputs are three times wider (section Power-down, wake-up and headroom). Their
-drains add about 19 fF to each transconductor output node (77 fF against 58 fF), which carries
-charge from one history capacitor to the next. That lowers the effective pole from 0.852 to 0.851,
-widens the band by 2.2 to 2.9 kHz and raises the test-mode prediction error from about 0.2 dB to
-0.31 to 0.35 dB, because test mode does not see the carry.
+With NARROW high the centre gain is 3.0 to 3.1 dB above the wide mode's (ideally 3.3 dB), the band
+146 kHz against the ideal 134 kHz and the image 24.9 dB against 25.6 dB. The transconductor output
+node carries a little charge from one history capacitor to the next at every update, which lowers
+the effective pole from 0.9 to 0.892, as it lowers the wide one from 0.857 to 0.850.
 
 ## Power-down, wake-up and headroom
 
@@ -120,7 +136,7 @@ both references and the VCMI buffer's tail and mirror at VSSA. A weak pull-up (0
 at VDDA. The mixer's outputs ride on VCMI, so the four inputs sit at VDDA too, every input PMOS has
 its gate at its source and is off, and the NMOS inputs hold X at VSSA through SN. The phase
 generator's reset state joins X, H and C_R to VCM, which is at VSSA. Nothing carries current: the
-power-down record reads 0.0035, 0.021 and 0.049 uA 10 us after EN falls at tt, ss and ff.
+power-down record reads 0.0036, 0.021 and 0.049 uA 10 us after EN falls at tt, ss and ff.
 
 VCMI parks at VDDA rather than VSSA. With VCMI at VSSA and SP at VDDA, the input PMOS would be fully
 on while rotation state 0 and precharge join X to VCM, so current would flow from SP to VSSA. With SP
@@ -139,17 +155,20 @@ move when PRE is released. From EN rising (wakeup bench, same CI run):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| VCMI within 10 mV of its final value, us | 1.13 | 1.60 | 0.86 |
+| VCMI within 10 mV of its final value, us | 1.13 | 1.59 | 0.86 |
 | PRE released, us | 2.19 | 2.19 | 2.19 |
 | VCMI final, V | 0.685 | 0.687 | 0.694 |
 | VCMI's lowest value, from VDDA on its way down, V | 0.646 | 0.672 | 0.648 |
-| output common mode within 10 mV, us | 1.50 | 1.13 | 1.13 |
+| output common mode within 10 mV, us | 1.50 | 1.12 | 1.12 |
 | gain within 1 dB, us (limit 10) | 5.69 | 5.69 | 5.69 |
+| gain within 1 dB, NARROW high, us (limit 10) | 7.19 | 7.19 | 6.94 |
+| gain within 1 dB of the new mode after NARROW rises, us (limit 10) | 2.69 | 2.69 | 2.69 |
+| gain within 1 dB of the new mode after NARROW falls, us (limit 10) | 2.44 | 2.44 | 2.44 |
 | bias current within 5%, us (startup bench) | 1.12 | 1.42 | 0.85 |
 
 VCMI starts at VDDA and falls to its final value. It undershoots by at most 46 mV (ff) and never
 leaves the rails. PRE keeps its 16 clocks after the two-flop synchroniser, and the gain is within
-1 dB 4.3 us before the specification's 10 us at every corner. The lowest and highest nodes come
+1 dB 4.3 us before the specification's 10 us at every corner, 2.8 us before it in narrow mode. The lowest and highest nodes come
 from every node of both transconductors (SP, SN, the NMOS stacks' middle nodes, X0 to X3), the
 CMFB replica's nodes, VCMI and the four inputs, on the simulator's own time steps.
 
@@ -186,6 +205,21 @@ wiring of every X and C_R net in both modes, and the bandwidth of its free decay
 it rotates with its clock driver and transconductors. In wide mode a C_R is its CR net and its CRN
 net joined by the join gate, and the wiring of both counts.
 
+| net | extracted wiring, fF | budget, fF |
+|---|---|---|
+| X0, X1, X2, X3 | 20.3, 19.1, 19.1, 17.7 | 40 |
+| C_R wide: CR0, CR1, CR2, CR3 with their CRN (top plates, besides the MIM) | 34.4, 34.4, 35.8, 35.4 (spread 1.5) | 40 |
+| C_R narrow: CR0, CR1, CR2, CR3 alone | 23.5, 23.7, 24.2, 24.1 (spread 0.7) | 40 |
+| H0, H1, H2, H3 | 240, 233, 231, 233 | none; it only narrows the band |
+
+| rotor row | limit | tt | ss | ff | view |
+|---|---|---|---|---|---|
+| bandwidth of the drawn rotor's free decay, kHz | 170 to 230 | 207.9 | 206.4 | 210.4 | extracted rotor |
+| the same with NAR high (narrow), kHz | 114 to 154 | 146.3 | 144.6 | 148.9 | extracted rotor |
+
+These come from the rotor configuration in the CI run quoted under Results. The narrow decay is the
+same record with NAR raised after the wide one, ten updates long.
+
 The first redraw, with the C_R routed alike, still left the fixed rotation pattern at 40.4 uV at tt
 (`runs/l5_pattern_before_shields.txt`). Its extraction put the cause in the strip under the array:
 the lowest H bus (H3) ran beside the rotator's RT0B bus and took 1.2 fF from it, against about
@@ -200,7 +234,8 @@ guard rings tap the substrate (VSSA), and every port is labelled on metal.
 (`model/model_bench.sv` puts both in one Icarus run). Each transconductor output X_k takes a current
 of g v/2 less what its output resistance leaks, and in rotation state u it joins history capacitor
 H_((k-u) mod 4) through the rotator's on-resistance. Its C_R joins it through the connect gate's
-on-resistance in PA and is reset in PB. The switches follow ROT, PA and PB with the clock driver's
+on-resistance in PA and is reset in PB. With NAR high, C_R and its connect path take their narrow
+values (one unit held at VCM). The switches follow ROT, PA and PB with the clock driver's
 delays, so X floats in the break-before-make gaps and carries its charge to the next history
 capacitor. At every 0.25 ns step each X is solved together with the nodes joined to it, by a
 backward-Euler step of that small RC network, which keeps their charge. The outputs are H0 - H2 and
@@ -217,44 +252,58 @@ parameter comes from the first two. The reference tone is only compared with.
 | g of one inverter, uS | AC at 1 MHz, outputs held at VCM, magnitude with the gate-drain feedthrough | 50.89 | 45.28 | 57.63 |
 | output resistance, MOhm | a second transconductor at rest, its outputs driven in opposite phase | 9.10 | 10.41 | 7.25 |
 | X node, fF | that transconductor's drains in the same mode, and rotor X with its switches open | 76.8 | 77.0 | 77.2 |
-| C_R node, pF | extracted rotor, connect gate on minus off | 1.530 | 1.723 | 1.350 |
-| connect gate on, Ohm | the same two rotor copies, real part of the difference | 542 | 955 | 438 |
+| C_R node, pF | extracted rotor, connect gate on minus off | 1.541 | 1.733 | 1.360 |
+| C_R node with one unit held (narrow), pF | the same with HLD high | 1.027 | 1.156 | 0.907 |
+| connect path on, Ohm | the same two rotor copies, real part of the difference; wide mode reaches the third unit through the join gate | 672 | 1209 | 538 |
+| connect path on, narrow, Ohm | the same with HLD high | 543 | 957 | 438 |
 | rotator gate on, Ohm | extracted rotor with the state-0 gates on, H0 held at VCM | 1127 | 2166 | 875 |
-| C_H, pF | extracted rotor's H node on a copy of its own, plus the 100 fF of the output pin | 9.344 | 10.499 | 8.259 |
-| switch delays on, ns (rotator, connect, reset) | free decay of the extracted rotor rotating with its clock driver and transconductors, inputs at VDDD/2 to gates at VDDA/2 | 2.9, 10.3, 10.3 | 4.6, 16.4, 16.4 | 2.0, 7.5, 7.5 |
+| C_H, pF | extracted rotor's H node on a copy of its own, plus the 100 fF of the output pin | 9.332 | 10.487 | 8.247 |
+| switch delays on, ns (rotator, connect, reset) | free decay of the extracted rotor rotating with its clock driver and transconductors, inputs at VDDD/2 to gates at VDDA/2 | 2.9, 10.3, 10.4 | 4.6, 16.4, 16.5 | 2.0, 7.5, 7.5 |
 
 The pole of that rotating run (alpha1) is not a parameter. It checks the model, whose own free decay
 must land on it, since a loss that the model leaves out shows there first:
 
 | pole | tt | ss | ff |
 |---|---|---|---|
-| transistors, rotating run of the extracted rotor | 0.8507 | 0.8515 | 0.8491 |
-| model, its own free decay | 0.8510 | 0.8520 | 0.8495 |
+| transistors, rotating run of the extracted rotor | 0.8497 | 0.8507 | 0.8480 |
+| model, its own free decay | 0.8500 | 0.8511 | 0.8484 |
+| transistors, the same with NAR high | 0.8916 | 0.8927 | 0.8898 |
+| model, its own free decay, narrow | 0.8918 | 0.8930 | 0.8900 |
 
-The reference is a whole-circuit centre tone at f_clk/8 (2 mV, 15 us) on the transistors, read as
-the mean of the end-of-PB outputs from 11 to 15 us. The model runs the same tone and window, then
-the filter bench's tone plan (fitted by the filter bench's own code). The datasheet's curve, a sweep
-of 79 tones from -1.95 to +1.95 MHz on the model (`model_sweep.csv`), costs more CPU than the rest of
-the model runs together, so `make datasheet-plots` runs it in the model bench's folder at tt with the
-parameters that the bench wrote there (`python3 -m measure.model --sweep FOLDER`).
+The reference is a whole-circuit centre tone at f_clk/8 (2 mV, 19 us) on the transistors. Its
+wide gain is the mean of the end-of-PB outputs from 11 to 15 us. NARROW rises at 15 us, and the
+narrow gain is the settled level of a fit with the narrow pole's transient from the second narrow
+update on, so the record need not wait for the slower mode to settle. The model runs the same tone,
+NARROW and windows, then the filter bench's tone plan in each mode (fitted by the filter bench's own
+code). The datasheet's curves, sweeps of 79 tones from -1.95 to +1.95 MHz on the model in each mode
+(`model_sweep.csv`, `model_sweep_narrow.csv`), cost more CPU than the rest of the model runs
+together, so `make datasheet-plots` runs them in the model bench's folder at tt with the parameters
+that the bench wrote there (`python3 -m measure.model --sweep FOLDER`).
 
 | figure | tt | ss | ff | view |
 |---|---|---|---|---|
-| centre gain, model, dB | 17.524 | 15.503 | 19.588 | model |
-| centre gain, reference tone, dB | 17.501 | 15.480 | 19.563 | extracted rotor |
-| model minus transistors, dB | +0.023 | +0.023 | +0.025 | |
-| centre, model, MHz | 0.9926 | 0.9931 | 0.9918 | model |
-| bandwidth, model, kHz | 205.6 | 204.2 | 207.9 | model |
-| image at -1.00 MHz, model, dB | 21.90 | 21.97 | 21.79 | model |
-| attenuation at +1.6 MHz, model, dB | 16.68 | 16.74 | 16.60 | model |
+| centre gain, model, dB | 17.476 | 15.462 | 19.535 | model |
+| centre gain, reference tone, dB | 17.440 | 15.426 | 19.495 | extracted rotor |
+| model minus transistors, dB | +0.036 | +0.036 | +0.039 | |
+| centre gain, narrow, model, dB | 20.515 | 18.551 | 22.515 | model |
+| centre gain, narrow, reference tone, dB | 20.491 | 18.527 | 22.488 | extracted rotor |
+| model minus transistors, narrow, dB | +0.024 | +0.025 | +0.027 | |
+| centre, model, MHz (wide, narrow) | 0.9926, 0.9937 | 0.9932, 0.9943 | 0.9918, 0.9929 | model |
+| bandwidth, model, kHz (wide, narrow) | 207.1, 145.9 | 205.5, 144.2 | 209.5, 148.5 | model |
+| image at -1.00 MHz, model, dB (wide, narrow) | 21.84, 24.86 | 21.92, 24.97 | 21.72, 24.68 | model |
+| attenuation at +1.6 MHz, model, dB (wide, narrow) | 16.62, 19.59 | 16.69, 19.69 | 16.54, 19.45 | model |
 
 The tables come from the model bench of the CI run quoted under Results, whose note lists every
-analog cell but the rotor, which is extracted. Its three runs took 348, 354 and 332 CPU seconds at tt,
-ss and ff (every child process). The filter bench gives 0.9930, 0.9936 and 0.9922 MHz, 206.4, 204.9
-and 208.8 kHz and 21.99, 22.06 and 21.88 dB for the same figures on the transistors, in the same run.
-The model's centre reads 0.4 to 0.5 kHz low and its bandwidth 0.7 to 0.9 kHz narrow, as its pole is
-0.0003 to 0.0005 above the transistors', which also accounts for about 0.01 dB of its gain error. The
-project holds the gain error to 0.1 dB (model_agreement_tight), inside the specification's 0.5 dB.
+analog cell but the rotor, which is extracted. The filter bench of the same run gives 0.9928, 0.9932
+and 0.9920 MHz, 208.2, 207.1 and 210.6 kHz and 21.96, 22.01 and 21.86 dB for the same wide figures
+on the transistors, and 0.9939, 0.9945 and 0.9932 MHz, 146.3, 144.4 and 149.0 kHz and 24.92, 25.04
+and 24.75 dB for the narrow ones. The model's band reads 1.1 to 1.6 kHz narrow in wide mode and 0.3
+to 0.6 kHz narrow in narrow mode, as its pole sits 0.0003 to 0.0004 (wide) and 0.0002 (narrow)
+above the transistors'. The wide gain error is 0.013 dB larger than on the rotor before the redraw
+(+0.023 to +0.025 dB). The wide C_R now reaches its third unit through the join gate, and its
+connect path reads 672 Ohm at tt against 542 Ohm then, but what moved the error was not isolated. The project holds the gain error to 0.1 dB
+(model_agreement_tight), inside the specification's 0.5 dB, and the narrow one to 0.5 dB
+(model_agreement_narrow).
 
 The model's own closed form, run with ideal switches, no output resistance, no X node and no gaps,
 agrees with it within 0.1 dB, and the loss from the rotator's drop agrees within 5% with C_R alpha1
@@ -396,26 +445,30 @@ generator must draw its metal over these stubs.
 
 ## Corners beyond CI
 
-`make crossed-corners` runs each block's bench, the headroom bench, the filter and testmode records
-and the filter record with the logic as transistors once at six crossings of the locked corners, on
-the extracted rotor (ss at 85 C and 1.62 V; ff at -40 C and 1.98 V; ff at 85 C and 1.62 V with high
-passives; ss at -40 C and 1.62 V with low passives; tt at -40 C and at 85 C), and writes
-`runs/crossed_corners.txt`. It was last run on commit dbc9169, whose circuit differs from today's
-only by the five power-down pull-downs of the bias, which are off while EN is high. Two of its decks
-have changed since. The rotor deck then took steps of at most 0.2 ns (now 5 ns, the same pole within
-1e-7), and the startup deck simulated three copies of the bias (now one, the same figures at every
-locked corner in CI). Every row held at every crossing. The thinnest case is ss, -40 C, 1.62 V with low passives: both tails keep 61.6 mV
-(PMOS) and 65.1 mV (NMOS) beyond saturation with the inputs 30 mV off VCMI (the first circuit kept
-5 mV there), the band is widest (208.2 kHz), the test-mode prediction error largest (0.38 dB) and the
-phase margin smallest (75.0 degrees). The lowest centre gain is 15.40 dB (ff, 85 C, 1.62 V, high
-passives) and the highest noise estimate 15.6 uV at the same crossing. The wakeup and powerdown
-records do not run at the crossings.
+`make crossed-corners` runs each block's bench, the headroom bench, the rotor bench, the filter and
+testmode records and the filter record with the logic as transistors once at six crossings of the
+locked corners, on the extracted rotor and in both bandwidths (ss at 85 C and 1.62 V; ff at -40 C
+and 1.98 V; ff at 85 C and 1.62 V with high passives; ss at -40 C and 1.62 V with low passives; tt
+at -40 C and at 85 C), and writes `runs/crossed_corners.txt`. It was run on commit 66dbf2c, whose
+circuit and decks are those of the CI run quoted under Results, beside the mismatch run and the
+first CI run of this circuit, so that all 8 cores were shared by up to 16 runs. There the filter
+record with the logic as transistors at ff, -40 C, 1.98 V did not finish within its 40 minutes. It
+was rerun alone afterwards, and that run is appended to the record. Every row held at every
+crossing. The thinnest case is ss, -40 C, 1.62 V with low passives: both tails keep 61.6 mV (PMOS)
+and 65.1 mV (NMOS) beyond saturation with the inputs 30 mV off VCMI, the band is widest (210.6 kHz,
+narrow 148.4 kHz), the test-mode prediction error largest (0.34 dB, narrow 0.56 dB), the phase
+margin smallest (75.0 degrees) and the rotation pattern largest (8.0 uV, narrow 5.9 uV). The lowest
+centre gain is 15.34 dB (narrow 18.42 dB) at ff, 85 C, 1.62 V with high passives, and the highest
+noise estimate 15.6 uV at the same crossing. The wakeup and powerdown records do not run at the
+crossings.
 
-`make mismatch` runs 30 fixed-seed samples of the filter and 10 of the testmode record at tt,
-untrimmed, and writes `runs/mismatch_tt.txt` (run on commit 4e3d621, whose filter and testmode
-records are those of CI). The worst image is 21.98 dB, the worst in-channel mirror 46.1 dB below
-the channel, the centre gain spreads over 0.25 dB (17.40 to 17.65 dB, sigma 0.075 dB), and the
-worst test-mode prediction error is +0.33 dB.
+`make mismatch` runs 30 fixed-seed samples of the filter and 10 of the testmode record at tt, both
+in both bandwidths, untrimmed, and writes `runs/mismatch_tt.txt` (run on commit 66dbf2c, whose
+records are those of CI). In wide mode the worst image is 21.95 dB, the worst in-channel mirror
+46.4 dB below the channel, and the centre gain spreads over 0.24 dB (17.34 to 17.59 dB, sigma
+0.075 dB). In narrow mode the worst image is 24.91 dB, the worst mirror 45.6 dB, and the gain
+spreads over 0.24 dB (20.40 to 20.64 dB, sigma 0.074 dB). The worst test-mode prediction error is
++0.29 dB in wide mode and +0.49 dB in narrow mode.
 
 ## Pins
 
@@ -459,9 +512,8 @@ there):
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge every row. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. Today `signoff/hamrot.toml` and
-`signoff/rotor.toml` both end SIGNOFF PASS. `signoff/pending`, which CI prints, holds two lines:
-the second bandwidth, which the specification announces and which is not built yet, and the CI
-time, which is over the project's budget on this machine (section Run times). The release run (`signoff run --release`) was not made on this commit. CI (`.ci/run`) installs what it
+`signoff/rotor.toml` both end SIGNOFF PASS. `signoff/pending`, which CI prints, holds one line: the
+CI time, which is over the project's budget on this machine (section Run times). The release run (`signoff run --release`) was not made on this commit. CI (`.ci/run`) installs what it
 uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
 (`make datasheet-plots`) need matplotlib (`python3 -m pip install matplotlib`) and are not part of CI.
 
@@ -525,19 +577,20 @@ replaced by the rotor configuration's own bench.
 
 ## Open items
 
-`signoff/pending` holds the second bandwidth, which the specification announces and which is not
-built yet, and the CI time. These are known and are not rows:
+`signoff/pending` holds the CI time. These are known and are not rows:
 
-- The drawn rotor's fixed rotation pattern (0.03 to 0.05 mV at the output as the filter bench prints
-  it) has no row. The C_R wiring is to be redrawn with the second bandwidth.
 - Only the rotor is drawn. Mismatch runs at tt only.
-- The model reads 0.023 to 0.025 dB above the transistors. Its pole sits 0.0003 to 0.0005 above the
-  rotating run's, which accounts for about half of that, and the rest was not isolated.
+- The model reads 0.036 to 0.039 dB above the transistors in wide mode and 0.024 to 0.027 dB in
+  narrow mode. Its pole sits 0.0002 to 0.0004 above the rotating run's, and the rest was not
+  isolated.
+- The filter bench's Nyquist line (the rotation pattern rows, 3.4 to 6.6 uV) is larger than the
+  fixed pattern that a copy of the filter record at tt with every tone silent shows at that
+  frequency in wide mode (0.33 uV, with 6.4 uV at -1 MHz and 2.8 uV at DC). What else lands there with the tones
+  present was not isolated. That run is not kept.
 - The filter_cells bench fits 23 tones to 48 samples, and its figures move by up to 0.1 dB and
   4 kHz when the fit starts one microsecond earlier. Its row holds the gain to 12 dB, with 3.4 dB to
-  spare, and the datasheet takes every other filter figure from the filter bench's 30 us record,
-  whose figures move by less than 0.01 dB for the same change.
-- The wakeup and powerdown records do not run at the crossed corners, and the crossed corners were
-  last run on commit dbc9169 (section Corners beyond CI).
+  spare, and the datasheet takes every other filter figure from the filter bench's record.
+- The noise estimate is made for the wide mode only.
+- The wakeup and powerdown records do not run at the crossed corners.
 - The routed phase generator's signal pins are on the pin purpose alone (18 markers of the kit's pin
   check in `runs/flow_drc.txt`). No slack is reported for its paths between registers.

@@ -40,7 +40,7 @@ where g is the transconductance of one inverter and W is the response of the int
 C_H : C_R = 18 : 3 (9 pF and 1.5 pF of cap_mim_m3_1), which gives alpha1 = 0.857, W = 0.901
 (-0.91 dB), 197 kHz and 22.3 dB. In the circuit the transconductor output node carries a little
 charge from one history capacitor to the next at every update, so the effective pole of the rotating
-filter is about 0.851: 206 kHz, a 22 dB image and a time constant of 6.2 updates (1.55 us). The
+filter is about 0.850: 208 kHz, a 22 dB image and a time constant of 6.1 updates (1.54 us). The
 background for charge-sharing filters, including C_H, C_R, alpha1 and the complex band-pass, is in
 *Evaluation of Discrete-Time Wideband Receivers for NB-IoT*, sections 2.4 to 2.6.
 
@@ -117,7 +117,7 @@ VCMI is meant to be wired straight to the mixer's common-mode input. In every wh
 each mixer output is VCMI plus half of its signal, through 1 kOhm, so the charge that the
 transconductor inputs draw returns through VCMI as it would from a real mixer. While EN is low a weak
 pull-up holds VCMI, and through the mixer the four inputs, at VDDA. At enable VCMI falls to its final
-value and is within 10 mV of it after 1.13 us at tt (0.86 to 1.60 us over the corners), before the
+value and is within 10 mV of it after 1.13 us at tt (0.86 to 1.59 us over the corners), before the
 rotation starts. On the way it undershoots the final value by 39 mV at tt, 15 mV at ss and 46 mV at
 ff, and it never leaves the supply rails. After EN falls it takes up to 10 us (ss) to return to
 VDDA. The mixer must tolerate VDDA on its outputs while the filter is off.
@@ -152,10 +152,9 @@ trimmed.
 The runs are:
 
 - **CI**: the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test` and with it
-  `signoff run` on each configuration) of commit 9842223. Both configurations ended SIGNOFF PASS. The commits after it change
-  documents and the open items only.
+  `signoff run` on each configuration) of commit bb70632. Both configurations ended SIGNOFF PASS.
 - **MM**: `make mismatch` (`runs/mismatch_tt.txt`), 30 fixed-seed samples of the filter bench and 10
-  of the testmode bench at tt, on the same circuit.
+  of the testmode bench at tt, each in both modes, on the same circuit.
 - **R1**: `make review-r1` (`runs/r1_testbuf_dc.txt`), run on the first circuit. The test buffer's
   schematic has not changed since.
 
@@ -172,42 +171,66 @@ The views are:
 
 | parameter | min | typ | max | limit | unit | bench, run | view |
 |---|---|---|---|---|---|---|---|
-| centre frequency | 0.9922 (ff) | 0.9930 | 0.9936 (ss) | 0.95 to 1.05 | MHz | filter, CI | extracted rotor |
-| -3 dB bandwidth | 204.9 (ss) | 206.4 | 208.8 (ff) | 170 to 230 | kHz | filter, CI | extracted rotor |
-| -3 dB bandwidth, 30 mismatch samples at tt | 206.3 (sample 11) | | 206.6 (sample 30) | 170 to 230 | kHz | filter, MM | extracted rotor |
-| centre gain | 15.48 (ss) | 17.51 | 19.57 (ff) | at least 12 | dB | filter, CI | extracted rotor |
-| centre gain, 30 mismatch samples at tt | 17.40 (sample 7) | | 17.65 (sample 13) | at least 12 | dB | filter, MM | extracted rotor |
-| image rejection at -1.00 MHz, worse of own response and I/Q mirror | 21.88 (ff) | 21.99 | 22.06 (ss) | at least 18 | dB | filter, CI | extracted rotor |
-| image rejection, 10 mismatch samples at tt | 21.98 (sample 6) | | 21.99 | at least 18 | dB | filter, CI | extracted rotor |
-| image rejection, 30 mismatch samples at tt | 21.98 (sample 30) | | 21.99 | at least 18 | dB | filter, MM | extracted rotor |
-| image's I/Q mirror in the channel, against the gain where it lands | 46.1 (MM sample 22) | 64.1 | 64.6 (ff) | at least 18 | dB | filter, CI and MM | extracted rotor |
-| selectivity: centre gain over the largest out-of-channel tone | 14.24 (ff) | 14.34 | 14.40 (ss) | at least 0 | dB | filter, CI | extracted rotor |
-| attenuation at +1.6 MHz, transistors | | 16.61 | | | dB | filter, CI (tt) | extracted rotor |
-| attenuation at +1.6 MHz, stretch | 16.60 (ff) | 16.68 | 16.74 (ss) | at least 14 | dB | model, CI | model |
-| model centre gain minus transistors | +0.023 (tt) | +0.023 | +0.025 (ff) | -0.5 to 0.5 (project: -0.1 to 0.1) | dB | model, CI | model against extracted rotor |
-| centre gain, logic as transistors | 15.45 (ss) | 17.49 | 19.57 (ff) | at least 12 | dB | filter_cells, CI | extracted rotor, logic as transistors |
+| **NARROW low (200 kHz)** | | | | | | | |
+| centre frequency | 0.9920 (ff) | 0.9928 | 0.9932 (ss) | 0.95 to 1.05 | MHz | filter, CI | extracted rotor |
+| -3 dB bandwidth | 207.1 (ss) | 208.2 | 210.6 (ff) | 170 to 230 | kHz | filter, CI | extracted rotor |
+| -3 dB bandwidth, 30 mismatch samples at tt | 208.0 (sample 7) | | 208.4 (sample 6) | 170 to 230 | kHz | filter, MM | extracted rotor |
+| centre gain | 15.40 (ss) | 17.44 | 19.51 (ff) | at least 12 | dB | filter, CI | extracted rotor |
+| centre gain, 30 mismatch samples at tt | 17.34 (sample 16) | | 17.59 (sample 13) | at least 12 | dB | filter, MM | extracted rotor |
+| image rejection at -1.00 MHz, worse of own response and I/Q mirror | 21.86 (ff) | 21.96 | 22.01 (ss) | at least 18 | dB | filter, CI | extracted rotor |
+| image rejection, 10 mismatch samples at tt | 21.95 (sample 8) | | 21.96 | at least 18 | dB | filter, CI | extracted rotor |
+| image rejection, 30 mismatch samples at tt | 21.95 (sample 8) | | 21.97 (sample 24) | at least 18 | dB | filter, MM | extracted rotor |
+| image's I/Q mirror in the channel, against the gain where it lands | 46.4 (MM sample 22) | 68.2 | 69.2 (ff) | at least 18 | dB | filter, CI and MM | extracted rotor |
+| selectivity: centre gain over the largest out-of-channel tone | 14.17 (ff) | 14.27 | 14.32 (ss) | at least 0 | dB | filter, CI | extracted rotor |
+| rotation pattern at the output's Nyquist frequency | 4.4 (ss) | 5.0 | 6.6 (ff) | at most 10 | uV | filter, CI | extracted rotor |
+| attenuation at +1.6 MHz, transistors | | 16.55 | | | dB | filter, CI (tt) | extracted rotor |
+| attenuation at +1.6 MHz, stretch | 16.54 (ff) | 16.62 | 16.69 (ss) | at least 14 | dB | model, CI | model |
+| model centre gain minus transistors | +0.036 (tt) | +0.036 | +0.039 (ff) | -0.5 to 0.5 (project: -0.1 to 0.1) | dB | model, CI | model against extracted rotor |
+| centre gain, logic as transistors | 15.40 (ss) | 17.42 | 19.50 (ff) | at least 12 | dB | filter_cells, CI | extracted rotor, logic as transistors |
 | phase ends with the rotation not one-hot, or PA and PB not complementary | | 0 | 0 | 0 | | filter_cells, CI | extracted rotor, logic as transistors |
 | gain within 1 dB of final, from EN | 5.69 | 5.69 | 5.69 | at most 10 | us | wakeup, CI | extracted rotor |
-| output common mode within 10 mV of final, from EN | 1.13 (ss, ff) | 1.50 | 1.50 (tt) | at most 10 | us | wakeup, CI | extracted rotor |
-| VCMI within 10 mV of final, from EN | 0.86 (ff) | 1.13 | 1.60 (ss) | before PRE is released (2.19) | us | wakeup, CI | extracted rotor |
-| lowest node from EN (transconductors, their replica, VCMI, inputs) | -10.2 (ff) | -8.6 | -6.8 (ss) | at least -50 | mV | wakeup, CI | extracted rotor |
-| output common mode (VCM), settled | 0.588 (ff) | 0.595 | 0.616 (ss) | | V | wakeup, CI | extracted rotor |
+| output common mode within 10 mV of final, from EN | 1.12 (ss, ff) | 1.50 | 1.50 (tt) | at most 10 | us | wakeup, CI | extracted rotor |
+| test-mode prediction error, correction -0.24 dB | 0.266 (ss) | 0.267 | 0.308 (ff) | -1 to 1 | dB | testmode, CI | extracted rotor |
+| test-mode prediction error, 10 mismatch samples at tt | 0.250 (sample 3) | | 0.293 (sample 9) | -1 to 1 | dB | testmode, MM | extracted rotor |
+| **NARROW high (134 kHz)** | | | | | | | |
+| centre frequency | 0.9931 (ff) | 0.9939 | 0.9944 (ss) | 0.95 to 1.05 (project) | MHz | filter, CI | extracted rotor |
+| -3 dB bandwidth | 144.4 (ss) | 146.2 | 149.0 (ff) | 114 to 154 (project) | kHz | filter, CI | extracted rotor |
+| -3 dB bandwidth, 30 mismatch samples at tt | 146.1 (sample 7) | | 146.4 (sample 8) | 114 to 154 | kHz | filter, MM | extracted rotor |
+| centre gain | 18.52 (ss) | 20.49 | 22.49 (ff) | at least 12 (project) | dB | filter, CI | extracted rotor |
+| image rejection at -1.00 MHz, worse of own response and I/Q mirror | 24.75 (ff) | 24.92 | 25.04 (ss) | at least 18 (project) | dB | filter, CI | extracted rotor |
+| image rejection, 10 mismatch samples at tt | 24.91 (sample 8) | | 24.93 | at least 18 (project) | dB | filter, CI | extracted rotor |
+| image rejection, 30 mismatch samples at tt | 24.91 (sample 30) | | 24.93 (sample 7) | at least 18 | dB | filter, MM | extracted rotor |
+| image's I/Q mirror in the channel, against the gain where it lands | 45.6 (MM sample 20) | 65.6 | 67.7 (ff) | | dB | filter, CI and MM | extracted rotor |
+| selectivity | 17.09 (ff) | 17.26 | 17.36 (ss) | at least 0 (project) | dB | filter, CI | extracted rotor |
+| rotation pattern at the output's Nyquist frequency | 3.4 (ss) | 3.5 | 4.4 (ff) | at most 10 (project) | uV | filter, CI | extracted rotor |
+| attenuation at +1.6 MHz, transistors | | 19.54 | | | dB | filter, CI (tt) | extracted rotor |
+| model centre gain minus transistors | +0.024 (tt) | +0.024 | +0.027 (ff) | -0.5 to 0.5 (project) | dB | model, CI | model against extracted rotor |
+| gain within 1 dB of final, from EN | 6.94 (ff) | 7.19 | 7.19 (tt, ss) | at most 10 (project) | us | wakeup, CI | extracted rotor |
+| output common mode within 10 mV of final, from EN | 1.12 (ss, ff) | 1.50 | 1.50 (tt) | at most 10 (project) | us | wakeup, CI | extracted rotor |
+| test-mode prediction error, correction -0.45 dB | 0.437 (ss) | 0.474 | 0.542 (ff) | -1 to 1 (project) | dB | testmode, CI | extracted rotor |
+| test-mode prediction error, 10 mismatch samples at tt | 0.458 (sample 5) | | 0.493 (sample 2) | -1 to 1 | dB | testmode, MM | extracted rotor |
+| **Mode change while enabled** | | | | | | | |
+| gain within 1 dB of the narrow mode's final value, from NARROW rising | 2.69 | 2.69 | 2.69 | at most 10 (project) | us | wakeup, CI | extracted rotor |
+| gain within 1 dB of the wide mode's final value, from NARROW falling | 2.44 | 2.44 | 2.44 | at most 10 (project) | us | wakeup, CI | extracted rotor |
+| centre gain step, wide to narrow | 2.95 (ff) | 3.01 | 3.05 (ss) | | dB | wakeup, CI | extracted rotor |
+| **Both modes** | | | | | | | |
+| VCMI within 10 mV of final, from EN | 0.86 (ff) | 1.13 | 1.59 (ss) | before PRE is released (2.19) | us | wakeup, CI | extracted rotor |
+| lowest node from EN (transconductors, their replica, VCMI, inputs) | -9.97 (ff) | -8.98 | -6.86 (ss) | at least -50 | mV | wakeup, CI | extracted rotor |
+| output common mode (VCM), settled | 0.587 (ff) | 0.595 | 0.616 (ss) | | V | wakeup, CI | extracted rotor |
 | VCMI, settled | 0.685 (tt) | 0.685 | 0.694 (ff) | | V | wakeup, CI | extracted rotor |
-| active power, both supplies, test buffer off, tt | | 0.184 | | at most 0.8 | mW | power, CI | extracted rotor, logic as transistors |
-| active supply current, VDDA and VDDD, tt | | 99.5 and 2.53 | | | uA | power, CI | extracted rotor, logic as transistors |
-| power-down current, VDDA, clock stopped, 10 us after EN falls | 0.0035 (tt) | 0.0035 | 0.049 (ff) | at most 1 (ff, 85 C) | uA | powerdown, CI | extracted rotor, logic as transistors |
-| power-down current, VDDD, clock stopped, ff and 85 C | | | 0.0067 | | uA | powerdown, CI | extracted rotor, logic as transistors |
-| test-mode prediction error | 0.310 (ss) | 0.311 | 0.353 (ff) | -1 to 1 | dB | testmode, CI | extracted rotor |
-| test-mode prediction error, 10 mismatch samples at tt | 0.293 (sample 5) | | 0.334 (sample 9) | -1 to 1 | dB | testmode, MM | extracted rotor |
+| active power, both supplies, test buffer off, tt | | 0.185 | | at most 0.8 | mW | power, CI | extracted rotor, logic as transistors |
+| active supply current, VDDA and VDDD, tt | | 99.7 and 2.90 | | | uA | power, CI | extracted rotor, logic as transistors |
+| power-down current, VDDA, clock stopped, 10 us after EN falls | 0.0036 (tt) | 0.0036 | 0.049 (ff) | at most 1 (ff, 85 C) | uA | powerdown, CI | extracted rotor, logic as transistors |
+| power-down current, VDDD, clock stopped, ff and 85 C | | | 0.0074 | | uA | powerdown, CI | extracted rotor, logic as transistors |
 | test buffer gain over VCM +- 100 mV, 10 pF load, ss and ff | 0.979 (ss) | | 0.982 (ff) | | V/V | r1_testbuf_dc, R1 | schematic |
 | transconductor tails beyond saturation, worse tail, inputs at VCMI +- 30 mV | 66.8 (ss) | 87.6 | 106.5 (ff) | at least 50 | mV | headroom, CI | schematic |
 | smallest phase margin of the CMFB, VCM and VCMI loops | 75.8 (ff) | 77.1 | 78.0 (ss) | at least 45 | deg | loops, CI | schematic, with the extracted rotor as the VCM loop's load |
 | bias start-up, worst of an EN step and 100 us and 100 ms supply ramps | 0.85 (ff) | 1.12 | 1.42 (ss) | at most 10 | us | startup, CI | schematic |
-| in-channel input-referred noise, estimate, stretch | 11.6 (ss) | 13.0 | 13.9 (ff) | at most 20 | uV rms | noise, CI | schematic, C_H and C_R from the extracted rotor |
-| phase generator bench failures | | 0 | | 0 | | logic, CI | RTL and gate-level netlist around the model |
-| outputs unknown after reset, 14 power-up orders | | 0 | | 0 | | logic, CI | gate-level netlist, kit cell models |
-| worst setup slack, slow and fast corners, 5% derate | 70.14 (slow) | | | at least 0 | ns | flow, CI | routed phase generator |
-| worst hold slack, slow and fast corners, 5% derate | 0.112 (fast) | | | at least 0 | ns | flow, CI | routed phase generator |
+| in-channel input-referred noise, wide mode, estimate, stretch | 11.6 (ss) | 13.0 | 13.9 (ff) | at most 20 | uV rms | noise, CI | schematic, C_H and C_R from the extracted rotor |
+| phase generator bench failures, both modes | | 0 | | 0 | | logic, CI | RTL and gate-level netlist around the model |
+| outputs unknown after reset, 42 power-up orders | | 0 | | 0 | | logic, CI | gate-level netlist, kit cell models |
+| worst setup slack, slow and fast corners, 5% derate | 71.83 (slow) | | | at least 0 | ns | flow, CI | routed phase generator |
+| worst hold slack, slow and fast corners, 5% derate | 0.110 (fast) | | | at least 0 | ns | flow, CI | routed phase generator |
 | routing and design-rule violations | | 0 | | 0 | | flow, CI | routed phase generator |
 | routed netlist: bench and reset-test failures, unknown outputs, unproven points | | 0 | | 0 | | flow, CI | routed phase generator, kit cell models |
 
@@ -216,20 +239,21 @@ mismatch run covers tt only.
 
 ![frequency response](frequency_response.png)
 
-The frequency response above comes from the filter and model benches at tt_027C_1v80 of the CI run, drawn by
-`doc/plots.py` (`make datasheet-plots`). Each marker is one tone of the filter bench's record
-(extracted rotor), fitted as the filter bench's own measurement fits it: four tones in the band,
-tones at 0.4 and 1.6 MHz, and the image tones at -1.00 and -1.10 MHz. The line is the model's sweep
-of 79 tones, run by `make datasheet-plots` with the parameters that the model bench of the same run
-wrote at the same corner (model).
+The frequency response above comes from the filter and model benches at tt_027C_1v80 of the CI run,
+drawn by `doc/plots.py` (`make datasheet-plots`). Each marker is one tone of the filter bench's
+record (extracted rotor), fitted as the filter bench's own measurement fits it: four tones in the
+band, tones at 0.4 and 1.6 MHz, and the image tones at -1.00 and -1.10 MHz, in each mode from its
+own part of the record. The lines are the model's sweeps of 79 tones in each mode, run by
+`make datasheet-plots` with the parameters that the model bench of the same run wrote at the same
+corner (model). The lower panel shows each tone against its own mode's curve.
 
 ## Power modes and wake-up
 
 | mode | EN | TBUF | what runs | supply current |
 |---|---|---|---|---|
-| active | high | low | everything but the test buffer | 99.5 uA VDDA, 2.53 uA VDDD at tt (0.184 mW) |
+| active | high | low | everything but the test buffer | 99.7 uA VDDA, 2.90 uA VDDD at tt (0.185 mW) |
 | buffer on | high | high | everything, with the buffer driving TOUTP and TOUTN | not measured |
-| power-down | low | any | nothing, and the phase generator is cleared | VDDA 0.0035 uA at tt, 0.021 uA at ss, 0.049 uA at ff and 85 C, 10 us after EN falls, clock stopped |
+| power-down | low | any | nothing, and the phase generator is cleared | VDDA 0.0036 uA at tt, 0.021 uA at ss, 0.049 uA at ff and 85 C, 10 us after EN falls, clock stopped |
 
 EN acts on the analog blocks directly. When EN falls, the bias, VCM, VCMI, the CMFB and the
 transconductors turn off and the phase generator is cleared asynchronously (PRE high, PA low, PB
@@ -250,9 +274,9 @@ Wake-up follows from EN rising:
    1.60 us at every corner.
 2. EN passes a two-flop synchroniser on CLK, and PRE is held for 16 more clocks. The rotation starts
    2.19 us after EN in the wakeup bench.
-3. The filter then settles with its own time constant of about 1.55 us. The gain is within 1 dB of
-   final 5.69 us after EN at every corner, 4.3 us before the specification's 10 us, and the output
-   common mode within 10 mV after at most 1.50 us.
+3. The filter then settles with its own time constant, about 1.54 us wide and 2.2 us narrow. The
+   gain is within 1 dB of final 5.69 us after EN in wide mode and 6.94 to 7.19 us in narrow mode,
+   and the output common mode within 10 mV after at most 1.50 us, at every corner.
 
 No node of the transconductors, their CMFB replica, VCMI or the inputs goes more than 10.2 mV below
 VSSA or 7.8 mV above VDDA during wake-up at any corner.
@@ -261,12 +285,22 @@ The clock must run while EN is high. The benches start it before EN rises.
 
 ![wake-up](wakeup.png)
 
-The wake-up record above is the wakeup bench at tt_027C_1v80 of the CI run (extracted rotor), drawn
-by `doc/plots.py`. EN rises at time 0 with a 5 mV centre tone on the input. The top trace is the
-tone's gain at each end of PB against its final value, the middle one the output common mode against
-its final value, and the bottom one VCMI. The grey bands are the 1 dB and 10 mV tolerances, and the
-dashed line is the specification's 10 us limit. The final values are the means over the last 4 us of
-the 20 us record.
+The wake-up records above are the wakeup bench at tt_027C_1v80 of the CI run (extracted rotor),
+drawn by `doc/plots.py`, one with NARROW low and one with it high. EN rises at time 0 with a 5 mV
+centre tone on the input. The top traces are the tone's gain at each end of PB against its final
+value, the middle ones the output common mode against its final value, and the bottom one VCMI. The
+grey bands are the 1 dB and 10 mV tolerances, and the dashed line is the specification's 10 us
+limit. The final values are the means over the last 4 us before the mode change, 20 us after EN.
+
+### Changing the bandwidth
+
+NARROW may change while EN is high. The phase generator applies it at the end of the update after
+its synchroniser, two to four clocks after the pin (314 ns in the filter_cells record at tt). The
+history capacitors keep their charge, and the filter moves to the new mode's gain with the new
+mode's time constant, like a wake-up without the precharge. The centre gain steps by about 3 dB, and
+it is within 1 dB of the new mode's final value 2.69 us after NARROW rises and 2.44 us after it
+falls, at every corner (wakeup bench, CI). The output common mode does not move by 10 mV in either
+change.
 
 ## Production test
 
@@ -334,8 +368,9 @@ circuit. The noise bench adds two terms in power:
   measured on the extracted rotor.
 
 The estimate is 13.0 uV rms at tt (11.6 to 13.9 uV over the corners) against the specification's
-stretch goal of 20 uV. The gain formula has no carry and reads about 0.4 dB above the filter bench,
-which makes the sampling term a few percent low.
+stretch goal of 20 uV, in wide mode. The gain formula has no carry and reads 0.7 to 0.8 dB above
+the filter bench, which makes the sampling term several percent low. No estimate is made for the
+narrow mode.
 
 ## Rotor layout
 
@@ -362,8 +397,8 @@ the rotation pattern rows).
 | C_R top plate, wide mode (CR and CRN joined), fF | 34.4 | 34.4 | 35.8 | 35.4 | 1.5 | 40 |
 | C_R top plate, narrow mode (CR alone), fF | 23.5 | 23.7 | 24.2 | 24.1 | 0.7 | 40 |
 
-The X nets carry 17.7 to 20.2 fF. The picture is drawn from the layout with `make layout-png`. The
-rotor passes Magic's and KLayout's DRC and netgen LVS in `signoff run signoff/rotor.toml`.
+The X nets carry 17.7 to 20.3 fF and the H nets 231 to 240 fF. The picture is drawn from the
+layout with `make layout-png`. The rotor passes Magic's and KLayout's DRC and netgen LVS in `signoff run signoff/rotor.toml`.
 
 ## Real-number model
 
@@ -383,16 +418,17 @@ the rotator and the connect gate, the clock driver's switch delays, and C_R and 
 with one unit held for narrow mode) default to the typical corner
 and can be loaded from a file with `+model_params=FILE`, one `name = value` a line. The model bench
 writes that file at each corner from block runs of the transistors, and checks the model against a
-whole-circuit centre tone. The model reads 0.023 to 0.025 dB above the transistors at the three
-corners (CI), against the specification's 0.5 dB and the project's 0.1 dB, and gives a centre 0.4 to
-0.5 kHz lower, a bandwidth 0.7 to 0.9 kHz narrower and an image about 0.1 dB lower than the filter
-bench (CI).
+whole-circuit centre tone in each mode. The model reads 0.036 to 0.039 dB above the transistors in
+wide mode and 0.024 to 0.027 dB in narrow mode at the three corners (CI), against the
+specification's 0.5 dB and the project's 0.1 dB (wide). Its band is 1.1 to 1.6 kHz narrower than
+the filter bench's in wide mode and 0.3 to 0.6 kHz in narrow mode, and its image about 0.1 dB lower
+(CI).
 It has no noise, no mismatch, no tanh of the input pair and no switch charge, and its outputs hold
 no common mode.
 
 ## What was not simulated
 
-- Noise of the clocked circuit. The noise figure is the estimate above.
+- Noise of the clocked circuit. The noise figure is the estimate above, made for the wide mode only.
 - Layout of anything but the rotor. The transconductors, CMFB, bias, clock driver, test buffer,
   phase generator and top-level wiring are schematic, with estimated wire loads between blocks, and
   the rotor is extracted for capacitance only.
@@ -414,8 +450,9 @@ no common mode.
 - Test mode through the Q pair (TSEL = 1), and power with the test buffer on.
 - Systematic edge effects on the C_R units beside the rotor's central switch hub. Every fixed C_R
   unit borders the hub alike, but the mismatch models do not contain such effects.
-- Crossings of the locked corners in CI. They were run once outside it (`make crossed-corners`,
-  `runs/crossed_corners.txt`, commit dbc9169, whose circuit differs from this one only by five
-  power-down pull-downs that are off while EN is high), and every row held there. The lowest centre
-  gain there is 15.40 dB (ff, 85 C, 1.62 V, high passives), and both tails keep at least 61.6 mV
-  beyond saturation. The wakeup and powerdown records were not run at the crossings.
+- Crossings of the locked corners in CI. They were run once outside it, in both bandwidths
+  (`make crossed-corners`, `runs/crossed_corners.txt`, commit 66dbf2c, the circuit of the CI run),
+  and every row held there. The lowest centre gain there is 15.34 dB wide and 18.42 dB narrow (ff,
+  85 C, 1.62 V, high passives), the largest rotation pattern 8.0 uV (ss, -40 C, 1.62 V, low
+  passives), and both tails keep at least 61.6 mV beyond saturation. The wakeup and powerdown
+  records were not run at the crossings.
