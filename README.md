@@ -44,18 +44,19 @@ when every C_R has just been reset to VCM, so the held unit joins and leaves wit
 ## Results
 
 Every row below is from the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test`) of
-commit bb70632, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high)
-and ff (1.98 V, 85 C, passives low). Both configurations (`signoff/hamrot.toml` and
-`signoff/rotor.toml`) ended SIGNOFF PASS. The view of each figure is in the last column. "extracted
-rotor" means the rotor as drawn in Magic and extracted with its wiring capacitance, with every other
-analog block from its xschem schematic (junction areas on every device, estimated wire loads between
-blocks). The sign-off tool's table (`spec/values.csv`) labels the rows of the plain decks and of the
-model bench "schematic" and those of the logic and flow commands "configured". Its notes list the
-cells simulated from their SPICE netlists, and the rotor is not among them. The phase generator runs
-as its synthesised gate-level netlist in XSPICE gates in the filter, wakeup, testmode and model
-records, with the same typical delays at every corner, and as sky130_fd_sc_hd transistors with each
-corner's models in the filter_cells, power and powerdown records. The filter, wakeup and testmode
-records run both bandwidths, and the rows that start with "narrow" are those of NARROW high.
+commit bb70632, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and
+ff (1.98 V, 85 C, passives low). The commits after it change documents, plots and records only. Both
+configurations (`signoff/hamrot.toml` and `signoff/rotor.toml`) ended SIGNOFF PASS. The view of each
+figure is in the last column. "extracted rotor" means the rotor as drawn in Magic and extracted with
+its wiring capacitance, with every other analog block from its xschem schematic (junction areas on
+every device, estimated wire loads between blocks). The sign-off tool's table (`spec/values.csv`)
+labels the rows of the plain decks and of the model bench "schematic" and those of the logic and
+flow commands "configured". Its notes list the cells simulated from their SPICE netlists, and the
+rotor is not among them. The phase generator runs as its synthesised gate-level netlist in XSPICE
+gates in the filter, wakeup, testmode and model records, with the same typical delays at every
+corner, and as sky130_fd_sc_hd transistors with each corner's models in the filter_cells, power and
+powerdown records. The filter, wakeup and testmode records run both bandwidths, and the rows that
+start with "narrow" are those of NARROW high.
 
 | row | limit | tt | ss | ff | bench | view |
 |---|---|---|---|---|---|---|
@@ -453,8 +454,8 @@ at -40 C and at 85 C), and writes `runs/crossed_corners.txt`. It was run on comm
 circuit and decks are those of the CI run quoted under Results, beside the mismatch run and the
 first CI run of this circuit, so that all 8 cores were shared by up to 16 runs. There the filter
 record with the logic as transistors at ff, -40 C, 1.98 V did not finish within its 40 minutes. It
-was rerun alone afterwards, and that run is appended to the record. Every row held at every
-crossing. The thinnest case is ss, -40 C, 1.62 V with low passives: both tails keep 61.6 mV (PMOS)
+was rerun beside fewer runs afterwards (2275 s of CPU), and that run is appended to the record. Every
+row held at every crossing. The thinnest case is ss, -40 C, 1.62 V with low passives: both tails keep 61.6 mV (PMOS)
 and 65.1 mV (NMOS) beyond saturation with the inputs 30 mV off VCMI, the band is widest (210.6 kHz,
 narrow 148.4 kHz), the test-mode prediction error largest (0.34 dB, narrow 0.56 dB), the phase
 margin smallest (75.0 degrees) and the rotation pattern largest (8.0 uV, narrow 5.9 uV). The lowest
@@ -540,34 +541,36 @@ uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
 
 ## Run times
 
-These are the CPU seconds of each run in the CI run of commit 9842223, one ngspice thread a run, on
-8 cores:
+These are the CPU seconds of each run in the clean-clone CI run of commit 0fede8c (the figures of
+every row the same as in the run of bb70632), one ngspice thread a run, on 8 cores:
 
 | bench | record | CPU, s (tt, ss, ff) |
 |---|---|---|
-| filter (XSPICE logic) | 30 us | 390, 384, 379; the ten mismatch samples 322 to 405 |
-| filter_cells (logic as transistors) | 22 us | 734, 745, 696 |
-| wakeup | 20 us | 212, 205, 205 |
-| testmode | 36 us | 477, 468, 464 |
-| power (logic as transistors, tt) | 7 us | 298 |
-| powerdown (logic as transistors) | 14 us | 167, 165, 188 |
-| model (block runs, a 15 us reference and the model runs in Icarus, every child process) | 15 us | 348, 354, 332 |
-| rotor (signoff/rotor.toml) | 5.2 us | 196, 206, 189 |
-| startup (one loaded bias, three records) | up to 100 ms | 24, 24, 24 |
-| loops, noise | | 7 to 9, 4 to 8 |
-| logic (Icarus, three runs) | | 119 |
-| flow (OpenROAD on two cores, the routed netlist's proof and Icarus runs) | | 234 |
+| filter (XSPICE logic, both modes) | 46 us | 566, 566, 527; the ten mismatch samples 446 to 548 |
+| filter_cells (logic as transistors) | 24 us | 868, 943, 842 |
+| wakeup (two records, each with a mode change) | 32.5 and 30.5 us | 611, 624, 633 |
+| testmode (both modes) | 72 us | 697, 692, 697 |
+| power (logic as transistors, tt) | 7 us | 348 |
+| powerdown (logic as transistors) | 14 us | 190, 198, 247 |
+| model (block runs, a 19 us reference and the model runs in Icarus) | 19 us | 473, 482, 448 as the bench counts its children; ngspice alone reports 595, 608, 551 |
+| rotor (signoff/rotor.toml, both modes) | 5.2 and 2.7 us | 420, 393, 359 |
+| startup (one loaded bias, three records) | up to 100 ms | 21, 25, 21 |
+| loops, noise | | 7 to 15, 7 to 14 |
+| logic (Icarus, three runs) | | 182 |
+| flow (OpenROAD on two cores, the routed netlist's proof and Icarus runs) | | 262 |
 
 The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `make test`) took
-2106 s (35.1 minutes) of wall time and 12,264 s (204 minutes) of CPU on this machine, over the
-project's budget of 25 minutes on 8 cores and 150 minutes of CPU. The same machine ran the CI of
-commit 64a14e4, before the start-up deck and the wake-up record were shortened, in 39.7 minutes
-and 221 minutes of CPU. Every run takes about 1.4 to 1.5 times its CPU time alone while all cores
-are busy: the filter at tt took 272 s here in a `signoff sim` run beside one other, and 390 s in CI. The filter_cells runs set the
-wall time, because signoff starts the runs in the order of the rows, the locked rows first, and
-they start about 18 minutes in. The faults take 306 s at the end, most of it the model fault, which
-reruns the model bench at the three corners. `make review-r4` records the whole-circuit runs at ss
-alone (`runs/r4_cpu_ss.txt`, recorded at commit e85baa6, before the power-down work).
+3055 s (50.9 minutes) of wall time and 16,909 s (282 minutes) of CPU on this machine, against the
+project's budget of 25 minutes on 8 cores and 150 minutes of CPU. For its first 24 minutes one
+other simulation ran beside it (the crossed-corner rerun). The CI of commit 9842223, before the
+second bandwidth, took 35.1 minutes and 204 minutes. The narrow mode lengthens the filter, wake-up
+and test-mode records and the model's reference, and doubles the rotor bench's record. The whole-
+circuit decks now take a relative tolerance of 3e-3, which cut the filter's CPU by a third at the
+same figures (doc/failures.md, CI time). Every run takes 1.4 to 1.8 times its CPU time alone while
+all cores are busy: the filter at tt took 311 s in a `signoff sim` run beside a few others, and
+566 s in CI. The faults take 476 s (whole circuit) and 945 s (rotor, whose narrow fault reruns its
+bench at three corners) at the end. `make review-r4` records the whole-circuit runs at ss alone
+(`runs/r4_cpu_ss.txt`, recorded at commit e85baa6, before the power-down work).
 
 The records in `runs/` that come from make targets name their run. `r1` (test buffer) was recorded
 on the first circuit, and the test buffer's schematic has not changed since. `r9` (rotor switches)

@@ -153,6 +153,7 @@ The runs are:
 
 - **CI**: the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test` and with it
   `signoff run` on each configuration) of commit bb70632. Both configurations ended SIGNOFF PASS.
+  The commits after it change documents, plots and records only.
 - **MM**: `make mismatch` (`runs/mismatch_tt.txt`), 30 fixed-seed samples of the filter bench and 10
   of the testmode bench at tt, each in both modes, on the same circuit.
 - **R1**: `make review-r1` (`runs/r1_testbuf_dc.txt`), run on the first circuit. The test buffer's
