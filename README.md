@@ -541,35 +541,34 @@ uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
 
 ## Run times
 
-These are the CPU seconds of each run in the clean-clone CI run of commit 0fede8c (the figures of
+These are the CPU seconds of each run in the clean-clone CI run of commit f263a4d (the figures of
 every row the same as in the run of bb70632), one ngspice thread a run, on 8 cores:
 
 | bench | record | CPU, s (tt, ss, ff) |
 |---|---|---|
-| filter (XSPICE logic, both modes) | 46 us | 566, 566, 527; the ten mismatch samples 446 to 548 |
-| filter_cells (logic as transistors) | 24 us | 868, 943, 842 |
-| wakeup (two records, each with a mode change) | 32.5 and 30.5 us | 611, 624, 633 |
-| testmode (both modes) | 72 us | 697, 692, 697 |
-| power (logic as transistors, tt) | 7 us | 348 |
-| powerdown (logic as transistors) | 14 us | 190, 198, 247 |
-| model (block runs, a 19 us reference and the model runs in Icarus) | 19 us | 473, 482, 448 as the bench counts its children; ngspice alone reports 595, 608, 551 |
-| rotor (signoff/rotor.toml, both modes) | 5.2 and 2.7 us | 420, 393, 359 |
-| startup (one loaded bias, three records) | up to 100 ms | 21, 25, 21 |
-| loops, noise | | 7 to 15, 7 to 14 |
-| logic (Icarus, three runs) | | 182 |
-| flow (OpenROAD on two cores, the routed netlist's proof and Icarus runs) | | 262 |
+| filter (XSPICE logic, both modes) | 46 us | 424, 413, 422; the ten mismatch samples 322 to 423 |
+| filter_cells (logic as transistors) | 24 us | 753, 809, 775 |
+| wakeup (two records, each with a mode change) | 32.5 and 30.5 us | 464, 448, 464 |
+| testmode (both modes) | 72 us | 594, 547, 581 |
+| power (logic as transistors, tt) | 7 us | 329 |
+| powerdown (logic as transistors) | 14 us | 161, 159, 217 |
+| model (block runs, a 19 us reference and the model runs in Icarus) | 19 us | 422, 421, 407 as the bench counts its children; ngspice alone reports 520, 520, 490 |
+| rotor (signoff/rotor.toml, both modes) | 5.2 and 2.7 us | 286, 316, 289 |
+| startup (one loaded bias, three records) | up to 100 ms | 22, 23, 22 |
+| loops, noise | | 7 to 10, 6 to 14 |
+| logic (Icarus, three runs) | | 176 |
+| flow (OpenROAD on two cores, the routed netlist's proof and Icarus runs) | | 247 |
 
 The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `make test`) took
-3055 s (50.9 minutes) of wall time and 16,909 s (282 minutes) of CPU on this machine, against the
-project's budget of 25 minutes on 8 cores and 150 minutes of CPU. For its first 24 minutes one
-other simulation ran beside it (the crossed-corner rerun). The CI of commit 9842223, before the
-second bandwidth, took 35.1 minutes and 204 minutes. The narrow mode lengthens the filter, wake-up
-and test-mode records and the model's reference, and doubles the rotor bench's record. The whole-
-circuit decks now take a relative tolerance of 3e-3, which cut the filter's CPU by a third at the
-same figures (doc/failures.md, CI time). Every run takes 1.4 to 1.8 times its CPU time alone while
-all cores are busy: the filter at tt took 311 s in a `signoff sim` run beside a few others, and
-566 s in CI. The faults take 476 s (whole circuit) and 945 s (rotor, whose narrow fault reruns its
-bench at three corners) at the end. `make review-r4` records the whole-circuit runs at ss alone
+2480 s (41.3 minutes) of wall time and 14,380 s (240 minutes) of CPU on this machine, against the
+project's budget of 25 minutes on 8 cores and 150 minutes of CPU. The CI of commit 9842223, before
+the second bandwidth, took 35.1 minutes and 204 minutes. The narrow mode lengthens the filter,
+wake-up and test-mode records and the model's reference, and doubles the rotor bench's record. The
+whole-circuit decks now take a relative tolerance of 3e-3, which cut the filter's CPU by a third at
+the same figures (doc/failures.md, CI time). Every run takes 1.3 to 1.4 times its CPU time alone
+while all cores are busy: the filter at tt took 311 s in a `signoff sim` run beside a few others,
+and 424 s in CI. The faults take 396 s (whole circuit) and 690 s (rotor, whose narrow fault reruns
+its bench at three corners) at the end. `make review-r4` records the whole-circuit runs at ss alone
 (`runs/r4_cpu_ss.txt`, recorded at commit e85baa6, before the power-down work).
 
 The records in `runs/` that come from make targets name their run. `r1` (test buffer) was recorded
