@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import filter as bench
-from . import plan, records, sampling, wakeup
+from . import plan, records, wakeup
 from .model import SWEEP_FILES
 
 SWEEP_HEADER = ["f_hz", "gain_db"]
@@ -15,22 +15,10 @@ MODES = ["wide", "narrow"]
 TIMING = ("tflip", "tnarrow", "tflip2")
 
 
-def mode_gains(table, timing, settle=plan.SETTLE, mode_settle=plan.MODE_SETTLE, flip_settle=plan.FLIP_SETTLE):
-    """(figures, {mode: gains by tone name}) of a two-mode filter record. The samples are split and
-    fitted as filter.analyse_modes splits and fits them, so the figures are exactly its own."""
-    if not timing["tflip"] < timing["tnarrow"] < timing["tflip2"]:
-        raise records.RecordError(f"the record reverses the image at {timing['tflip']:g} s, raises NARROW at"
-                                  f" {timing['tnarrow']:g} s and restores the image at {timing['tflip2']:g} s, out of order")
-    instants = sampling.pb_ends(table["time"], sampling.column(table, "pa"), after=settle)
-    y, _ = sampling.outputs(table, instants)
-    wide = instants < timing["tnarrow"]
-    narrow = instants >= timing["tnarrow"] + mode_settle
-
-    figures, wide_gains = bench.analyse_samples(instants[wide], y[wide], timing["tflip"], flip_settle, with_gains=True)
-    narrowed, narrow_gains = bench.analyse_samples(instants[narrow], y[narrow], timing["tflip2"], flip_settle,
-                                                   with_gains=True, alpha=plan.ALPHA_NARROW)
-    figures.update({f"narrow_{name}": value for name, value in narrowed.items()})
-    return figures, {"wide": wide_gains, "narrow": narrow_gains}
+def mode_gains(table, timing):
+    """(figures, {mode: gains by tone name}) of a two-mode filter record, exactly as the filter bench
+    fits it."""
+    return bench.analyse_modes(table, timing, with_gains=True)
 
 
 def tone_response(place):

@@ -33,11 +33,13 @@ def analyse(table, flip, settle=plan.SETTLE, flip_settle=plan.FLIP_SETTLE, tones
     return analyse_samples(instants, y, flip, flip_settle, tones, with_gains, alpha)
 
 
-def analyse_modes(table, timing, settle=plan.SETTLE, mode_settle=plan.MODE_SETTLE, flip_settle=plan.FLIP_SETTLE):
+def analyse_modes(table, timing, settle=plan.SETTLE, mode_settle=plan.MODE_SETTLE, flip_settle=plan.FLIP_SETTLE,
+                  with_gains=False):
     """Figures of both bandwidths from one record in which NARROW rises at timing["tnarrow"]: the
     wide mode's with the image reversed at timing["tflip"], and the narrow mode's, under names that
     start with narrow_, with the image restored at timing["tflip2"]. The samples from tnarrow to
-    tnarrow + mode_settle are dropped, and the narrow fit starts from the narrow pole."""
+    tnarrow + mode_settle are dropped, and the narrow fit starts from the narrow pole. with_gains
+    adds {"wide": gains, "narrow": gains}, each tone's gain by name."""
     if not timing["tflip"] < timing["tnarrow"] < timing["tflip2"]:
         raise records.RecordError(f"the record reverses the image at {timing['tflip']:g} s, raises NARROW at"
                                   f" {timing['tnarrow']:g} s and restores the image at {timing['tflip2']:g} s, out of order")
@@ -45,10 +47,11 @@ def analyse_modes(table, timing, settle=plan.SETTLE, mode_settle=plan.MODE_SETTL
     y, _ = sampling.outputs(table, instants)
     wide = instants < timing["tnarrow"]
     narrow = instants >= timing["tnarrow"] + mode_settle
-    figures = analyse_samples(instants[wide], y[wide], timing["tflip"], flip_settle)
-    narrowed = analyse_samples(instants[narrow], y[narrow], timing["tflip2"], flip_settle, alpha=plan.ALPHA_NARROW)
+    figures, wide_gains = analyse_samples(instants[wide], y[wide], timing["tflip"], flip_settle, with_gains=True)
+    narrowed, narrow_gains = analyse_samples(instants[narrow], y[narrow], timing["tflip2"], flip_settle,
+                                             with_gains=True, alpha=plan.ALPHA_NARROW)
     figures.update({f"narrow_{name}": value for name, value in narrowed.items()})
-    return figures
+    return (figures, {"wide": wide_gains, "narrow": narrow_gains}) if with_gains else figures
 
 
 def analyse_samples(instants, y, flip, flip_settle=plan.FLIP_SETTLE, tones=None, with_gains=False, alpha=plan.ALPHA_NOMINAL):

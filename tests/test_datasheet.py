@@ -6,10 +6,10 @@ from unittest import mock
 
 import numpy as np
 
-from measure import datasheet, model, plan, records, sampling, spectral, wakeup
+from measure import datasheet, model, plan, records, spectral, wakeup
 from measure import filter as bench
 from tests import synthetic
-from tests.test_filter import true_response
+from tests.test_filter import lone_tone_gain, true_response
 from tests.test_model import IDEAL, closed_form
 from tests.test_wakeup import AMPLITUDE, ENABLE, RELEASE, mode_record
 
@@ -35,18 +35,6 @@ def filter_folder(**options):
     synthetic.filter_params(place / "filter_params.txt", plan.TONES, flip=TIMING["tflip"], narrow=TIMING["tnarrow"],
                             restore=TIMING["tflip2"])
     return place
-
-
-def lone_gain(folder, frequency, c_r):
-    """Gain of the synthetic rotor with the given C_R to one tone alone, fitted where it lands."""
-    path = folder / f"lone{frequency:g}_{c_r:g}.txt"
-    synthetic.filter_record(path, [("tone", frequency, 2e-3)], flipped=(), c_r=c_r)
-    table = records.read(path)
-    instants = sampling.pb_ends(table["time"], table["pa"], after=10e-6)
-    y, _ = sampling.outputs(table, instants)
-    landing = frequency - plan.CENTRE
-    found = spectral.fit_tones(instants, y, [landing, 1e6 if landing == 0 else 0.0], plan.UPDATE)
-    return abs(found[0]) / 2e-3
 
 
 def wakeup_folder(vcmi=None, tmode=CHANGE):
@@ -98,7 +86,7 @@ class ToneResponse(unittest.TestCase):
         for mode, (_, c_r) in MODES.items():
             for name, frequency, gain_db in self.tones[mode]:
                 if frequency < 0:
-                    self.assertAlmostEqual(gain_db, spectral.db(lone_gain(self.place, frequency, c_r)), delta=0.03, msg=f"{mode} {name}")
+                    self.assertAlmostEqual(gain_db, spectral.db(lone_tone_gain(self.place, frequency, c_r)), delta=0.03, msg=f"{mode} {name}")
         # The image lies about 22 dB under the channel, not above it
         self.assertGreater(self.gains["wide"]["inband_0p95"] - self.gains["wide"]["image"], 20)
 

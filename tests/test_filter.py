@@ -19,10 +19,10 @@ def true_response(frequency, alpha=ALPHA):
     return plan.window(alpha, frequency) / abs(1 - alpha * complex(math.cos(math.pi / 2 - omega), math.sin(math.pi / 2 - omega)))
 
 
-def lone_tone_gain(folder, frequency):
-    """Gain of the synthetic rotor to one tone alone, fitted where it lands."""
-    path = folder / f"lone{frequency:g}.txt"
-    synthetic.filter_record(path, [("tone", frequency, 2e-3)], flipped=())
+def lone_tone_gain(folder, frequency, c_r=1.5e-12):
+    """Gain of the synthetic rotor with the given C_R to one tone alone, fitted where it lands."""
+    path = folder / f"lone{frequency:g}_{c_r:g}.txt"
+    synthetic.filter_record(path, [("tone", frequency, 2e-3)], flipped=(), c_r=c_r)
     table = records.read(path)
     instants = sampling.pb_ends(table["time"], table["pa"], after=10e-6)
     y, _ = sampling.outputs(table, instants)
