@@ -373,3 +373,21 @@ records its own headroom run, so each circuit finding below has a run that fails
        and pip.
      - ``tests/test_wakeup.py`` (end of PB against end of PA), ``tests/test_model.py`` (gain error
        of a known ratio).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Model with no parameter file, tt: 1.17 dB (wide), 1.02 dB (narrow) below the transistors.
+     - low
+     - Defaults are the final circuit's tt parameters.
+     - Rows model_shipped, model_shipped_narrow; ``runs/model_shipped_before.txt``.

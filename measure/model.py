@@ -1,6 +1,7 @@
 """Model bench: the real-number model's parameters from block runs at the corner, its response from
 the filter bench's tone plan in both bandwidth modes, and its centre gain against a whole-circuit
-centre tone on the transistors, wide and then narrow. Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and
+centre tone on the transistors, wide and then narrow, and the same for the model with the defaults
+that it ships with, which are the typical corner's. Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. With --sweep it runs only the dense sweep for the datasheet's curve, in a folder
 where the bench has run."""
 
@@ -309,13 +310,15 @@ class Runner:
 
     def models(self, runs, params):
         """{name: (time, y)} of model runs that go side by side; runs maps a name to the keywords of
-        model()."""
+        model(). With params None the model runs with the defaults that it ships with."""
         folder = self.place / "model"
         folder.mkdir(exist_ok=True)
         started = {}
         for name, run in runs.items():
             out = folder / f"{name}.txt"
-            arguments = ["vvp", "-n", str(self.binary), f"+model_params={params}", f"+stop={run.get('stop', 15e-6) * 1e9:.6g}", f"+out={out}"]
+            arguments = ["vvp", "-n", str(self.binary), f"+stop={run.get('stop', 15e-6) * 1e9:.6g}", f"+out={out}"]
+            if params is not None:
+                arguments.append(f"+model_params={params}")
             if run.get("tones"):
                 (folder / f"{name}.tones").write_text("".join(f"{f:.9g} {a:.9g} {p:.9g} {int(s)}\n" for f, a, p, s in run["tones"]))
                 arguments.append(f"+tones={folder / f'{name}.tones'}")
@@ -388,18 +391,28 @@ def run_bench(place, header, netlist, vdd, vddd):
         "plan": dict(tones=plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP),
         "plan_narrow": dict(tones=plan_tones, stop=PLAN_STOP, flip=PLAN_FLIP, narrow=0.0),
     }, params))
+    # The model as a user receives it: no parameter file, so its defaults, on the same reference tone
+    runs.update(runner.models({
+        "shipped": dict(tones=[(plan.CENTRE, REFERENCE_AMPLITUDE, 0.0, False)], stop=REFERENCE_STOP, narrow=NARROW_AT),
+    }, None))
 
     model_poles = {name: decay_pole(*runs[run], DECAY_AT + 2 / plan.UPDATE) for name, run in
                    (("model_alpha1", "decay"), ("model_alpha1_narrow", "decay_narrow"))}
     if not runner.narrow["decay_narrow"][-1] or runner.narrow["decay"].any():
         raise records.RecordError("the model's free decays did not run in their modes")
-    gains = gain_errors(records.read(reference / "reference.txt", ["time"]), *runs["reference"], runner.narrow["reference"])
+    reference_table = records.read(reference / "reference.txt", ["time"])
+    gains = gain_errors(reference_table, *runs["reference"], runner.narrow["reference"])
+    shipped = gain_errors(reference_table, *runs["shipped"], runner.narrow["shipped"])
     wide = plan_response(*runs["plan"], plan.ALPHA_NOMINAL)
     narrow = plan_response(*runs["plan_narrow"], plan.ALPHA_NARROW)
 
     return {
         "gain_error_db": gains["error_db"],
         "gain_error_narrow_db": gains["error_narrow_db"],
+        "shipped_error_db": shipped["error_db"],
+        "shipped_error_narrow_db": shipped["error_narrow_db"],
+        "shipped_gain_db": spectral.db(shipped["model"]),
+        "shipped_gain_narrow_db": spectral.db(shipped["model_narrow"]),
         "atten_1p6_db": wide["atten_high_db"],
         "model_gain_db": spectral.db(gains["model"]),
         "transistor_gain_db": spectral.db(gains["transistors"]),

@@ -21,23 +21,23 @@ module hamrot_model (
     output real        out_b
 );
 
-  // Parameters from the model bench at tt_027C_1v80 (extracted rotor), overridden by +model_params=FILE
-  real g         = 43.45e-6;  // S, g_mn + g_mp of one transconductor inverter, magnitude at 1 MHz
-  real r_out     = 9.68e6;    // Ohm, at each transconductor output in differential mode
-  real c_r       = 1.530e-12; // F, C_R node with its switches and wiring
-  real c_h       = 9.344e-12; // F, H node with the output pin's load
-  real c_x       = 57.8e-15;  // F, X node: transconductor drains, rotator side and wiring
-  real r_rot     = 1127.0;    // Ohm, rotator gate on, between X and H
-  real r_con     = 542.0;     // Ohm, connect gate on, between X and C_R
-  // The narrow pair comes from the same bench with the rotor simulated from its schematic
-  real c_r_narrow   = 1.005e-12; // F, C_R node with one unit held at VCM (NAR high)
-  real r_con_narrow = 602.0;     // Ohm, connect gate on with one unit held
-  real t_rot_on  = 2.92;      // ns, from a ROT edge to its rotator gates on or off
-  real t_rot_off = 0.64;
-  real t_con_on  = 10.33;     // ns, from a PA edge to the C_R connect gates on or off
-  real t_con_off = 0.67;
-  real t_rst_on  = 10.31;     // ns, from a PB edge to the C_R reset gates on or off
-  real t_rst_off = 0.65;
+  // Defaults: the model bench's parameters at tt_027C_1v80 (1.8 V, 27 C, extracted rotor), rounded.
+  // Another corner's come from the model_params.txt that the bench writes there, via +model_params=FILE.
+  real g         = 50.894e-6; // S, g_mn + g_mp of one transconductor inverter, magnitude at 1 MHz
+  real r_out     = 9.098e6;   // Ohm, at each transconductor output in differential mode
+  real c_r       = 1.5405e-12; // F, C_R node with its switches and wiring, the third unit joined
+  real c_h       = 9.3319e-12; // F, H node with the output pin's load
+  real c_x       = 76.78e-15; // F, X node: transconductor drains, rotator side and wiring
+  real r_rot     = 1127.1;    // Ohm, rotator gate on, between X and H
+  real r_con     = 672.2;     // Ohm, connect path on, between X and C_R, through the join gate
+  real c_r_narrow   = 1.0272e-12; // F, C_R node with one unit held at VCM (NAR high)
+  real r_con_narrow = 542.9;      // Ohm, connect gate on with one unit held
+  real t_rot_on  = 2.924;     // ns, from a ROT edge to its rotator gates on or off
+  real t_rot_off = 0.645;
+  real t_con_on  = 10.314;    // ns, from a PA edge to the C_R connect gates on or off
+  real t_con_off = 0.661;
+  real t_rst_on  = 10.383;    // ns, from a PB edge to the C_R reset gates on or off
+  real t_rst_off = 0.674;
   real step      = 0.25;      // ns, integration step
 
   localparam real UPDATE = 250.0e-9;  // s, two clocks of 8 MHz

@@ -517,5 +517,57 @@ class ModelRunTest(unittest.TestCase):
             self.runner.model("zero", params, [(plan.CENTRE, 2e-3, 0.0, False)], stop=2e-6)
 
 
+
+# The model bench's parameter file at the typical corner, as it wrote it, with a header of comments
+TYPICAL = Path(__file__).resolve().parent / "cases" / "model" / "params_tt.txt"
+
+
+def typical_parameters():
+    values = {}
+    for line in TYPICAL.read_text().split("\n"):
+        if line.strip() and not line.startswith("#"):
+            name, value = (part.strip() for part in line.split("="))
+            values[name] = float(value)
+    return values
+
+
+class ShippedDefaultsTest(unittest.TestCase):
+    """The model run with no parameter file, as a user receives it."""
+
+    TONE = [(plan.CENTRE, 2e-3, 0.0, False)]
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.place = Path(self.folder.name)
+        self.runner = model.Runner(self.place)
+        self.runner.compile()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_both(self, values, narrow=None):
+        params = self.place / "params.txt"
+        model.write_params(params, values)
+        runs = {"file": self.runner.model("file", params, self.TONE, stop=8e-6, narrow=narrow)}
+        runs["shipped"] = self.runner.models({"shipped": dict(tones=self.TONE, stop=8e-6, narrow=narrow)}, None)["shipped"]
+        return {name: model.settled_gain(*run, 2e-3, window=(6e-6, 8e-6)) for name, run in runs.items()}
+
+    def test_typical_file_holds_every_parameter_that_the_bench_writes(self):
+        self.assertEqual(set(typical_parameters()),
+                         {"g", "r_out", "c_r", "c_h", "c_x", "r_rot", "r_con", "c_r_narrow", "r_con_narrow",
+                          "t_rot_on", "t_rot_off", "t_con_on", "t_con_off", "t_rst_on", "t_rst_off"})
+
+    def test_defaults_are_the_typical_corner_in_both_modes(self):
+        for narrow in (None, 0.0):
+            with self.subTest(narrow=narrow):
+                gains = self.run_both(typical_parameters(), narrow)
+                self.assertAlmostEqual(20 * math.log10(gains["shipped"] / gains["file"]), 0.0, delta=0.01)
+
+    def test_a_parameter_file_overrides_the_defaults(self):
+        # g of 40 uS against the typical corner's 50.9 uS: about 2 dB less gain from the file
+        gains = self.run_both(IDEAL)
+        self.assertLess(20 * math.log10(gains["file"] / gains["shipped"]), -1.0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -109,6 +109,8 @@ start with "narrow" are those of NARROW high.
 | PMOS tail VDS - VDSAT, inputs at VCMI +- 30 mV, mV | at least 50 | 441 | 106 | 737 | headroom | schematic |
 | NMOS tail VDS - VDSAT, inputs at VCMI +- 30 mV, mV | at least 50 | 87.6 | 66.8 | 106.5 | headroom | schematic |
 | model centre gain minus transistors, dB | -0.1 to 0.1 | +0.036 | +0.036 | +0.039 | model | model against extracted rotor |
+| model as shipped (no parameter file), centre gain minus transistors, dB | -0.5 to 0.5 (tt) | +0.036 |  |  | model | model against extracted rotor |
+| narrow: model as shipped, centre gain minus transistors, dB | -0.5 to 0.5 (tt) | +0.024 |  |  | model | model against extracted rotor |
 | routed phase generator: bench and reset-test failures | 0 | 0 |  |  | flow | routed netlist, kit cell models |
 | routed phase generator: outputs unknown after reset | 0 | 0 |  |  | flow | routed netlist, kit cell models |
 | routed phase generator: points not proven equal | 0 | 0 |  |  | flow | routed netlist against the synthesised one |
@@ -276,7 +278,11 @@ wide gain is the mean of the end-of-PB outputs from 11 to 15 us. NARROW rises at
 narrow gain is the settled level of a fit with the narrow pole's transient from the second narrow
 update on, so the record need not wait for the slower mode to settle. The model runs the same tone,
 NARROW and windows, then the filter bench's tone plan in each mode (fitted by the filter bench's own
-code). The datasheet's curves, sweeps of 79 tones from -1.95 to +1.95 MHz on the model in each mode
+code). It also runs the reference tone on the model with no parameter file, as a user receives it,
+whose defaults are the typical corner's parameters of the table above, rounded
+(`tests/cases/model/params_tt.txt` holds the file that the bench wrote at tt, and
+`tests/test_model.py` holds the defaults to it within 0.01 dB of gain). Rows model_shipped and
+model_shipped_narrow hold that run to the specification's 0.5 dB at tt. The datasheet's curves, sweeps of 79 tones from -1.95 to +1.95 MHz on the model in each mode
 (`model_sweep.csv`, `model_sweep_narrow.csv`), cost more CPU than the rest of the model runs
 together, so `make datasheet-plots` runs them in the model bench's folder at tt with the parameters
 that the bench wrote there (`python3 -m measure.model --sweep FOLDER`).

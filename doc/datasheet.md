@@ -414,12 +414,29 @@ the differential inputs as reals.
 | vin_i, vin_q | input | real | INIP - ININ and INQP - INQN, V |
 | out_a, out_b | output | real | OUTIP - OUTIN and OUTQP - OUTQN, V, valid at the end of PB |
 
-Its parameters (transconductance, output resistance, the X, C_R and C_H nodes, the on-resistance of
-the rotator and the connect gate, the clock driver's switch delays, and C_R and the connect path
-with one unit held for narrow mode) default to the typical corner
-and can be loaded from a file with `+model_params=FILE`, one `name = value` a line. The model bench
-writes that file at each corner from block runs of the transistors, and checks the model against a
-whole-circuit centre tone in each mode. The model reads 0.036 to 0.039 dB above the transistors in
+Its parameters are the transconductance, output resistance, the X, C_R and C_H nodes, the
+on-resistance of the rotator and the connect gate, the clock driver's switch delays, and C_R and the
+connect path with one unit held for narrow mode. The model bench writes them at each corner from
+block runs of the transistors, into `model_params.txt` in its run folder, one `name = value` a line,
+and the model loads such a file with `+model_params=FILE`. With no file it runs with its defaults,
+which are the bench's parameters at tt (1.8 V, 27 C, extracted rotor), rounded:
+
+| default | value |
+|---|---|
+| g of one transconductor inverter | 50.894 uS |
+| output resistance, differential | 9.098 MOhm |
+| X node | 76.78 fF |
+| C_R node, wide and narrow | 1.5405 pF, 1.0272 pF |
+| C_H node with the output pin's 100 fF | 9.3319 pF |
+| rotator gate on | 1127.1 Ohm |
+| connect path on, wide and narrow | 672.2 Ohm, 542.9 Ohm |
+| switch delays on, rotator, connect, reset | 2.924, 10.314, 10.383 ns |
+| switch delays off, rotator, connect, reset | 0.645, 0.661, 0.674 ns |
+
+Run with these defaults, the model's centre gain reads +0.036 dB (wide) and +0.024 dB (narrow)
+against the transistors' at tt (rows model_shipped and model_shipped_narrow, CI). At another corner
+the defaults do not hold, and a system simulation there loads the parameter file of that corner. The
+bench checks the model with each corner's file against a whole-circuit centre tone in each mode. The model reads 0.036 to 0.039 dB above the transistors in
 wide mode and 0.024 to 0.027 dB in narrow mode at the three corners (CI), against the
 specification's 0.5 dB and the project's 0.1 dB (wide). Its band is 1.1 to 1.6 kHz narrower than
 the filter bench's in wide mode and 0.3 to 0.6 kHz in narrow mode, and its image about 0.1 dB lower

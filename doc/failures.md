@@ -89,6 +89,7 @@ runs named in each entry.
 - **Copies of the project's decks.** The model bench first carried its own copies of the rotor bench and of the noise bench's node measurements. It now runs `benches/rotor.sp` and `benches/noise.sp` themselves, with the sign-off netlist's cells in place of their includes, and the noise deck gained the output resistance and the X node.
 - **Magnitude in place of the in-phase transconductance.** Taking g as the magnitude of the complex gm at 1 MHz, as the noise estimate does, adds the gate-drain feedthrough and raised the model's gain error by 0.02 to 0.03 dB. The model took the in-phase part until the two causes below were found.
 - **Default parameters that did not give their own pole.** The first defaults (8.8 pF, 2 MOhm, 60 fF) gave an effective pole of 0.839, not the 0.850 they were meant to. The defaults are now the model bench's figures at tt.
+- **Defaults left from an older circuit.** The model's defaults were the model bench's tt figures of the circuit before the wider NMOS inputs and the redrawn rotor (g 43.45 uS against 50.89 uS). The bench always passed its own parameter file, so no row ran the model as a user receives it, and with no file it read 1.17 dB (wide) and 1.02 dB (narrow) below the transistors at tt (`runs/model_shipped_before.txt`). The bench now also runs the model with no file (rows model_shipped and model_shipped_narrow at tt), the defaults are the tt figures that the bench wrote (`tests/cases/model/params_tt.txt`), and `tests/test_model.py` holds the two within 0.01 dB. The same run reads +0.036 and +0.024 dB.
 - **Output resistance read with one output driven.** The model read 0.20 to 0.23 dB above the transistors at every corner. The noise deck drove one output of a transconductor at rest, which mostly moves the tail nodes that both inverters share, and read 70.7 MOhm at 1 MHz at tt (27 MOhm at 0.6 MHz, negative at 1.4 MHz). The filter's differential state drives both outputs in opposite phase, and there the transconductor leaks through 9.7 MOhm, which a free decay of the rotating extracted rotor shows as well (106 us in PA, 91 us in PB). The same drive read 27.6 fF of the transconductor's drains against 31.8 fF. Setting C_H to the rotating run's pole had hidden the leak in a C_H of 9.16 pF against the 9.34 pF measured, and together these left the gain 0.16 dB high. The deck now drives both outputs in opposite phase, and C_H is the measured node with its 100 fF pin. The model's own pole is printed beside the transistors' (0.8526 against 0.8523 at tt).
 - **C_R left with the rotator's drop.** While the input current flows into H, C_R sits above H by the drop across the rotator, and at the end of PA it carries that excess off: 0.57% of an update's input at tt, or 0.05 dB. The extracted rotor and clock driver with ideal transconductors took 0.49% less input per update than an ideal switched-capacitor netlist with the same capacitances and delays, and the rotator's 1127 Ohm with the connect gate's 542 Ohm in that netlist take 0.56%. The noise deck now reads both on-resistances on rotor copies, the model steps each X with its joined nodes through them by backward Euler, and it takes the magnitude of g again, since the history capacitors integrate the feedthrough too (0.02 dB the other way). The model then reads +0.020, +0.024 and +0.021 dB at tt, ss and ff.
 
