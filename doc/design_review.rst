@@ -391,3 +391,9 @@ Later findings
      - low
      - Defaults are the final circuit's tt parameters.
      - Rows model_shipped, model_shipped_narrow; ``runs/model_shipped_before.txt``.
+   * - M2
+     - VCMI's enable figures hold only after a full power-down; the power-down current takes over
+       2 us at tt and ff.
+     - low
+     - Documents state the condition and the corner.
+     - Documented only.

@@ -146,7 +146,7 @@ on while rotation state 0 and precharge join X to VCM, so current would flow fro
 at VSSA instead, the 3 uA tail must lift SP by 1.2 V through about 10 pF of pair gate at enable,
 which takes 4 us. The pull-up is weak on purpose: a fast rise of VCMI would kick SP above VDDA
 through the same gate capacitance. At ss VCMI takes about 10 us to reach VDDA, and the supply
-current falls below 1 uA within 2 us of EN falling.
+current falls below 1 uA within 2 us of EN falling at ss.
 
 VCMI is driven by a unity-gain buffer in the bias cell, a 13 uA lvt PMOS pair whose dominant pole is
 the 25 pF of mixer inputs behind their 1 kOhm (phase margin 89 degrees at every corner, loops bench).
@@ -169,8 +169,10 @@ move when PRE is released. From EN rising (wakeup bench, same CI run):
 | gain within 1 dB of the new mode after NARROW falls, us (limit 10) | 2.44 | 2.44 | 2.44 |
 | bias current within 5%, us (startup bench) | 1.12 | 1.42 | 0.85 |
 
-VCMI starts at VDDA and falls to its final value. It undershoots by at most 46 mV (ff) and never
-leaves the rails. PRE keeps its 16 clocks after the two-flop synchroniser, and the gain is within
+After a full power-down (EN low for at least 10 us, so that VCMI is back at VDDA), VCMI starts at
+VDDA and falls to its final value. It undershoots by at most 46 mV (ff) and never leaves the rails.
+After a shorter EN-low spell VCMI undershoots by far more than 46 mV at the next enable, so that
+case fails these figures, and the mixer must tolerate that dip. PRE keeps its 16 clocks after the two-flop synchroniser, and the gain is within
 1 dB 4.3 us before the specification's 10 us at every corner, 2.8 us before it in narrow mode. The lowest and highest nodes come
 from every node of both transconductors (SP, SN, the NMOS stacks' middle nodes, X0 to X3), the
 CMFB replica's nodes, VCMI and the four inputs, on the simulator's own time steps.
@@ -489,7 +491,7 @@ spreads over 0.24 dB (20.40 to 20.64 dB, sigma 0.074 dB). The worst test-mode pr
 | NARROW | input | bandwidth: low for 200 kHz (C_R = 3 units), high for 134 kHz (C_R = 2 units); synchronised like TEST and applied at the end of an update, so it may change while the filter runs |
 | TBUF, TSEL1:0 | input | test buffer on; selects the I pair (0), the Q pair (1), VCM (2) or the bias monitor (3) |
 | INIP, ININ, INQP, INQN | input | mixer I and Q, about 1 kOhm source resistance. Specified common mode VCMI +- 30 mV; both transconductor tails keep 50 mV beyond saturation from VCMI - 49 mV to VCMI + 87 mV at every locked corner (headroom bench) |
-| VCMI | output | the mixer's common mode, 0.685 to 0.694 V, from a unity-gain buffer: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At VDDA while EN is low; at enable it falls to its final value within 0.86 to 1.60 us and undershoots by at most 46 mV |
+| VCMI | output | the mixer's common mode, 0.685 to 0.694 V, from a unity-gain buffer: it may drive the mixer's common-mode input directly, with each mixer output returning its input charge through VCMI (about 1 kOhm each). At VDDA while EN is low; at enable after a full power-down (EN low for at least 10 us) it falls to its final value within 0.86 to 1.60 us and undershoots by at most 46 mV, at the three corners above. After a shorter EN-low spell it undershoots by far more than 46 mV at the next enable, which the mixer must tolerate |
 | OUTIP, OUTQP, OUTIN, OUTQN | output | history capacitors H0 to H3: zero-IF I = OUTIP - OUTIN and Q = OUTQP - OUTQN, valid at the end of PB. At most 100 fF of continuous load. A load that is reset between samples takes its share of the history at every sample (1.1% for 100 fF against 9 pF), which lowers alpha1 and widens the band |
 | TOUTP, TOUTN | output | test buffer, 10 pF load |
 

@@ -104,7 +104,7 @@ generator is synthesised to sky130_fd_sc_hd cells and runs on VDDD.
 | TBUF | input | VSSD to VDDD | test buffer on (only while EN is high) |
 | TSEL1, TSEL0 | input | VSSD to VDDD | buffer source: 0 selects OUTIP and OUTIN (the I pair), 1 OUTQP and OUTQN, 2 VCM, 3 the bias monitor |
 | INIP, ININ, INQP, INQN | input | VCMI +- 30 mV | mixer I and Q outputs, differential, about 1 kOhm source resistance each. Both transconductor tails keep 50 mV beyond saturation from VCMI - 49 mV to VCMI + 87 mV at every corner |
-| VCMI | output | about 0.69 V | common-mode reference for the mixer, from a unity-gain buffer. It drives only the mixer's common-mode input, with no DC load. It sits at VDDA while EN is low |
+| VCMI | output | about 0.69 V | common-mode reference for the mixer, from a unity-gain buffer. It drives only the mixer's common-mode input, with no DC load. It sits at VDDA while EN is low. Its settling and undershoot at enable hold after a full power-down (EN low for at least 10 us, VCMI back at VDDA); after a shorter EN-low spell it undershoots by far more than 46 mV, which the mixer must tolerate |
 | OUTIP, OUTQP, OUTIN, OUTQN | output | VCM, about 0.6 V | history capacitors H0 to H3, high impedance. At most 100 fF of continuous load |
 | TOUTP, TOUTN | output | | test buffer outputs, for 10 pF of tester load |
 
@@ -116,11 +116,13 @@ stage needs its own analysis.
 VCMI is meant to be wired straight to the mixer's common-mode input. In every whole-circuit bench
 each mixer output is VCMI plus half of its signal, through 1 kOhm, so the charge that the
 transconductor inputs draw returns through VCMI as it would from a real mixer. While EN is low a weak
-pull-up holds VCMI, and through the mixer the four inputs, at VDDA. At enable VCMI falls to its final
-value and is within 10 mV of it after 1.13 us at tt (0.86 to 1.59 us over the corners), before the
-rotation starts. On the way it undershoots the final value by 39 mV at tt, 15 mV at ss and 46 mV at
-ff, and it never leaves the supply rails. After EN falls it takes up to 10 us (ss) to return to
-VDDA. The mixer must tolerate VDDA on its outputs while the filter is off.
+pull-up holds VCMI, and through the mixer the four inputs, at VDDA. At enable after a full
+power-down (EN low for at least 10 us, so that VCMI is back at VDDA), VCMI falls to its final value
+and is within 10 mV of it after 1.13 us at tt (0.86 to 1.59 us over the three corners of the
+results), before the rotation starts. On the way it undershoots the final value by 39 mV at tt,
+15 mV at ss and 46 mV at ff, and it never leaves the supply rails. After EN falls it takes up to
+10 us (ss) to return to VDDA. After a shorter EN-low spell VCMI undershoots by far more than 46 mV at
+the next enable, so that case fails these figures, and the mixer must tolerate that dip. The mixer must tolerate VDDA on its outputs while the filter is off.
 
 Every bench runs VDDA and VDDD at the same voltage. EN enters the analog blocks directly, which are
 on VDDA, so the two supplies are expected to be equal.
@@ -264,10 +266,10 @@ before EN falls. The filter state is lost in power-down, and every wake-up start
 Every node of the analog core has a defined level while EN is low. The transconductors' tails are
 off, with SP at VDDA and SN at VSSA, VCMI and through the mixer the four inputs sit at VDDA, and
 the history capacitors, C_R and VCM sit at VSSA. The supply current while VCMI returns to VDDA is
-below 1 uA within 2 us of EN falling at ss and sooner at the other corners. No node leaves the rails
+below 1 uA within 2 us of EN falling at ss; at tt and ff it takes longer than 2 us. No node leaves the rails
 by more than 4.3 mV in the 11 us after EN falls (powerdown bench, every corner).
 
-Wake-up follows from EN rising:
+Wake-up follows from EN rising, after a full power-down (EN low for at least 10 us):
 
 1. The bias, VCM, VCMI, the CMFB and the transconductors turn on at once, and PRE holds the history
    capacitors and C_R at VCM. The CMFB is held balanced through precharge, so the transconductors'
