@@ -428,9 +428,10 @@ run of the flow bench on the commit that added these checks (`signoff sim signof
 | routed_unknown_outputs, over 42 power-up runs | 0 |
 | routed_equiv_unproven (18 points proven) | 0 |
 
-In that `signoff sim` run the routed bench read the same model figures as the RTL and the
-synthesised netlist: 16.461 dB centre gain against 16.817 dB expected, and a 22.000 dB image ratio
-against 21.967 dB. In CI the flow bench took 234 s of CPU, 60 s of it in the routed netlist's
+The logic bench runs the model with its defaults. On the RTL it reads 17.486 dB centre gain
+against 18.166 dB from the closed form, and a 21.852 dB image ratio against 21.821 dB (`signoff sim
+signoff/hamrot.toml logic` on commit c6a07ff). The closed form leaves out the output resistance, the
+X node and the switches' on-resistance, so the gain is held to 1 dB of it. In CI the flow bench took 234 s of CPU, 60 s of it in the routed netlist's
 proof and Icarus runs.
 
 ### DRC of the routed layout
