@@ -44,7 +44,7 @@ when every C_R has just been reset to VCM, so the held unit joins and leaves wit
 ## Results
 
 Every row below is from the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test`) of
-commit bb70632, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and
+commit d3786d7, at the three locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and
 ff (1.98 V, 85 C, passives low). The commits after it change documents, plots and records only. Both
 configurations (`signoff/hamrot.toml` and `signoff/rotor.toml`) ended SIGNOFF PASS. The view of each
 figure is in the last column. "extracted rotor" means the rotor as drawn in Magic and extracted with
@@ -297,6 +297,7 @@ that the bench wrote there (`python3 -m measure.model --sweep FOLDER`).
 | centre gain, narrow, model, dB | 20.515 | 18.551 | 22.515 | model |
 | centre gain, narrow, reference tone, dB | 20.491 | 18.527 | 22.488 | extracted rotor |
 | model minus transistors, narrow, dB | +0.024 | +0.025 | +0.027 | |
+| model with its defaults (no parameter file) minus transistors, dB (wide, narrow) | +0.036, +0.024 | +2.051, +1.989 | -2.019, -1.972 | |
 | centre, model, MHz (wide, narrow) | 0.9926, 0.9937 | 0.9932, 0.9943 | 0.9918, 0.9929 | model |
 | bandwidth, model, kHz (wide, narrow) | 207.1, 145.9 | 205.5, 144.2 | 209.5, 148.5 | model |
 | image at -1.00 MHz, model, dB (wide, narrow) | 21.84, 24.86 | 21.92, 24.97 | 21.72, 24.68 | model |
@@ -389,7 +390,7 @@ the level, as the silicon does. A planted fault reverses the rotation order
 The flow (`flow/orfs/`) takes rtl/phasegen.sv through the stock OpenROAD flow for sky130hd with
 CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5% derate in the SDC, a 0.1 ns hold margin and
 a fixed seed, on a 50 x 50 um die (72 cells). `make flow` runs it by hand into build/flow. Setup
-slack is 70.14 ns (slow corner) and hold slack 0.112 ns (fast corner), with no route DRC, antenna or
+slack is 71.83 ns (slow corner) and hold slack 0.110 ns (fast corner), with no route DRC, antenna or
 final-report violation. The worst setup path runs from EN to SEL2 through the test-buffer select,
 from input to output with no register on the way, and the flow's reports give no slack for the
 paths between registers. The flow's `make lvs` fails as installed and is left out.
@@ -415,24 +416,25 @@ the buffer output10). The proof pairs the two netlists' ports and the registers 
 names, and an undecided point counts as unproven, so it fails the row. Against the synthesised
 netlist of the planted rotation fault, 4 of the 18 points (ROT0 to ROT3) stay unproven.
 
-The CI run quoted under Results met all six flow rows, with the same figures as the `signoff sim`
-run of the flow bench on the commit that added these checks (`signoff sim signoff/hamrot.toml flow
---out build/sim-flow`):
+The CI run quoted under Results met all six flow rows:
 
 | figure | value |
 |---|---|
-| setup slack, slow and fast, ns | 70.142 |
-| hold slack, slow and fast, ns | 0.112 |
+| setup slack, slow and fast, ns | 71.829 |
+| hold slack, slow and fast, ns | 0.110 |
 | routing and design-rule violations | 0 |
 | routed_failures (bench 0, reset test 0) | 0 |
 | routed_unknown_outputs, over 42 power-up runs | 0 |
 | routed_equiv_unproven (18 points proven) | 0 |
 
-The logic bench runs the model with its defaults. On the RTL it reads 17.486 dB centre gain
-against 18.166 dB from the closed form, and a 21.852 dB image ratio against 21.821 dB (`signoff sim
-signoff/hamrot.toml logic` on commit c6a07ff). The closed form leaves out the output resistance, the
-X node and the switches' on-resistance, so the gain is held to 1 dB of it. In CI the flow bench took 234 s of CPU, 60 s of it in the routed netlist's
-proof and Icarus runs.
+The setup slack read 70.142 ns and the hold slack 0.112 ns in the CI runs of bb70632 and f263a4d,
+on another machine, with the same RTL and flow settings. What moved them was not isolated.
+
+The logic bench runs the model with its defaults. On the RTL, the synthesised netlist and the routed
+netlist alike it reads 17.486 dB centre gain against 18.166 dB from the closed form, and a 21.852 dB
+image ratio against 21.821 dB (CI). The closed form leaves out the output resistance, the X node and
+the switches' on-resistance, so the gain is held to 1 dB of it. In CI the flow bench took 85 s of
+CPU.
 
 ### DRC of the routed layout
 
@@ -522,8 +524,7 @@ there):
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge every row. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. Today `signoff/hamrot.toml` and
-`signoff/rotor.toml` both end SIGNOFF PASS. `signoff/pending`, which CI prints, holds one line: the
-CI time, which is over the project's budget on this machine (section Run times). The release run (`signoff run --release`) was not made on this commit. CI (`.ci/run`) installs what it
+`signoff/rotor.toml` both end SIGNOFF PASS. `signoff/pending`, which CI prints, holds no row. The release run (`signoff run --release`) was not made on this commit. CI (`.ci/run`) installs what it
 uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
 (`make datasheet-plots`) need matplotlib (`python3 -m pip install matplotlib`) and are not part of CI.
 
@@ -550,35 +551,35 @@ uses, runs `make test` and prints its wall and CPU time. The datasheet's plots
 
 ## Run times
 
-These are the CPU seconds of each run in the clean-clone CI run of commit f263a4d (the figures of
-every row the same as in the run of bb70632), one ngspice thread a run, on 8 cores:
+These are the CPU seconds of each run in the clean-clone CI run of commit d3786d7, one ngspice
+thread a run, on this machine's 8 cores:
 
 | bench | record | CPU, s (tt, ss, ff) |
 |---|---|---|
-| filter (XSPICE logic, both modes) | 46 us | 424, 413, 422; the ten mismatch samples 322 to 423 |
-| filter_cells (logic as transistors) | 24 us | 753, 809, 775 |
-| wakeup (two records, each with a mode change) | 32.5 and 30.5 us | 464, 448, 464 |
-| testmode (both modes) | 72 us | 594, 547, 581 |
-| power (logic as transistors, tt) | 7 us | 329 |
-| powerdown (logic as transistors) | 14 us | 161, 159, 217 |
-| model (block runs, a 19 us reference and the model runs in Icarus) | 19 us | 422, 421, 407 as the bench counts its children; ngspice alone reports 520, 520, 490 |
-| rotor (signoff/rotor.toml, both modes) | 5.2 and 2.7 us | 286, 316, 289 |
-| startup (one loaded bias, three records) | up to 100 ms | 22, 23, 22 |
-| loops, noise | | 7 to 10, 6 to 14 |
-| logic (Icarus, three runs) | | 176 |
-| flow (OpenROAD on two cores, the routed netlist's proof and Icarus runs) | | 247 |
+| filter (XSPICE logic, both modes) | 46 us | 127, 131, 135; the ten mismatch samples 100 to 137 |
+| filter_cells (logic as transistors) | 24 us | 268, 308, 266 |
+| wakeup (two records, each with a mode change) | 32.5 and 30.5 us | 133, 135, 142 |
+| testmode (both modes) | 72 us | 153, 155, 155 |
+| power (logic as transistors, tt) | 7 us | 124 |
+| powerdown (logic as transistors) | 14 us | 65, 79, 94 |
+| model (block runs, a 19 us reference and the model runs in Icarus) | 19 us | 123, 129, 118 as the bench counts its children; ngspice alone reports 130, 140, 127 |
+| rotor (signoff/rotor.toml, both modes) | 5.2 and 2.7 us | 82, 88, 81 |
+| startup (one loaded bias, three records) | up to 100 ms | 9, 10, 9 |
+| loops, noise | | 1.3 to 2.4, 1.1 to 2.3 |
+| logic (Icarus, three runs) | | 57 |
+| flow (OpenROAD on two cores, the routed netlist's proof and Icarus runs) | | 85 |
 
 The whole clean-clone CI run (`bash .ci/run` with an empty HOME, which calls `make test`) took
-2480 s (41.3 minutes) of wall time and 14,380 s (240 minutes) of CPU on this machine, against the
-project's budget of 25 minutes on 8 cores and 150 minutes of CPU. The CI of commit 9842223, before
-the second bandwidth, took 35.1 minutes and 204 minutes. The narrow mode lengthens the filter,
-wake-up and test-mode records and the model's reference, and doubles the rotor bench's record. The
-whole-circuit decks now take a relative tolerance of 3e-3, which cut the filter's CPU by a third at
-the same figures (doc/failures.md, CI time). Every run takes 1.3 to 1.4 times its CPU time alone
-while all cores are busy: the filter at tt took 311 s in a `signoff sim` run beside a few others,
-and 424 s in CI. The faults take 396 s (whole circuit) and 690 s (rotor, whose narrow fault reruns
-its bench at three corners) at the end. `make review-r4` records the whole-circuit runs at ss alone
-(`runs/r4_cpu_ss.txt`, recorded at commit e85baa6, before the power-down work).
+854 s (14.2 minutes) of wall time and 4768 s (79.5 minutes) of CPU, within the project's budget of
+25 minutes on 8 cores and 150 minutes of CPU. The faults took 146 s (whole circuit) and 203 s (rotor)
+of wall time at the end. The CPU time depends on the machine: the CI of commit f263a4d, with the same
+figures in every row, took 2480 s and 14,380 s (240 minutes) of CPU on the 8 cores of another
+machine, where each run took about 3.3 times the CPU that it takes here (the filter at tt 424 s
+against 127 s), and the runner that landed commit 3ba143c took 2593 s of wall time. A two-core
+machine as slow as that one would be over the CPU budget. The whole-circuit decks take a relative
+tolerance of 3e-3, which cut the filter's CPU by a third at the same figures (doc/failures.md, CI
+time). `make review-r4` records the whole-circuit runs at ss alone (`runs/r4_cpu_ss.txt`, recorded at
+commit e85baa6, before the power-down work).
 
 The records in `runs/` that come from make targets name their run. `r1` (test buffer) was recorded
 on the first circuit, and the test buffer's schematic has not changed since. `r9` (rotor switches)
@@ -588,7 +589,7 @@ replaced by the rotor configuration's own bench.
 
 ## Open items
 
-`signoff/pending` holds the CI time. These are known and are not rows:
+`signoff/pending` holds no row. These are known and are not rows:
 
 - Only the rotor is drawn. Mismatch runs at tt only.
 - The model reads 0.036 to 0.039 dB above the transistors in wide mode and 0.024 to 0.027 dB in

@@ -154,7 +154,7 @@ trimmed.
 The runs are:
 
 - **CI**: the clean-clone CI run (`env HOME= bash .ci/run`, which runs `make test` and with it
-  `signoff run` on each configuration) of commit bb70632. Both configurations ended SIGNOFF PASS.
+  `signoff run` on each configuration) of commit d3786d7. Both configurations ended SIGNOFF PASS.
   The commits after it change documents, plots and records only.
 - **MM**: `make mismatch` (`runs/mismatch_tt.txt`), 30 fixed-seed samples of the filter bench and 10
   of the testmode bench at tt, each in both modes, on the same circuit.
@@ -437,7 +437,9 @@ which are the bench's parameters at tt (1.8 V, 27 C, extracted rotor), rounded:
 
 Run with these defaults, the model's centre gain reads +0.036 dB (wide) and +0.024 dB (narrow)
 against the transistors' at tt (rows model_shipped and model_shipped_narrow, CI). At another corner
-the defaults do not hold, and a system simulation there loads the parameter file of that corner. The
+the defaults do not hold: against that corner's transistors they read +2.05 dB (wide) and +1.99 dB
+(narrow) at ss and -2.02 and -1.97 dB at ff (CI), so a system simulation there loads the parameter
+file of that corner. The
 bench checks the model with each corner's file against a whole-circuit centre tone in each mode. The model reads 0.036 to 0.039 dB above the transistors in
 wide mode and 0.024 to 0.027 dB in narrow mode at the three corners (CI), against the
 specification's 0.5 dB and the project's 0.1 dB (wide). Its band is 1.1 to 1.6 kHz narrower than

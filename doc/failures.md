@@ -146,5 +146,5 @@ runs named in each entry.
 
 ### CI time
 
-- **The narrow mode doubles the long records.** The filter record grew from 30 to 46 us, the wake-up records from 20 us to 32.5 and 30.5 us, and the test-mode record from 36 to 72 us, and the model bench runs a longer reference and two more model runs. Three steps were tried against the CPU this costs. A longer maximum time step (10 and 20 ns against 5 ns) left the filter's CPU time where it was. Running both modes in one record, rather than a record of its own for the narrow mode, shares each record's wake-up and settling. A relative tolerance of 3e-3 in place of 1e-3 gave the same centre, bandwidth and gain on the filter record at tt, the image within 0.001 dB, the mirror within 0.05 dB and the rotation pattern within 0.03 uV, for 35% less CPU, and the whole-circuit decks use it. CI still takes more than the project's budget (README, Run times).
+- **The narrow mode doubles the long records.** The filter record grew from 30 to 46 us, the wake-up records from 20 us to 32.5 and 30.5 us, and the test-mode record from 36 to 72 us, and the model bench runs a longer reference and two more model runs. Three steps were tried against the CPU this costs. A longer maximum time step (10 and 20 ns against 5 ns) left the filter's CPU time where it was. Running both modes in one record, rather than a record of its own for the narrow mode, shares each record's wake-up and settling. A relative tolerance of 3e-3 in place of 1e-3 gave the same centre, bandwidth and gain on the filter record at tt, the image within 0.001 dB, the mirror within 0.05 dB and the rotation pattern within 0.03 uV, for 35% less CPU, and the whole-circuit decks use it. On the machine of that CI run, CI still took more than the project's budget; on a later machine the same CI took 14.2 minutes and 79.5 minutes of CPU (README, Run times).
 - **A crossed-corner run that timed out.** The crossed corners ran beside the mismatch run and a CI run, so up to 16 simulations shared 8 cores, and the filter record with the logic as transistors at ff, -40 C, 1.98 V did not finish within its 40 minutes. Rerun beside fewer runs, it took 2275 s of CPU and met every row there. It is the slowest of these records, as it was in the crossed run before this change (931 s against 580 s at ss, 85 C). The crossed corners and the mismatch run should run alone.
