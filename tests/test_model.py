@@ -564,9 +564,9 @@ class ShippedDefaultsTest(unittest.TestCase):
                 self.assertAlmostEqual(20 * math.log10(gains["shipped"] / gains["file"]), 0.0, delta=0.01)
 
     def test_a_parameter_file_overrides_the_defaults(self):
-        # g of 40 uS against the typical corner's 50.9 uS: about 2 dB less gain from the file
-        gains = self.run_both(IDEAL)
-        self.assertLess(20 * math.log10(gains["file"] / gains["shipped"]), -1.0)
+        # The typical corner's file with half its g: the gain is linear in g, so the file reads 6.02 dB less
+        gains = self.run_both({**typical_parameters(), "g": typical_parameters()["g"] / 2})
+        self.assertAlmostEqual(20 * math.log10(gains["file"] / gains["shipped"]), -6.02, delta=0.02)
 
 
 if __name__ == "__main__":
